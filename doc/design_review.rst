@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of the lane was reviewed before design by reviewers who had only the specification and
+the plan. Each finding below came with a case worked by hand. The table gives the fix that the
+plan now carries and the test or run that covers it. Where that test belongs to a part that is not
+built yet, the entry says so, and the part stands in ``signoff/pending``.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At -10 dBm OMA the eye 0.15 UI off centre was 84 mV, 8 uA a side. Noise of 1.0 uA rms
+       (times 7.03) plus 2 uA offset needs 9 uA, so the phase margin came to about 0.22 UI. A
+       4 GHz Butterworth front end behind the channel kept only 38% of the eye 0.15 UI late.
+     - serious
+     - Noise budget 0.8 uA rms, 120 fF integrators, 200 mV centred eye and 140 mV at +-0.15 UI,
+       and a front end close to first order including the channel.
+     - Row ``phase_margin`` at every corner and a model test of eye against window offset on a
+       first-order pulse. Both belong to the link model, which is not built yet.
+   * - R2
+     - A 75 ohm reset switch needs 20 to 35 um of PMOS, 110 to 180 fF a line. With 0.5 mA a line
+       the release took 280 ps and no slice was reset.
+     - serious
+     - A ``rst_drv`` block with 16 mA and a release time constant of at most 15 ps. The 120 fF
+       integrator halves the switch. The energy budget is 13.2 pJ/bit.
+     - Bench ``reset_release`` prints ``release_ps`` of ``rst_drv`` into the real ``id_array``
+       gates. Row ``energy`` in the lane run.
+   * - R3
+     - With followers between the integrator and the latch, the track pair's emitters sat at
+       0.125 V at ``ss_cold`` with no room for the clock pair, and the followers saw 1.54 to
+       1.6 V VCE at overload.
+     - serious
+     - The track pair takes the integrator nodes directly and the clock pair sits one follower
+       lower. A node falls at most 0.7 V below VCC. The safe area is held at overload too.
+     - Row ``safe_operating_area`` in the lane run at every corner. Row ``overload_soa`` needs
+       the overload bench, which is not built yet.
+   * - R4
+     - Slices 2 and 3 took their first bit on falling edges of D0 and D45, so the word came out
+       as 4, 5, 2, 3, 8, 9, 6, 7.
+     - serious
+     - Slices 2 and 3 use D180 and D225, and every demux takes its first bit on a rising edge.
+       One shift clock serves all eight deserialisers.
+     - Unit test of the bit-index map b = k + 4h + 8p with a known pattern (``make test``), and
+       the lane's PRBS rows.
+   * - R5
+     - The word clock from a CML buffer swung 2.2 to 2.5 V, so the 1.2 V cells saw a constant
+       high and their NMOS saw 2.5 V.
+     - serious
+     - ``clk2cmos`` converts the shift clock and W to CMOS levels.
+     - Lane PRBS rows and ``safe_operating_area``.
+   * - R6
+     - A CMFB loop below 20 MHz settles in 8 ns or more, and comparison began at 5 to 7.5 ns
+       with a third to a half of the start-up error left, so the eye rows judged a transient.
+     - serious
+     - CMFB bandwidth 50 to 100 MHz. The lane compares 508 bits only after every common mode is
+       within 10 mV of its final value, and prints when that was.
+     - The lane run prints ``settle_ns`` beside ``bits`` and ``eye_mv``.
+   * - R7
+     - At 100 uA average and -10 dBm, a 10% power drop left the threshold 0.4 uA from the worst
+       inner one level. The data density barely moved, so a loop on the data never stepped, and
+       with PRBS7's 64 to 63 a loop without a dead band crept to the eye edge.
+     - serious
+     - A ``dc_sense`` comparator on the low-passed Cherry-Hooper output, trimmed dark. The loop
+       holds its ones density at 50%.
+     - Logic bench cases for a power step and a slow drift around the model, and row
+       ``offset_trimmed`` at 20 and 200 uA. The logic, its bench and the offset bench are not
+       built yet.
+   * - R8
+     - At 200 uA average with a 3 dB extinction ratio the one level is 267 uA, beyond code 255,
+       so a DAC centring scan failed above 110 uApp.
+     - moderate
+     - Removed by R7. Calibration has no scan, and a DAC at its end stop is reported, not failed.
+     - Logic bench case at 200 uA average and high OMA, not built yet.
+   * - R9
+     - The offset row as 32 runs of a 42 ns search, the lane and a fault on a lane row cost 210
+       to 255 CPU minutes, over the 120 minutes of CI on 2 cores.
+     - serious
+     - A CPU budget for each bench, 160 CPU minutes in all. The offset run is one transient of
+       1.5 CPU minutes, and faults aim at short benches.
+     - The lane bench prints ``cpu_s``. The CPU time of each bench is taken from the sign-off run
+       named in the README.
+   * - R10
+     - Followers on 2.375 V reach 1.425 V at most, so the gm bases sit near 1.3 V, and series
+       degeneration left 0.2 V for the tail. At ``ss_hot`` the steering VCE fell to 0.32 V.
+     - moderate
+     - The stack is restated at ``ss_cold`` and ``ss_hot``, with the degeneration between split
+       tails.
+     - Row ``safe_operating_area`` and the lane PRBS rows at every corner.
