@@ -93,3 +93,51 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - The stack is restated at ``ss_cold`` and ``ss_hot``, with the degeneration between split
        tails.
      - Row ``safe_operating_area`` and the lane PRBS rows at every corner.
+
+A second reading of the plan against the specification found four more cases. Each is entered
+below with the state of the design that answers it.
+
+.. list-table:: Second reading
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The drawn array could add equal parasitic capacitance to every integrator node. The
+       gain spread stays near zero while the integrated signal falls by a quarter, yet the lane
+       rows are judged on the schematic array with estimated wire loads.
+     - serious
+     - Once the array is drawn, every lane-configuration bench that holds ``id_array`` extracts
+       the layout in its own run and simulates that netlist, and a failed extraction fails the
+       bench.
+     - Not built yet. The array is not drawn, and the item stands in ``signoff/pending``.
+   * - S2
+     - The corners pair 2.625 V with 0 C only. With VBE 0.18 V lower at 105 C, a follower set to
+       1.45 V VCE at ``ff_cold`` reaches about 1.63 V at 2.625 V and 105 C, above BVCEO.
+     - serious
+     - The overload bench repeats its fast-corner run at 105 C with the same supplies and prints
+       the smaller margin.
+     - The front end's operating point was run at the fast process, 105 C and 2.625 V, and its
+       largest VCE is 1.34 V under a 0 to 400 uA overload sweep. The overload bench is not built
+       yet, and the item stands in ``signoff/pending``.
+   * - S3
+     - At 200 uA average the DAC code decides where the slices are read. Picking the code that
+       centres the slices, or the nominal code, hides a ``dc_sense`` error of several uA that the
+       real loop would leave.
+     - serious
+     - After the dark trims, the offset bench searches the DAC code with the transistor
+       ``dc_sense`` as the loop does, holds it, and reports each slice's threshold against the
+       average. The ``dc_sense`` trim step is specified.
+     - Not built yet. The offset bench stands in ``signoff/pending``.
+   * - S4
+     - A follower output at one VBE, with no DC current in the feedback resistor, leaves the
+       Cherry-Hooper pair's emitters near 0 V and no room for a tail.
+     - serious
+     - The TIA output is its cascode collector, two VBE up. The follower sits inside the
+       feedback path as a one-VBE shift.
+     - Bench ``frontend`` at every corner. The pair's emitters sit at 0.84 V at tt and 0.79 V
+       at ss_hot in hand runs of the front end.

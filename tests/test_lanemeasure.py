@@ -1,0 +1,310 @@
+"""Lane measurement: words, alignment, eye, settling and raw files"""
+
+import os
+import struct
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import lanemeasure as lm
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def hardware_words(stream, first_bit=0, scramble=False):
+    """Words as the lane builds them from a stream: slice k takes bit n when n mod 4 = k, its demux puts the
+    bit taken on the rising edge on output 0 and the next one on output 1, and the deserialiser fills
+    positions 0 to 3 in arrival order. With scramble, slices 2 and 3 take their first bit on the other
+    edge, as with demux clocks on the falling edges of D0 and D45, so slices 0 and 1 run four bits ahead."""
+    stream = np.asarray(stream)
+    count = (len(stream) - first_bit - 8) // 32
+    outputs = [[[None] * 4 for _ in range(2)] for _ in range(4)]
+    for k in range(4):
+        for h in range(2):
+            for p in range(4):
+                late = 4 if scramble and k < 2 else 0
+                n = first_bit + 32 * np.arange(count) + 8 * p + 4 * h + k + late
+                outputs[k][h][p] = stream[n]
+    return lm.slice_bits_to_words(outputs)
+
+
+# PRBS7
+def test_prbs7_has_period_127_and_64_ones():
+    bits = lm.prbs7(254)
+    print("first bits", "".join(str(b) for b in bits[:16]))
+    assert np.array_equal(bits[:127], bits[127:])
+    assert int(bits[:127].sum()) == 64
+    for shift in range(1, 127):
+        assert not np.array_equal(bits[:127], np.roll(bits[:127], shift))
+
+
+# Bit-index map
+def test_word_order_is_the_stream_order():
+    index = np.arange(400)
+    words = hardware_words(index)
+    stream = lm.words_to_stream(words)
+    print("word 0 holds", [int(n) for n in words[0][:10]])
+    assert [int(n) for n in words[0][:8]] == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert np.array_equal(stream, index[:len(stream)])
+
+
+def test_scrambled_demux_phase_is_caught():
+    index = np.arange(400)
+    words = hardware_words(index, scramble=True)
+    order = [int(n) for n in words[0][:8]]
+    print("scrambled word begins", order)
+    assert order == [4, 5, 2, 3, 8, 9, 6, 7]
+    sent = lm.prbs7(600)
+    stream = lm.words_to_stream(hardware_words(sent, scramble=True))
+    offset, errors, compared = lm.find_offset(stream, sent, range(0, 127), 0, len(sent))
+    print(f"scrambled words: best offset {offset}, {errors} errors in {compared} bits")
+    assert errors > compared // 10
+
+
+# Decoder and error counter
+@pytest.mark.parametrize("first_bit", [3, 120])
+def test_errors_counted_at_the_found_latency(first_bit):
+    sent = lm.prbs7(1200)
+    words = hardware_words(sent, first_bit=first_bit)
+    flipped = [5, 77, 200, 201, 640]
+    for j in flipped:
+        words[j // 32, j % 32] ^= 1
+    stream = lm.words_to_stream(words)
+    offset, errors, compared = lm.find_offset(stream, sent, range(0, 127), 0, len(sent))
+    print(f"pattern {first_bit} bits in: offset {offset}, {errors} errors in {compared} bits")
+    assert offset == first_bit
+    assert errors == len(flipped)
+    assert compared == len(stream)
+
+
+def test_compared_window_excludes_early_bits():
+    sent = lm.prbs7(1200)
+    stream = lm.words_to_stream(hardware_words(sent, first_bit=40))
+    stream[:100] ^= 1
+    errors, compared = lm.count_errors(stream, sent, 40, 140, len(sent))
+    print(f"{errors} errors in {compared} bits after bit 140")
+    assert errors == 0
+    assert compared == len(stream) - 100
+
+
+def test_offset_search_is_bounded():
+    sent = lm.prbs7(1200)
+    stream = lm.words_to_stream(hardware_words(sent, first_bit=200))
+    offset, errors, _ = lm.find_offset(stream, sent, range(0, 127), 0, len(sent))
+    print(f"latency 200 searched in 0..126: offset {offset} ({errors} errors)")
+    assert offset == 200 - 127 and errors == 0
+
+
+def test_word_clock_glitches_are_not_words():
+    step = 10e-12
+    time = np.arange(0, 20e-9, step)
+    wclk = np.where((time % 3.2e-9) < 1.6e-9, 1.2, 0.0)
+    wclk[(time > 0.05e-9) & (time < 0.06e-9)] = 1.2
+    wclk[(time > 3.25e-9) & (time < 3.3e-9)] = 0.0
+    bit = (np.floor(time / 3.2e-9) % 2) * 1.2
+    edges, words = lm.sample_words(time, wclk, [bit], 0.6, after=1e-9)
+    print("word clock edges", np.round(edges * 1e9, 2))
+    assert np.allclose(edges, [3.2e-9, 6.4e-9, 9.6e-9, 12.8e-9, 16e-9], atol=2e-11)
+    assert list(words[:, 0]) == [1, 0, 1, 0, 1]
+
+
+# Eye
+def synthetic_lane(eyes, windows=60, seed=1):
+    """Integrator differences of four slices as ramps that end at +-eye/2 plus a data-dependent excess, with
+    steer clocks falling at the window ends; returns time, steer waves, difference waves, pin times, labels."""
+    rng = np.random.default_rng(seed)
+    step = 1e-12
+    time = np.arange(0, (windows * 4 + 8) * 100e-12, step)
+    steers, diffs, pins, labels = [], [], [], []
+    for k, eye in enumerate(eyes):
+        ends = (np.arange(windows) * 4 + k + 1) * 100e-12 + 12e-12
+        bits = rng.integers(0, 2, windows)
+        bits[:2] = [0, 1]
+        excess = rng.uniform(0, 0.1, windows)
+        excess[:2] = 0
+        level = np.where(bits == 1, eye / 2 + excess, -eye / 2 - excess)
+        diff = np.zeros_like(time)
+        steer = np.full_like(time, -0.4)
+        for end, value in zip(ends, level):
+            ramp = (time > end - 100e-12) & (time <= end)
+            diff[ramp] = value * (time[ramp] - (end - 100e-12)) / 100e-12
+            hold = (time > end) & (time <= end + 100e-12)
+            diff[hold] = value
+            steer[(time > end - 200e-12) & (time <= end - 10e-12)] = 0.4
+            fall = (time > end - 10e-12) & (time <= end + 10e-12)
+            steer[fall] = 0.4 - 0.8 * (time[fall] - (end - 10e-12)) / 20e-12
+        steers.append(steer)
+        diffs.append(diff)
+        pins.append(ends - 12e-12)
+        labels.append(bits)
+    return time, steers, diffs, pins, labels
+
+
+@pytest.mark.parametrize("eyes", [(0.08, 0.2, 0.25, 0.3), (0.3, 0.25, 0.2, 0.08)])
+def test_eye_of_the_worst_slice(eyes):
+    time, steers, diffs, pins, labels = synthetic_lane(eyes)
+    samples = []
+    for k in range(4):
+        ends, (values,) = lm.window_samples(time, steers[k], [diffs[k]], pins[k])
+        assert len(ends) == len(pins[k])
+        samples.append(values)
+    eye, worst, each = lm.worst_eye(samples, labels)
+    print("slice eyes", [round(e * 1000, 1) for e in each], "worst", worst)
+    assert worst == int(np.argmin(eyes))
+    assert eye == pytest.approx(0.08, abs=0.004)
+    for measured, true in zip(each, eyes):
+        assert measured == pytest.approx(true, abs=0.004)
+
+
+def test_closed_eye_is_negative():
+    time, steers, diffs, pins, labels = synthetic_lane((0.1, 0.1, 0.1, 0.1))
+    samples = []
+    for k in range(4):
+        _, (values,) = lm.window_samples(time, steers[k], [-diffs[k]], pins[k])
+        samples.append(values)
+    eye, _, _ = lm.worst_eye(samples, labels)
+    print(f"inverted slices give {eye * 1000:.1f} mV")
+    assert eye < -0.09
+
+
+def test_eye_needs_both_levels():
+    with pytest.raises(lm.MeasureError):
+        lm.worst_eye([np.array([0.1, 0.2])], [np.array([1, 1])])
+
+
+# Settling
+def test_settle_time_of_a_decay():
+    times = np.arange(0, 60e-9, 0.4e-9)
+    values = 2.15 + 0.2 * np.exp(-times / 4e-9)
+    when, final = lm.settle_time(times, values, 0.010)
+    expected = 4e-9 * np.log(0.2 / 0.010)
+    print(f"settled at {when * 1e9:.2f} ns, expected {expected * 1e9:.2f} ns")
+    assert when == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_a_drift_never_settles():
+    times = np.arange(0, 60e-9, 0.4e-9)
+    values = 2.15 + 2e6 * times
+    when, _ = lm.settle_time(times, values, 0.010)
+    print(f"drift 'settles' at {when * 1e9:.2f} ns of 60")
+    assert when > 50e-9
+
+
+# Raw files
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(rows)}",
+              "Variables:"]
+    header += [f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}" for i, name in enumerate(names)]
+    header.append("Binary:")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\n").encode())
+        for row in rows:
+            handle.write(struct.pack("<%dd" % len(row), *row))
+
+
+def test_raw_round_trip(tmp_path):
+    path = tmp_path / "good.raw"
+    write_raw(path, ["time", "v(a)", "v(xlane.b)"], [(0, 1, 2), (1e-12, 3, 4), (1e-12, 5, 6), (2e-12, 7, 8)])
+    raw = lm.read_raw(str(path))
+    print(sorted(raw))
+    assert list(raw["time"]) == [0, 1e-12, 2e-12]
+    assert list(raw["a"]) == [1, 5, 7]
+    assert list(raw["xlane.b"]) == [2, 6, 8]
+
+
+def test_raw_with_repeated_variable_lists(tmp_path):
+    path = tmp_path / "uic.raw"
+    names = ["time", "v(a)"]
+    write_raw(path, names, [(0, 0)], points=3)
+    block = "".join(f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}\n" for i, name in enumerate(names))
+    with open(path, "ab") as handle:
+        handle.write((block + "Binary:\n").encode())
+        handle.write(struct.pack("<2d", 0, 0))
+        handle.write((block + "Binary:\n").encode())
+        for row in [(0, 0.5), (1e-12, 1), (2e-12, 2)]:
+            handle.write(struct.pack("<2d", *row))
+    raw = lm.read_raw(str(path))
+    print(list(raw["time"]), list(raw["a"]))
+    assert list(raw["a"]) == [0.5, 1, 2]
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(lm.MeasureError, match="missing"):
+        lm.read_raw(str(tmp_path / "none.raw"))
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, ["time", "v(a)"], [(0, 1), (1e-12, 2)], points=5)
+    with pytest.raises(lm.MeasureError, match="truncated"):
+        lm.read_raw(str(path))
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(lm.MeasureError, match="garbled"):
+        lm.read_raw(os.path.join(CASES, "garbled", "lane.raw"))
+
+
+def test_unknown_vector_fails(tmp_path):
+    path = tmp_path / "good.raw"
+    write_raw(path, ["time", "v(a)"], [(0, 1), (1e-12, 2)])
+    with pytest.raises(lm.MeasureError, match="not in the raw file"):
+        lm.vector(lm.read_raw(str(path)), "b")
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
+def test_bench_exits_without_figures(case, tmp_path):
+    folder = tmp_path / case
+    folder.mkdir()
+    if case == "garbled":
+        with open(os.path.join(CASES, "garbled", "lane.raw"), "rb") as source:
+            (folder / "lane.raw").write_bytes(source.read())
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py"), "--measure-only",
+                             "--standins", "all", "--no-soa", "--dir", str(folder)],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    print("exit", result.returncode, result.stderr.strip().splitlines()[-1])
+    assert result.returncode != 0
+    assert "raw file" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_bench_refuses_stand_ins_under_signoff(tmp_path):
+    environment = dict(os.environ, SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2",
+                       SIGNOFF_VCC="2.5", SIGNOFF_CORNER="tt")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py"), "--standins", "all"],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    print("exit", result.returncode, result.stderr.strip())
+    assert result.returncode != 0
+    assert "development" in result.stderr
+    assert "=" not in result.stdout
+
+
+# Device list against ngspice's own node names
+@pytest.mark.skipif(subprocess.run(["which", "ngspice"], capture_output=True).returncode != 0,
+                    reason="ngspice is not installed")
+def test_flattened_nodes_exist_in_ngspice(tmp_path):
+    netlist = os.path.join(CASES, "flatten.spice")
+    subckts = lm.read_subckts([netlist])
+    devices = lm.flatten_devices(subckts, "xtop", "outer", ["supply", "0"])
+    nodes = sorted({node for _, _, terminals in devices for node in terminals if node != "0"})
+    print(len(devices), "devices on", nodes)
+    assert len(devices) == 3
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* flatten\n.include {netlist}\nvs supply 0 1\nxtop supply 0 outer\n"
+                    f".tran 1p 5p\n.save {' '.join(f'v({n})' for n in nodes)}\n.end\n")
+    subprocess.run(["ngspice", "-b", "-r", str(tmp_path / "deck.raw"), str(deck)], cwd=tmp_path,
+                   capture_output=True, check=True)
+    raw = lm.read_raw(str(tmp_path / "deck.raw"))
+    for node in nodes:
+        assert node in raw
+    margin, name, limit = lm.soa_margin(raw, devices)
+    print(f"margin {margin * 1000:.0f} mV at {name} ({limit})")
+    gate_source = raw["supply"][-1] - raw["xtop.half"][-1]
+    assert name == "xtop.xa.xm" and limit == "terminal pair g-s"
+    assert margin == pytest.approx(1.32 - gate_source, abs=1e-6)
