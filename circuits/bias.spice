@@ -1,17 +1,19 @@
 * Bias reference
 .subckt bias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc vss
+* The npn13G2 devices run without self-heating (selft=0), because the model's thermal node
+* stalls long transients of the whole lane in ngspice.
 
 * reference device and beta helper
-xqref cref line eref vss npn13G2 Nx=1           ; unit device, 100 uA like every 1k-degenerated tail
+xqref cref line eref vss npn13G2 Nx=1 selft=0           ; unit device, 100 uA like every 1k-degenerated tail
 xrref eref vss vss rppd w=1u l=3.5u b=0          ; 1 kohm, 0.1 V drop sets the line's mirror law
-xqhelp chelp iref line vss npn13G2 Nx=1         ; beta helper, carries the tails' base current
+xqhelp chelp iref line vss npn13G2 Nx=1 selft=0         ; beta helper, carries the tails' base current
 
 * breakdown protection
 * Both devices would see VCE near 1.6 V, above BVCEO, so a cascode and a diode split the drop.
-xqcasc iref casc cref vss npn13G2 Nx=1          ; cascode, leaves about 0.75 V on the reference
+xqcasc iref casc cref vss npn13G2 Nx=1 selft=0          ; cascode, leaves about 0.75 V on the reference
 xrtop vcc casc vss rhigh w=0.5u l=18u b=0        ; upper divider leg, about 50 kohm
 xrbottom casc vss vss rhigh w=0.5u l=36u b=0     ; lower leg puts the cascode base near 0.66 VCC
-xqdiode vcc vcc chelp vss npn13G2 Nx=1          ; one VBE off the helper's collector
+xqdiode vcc vcc chelp vss npn13G2 Nx=1 selft=0          ; one VBE off the helper's collector
 xrbleed line vss vss rppd w=0.5u l=8.5u b=0      ; about 4.3 kohm, 220 uA keeps the helper fast
 xcline line vss cap_cmim w=20u l=20u             ; 0.6 pF, holds the line against kickback
 

@@ -1,11 +1,13 @@
 * Clock CML to CMOS converter
 .subckt clk2cmos inp inn out vcc vdd vss ibias
+* The npn13G2 devices run without self-heating (selft=0), because the model's thermal node
+* stalls long transients of the whole lane in ngspice.
 
 * followers, diode shift and divider
-xqfp vcc inp ep vss npn13G2 Nx=1                ; about 60 uA set by the divider
-xqfn vcc inn en vss npn13G2 Nx=1                ; about 60 uA set by the divider
-xqdp ep ep sp vss npn13G2 Nx=1                  ; second VBE of shift
-xqdn en en sn vss npn13G2 Nx=1                  ; second VBE of shift
+xqfp vcc inp ep vss npn13G2 Nx=1 selft=0                ; about 60 uA set by the divider
+xqfn vcc inn en vss npn13G2 Nx=1 selft=0                ; about 60 uA set by the divider
+xqdp ep ep sp vss npn13G2 Nx=1 selft=0                  ; second VBE of shift
+xqdn en en sn vss npn13G2 Nx=1 selft=0                  ; second VBE of shift
 xrtp sp gp vss rhigh w=0.5u l=2.4u b=0          ; upper leg, 0.4 ratio puts the gates near 0.3 V
 xrbp gp vss vss rhigh w=0.5u l=1.4u b=0         ; lower leg, same material so the ratio holds
 xrtn sn gn vss rhigh w=0.5u l=2.4u b=0          ; upper leg, 0.4 ratio puts the gates near 0.3 V
@@ -16,7 +18,7 @@ cw_gp gp vss 2f
 cw_gn gn vss 2f
 
 * bias from the line
-xqref pbias ibias eref vss npn13G2 Nx=1         ; about 35 uA through the 4 kohm emitter resistor
+xqref pbias ibias eref vss npn13G2 Nx=1 selft=0         ; about 35 uA through the 4 kohm emitter resistor
 xrref eref vss vss rppd w=0.5u l=7.5u b=0       ; about 4 kohm
 xmpb pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; reference diode
 xmpt src pbias vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; tail, twice the reference

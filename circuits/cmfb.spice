@@ -1,5 +1,7 @@
 * Common-mode feedback
 .subckt cmfb ap an bp bn out vcc vss ibias
+* The npn13G2 devices run without self-heating (selft=0), because the model's thermal node
+* stalls long transients of the whole lane in ngspice.
 
 * sense the four nodes, scaled to 0.6 of their average
 xrsense1 ap sum vss rhigh w=0.5u l=49u b=0        ; 160 kohm, draws about 6 uA from each node
@@ -17,10 +19,10 @@ xrref2 ref tap vss rhigh w=0.5u l=2.47u b=0       ; 8.3 kohm
 xrref3 tap vss vss rhigh w=0.5u l=14.45u b=0      ; 47.1 kohm, tap at 0.85 of ref for the clamp
 
 * error amplifier
-xqsense sensecol sum emit vss npn13G2 Nx=1       ; 50 uA
+xqsense sensecol sum emit vss npn13G2 Nx=1 selft=0       ; 50 uA
 xrsensecol mirror sensecol vss rppd w=0.5u l=7.56u b=0   ; 4 kohm, keeps the VCE under 1.5 V at ff_cold
-xqref out ref emit vss npn13G2 Nx=1              ; 50 uA
-xqtail emit ibias etail vss npn13G2 Nx=1         ; 100 uA from the bias line
+xqref out ref emit vss npn13G2 Nx=1 selft=0              ; 50 uA
+xqtail emit ibias etail vss npn13G2 Nx=1 selft=0         ; 100 uA from the bias line
 xrtail etail vss vss rppd w=1u l=3.5u b=0        ; 1 kohm, 0.1 V like the bias reference
 xmload1 mirror mirror vcc vcc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; diode, VSG about 0.6 V
 xmload2 loaddrain mirror vcc vcc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; mirror into the integrating node

@@ -1,8 +1,10 @@
 * DC-cancellation DAC
 .subckt dc_dac out code7 code6 code5 code4 code3 code2 code1 code0 vdd vss ibias
+* The npn13G2 devices run without self-heating (selft=0), because the model's thermal node
+* stalls long transients of the whole lane in ngspice.
 
 * reference current from the bias line
-xqt pg ibias et vss npn13G2 Nx=1                  ; 100 uA, the bias-line law
+xqt pg ibias et vss npn13G2 Nx=1 selft=0                  ; 100 uA, the bias-line law
 xrt et vss vss rppd w=1u l=3.5u b=0               ; 1 kohm, 0.1 V bias-line law
 xmpd pg pg vdd vdd sg13_lv_pmos w=160u l=1u ng=16 as=48p ad=48p ps=330u pd=330u ; mirror input, wide so the output saturates with 0.2 V
 xmpm gate pg vdd vdd sg13_lv_pmos w=160u l=1u ng=16 as=48p ad=48p ps=330u pd=330u ; mirror output, 100 uA into the reference

@@ -1,8 +1,7 @@
 * DC sense comparator
 .subckt dc_sense inp inn ck code5 code4 code3 code2 code1 code0 sign out vcc vdd vss ibias
-* Every npn13G2 here runs with the model's self-heating off (selft=0). Each dissipates well under
-* 0.1 mW, and in the whole lane the thermal node of these devices stalled the transient with
-* "timestep too small" just after the comparator's first decision.
+* The npn13G2 devices run without self-heating (selft=0), because the model's thermal node
+* stalls long transients of the whole lane in ngspice.
 
 * 20 ns low-pass
 xrfp inp af vss rppd w=0.5u l=38u b=0           ; 20 kohm, also converts the trim current to a voltage
@@ -50,7 +49,7 @@ xms5 dsum code5 u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u
 * sign steering through HBT cascodes, which keep the low-pass nodes off the NMOS
 * Sign high sinks from the inn side and moves the decision toward ones.
 xmip signb sign vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u    ; sign inverter
-xmin signb sign vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u            ; small, drives only the output wire
+xmin signb sign vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u            ; half the PMOS, drives two switch gates
 xmsn kn sign dsum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u      ; selects the inn cascode
 xmsp kp signb dsum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; selects the inp cascode
 xqcn bf ibias kn vss npn13G2 Nx=1 selft=0               ; cascode, VCE near 1.1 V

@@ -1,23 +1,25 @@
 * Reset line driver
 .subckt rst_drv inp inn outp outn vcc vss ibias
+* The npn13G2 devices run without self-heating (selft=0), because the model's thermal node
+* stalls long transients of the whole lane in ngspice.
 
 * input followers, one VBE down
 xrfollow vcc fcol vss rppd w=4u l=2.05u b=0      ; 150 ohm, keeps the follower VCE under 1.5 V at ss_cold
-xqfollow1 fcol inp basep vss npn13G2 Nx=1        ; 0.5 mA, drives the pair base
-xqfollow2 fcol inn basen vss npn13G2 Nx=1        ; 0.5 mA, drives the pair base
+xqfollow1 fcol inp basep vss npn13G2 Nx=1 selft=0        ; 0.5 mA, drives the pair base
+xqfollow2 fcol inn basen vss npn13G2 Nx=1 selft=0        ; 0.5 mA, drives the pair base
 xrfdrop1 basep fsink1 vss rppd w=1u l=2.05u b=0  ; 600 ohm, keeps the sink VCE under 1.5 V
 xrfdrop2 basen fsink2 vss rppd w=1u l=2.05u b=0  ; 600 ohm
-xqfsink1 fsink1 ibias fe1 vss npn13G2 Nx=1 m=5   ; 0.5 mA from the bias line
+xqfsink1 fsink1 ibias fe1 vss npn13G2 Nx=1 selft=0 m=5   ; 0.5 mA from the bias line
 xrfsink1 fe1 vss vss rppd w=5u l=3.5u b=0        ; 200 ohm, 0.1 V like the bias reference
-xqfsink2 fsink2 ibias fe2 vss npn13G2 Nx=1 m=5   ; 0.5 mA from the bias line
+xqfsink2 fsink2 ibias fe2 vss npn13G2 Nx=1 selft=0 m=5   ; 0.5 mA from the bias line
 xrfsink2 fe2 vss vss rppd w=5u l=3.5u b=0        ; 200 ohm
 
 * switching pair with cascodes
 * The inn side pulls outp down, so outp follows inp.
-xqpair1 kp basen emit vss npn13G2 Nx=1 m=4       ; 7 mA, few devices keep the line capacitance low
-xqpair2 kn basep emit vss npn13G2 Nx=1 m=4       ; 7 mA
-xqcasc1 outp cbase kp vss npn13G2 Nx=1 m=4       ; splits the 1 V swing from the pair to hold VCE under 1.5 V
-xqcasc2 outn cbase kn vss npn13G2 Nx=1 m=4       ; splits the 1 V swing from the pair
+xqpair1 kp basen emit vss npn13G2 Nx=1 selft=0 m=4       ; 7 mA, few devices keep the line capacitance low
+xqpair2 kn basep emit vss npn13G2 Nx=1 selft=0 m=4       ; 7 mA
+xqcasc1 outp cbase kp vss npn13G2 Nx=1 selft=0 m=4       ; splits the 1 V swing from the pair to hold VCE under 1.5 V
+xqcasc2 outn cbase kn vss npn13G2 Nx=1 selft=0 m=4       ; splits the 1 V swing from the pair
 
 * cascode base at VCC - 0.55 V
 xrcb1 vcc cbase vss rppd w=1u l=10.3u b=0        ; 2.75 kohm
@@ -25,7 +27,7 @@ xrcb2 cbase vss vss rppd w=1u l=37.4u b=0        ; 9.8 kohm
 xccb cbase vss cap_cmim w=20u l=20u              ; 0.6 pF, holds the cascode base against the output edges
 
 * tail current, mirrored from the bias line into an NMOS tail
-xqbias pbias_r ibias ebias vss npn13G2 Nx=1      ; 100 uA from the bias line
+xqbias pbias_r ibias ebias vss npn13G2 Nx=1 selft=0      ; 100 uA from the bias line
 xrbias ebias vss vss rppd w=1u l=3.5u b=0        ; 1 kohm
 xrbdrop pgate pbias_r vss rppd w=1u l=23u b=0    ; 6 kohm, keeps the VCE under 1.5 V
 xmpb1 pgate pgate vcc vcc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; diode

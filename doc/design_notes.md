@@ -105,12 +105,14 @@ kit flop, and a 2 ns stretch of the lane costs 73 s instead of 138 s in the same
 and ports are unchanged, and the new cell captures a known pattern correctly at tt, ss at 0 C and
 105 C, and ff at 0 C in a hand-run bench.
 
-## Transient stall in dc_sense
+## Transient stalls on HBT self-heating
 
 The whole lane stopped at 1.77 ns with "timestep too small" on a sign cascode of `dc_sense`, just
 after the comparator's first decision, with "the temperature limiting function received NaN" in the
-log. Two guesses failed first: a shunt to every node (`rshunt`) and keepers that held a current in
-the cascode emitters, which float while the code switches are open. With the self-heating of the
-block's HBTs turned off (`selft=0`) the same deck runs on, and with it on in every other block the
-lane still runs. The block's devices dissipate well under 0.1 mW each, so their self-heating is
-negligible.
+log. A shunt to every node (`rshunt`) did not help, nor did keepers that held a current in the
+cascode emitters, which float while the code switches are open. With the self-heating of that
+block's HBTs turned off (`selft=0`) the lane ran on, but stopped at 7.77 ns on an HBT of a
+`cml2cmos`. A 2.5 ns stretch with self-heating off in every block ran cleanly and 15% faster, so
+every npn13G2 of the lane now runs without self-heating, and each block file says so. The devices
+carry at most a few mA at VCE under 1.5 V, and the thermal shift of VBE that this leaves out is
+not part of any figure yet.
