@@ -84,8 +84,8 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - serious
      - A CPU budget for each bench, 160 CPU minutes in all. The offset run is one transient of
        1.5 CPU minutes, and faults aim at short benches.
-     - The lane bench prints ``cpu_s``. The CPU time of each bench is taken from the sign-off run
-       named in the README.
+     - The lane bench prints ``cpu_s``. In the sign-off run named in the README a lane run took
+       2293 to 2710 CPU seconds, over its 15-minute budget, and the item is open.
    * - R10
      - Followers on 2.375 V reach 1.425 V at most, so the gm bases sit near 1.3 V, and series
        degeneration left 0.2 V for the tail. At ``ss_hot`` the steering VCE fell to 0.32 V.

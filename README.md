@@ -20,7 +20,28 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run `signoff run signoff/lane.toml` of commit b64de86,
+made by `.ci/run` in a clean clone on 2026-12-20. Every block ran as transistors from its schematic
+with estimated wire loads. No block is extracted yet. The run ended SIGNOFF OPEN, so it is not a
+sign-off, and every row that it did not meet stands in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, typical corner (`prbs_errors_typical`) | 0 | 0 | | | | met |
+| PRBS7 errors, every corner (`prbs_errors`) | 0 | 0 | 32 | 33 | no result | open |
+| bits compared (`prbs_bits`) | at least 508 | 386 | 502 | 515 | no result | open |
+| worst slice eye, mV (`id_eye`) | at least 60 | 200.4 | 120.4 | 124.9 | no result | open |
+| energy, pJ/bit (`energy`) | at most 18 | 14.79 | | | | met |
+| safe-area margin, mV (`safe_operating_area`) | at least 0 | -237.2 | -298.5 | -94.5 | no result | open |
+| transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3845 | 3310 | 3079 | met |
+| bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.77 | 5.23 | 5.00 | 6.39 | met |
+| channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 | | | | met |
+
+At tt the lane compared only 386 bits, because the Cherry-Hooper output offset settled within
+10 mV only at 29 ns, later than the simulated time allows for. The errors at ss_cold and ss_hot
+come with an open eye of 120 mV, so they arise behind the slices. At ff_cold ngspice's transient
+operating point fails. Each lane run took 2293 to 2710 CPU seconds. The model, the logic, the
+offset and overload benches and the drawn array are not built yet, so their rows were not measured.
 
 ## Using it
 

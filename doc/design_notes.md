@@ -116,3 +116,20 @@ block's HBTs turned off (`selft=0`) the lane ran on, but stopped at 7.77 ns on a
 every npn13G2 of the lane now runs without self-heating, and each block file says so. The devices
 carry at most a few mA at VCE under 1.5 V, and the thermal shift of VBE that this leaves out is
 not part of any figure yet.
+
+## Open failures of the first whole lane
+
+These failures were met in the sign-off run of commit b64de86 and are not mended yet:
+- At tt the Cherry-Hooper output offset settled within 10 mV only at 29 ns, so only 386 bits were
+  compared after settling against 508 wanted, with no error among them. The slow part is the DC
+  path of the DAC and its dummy, which the bench starts from an operating point of the front end.
+  The run must either last longer or the DAC reference must settle faster.
+- At ss_cold and ss_hot the slice eyes were open (120 and 125 mV) but the words held 32 and 33
+  errors, so the decisions are lost behind the slices, in the latches, demultiplexers, converters
+  or deserialisers.
+- At ff_cold ngspice's transient operating point fails with "timestep too small" before the run
+  starts.
+- The safe-area margin is negative at every corner that ran: -237 mV at tt at a CMFB load device,
+  and -94 mV at ss_hot on a drain-gate pair of a deserialiser flop, where a dynamic node is pushed
+  past its rail by clock coupling.
+- A lane run costs 2293 to 2710 CPU seconds, against the 15 CPU minutes that the plan budgets.
