@@ -246,7 +246,7 @@ def test_truncated_raw_fails(tmp_path):
 
 def test_garbled_raw_fails():
     with pytest.raises(lm.MeasureError, match="garbled"):
-        lm.read_raw(os.path.join(CASES, "garbled", "lane.raw"))
+        lm.read_raw(os.path.join(CASES, "garbled", "lane.raw.bad"))
 
 
 def test_unknown_vector_fails(tmp_path):
@@ -261,7 +261,7 @@ def test_bench_exits_without_figures(case, tmp_path):
     folder = tmp_path / case
     folder.mkdir()
     if case == "garbled":
-        with open(os.path.join(CASES, "garbled", "lane.raw"), "rb") as source:
+        with open(os.path.join(CASES, "garbled", "lane.raw.bad"), "rb") as source:
             (folder / "lane.raw").write_bytes(source.read())
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py"), "--measure-only",
