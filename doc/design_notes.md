@@ -133,3 +133,26 @@ These failures were met in the sign-off run of commit b64de86 and are not mended
   and -94 mV at ss_hot on a drain-gate pair of a deserialiser flop, where a dynamic node is pushed
   past its rail by clock coupling.
 - A lane run costs 2293 to 2710 CPU seconds, against the 15 CPU minutes that the plan budgets.
+
+## Back-end first cuts
+
+These were met in hand-run benches of the latch, demultiplexer, converter and deserialiser chain:
+- The latch's clock-follower sinks reached 1.58 V VCE at ff_cold. A 3 kohm collector resistor
+  brings them to 1.36 V.
+- The first `cml2cmos` had a resistor-tail NMOS pair with no headroom at ss_cold. A PMOS mirror
+  amplifier behind the divider then gave too little gain at +-50 mV, and a large PMOS pair made
+  200 ps edges through its Miller capacitance. The converter now has a small PMOS pair with diode
+  loads, a mirrored push-pull output, and 40 fF across the upper divider leg.
+- An NMOS StrongARM placed directly on the 20 kohm filter nodes of `dc_sense` kicked them by about
+  25 mV, so its decisions were not monotonic. A 0.2 divider ahead of the CMOS stages then
+  multiplied their offsets by five (about 7 uA input-referred). An HBT preamplifier now sits ahead
+  of the divider, and the trim current enters the filter nodes through HBT cascodes. The trim step
+  is 0.254 uA input-referred at tt.
+- A stacked NOR latch in `dc_sense` let a floating node rise to 1.41 V at ff_cold. A keeper-type
+  set-reset latch replaced it.
+- The four demultiplexers draw 15.8 mA against the 7 mA budget, because they use the slice latch
+  and its current. A lower-current bias line for them is not built yet.
+- In the chain bench at ss_hot, with the flop deserialiser, a shift clock on D135 left too little
+  hold time (2 wrong bits in 128), while D90 passed at tt, ss_hot and ff_cold. The lane's shift
+  clock rises at 360 ps after P0 and shows 159 to 189 ps of hold at the deserialiser inputs. So the
+  errors of the lane at ss_cold and ss_hot are not yet explained.
