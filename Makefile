@@ -6,20 +6,30 @@ RUN_DIR ?= build/lane
 STANDINS ?= all
 BITS ?= 508
 
-.PHONY: lane test behavioural-lane lane-dev
+.PHONY: help lane test behavioural-lane lane-dev channel frontend reset_release
 
-# Lane bench at one corner, as sign-off runs it
-lane:
+# List the targets
+help:
+	@echo "make targets (CORNER=tt|ss_cold|ss_hot|ff_cold where a bench has corners):"
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z_-]+):.*## (.*)/  \1\t\2/' | expand -t 22
+
+lane: ## transistor lane at one corner, through signoff sim
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
-# Own tests
-test:
+channel: ## optical-to-pad loss at 5 GHz
+	signoff sim signoff/lane.toml channel --corner tt
+
+frontend: ## front-end transimpedance and bandwidth at one corner
+	signoff sim signoff/lane.toml frontend --corner $(CORNER)
+
+reset_release: ## reset driver release time into its gate load
+	signoff sim signoff/lane.toml reset_release --corner $(CORNER)
+
+test: ## own tests (pytest)
 	$(PYTHON) -m pytest
 
-# Lane with every block behavioural
-behavioural-lane:
+behavioural-lane: ## lane with every block behavioural (development)
 	$(PYTHON) benches/lane.py --standins all --corner $(CORNER) --bits $(BITS) --dir $(RUN_DIR)/behavioural
 
-# Lane with some blocks behavioural, for instance STANDINS=deser4,dc_sense
-lane-dev:
+lane-dev: ## lane with some blocks behavioural, e.g. STANDINS=deser4,dc_sense (development)
 	$(PYTHON) benches/lane.py --standins $(STANDINS) --corner $(CORNER) --bits $(BITS) --dir $(RUN_DIR)/dev
