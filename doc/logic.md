@@ -1,0 +1,194 @@
+# Calibration logic
+
+The logic runs in one clock domain on W (`wclk`, 312.5 MHz from `clk2cmos`). It registers the
+lane's 32-bit word and the `dc_sense` decision on every W edge, trims `dc_sense` and the four
+slices with the light off, then holds the DC-cancellation DAC at 50% `dc_sense` ones while the
+link runs. It also checks PRBS7 on the words and widens them to 64 bits. The top module is
+`lane_logic` in `rtl/`, with one module a file and the constants in `lane_pkg`. Every register
+has an asynchronous reset, released on the second W edge after `rst_n` rises, and no clock is
+derived from a register.
+
+| Module | Function |
+|---|---|
+| `lane_logic` | top, input registers, status packing |
+| `reset_sync` | asserts the internal reset at once and releases it on W |
+| `sequencer` | bring-up states, time-outs, the trim codes, failure status |
+| `offset_cal` | successive approximation of one trim on 256-sample windows |
+| `dc_loop` | DAC code, one LSB a 256-cycle window toward 50% `dc_sense` ones |
+| `prbs7_checker` | self-synchronising lock, error count, loss of lock |
+| `gearbox` | 32 to 64 bits with a `word_valid` strobe |
+| `apb_regs` | APB3 slave, configuration registers and read-back |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `wclk` | in | 1 | W clock |
+| `rst_n` | in | 1 | reset, low active, asynchronous assertion |
+| `word` | in | 32 | lane word, bit 0 the oldest, bit b from slice b mod 4 |
+| `dc_sense` | in | 1 | `dc_sense` decision |
+| `bias_ready` | in | 1 | high once the bias lines are up (tie high where the lane has no such flag) |
+| `psel`, `penable`, `pwrite` | in | 1 each | APB3 control |
+| `paddr` | in | 8 | APB3 byte address |
+| `pwdata` | in | 32 | APB3 write data |
+| `prdata` | out | 32 | APB3 read data |
+| `pready` | out | 1 | always high, no wait states |
+| `pslverr` | out | 1 | unmapped address, or a write to `STATUS` |
+| `dac_code` | out | 8 | DC DAC code |
+| `sense_sign`, `sense_mag` | out | 1, 6 | `dc_sense` trim |
+| `trim_sign` | out | 4 | slice trim signs, bit k for slice k |
+| `trim_mag` | out | 24 | slice trim magnitudes, bits 6k+5 to 6k for slice k |
+| `word64` | out | 64 | two consecutive words, the older in bits 31:0 |
+| `word_valid` | out | 1 | high for one cycle on every second W edge when `word64` is new |
+| `prbs_lock` | out | 1 | PRBS7 checker locked |
+| `cal_done` | out | 1 | bring-up finished, DC loop running |
+| `cal_fail` | out | 1 | bring-up failed, cause in `STATUS` |
+
+## Codes
+
+The codes are static CMOS levels into the lane. Their directions come from the circuits and are
+stated once in `lane_pkg`.
+
+| Code | LSB, input-referred | Sign high |
+|---|---|---|
+| slice trim k | 0.5 uA, +-31.5 uA | sinks from the slice's p node and lowers its ones density |
+| `dc_sense` trim | about 0.254 uA at tt | sinks from the inn side and raises the `dc_sense` ones density |
+| DAC | 1 uA, 0 to 255 uA | (no sign) a higher code sinks more photocurrent and lowers the `dc_sense` ones density |
+
+`dc_sense` decides one while the photocurrent less the DAC current lies above its threshold.
+
+## Bring-up
+
+Writing `CONTROL` with `start` set clears every code, including the DAC, and starts the sequence.
+
+1. `BIAS_WAIT` waits until `bias_ready` has been high for `BIAS_WAIT` cycles.
+2. `SENSE_TRIM` trims `dc_sense` with the light off and the DAC at code 0.
+3. `SLICE_TRIM` trims slices 0 to 3 in turn under the same conditions.
+4. `DC_ACQUIRE` runs the DC loop with the light on until it lands inside its dead band, reverses,
+   or holds at an end stop. `cal_done` then rises.
+5. `DC_TRACK` keeps the loop running while `loop_enable` is set.
+
+With the default settings the bias wait and the trims take about 4,100 W cycles (13 us). The
+DAC then climbs one code a window of 256 cycles, so acquisition takes about 19,200 cycles to
+75 uA and 51,200 cycles (164 us) to 200 uA, both inside the default DC time-out of 131,072
+cycles.
+
+Each trim is a successive approximation on windows of exactly 256 samples. A slice contributes
+its eight bits of every word (b mod 4 = k), so its window lasts 32 cycles. `dc_sense` gives one
+decision a cycle, so its window lasts 256 cycles. Every window begins `SETTLE` + 1 cycles after
+the code changes. The rule is the following, and the offset bench replays it.
+
+1. At magnitude 0, a count above 128 selects the sign that lowers the density, and a count of
+   128 or less selects the other sign.
+2. The six magnitude bits are tried MSB first. A bit is kept when its count lies on the same
+   side of 128 as the count at magnitude 0.
+3. A trim that ends at magnitude 63 is at its end stop. The bring-up fails and names the unit.
+
+The trim truncates, so the offset left lies on the starting side and within one LSB, apart from
+the window's own noise. With 0.8 uA rms of slice noise, a 256-sample window places the 50%
+point to about 0.063 uA rms.
+
+The DC loop counts the `dc_sense` ones in every window of 256 cycles. Above 128 plus the dead
+band it raises the DAC code by one, below 128 less the dead band it lowers it, and inside the
+band it holds. A DAC that would step past code 0 or 255 stays there and sets its end-stop flag
+in `STATUS`, which is a report and never a failure.
+
+## PRBS7 checker
+
+The checker predicts every bit from the stream itself (b[n] = b[n-6] xor b[n-7]) and locks on a
+word whose 32 predictions all hold. A run of seven zeros satisfies that recursion but never
+occurs in PRBS7, so it counts as a fault and a dead stream never locks. Once locked, the checker
+compares the words with its own generator, so every wrong bit is counted once. It drops lock when
+the last four words (128 bits) hold 8 errors or more, and hunts again. `PRBS_ERRORS` saturates
+at 65535.
+
+## Registers
+
+Addresses are byte addresses of 32-bit registers. Writes to the codes are taken at any time but
+are overwritten by a running calibration or DC loop unless `force_codes` is set.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | `CONTROL` | read, write | 0 | 0 `start` (pulse, reads 0), 1 `loop_enable`, 2 `force_codes`, 3 clear the PRBS count (pulse, reads 0) |
+| 0x04 | `STATUS` | read | 0 | see below |
+| 0x08 | `DAC` | read, write | 0 | 7:0 DAC code |
+| 0x0C | `SENSE_TRIM` | read, write | 0 | 6 sign, 5:0 magnitude |
+| 0x10 to 0x1C | `TRIM0` to `TRIM3` | read, write | 0 | 6 sign, 5:0 magnitude |
+| 0x20 | `PRBS_ERRORS` | read, a write clears | 0 | 15:0 errors counted in lock |
+| 0x24 | `SETTLE` | read, write | 32 | 7:0 settling cycles before every trim window |
+| 0x28 | `BIAS_WAIT` | read, write | 256 | 15:0 cycles of `bias_ready` before the trims |
+| 0x2C | `TIMEOUT_BIAS` | read, write | 4096 | 23:0 cycles allowed in `BIAS_WAIT` |
+| 0x30 | `TIMEOUT_SENSE` | read, write | 4096 | 23:0 cycles allowed for the `dc_sense` trim |
+| 0x34 | `TIMEOUT_SLICE` | read, write | 4096 | 23:0 cycles allowed for each slice trim |
+| 0x38 | `TIMEOUT_DC` | read, write | 131072 | 23:0 cycles allowed in `DC_ACQUIRE` |
+| 0x3C | `DEAD_BAND` | read, write | 4 | 6:0 counts either side of 128 |
+
+| `STATUS` bits | Field | Meaning |
+|---|---|---|
+| 2:0 | `state` | 0 `IDLE`, 1 `BIAS_WAIT`, 2 `SENSE_TRIM`, 3 `SLICE_TRIM`, 4 `DC_ACQUIRE`, 5 `DC_TRACK`, 6 `FAIL` |
+| 6:4 | `unit` | the unit in work or the one that failed (0 to 3 slice, 4 `dc_sense`, 5 bias wait, 6 DC loop) |
+| 8 | `done` | bring-up finished |
+| 9 | `fail` | bring-up failed |
+| 11:10 | `cause` | 0 none, 1 trim at its end stop, 2 time-out |
+| 12 | `timed_out` | a waiting state reached its time-out |
+| 13 | `dac_low_stop` | the DC loop wants a code below 0 |
+| 14 | `dac_high_stop` | the DC loop wants a code above 255 |
+| 15 | `prbs_lock` | PRBS7 checker locked |
+
+## Special cases
+
+A time-out in `BIAS_WAIT`, `SENSE_TRIM` or `SLICE_TRIM` fails the bring-up with cause 2 and names
+the unit. A time-out in `DC_ACQUIRE` only sets `timed_out`, and the loop goes on tracking. A
+failure holds until the next `start`. Setting `force_codes` sends the sequencer to `IDLE` and
+stops the DC loop, so the codes change only by register writes, and `start` is ignored until it
+is cleared. Asserting `rst_n` at any time returns every code and register to its reset value at
+once.
+
+## Benches
+
+| Make target | What it runs |
+|---|---|
+| `make logic` | the cocotb bench (`benches/logic.py`) in Icarus around the word-level model `model/stream.py` |
+| `make reset` | the reset test (`benches/reset.py`) in plain Icarus |
+| `make lint` | Verilator `--lint-only -Wall` and Yosys `read_slang` on the RTL |
+| `make training-trace` | draws `doc/training_trace.png` from the trace of the last logic run |
+
+The model turns PRBS7 at a given average and OMA into slice decisions with per-slice offsets
+drawn from a fixed seed, gains, trim currents and 0.8 uA rms of Gaussian noise. It turns the same
+current, less the DAC, into `dc_sense` decisions through a 20 ns low-pass, with its own offset,
+trim and noise. The offset spreads (5 uA rms for a slice, 3 uA rms for `dc_sense`) and the
+`dc_sense` noise (0.1 uA rms) are assumed until the offset bench measures them. The model answers a block of 8 words at the codes read
+before it, so `SETTLE` must stay above 9 cycles in the bench.
+
+The lane bench gets its codes from `benches/calibrate.py --params FILE.json --out codes.json`,
+which runs the same bring-up with the corner's model parameters and writes `dac`, `trim` and
+`sense`. It exits with 1 on a calibration failure or time-out and with 2 when it cannot run.
+
+The logic bench runs these cases, each checking itself.
+
+| Case | Checks |
+|---|---|
+| `dark_calibration`, seeds 1 to 4 | every residual within one LSB plus three window resolutions (0.69 uA for a slice, 0.28 uA for `dc_sense`), pins equal to registers |
+| `offset_beyond_trim_range`, slice 2 at +40 uA and `dc_sense` at -20 uA | failure with cause end stop naming the unit, trim at 63 with the right sign |
+| `timeout`, one a waiting state | time-out within its limit, failure naming the unit, or tracking going on after `DC_ACQUIRE` |
+| `dc_tracking` at 20, 75 and 200 uA (OMA two thirds of the average) | whole bring-up, DAC within 2 codes of the loop's target (mean photocurrent plus the `dc_sense` residual) for 8 windows, PRBS lock with no error |
+| `power_step` | 100 uA and 50 uApp down by 10%, the DAC follows within 14 windows, no PRBS error |
+| `slow_drift` | 75 to 90 uA and back at 0.25 uA a window, DAC within 2.5 codes, no PRBS error |
+| `dac_end_stop` | 200 uA and 400 uApp held, then 270 uA: the DAC stops at 255 with its flag and no failure, and the flag clears on return |
+| `prbs_lock_errors_relock` | 10 injected errors counted as 10, 7 errors in 128 bits hold lock, 8 drop it, relock, count cleared |
+| `prbs_dead_stream` | no lock on a stuck-at-zero stream, and a locked checker drops and stays unlocked |
+| `gearbox` | `word64` pairs consecutive words, the older in bits 31:0, one strobe every two cycles |
+| `registers` | reset values, two patterns in every writable register, forced codes at the pins, `start` ignored while forced, `STATUS` write and unmapped address refused |
+| `reset_during_calibration` | reset in the slice 2 trim clears every code and register, then a new bring-up passes |
+
+## Results
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/lane.toml logic --corner tt`, 2026-12-20 | failures = 0, cases = 21, cpu_s = 101.7 |
+| `signoff sim signoff/lane.toml reset --corner tt`, 2026-12-20 | unknown_bits = 0, checked_bits = 145, cpu_s = 1.7 |
+
+The bring-up trace of the 75 uA case is drawn below. The trims settle within the first 13 us in
+the dark, and the DAC then climbs to the photocurrent once the light arrives.
+
+![Training trace](training_trace.png)
