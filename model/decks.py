@@ -1,0 +1,526 @@
+"""Block benches of the link model"""
+
+import os
+import re
+import subprocess
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+UI_PS = 100
+CYCLE_PS = 400
+
+# bench timing in ps, as in the lane bench: P0 rises first at FIRST_EDGE at the pins
+FIRST_EDGE = 450
+CLOCK_EDGE = 25 / 0.6
+LIGHT_EDGE = 20
+
+# light in mW at 0.5 A/W: 50 uA zero level, 100 uA one level, the DAC cancelling the 75 uA average
+LIGHT_ZERO = 0.1
+LIGHT_ONE = 0.2
+DAC_CODE = 75
+
+# pulse train: a pulse every PULSE_SPACING UI, so consecutive pulses land on consecutive slices
+# A slice whose reset leaves part of its last sample repeats the pulse four and eight UI later, so the
+# cursors run to +9, and the four windows between pulses give the baseline.
+PULSE_SPACING = 17
+FIRST_PULSE_BIT = 60
+BASELINE_BITS = 24
+TAIL_BITS = 20
+PRECURSORS = 3
+POSTCURSORS = 9
+
+# integrating node held at its end-of-window level in the noise bench
+NODE_BELOW_VCC = 0.35
+
+CORNERS = {
+    "tt": dict(process="tt", res="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
+    "ss_cold": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
+    "ss_hot": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
+    "ff_cold": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
+}
+
+# steer phase of each slice, whose falling difference closes the window
+STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
+
+# blocks of the lane that the pulse bench keeps; the back end past the latches is left out
+PULSE_CELLS = {"bias", "frontend", "clk_buf", "gm_stage", "cmfb", "id_array", "rst_drv", "trim_dac",
+               "cml_latch", "dc_sense"}
+
+
+class BenchError(Exception):
+    pass
+
+
+# Corner and header
+def corner_from_environment():
+    """Corner of a signoff run, or None outside signoff."""
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        return None
+    try:
+        return dict(name=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(os.environ["SIGNOFF_TEMP"]),
+                    vdd=float(os.environ["SIGNOFF_VDD"]), vcc=float(os.environ["SIGNOFF_VCC"]),
+                    header=os.environ["SIGNOFF_HEADER"], netlists=[os.environ["SIGNOFF_NETLIST"]])
+    except KeyError as missing:
+        raise BenchError(f"signoff left {missing} unset")
+
+
+def corner_by_name(name, folder):
+    """Corner of a hand run: writes the kit's corner libraries into folder/header.spice."""
+    if name not in CORNERS:
+        raise BenchError(f"unknown corner {name}")
+    corner = CORNERS[name]
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    models = os.path.join(pdk, "libs.tech", "ngspice", "models")
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{corner['res']}",
+        f".lib {models}/cornerCAP.lib cap_{corner['res']}",
+        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
+    ]
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    cells = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in lane_cells()]
+    return dict(name=name, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=header,
+                netlists=cells)
+
+
+def lane_cells():
+    with open(os.path.join(ROOT, "signoff", "lane.toml"), "rb") as handle:
+        return list(tomllib.load(handle)["library"]["cells"])
+
+
+def write_spiceinit(folder):
+    """ngspice start-up file of a run folder, unless signoff left one there."""
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        return
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def parent_files():
+    files = [os.path.join(ROOT, "circuits", "frontend.spice"), os.path.join(ROOT, "benches", "far_end.spice")]
+    for path in files:
+        if not os.path.exists(path):
+            raise BenchError(f"{os.path.relpath(path, ROOT)} is missing")
+    return files
+
+
+# Core of the lane
+def logical_lines(path):
+    lines = []
+    with open(path, errors="replace") as handle:
+        for raw in handle:
+            line = raw.split(";")[0].rstrip()
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if stripped.startswith("+") and lines:
+                lines[-1] += " " + stripped[1:].strip()
+                continue
+            lines.append(stripped)
+    return lines
+
+
+def lane_instances():
+    """Ports of rx_lane and its instances as (name, nodes, cell, line)."""
+    path = os.path.join(ROOT, "circuits", "rx_lane.spice")
+    if not os.path.exists(path):
+        raise BenchError("circuits/rx_lane.spice is missing")
+    lines = logical_lines(path)
+    heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt rx_lane")]
+    if not heads:
+        raise BenchError("circuits/rx_lane.spice does not define rx_lane")
+    start = heads[0]
+    ports = [name.lower() for name in lines[start].split()[2:]]
+    instances = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        fields = line.lower().split()
+        if not fields[0].startswith("x"):
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        instances.append((fields[0], nodes[:-1], nodes[-1], line))
+    return ports, instances
+
+
+def core_subckt(keep=PULSE_CELLS, tied=None):
+    """The receive lane's own instances of the kept blocks as subcircuit model_core, with the lane's node
+    names, so that port changes made in rx_lane carry over. Clock buffers stay only where a kept block
+    uses their outputs. Returns the text and the port list."""
+    ports, instances = lane_instances()
+
+    # keep clock buffers that drive a kept block
+    kept = [item for item in instances if item[2] in keep and item[2] != "clk_buf"]
+    used = {node for item in kept for node in item[1]}
+    kept += [item for item in instances if item[2] == "clk_buf" and "clk_buf" in keep and set(item[1][2:4]) & used]
+    kept.sort(key=instances.index)
+
+    tied = dict(tied or {})
+    body = []
+    nodes = set()
+    for name, instance_nodes, cell, line in kept:
+        mapped = [tied.get(node, node) for node in instance_nodes]
+        nodes.update(mapped)
+        params = [field for field in line.split()[1:] if "=" in field]
+        body.append(" ".join([name] + mapped + [cell] + params))
+    core_ports = [port for port in ports if port in nodes]
+    text = "\n".join([".subckt model_core " + " ".join(core_ports)] + body + [".ends model_core"])
+    return text, core_ports
+
+
+# Stimulus
+def clock_source(name, node, period, rise, vlow, vhigh):
+    """A 50 ohm source pair of one clock phase, starting at its time-zero levels; rise is a mid-edge in ps."""
+    lines = []
+    phase = rise % period
+    high_at_zero = phase >= period / 2
+    first = (phase + period / 2) % period if high_at_zero else phase
+    delay = first - CLOCK_EDGE / 2
+    if delay < 0:
+        high_at_zero = not high_at_zero
+        delay += period / 2
+    width = period / 2 - CLOCK_EDGE
+    for side, inverted in (("p", False), ("n", True)):
+        start, other = (vhigh, vlow) if high_at_zero != inverted else (vlow, vhigh)
+        lines.append(f"v{name}{side} {node}{side}_src 0 pulse({start} {other} {delay:.3f}p {CLOCK_EDGE:.3f}p "
+                     f"{CLOCK_EDGE:.3f}p {width:.3f}p {period}p)")
+        lines.append(f"r{name}{side} {node}{side}_src {node}{side} 50")
+    return lines
+
+
+def clear_of_clock_corners(time, distance=3.0):
+    """A light corner within a picosecond of a clock ramp's corner, or on it, stops the transient with
+    'timestep too small' (tt, skew 90 ps), so such a corner is moved to distance ps from it."""
+    for phase in (FIRST_EDGE - CLOCK_EDGE / 2, FIRST_EDGE + CLOCK_EDGE / 2):
+        nearest = phase + UI_PS * round((time - phase) / UI_PS)
+        if abs(time - nearest) < distance:
+            return nearest - distance if time < nearest else nearest + distance
+    return time
+
+
+def pulse_light(pulses):
+    """PWL light: zero level with a 100 ps one for each (bit, skew_ps), the bit's edge at
+    FIRST_EDGE + 100 bit - skew at the pins."""
+    points = [(0.0, LIGHT_ZERO)]
+    for bit, skew in sorted(pulses, key=lambda item: item[0] * UI_PS - item[1]):
+        rise = FIRST_EDGE + UI_PS * bit - skew
+        if rise - LIGHT_EDGE / 2 <= points[-1][0]:
+            raise BenchError("light pulses overlap or start before time zero")
+        corners = [(rise - LIGHT_EDGE / 2, LIGHT_ZERO), (rise + LIGHT_EDGE / 2, LIGHT_ONE),
+                   (rise + UI_PS - LIGHT_EDGE / 2, LIGHT_ONE), (rise + UI_PS + LIGHT_EDGE / 2, LIGHT_ZERO)]
+        points += [(clear_of_clock_corners(t), v) for t, v in corners]
+    return "vlight light 0 pwl(" + " ".join(f"{t:.3f}p {v:.4f}" for t, v in points) + ")"
+
+
+def pulse_plan(skews, spacing=PULSE_SPACING, first=FIRST_PULSE_BIT):
+    """Four pulses for each skew, on bits of all four residues mod 4, spacing UI apart."""
+    pulses = []
+    bit = first
+    for skew in skews:
+        for _ in range(4):
+            pulses.append((bit, float(skew)))
+            bit += spacing
+    return pulses
+
+
+# Decks
+def supply_lines(corner):
+    return [
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']} vcc={corner['vcc']}",
+        "vvcc vcc_supply 0 {vcc}",
+        "vvdd vdd_supply 0 {vdd}",
+        "iref vcc_supply iref 100u",
+        "rref vcc_supply iref 1meg",
+    ]
+
+
+def dac_nodes(code=DAC_CODE):
+    return ["vdd_supply" if (code >> i) & 1 else "0" for i in range(7, -1, -1)]
+
+
+def core_connections(core_ports):
+    """Top-level node of every model_core port: bench clocks, codes at their levels, trims at code 0."""
+    dac = dict(zip([f"dac{i}" for i in range(7, -1, -1)], dac_nodes()))
+    connections = []
+    for port in core_ports:
+        if port in ("vcc",):
+            connections.append("vcc_supply")
+        elif port == "vdd":
+            connections.append("vdd_supply")
+        elif port == "vss":
+            connections.append("0")
+        elif port in dac:
+            connections.append(dac[port])
+        elif port.startswith("trim") or port.startswith("sense"):
+            connections.append("0")
+        else:
+            connections.append(port)
+    return connections
+
+
+def prelude_deck(corner, files, light):
+    """Operating point of the bias and the front end alone, whose node voltages start the transient."""
+    lines = ["* Model bench front-end starting point", f".include {corner['header']}"]
+    lines += [f".include {path}" for path in files]
+    lines += supply_lines(corner) + [
+        f"vlight light 0 {light}",
+        "xfar light pad vcc_supply 0 far_end",
+        "vdark dark 0 0",
+        "xfardummy dark dummy vcc_supply 0 far_end",
+        "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
+        f"xfront pad dummy chp chn {' '.join(dac_nodes())} vcc_supply vdd_supply 0 ib0 frontend",
+        ".control", "op", "wrnodev prelude.ic", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def prelude_conditions(folder, corner, files, light):
+    deck = os.path.join(folder, "prelude.sp")
+    with open(deck, "w") as handle:
+        handle.write(prelude_deck(corner, files, light))
+    result = os.path.join(folder, "prelude.ic")
+    if os.path.exists(result):
+        os.remove(result)
+    run_ngspice(folder, deck, os.path.join(folder, "prelude.log"))
+    if not os.path.exists(result):
+        raise BenchError(f"the front-end operating point failed, see {folder}/prelude.log")
+    moved = {"xbias": "xcore.xbias", "xfront": "xcore.xfront", "chp": "xcore.chp", "chn": "xcore.chn"}
+    moved.update({f"ib{k}": f"xcore.ib{k}" for k in range(8)})
+    conditions = []
+    with open(result) as handle:
+        for line in handle:
+            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+            if not match:
+                continue
+            node, value = match.group(1), match.group(2)
+            if node in ("vcc_supply", "vdd_supply", "light", "dark", "iref") or node.startswith("xfar"):
+                continue
+            head, dot, rest = node.partition(".")
+            if head not in moved:
+                continue
+            conditions.append(f".ic v({moved[head]}{dot}{rest})={value}")
+    if len(conditions) < 10:
+        raise BenchError(f"the front-end operating point gave only {len(conditions)} node voltages")
+    return conditions
+
+
+def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions):
+    vcc = corner["vcc"]
+    high = f"{vcc + 0.1:.4f}"
+    low = f"{vcc - 0.7:.4f}"
+    lines = ["* Model bench pulse response", f".include {corner['header']}"]
+    lines += [f".include {path}" for path in files]
+    lines += ["", core_text, ""]
+    lines += supply_lines(corner) + [
+        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
+        "",
+        "* light and the dark dummy",
+        pulse_light(pulses),
+        "xfar light pad vcc_supply 0 far_end",
+        "vdark dark 0 0",
+        "xfardummy dark dummy vcc_supply 0 far_end",
+        "",
+        "* clocks",
+    ]
+    for theta in (0, 90, 180, 270):
+        lines += clock_source(f"p{theta}", f"p{theta}", CYCLE_PS, FIRST_EDGE + UI_PS * theta // 90, low, high)
+    lines += [
+        "",
+        "* start from slices 0 and 1 in reset, 3 half way through its window and 2 holding",
+        f".ic v(xcore.s0p)={vcc} v(xcore.s0n)={vcc} v(xcore.s1p)={vcc} v(xcore.s1n)={vcc}",
+        f".ic v(xcore.s3p)={vcc - 0.17:.3f} v(xcore.s3n)={vcc - 0.17:.3f} "
+        f"v(xcore.s2p)={vcc - 0.35:.3f} v(xcore.s2n)={vcc - 0.35:.3f}",
+    ] + conditions + [
+        "",
+        "xcore " + " ".join(core_connections(core_ports)) + " model_core",
+        "",
+        f".tran 5p {stop_ps:.0f}p",
+        ".save " + " ".join(f"v({node})" for node in pulse_vectors()),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_vectors():
+    names = [f"xcore.s{k}{side}" for k in range(4) for side in "pn"]
+    names += [f"xcore.{node}" for node in ("k270p", "k270n", "k180p", "k180n", "k0p", "k0n", "k90p", "k90n",
+                                             "chp", "chn", "cmfba", "cmfbb")]
+    names += [f"xcore.rst{k}" for k in range(4)]
+    return names
+
+
+# Running
+def run_ngspice(folder, deck, log_path, raw_path=None):
+    command = ["ngspice", "-b"] + (["-r", raw_path] if raw_path else []) + [deck]
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path, errors="replace") as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}:\n" + text[-1500:])
+    lowered = text.lower()
+    for marker in ("timestep too small", "simulation(s) aborted", "doanalyses: ", "fatal error",
+                   "error on line", "unknown subckt", "could not find a valid"):
+        if marker in lowered:
+            raise BenchError(f"ngspice reported '{marker}', see {log_path}")
+    return text
+
+
+# Noise bench
+def subckt_ports(files, cell):
+    for path in files:
+        for line in logical_lines(path):
+            fields = line.lower().split()
+            if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+                return [field for field in fields[2:] if "=" not in field and field != "params:"]
+    raise BenchError(f"no netlist defines {cell}")
+
+
+def static_clocks(instances, gm_ports):
+    """Pin level of each phase buffer's inp (True high) that steers each gm stage into its slice a with
+    the enable of a dump path, if any, on that slice too."""
+    buffers = {item[1][2]: (item[0], True) for item in instances if item[2] == "clk_buf"}
+    buffers.update({item[1][3]: (item[0], False) for item in instances if item[2] == "clk_buf"})
+    wanted = {"cka": True, "ckb": False, "ena": True, "enb": False}
+    levels = {}
+    for name, nodes, cell, _ in instances:
+        if cell != "gm_stage":
+            continue
+        mapping = dict(zip(gm_ports, nodes))
+        for port, high in wanted.items():
+            if port not in mapping:
+                continue
+            if mapping[port] not in buffers:
+                raise BenchError(f"{name}.{port} is not driven by a phase buffer")
+            buffer, is_outp = buffers[mapping[port]]
+            level = high == is_outp
+            if levels.setdefault(buffer, level) != level:
+                raise BenchError(f"{name} needs {buffer} both high and low to steer into one slice")
+    return levels
+
+
+def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
+    """The lane's front end, dc_sense load and both gm stages at the average light, each gm steered into
+    slice 0 or 1, whose nodes are held at their end-of-window level through ammeters, so that the
+    analyses see the short-circuit output current. Slice 2 keeps its real loads for the node
+    capacitance, and a spare latch in track mode gives the latch input noise."""
+    vcc = corner["vcc"]
+    node = vcc - NODE_BELOW_VCC
+    high = f"{vcc + 0.1:.4f}"
+    low = f"{vcc - 0.7:.4f}"
+    ports, instances = lane_instances()
+    gm_ports = subckt_ports(files, "gm_stage")
+    levels = static_clocks(instances, gm_ports)
+
+    # the lane's own instances, with open reset switches, codes at zero and the CMFB outputs left open
+    renamed = {"vcc": "vcc_supply", "vdd": "vdd_supply", "vss": "0", "wclk": "0"}
+    renamed.update({f"rst{k}": "vcc_supply" for k in range(4)})
+    renamed.update(dict(zip([f"dac{i}" for i in range(7, -1, -1)], dac_nodes())))
+    keep = {"bias", "frontend", "dc_sense", "gm_stage", "id_array", "cmfb"}
+    slices = {"xtrim0", "xtrim1", "xtrim2", "xlatch0", "xlatch1", "xlatch2"}
+    body = []
+    used_buffers = set()
+    for name, nodes, cell, line in instances:
+        if cell not in keep and name not in slices:
+            continue
+        mapped = []
+        for node_name in nodes:
+            if node_name.startswith("trim") or node_name.startswith("sense"):
+                mapped.append("0")
+            elif cell == "cmfb" and node_name in ("cmfba", "cmfbb"):
+                mapped.append(f"{node_name}_open")
+            else:
+                mapped.append(renamed.get(node_name, node_name))
+        params = [field for field in line.split()[1:] if "=" in field]
+        body.append(" ".join([name] + mapped + [cell] + params))
+        used_buffers.update(node_name for node_name in nodes if node_name.startswith("k"))
+    clocks = []
+    for name, nodes, cell, line in instances:
+        if cell != "clk_buf" or not set(nodes[2:4]) & used_buffers:
+            continue
+        pin_high = levels.get(name, True)
+        plus, minus = (high, low) if pin_high else (low, high)
+        clocks += [f"v{nodes[0]} {nodes[0]}_src 0 {plus}", f"r{nodes[0]} {nodes[0]}_src {nodes[0]} 50",
+                   f"v{nodes[1]} {nodes[1]}_src 0 {minus}", f"r{nodes[1]} {nodes[1]}_src {nodes[1]} 50",
+                   " ".join([name] + [renamed.get(n, n) for n in nodes] + [cell])]
+
+    # the spare latch tracks on the first phase buffer output that sits high
+    spare = None
+    for name, nodes, cell, line in instances:
+        if cell == "clk_buf" and name in levels:
+            spare = (nodes[2], nodes[3]) if levels[name] else (nodes[3], nodes[2])
+            break
+    if spare is None:
+        raise BenchError("no static phase for the spare latch")
+
+    lines = ["* Model bench noise", f".include {corner['header']}"]
+    lines += [f".include {path}" for path in files]
+    lines += supply_lines(corner) + [
+        "",
+        "* light at the average, ac 1 mW for the gain",
+        f"vlight light 0 dc {light} ac 1",
+        "xfar light pad vcc_supply 0 far_end",
+        "vdark dark 0 0",
+        "xfardummy dark dummy vcc_supply 0 far_end",
+        "",
+        "* static phases: gm A into slice 0, gm B into slice 1",
+    ] + clocks + [
+        "",
+        "* lane blocks, the CMFB lines held at their working values from the pulse run",
+    ] + body + [
+        f"vcmfba cmfba 0 {cmfb_lines[0]:.5f}",
+        f"vcmfbb cmfbb 0 {cmfb_lines[1]:.5f}",
+        "",
+        "* ammeters into the held nodes, and their difference in volts per ampere",
+        f"vnode held 0 {node:.4f}",
+        "vam0p s0p held 0",
+        "vam0n s0n held 0",
+        "vam1p s1p held 0",
+        "vam1n s1n held 0",
+        "hout0 out0 0 vam0p 1",
+        "hneg0 out0neg 0 vam0n 1",
+        "hout1 out1 0 vam1p 1",
+        "hneg1 out1neg 0 vam1n 1",
+        "",
+        "* slice 2 and 3 nodes fed through chokes, slice 2 probed with 1 A ac",
+        "lfeed2p held s2p 1",
+        "lfeed2n held s2n 1",
+        "lfeed3p held s3p 1",
+        "lfeed3n held s3n 1",
+        "iprobe 0 s2p dc 0 ac 1",
+        "",
+        "* spare latch with inputs held, driven differentially for its gain",
+        f"vlatchp latchp 0 dc {node:.4f} ac 0.5",
+        f"vlatchn latchn 0 dc {node:.4f} ac 0.5 180",
+        f"xlatchspare latchp latchn {spare[0]} {spare[1]} lsp lsn vcc_supply 0 ib2 cml_latch",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "wrdata operating.txt v(chp) v(chn) v(s2p) i(vam0p) i(vam0n) i(vam1p) i(vam1n)",
+        "noise v(out0,out0neg) vlight dec 20 1meg 100g",
+        "setplot noise1",
+        "wrdata noise_slice0.txt onoise_spectrum",
+        "noise v(out1,out1neg) vlight dec 20 1meg 100g",
+        "setplot noise3",
+        "wrdata noise_slice1.txt onoise_spectrum",
+        "noise v(lsp,lsn) vlatchp dec 20 1meg 100g",
+        "setplot noise5",
+        "wrdata noise_latch.txt onoise_spectrum",
+        "ac dec 20 1meg 100g",
+        "wrdata gain.txt vr(out0) vi(out0) vr(out0neg) vi(out0neg) vr(out1) vi(out1) vr(out1neg) vi(out1neg) "
+        "vr(s2p) vi(s2p) vr(lsp) vi(lsp) vr(lsn) vi(lsn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,68 @@
+"""Model parameters at the lane's own phase"""
+
+import numpy as np
+
+from model import decks, link, pulse, runs
+
+
+def corner_settings(corner, header):
+    """Corner as a dict with temp, vdd and vcc, from a name or from the lane bench's own dict."""
+    if isinstance(corner, str):
+        if corner not in decks.CORNERS:
+            raise decks.BenchError(f"unknown corner {corner}")
+        settings = dict(decks.CORNERS[corner], name=corner)
+    else:
+        settings = dict(corner)
+    for key in ("temp", "vdd", "vcc"):
+        if key not in settings:
+            raise decks.BenchError(f"corner lacks {key}")
+    settings["header"] = header
+    settings.setdefault("name", "?")
+    return settings
+
+
+def prepare(folder, header, netlists, corner, skew_ps, report=print):
+    """Runs four pulses at the lane's skew and the noise bench, and returns the model's noiseless worst
+    PRBS7 eye in mV at that skew with the parameters of the logic's word-level model.
+
+    folder: run folder; header: model header (the lane's $SIGNOFF_HEADER or its own); netlists: block
+    files ($SIGNOFF_NETLIST or circuits/*.spice); corner: name or dict with temp, vdd, vcc; skew_ps: ps
+    by which the light leads the clock grid, as in the lane bench.
+
+    Returned keys: eye_mv, slice_eye_mv (per slice), gain_mv_per_ua (per slice, steady input),
+    offset_ua (per slice: the slice voltage at the average input, referred to the input through its
+    gain), noise_ua (rms, input-referred), noise_mv (rms at the slice), cursors_mv (per slice, j from
+    -3 to 5), skew_ps."""
+    folder = runs.prepare_folder(folder)
+    settings = corner_settings(corner, header)
+    settings["netlists"] = list(netlists)
+
+    samples, pulses, lines, window = runs.pulse_run(folder, settings, [float(skew_ps)], name="lane_pulse",
+                                                    report=report)
+    levels, drifts = pulse.baselines(samples, pulses)
+    cursor_index, cursors = pulse.fixed_cursors(samples, pulses, levels)
+    main = int(np.nonzero(cursor_index == 0)[0][0])
+    for k in range(4):
+        if abs(drifts[k]) > pulse.DRIFT_LIMIT * abs(cursors[k][main]):
+            raise pulse.PulseError(f"slice {k}: the baseline moved {drifts[k] * 1000:.1f} mV during the run")
+    figures = runs.noise_run(folder, settings, lines, window, report=report)
+
+    # PRBS7 eye and steady-input gain of each slice
+    eyes = [link.prbs7_eye(cursors[k], main) for k in range(4)]
+    gains = [cursors[k].sum() / link.PULSE_UA for k in range(4)]
+    if min(gains) <= 0:
+        raise pulse.PulseError("a slice shows no gain for a steady input")
+    middle = np.mean([bit for bit, _ in pulses])
+    offsets = [(levels(k, middle) + 0.5 * cursors[k].sum()) / gains[k] for k in range(4)]
+    noise_v = figures["total_v"]
+    return dict(
+        eye_mv=float(min(eyes) * 1000),
+        slice_eye_mv=[float(e * 1000) for e in eyes],
+        gain_mv_per_ua=[float(g * 1000) for g in gains],
+        offset_ua=[float(o) for o in offsets],
+        noise_ua=float(noise_v / min(gains)),
+        noise_mv=float(noise_v * 1000),
+        cursors_mv=[[float(c * 1000) for c in cursors[k]] for k in range(4)],
+        skew_ps=float(skew_ps),
+    )
+

@@ -1,0 +1,347 @@
+"""Link model: tail, eye, window noise, scaling and bad inputs"""
+
+import os
+import shutil
+import stat
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import decks, link, noise, pulse, runs  # noqa: E402
+from model.link import lm  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+
+
+def first_order_response(tau_ps, window_ps=100.0, width_ps=100.0):
+    """g(delta) of a rectangular current pulse through a first-order low-pass, integrated over the window
+    that ends delta after the pulse starts, in units of the pulse current x 1 ps / C."""
+
+    def ramp_integral(t):
+        t = np.maximum(t, 0.0)
+        if tau_ps == 0:
+            return t
+        return t - tau_ps * (1 - np.exp(-t / tau_ps))
+
+    def g(delta):
+        delta = np.asarray(delta, dtype=float)
+        step = lambda t: ramp_integral(t) - ramp_integral(t - window_ps)  # noqa: E731
+        return step(delta) - step(delta - width_ps)
+
+    return g
+
+
+def response_from(g, deltas, slices=(0, 1, 2, 3), scales=None):
+    scales = scales or {k: 1.0 for k in slices}
+    points = {k: (np.asarray(deltas, dtype=float), scales[k] * g(deltas)) for k in slices}
+    return pulse.PulseResponse(points)
+
+
+# Gaussian tail
+def test_tail_at_q_7_03_is_1e_12():
+    rate = float(link.gaussian_tail(7.03))
+    print(f"Q(7.03) = {rate:.4e}")
+    assert rate == pytest.approx(1.0327e-12, rel=1e-3)
+    assert np.log10(rate) == pytest.approx(-12.0, rel=0.02)
+    assert float(link.log10_gaussian_tail(7.03)) == pytest.approx(np.log10(rate), abs=1e-6)
+
+
+def test_log_tail_holds_far_beyond_underflow():
+    deep = float(link.log10_gaussian_tail(40.0))
+    print("log10 Q(40) =", deep)
+    # asymptotic series of the tail, phi(q) / q x (1 - 1 / q^2)
+    series = -40.0 ** 2 / 2 / np.log(10) - np.log10(40.0 * np.sqrt(2 * np.pi)) + np.log10(1 - 1 / 40.0 ** 2)
+    assert deep == pytest.approx(series, abs=1e-3)
+    assert float(link.log10_gaussian_tail(3.0)) == pytest.approx(np.log10(1.3499e-3), abs=1e-3)
+
+
+# Peak-distortion eye
+def test_peak_distortion_eye_of_known_cursors():
+    cursors = [0.05, -0.02, 1.0, 0.3, -0.1]
+    one, zero, _, _ = link.worst_levels(cursors, 2)
+    eye = link.peak_distortion_eye(cursors, 2)
+    print(f"one {one:.3f}, zero {zero:.3f}, eye {eye:.3f}")
+    assert one == pytest.approx(0.88)
+    assert zero == pytest.approx(0.35)
+    assert eye == pytest.approx(0.53)
+    assert link.peak_distortion_eye(cursors, 3) == pytest.approx(0.3 - 1.17)
+
+
+def brute_prbs7_eye(cursors, main):
+    bits = lm.prbs7(3 * 127)
+    ones, zeros = [], []
+    for m in range(127, 254):
+        level = sum(c * bits[m - (i - main)] for i, c in enumerate(cursors))
+        (ones if bits[m] else zeros).append(level)
+    return min(ones) - max(zeros)
+
+
+def test_prbs7_eye_of_known_cursors():
+    short = [0.05, -0.02, 1.0, 0.3, -0.1]
+    print("short set", link.prbs7_eye(short, 2), link.peak_distortion_eye(short, 2))
+    assert link.prbs7_eye(short, 2) == pytest.approx(link.peak_distortion_eye(short, 2))
+
+    # the worst zero of these cursors needs seven zeros in a row, which PRBS7 never sends
+    negative = [-0.05, -0.05, -0.05, 1.0, -0.05, -0.05, -0.05]
+    eye = link.prbs7_eye(negative, 3)
+    print("all-negative set", eye, link.peak_distortion_eye(negative, 3), brute_prbs7_eye(negative, 3))
+    assert eye == pytest.approx(brute_prbs7_eye(negative, 3))
+    assert eye == pytest.approx(0.70 + 0.05)
+    wide = [0.1, 0.0, -0.03, 1.0, 0.4, 0.0, 0.0, 0.2, 0.08, 0.0, 0.0, 0.01, -0.02]
+    assert link.prbs7_eye(wide, 3) == pytest.approx(brute_prbs7_eye(wide, 3))
+    assert link.prbs7_eye(wide, 4) == pytest.approx(brute_prbs7_eye(wide, 4))
+
+
+def test_ideal_window_eye_falls_linearly_with_offset():
+    g = first_order_response(0.0)
+    response = response_from(g, np.arange(-300.0, 801.0, 10.0))
+    budget = link.LinkBudget(response, 1e-3, 0.0, 0.0, [0.0])
+    centre = budget.eye(0.0)
+    late = budget.eye(20.0)
+    early = budget.eye(-20.0)
+    print(f"eye {centre:.1f} at the centre, {early:.1f} and {late:.1f} at -20 and +20 ps")
+    assert centre == pytest.approx(100.0, rel=1e-6)
+    assert late == pytest.approx(60.0, rel=1e-6)
+    assert early == pytest.approx(60.0, rel=1e-6)
+
+
+def test_first_order_eye_against_window_offset():
+    """A 4 GHz first-order front end keeps most of its eye 0.15 UI off the best phase."""
+    tau = 1e12 / (2 * np.pi * 4e9)
+    g = first_order_response(tau)
+    response = response_from(g, np.arange(-300.0, 801.0, 10.0))
+    budget = link.LinkBudget(response, 1e-3, 0.0, 0.0, [0.0])
+    fine = np.arange(-60.0, 60.5, 0.5)
+    eyes = np.array([budget.eye(s) for s in fine])
+    best = fine[int(np.argmax(eyes))]
+
+    # direct evaluation on the closed form
+    def direct(skew):
+        deltas = 100.0 * (np.arange(-3, 6) + 1) + skew
+        return link.peak_distortion_eye(g(deltas), 3)
+
+    ratios = [budget.eye(best + shift) / budget.eye(best) for shift in (-15.0, 15.0)]
+    print(f"tau {tau:.1f} ps, best skew {best:.1f} ps, eye {budget.eye(best):.2f}, "
+          f"kept at -+0.15 UI {ratios[0]:.3f} {ratios[1]:.3f}")
+    for shift in (-15.0, 0.0, 15.0):
+        assert budget.eye(best + shift) == pytest.approx(direct(best + shift), rel=0.01)
+    assert budget.eye(best) == pytest.approx(max(direct(s) for s in fine), rel=0.005)
+    # the plan's budget keeps 140 of 200 mV at +-0.15 UI
+    assert min(ratios) == pytest.approx(direct(best - 15.0) / direct(best), rel=0.01)
+    assert min(ratios) > 0.7
+
+
+def test_swapped_skew_sign_is_caught():
+    """Window samples built from an asymmetric response must give back that response, not its mirror."""
+    tau = 40.0
+    g = first_order_response(tau)
+    skews = [35.0, 75.0]
+    pulses = decks.pulse_plan(skews)
+    bits = max(b for b, _ in pulses) + 40
+    samples = {}
+    for k in range(4):
+        numbers = np.arange(k, bits, 4)
+        values = np.full(len(numbers), -0.2)
+        for bit, skew in pulses:
+            delta = decks.UI_PS * (numbers - bit + 1) + skew
+            values = values + 1e-3 * g(delta)
+        samples[k] = (numbers, values)
+    levels, drifts = pulse.baselines(samples, pulses)
+    points = pulse.response_points(samples, pulses, levels)
+    deltas, values = points[2]
+    print("level of slice 2", levels(2, 100), "first points", deltas[:4], values[:4])
+    assert np.allclose([levels(k, n) for k in range(4) for n in (40, 200, 400)], -0.2)
+    assert np.allclose(values, 1e-3 * g(deltas), atol=1e-6)
+    assert not np.allclose(values, 1e-3 * g(200.0 - deltas + 100.0), atol=1e-5)
+
+
+def test_drifting_baseline_is_followed():
+    g = first_order_response(40.0)
+    pulses = decks.pulse_plan([55.0])
+    bits = max(b for b, _ in pulses) + 40
+    samples = {}
+    for k in range(4):
+        numbers = np.arange(k, bits, 4)
+        values = -0.2 + 2e-5 * numbers * (k + 1)
+        for bit, skew in pulses:
+            values = values + 1e-3 * g(decks.UI_PS * (numbers - bit + 1) + skew)
+        samples[k] = (numbers, values)
+    levels, drifts = pulse.baselines(samples, pulses)
+    points = pulse.response_points(samples, pulses, levels)
+    print("drifts", drifts)
+    assert 3 * drifts[0] < drifts[3] < 5 * drifts[0]
+    for k in range(4):
+        deltas, values = points[k]
+        assert np.allclose(values, 1e-3 * g(deltas), atol=1e-6)
+
+
+def test_light_corners_keep_clear_of_clock_corners():
+    near = decks.pulse_light([(60, 90.0)])
+    clear = decks.pulse_light([(60, 95.0)])
+    print(near)
+    assert "6367.833p" in near and "6467.833p" in near and "6350.000p" in near
+    assert "6365.000p" in clear and "6465.000p" in clear
+
+
+def test_window_length_from_reset_release_to_steer_fall():
+    """Reset lines release 12 ps after each UI edge and steer differences fall 100 ps after it, so every
+    window is 88 ps; a swapped edge would read 312 ps or fail."""
+    time = np.arange(0, 8e-9, 1e-12)
+    raw = {"time": time}
+    phase = (time * 1e12 - decks.FIRST_EDGE) % 400
+    for k in range(4):
+        start = (100 * k) % 400
+        released = ((phase - start - 12) % 400) < 300
+        raw[f"xcore.rst{k}"] = np.where(released, 2.5, 1.5)
+        plus, minus = decks.STEER[k]
+        steering = ((phase - start + 100) % 400) < 200
+        raw[f"xcore.{plus}"] = np.where(steering, 0.2, -0.2)
+        raw[f"xcore.{minus}"] = np.zeros_like(time)
+    length = runs.window_length(raw, 2.5)
+    print(f"window {length * 1e12:.1f} ps")
+    assert length == pytest.approx(88e-12, abs=1.5e-12)
+
+
+# Window noise
+def test_white_noise_through_the_window():
+    frequency = np.logspace(6, 13, 71)
+    density = np.full(len(frequency), 10e-12)
+    sigma = link.window_noise(frequency, density, 100e-12, 160e-15)
+    expected = np.sqrt(10e-12 ** 2 * 100e-12 / (2 * 160e-15 ** 2))
+    print(f"sigma {sigma * 1e3:.4f} mV, expected {expected * 1e3:.4f} mV")
+    assert sigma == pytest.approx(expected, rel=0.005)
+    assert link.window_noise(frequency, density, 50e-12, 160e-15) == pytest.approx(expected / np.sqrt(2), rel=0.005)
+
+
+def test_reset_noise():
+    value = link.reset_noise(160e-15, 27.0)
+    print(f"2kT/C at 160 fF: {value * 1e3:.4f} mV")
+    assert value == pytest.approx(np.sqrt(2 * 1.380649e-23 * 300.15 / 160e-15), rel=1e-9)
+    assert value == pytest.approx(0.2276e-3, rel=2e-3)
+
+
+def test_noise_bench_figures_pick_the_worse_stage(tmp_path):
+    figures = noise.analyse(os.path.join(CASES, "noise_white"), 100e-12, 27.0)
+    expected = np.sqrt(160e-12 ** 2 * 100e-12 / (2 * 160e-15 ** 2))
+    print({key: f"{value:.4g}" for key, value in figures.items()})
+    assert figures["capacitance_f"] == pytest.approx(160e-15, rel=1e-6)
+    assert figures["current_gain_0"] == pytest.approx(16.0, rel=1e-6)
+    assert figures["current_gain_1"] == pytest.approx(16.0, rel=1e-6)
+    assert figures["front_v_0"] == pytest.approx(expected, rel=0.005)
+    assert figures["front_v_1"] == pytest.approx(expected / 2, rel=0.005)
+    assert figures["latch_v"] == pytest.approx(1e-10 * np.sqrt(1e13 - 1e6) / 4, rel=0.01)
+    assert figures["total_v"] == pytest.approx(figures["total_v_0"])
+
+    # the other order
+    swapped = tmp_path / "swapped"
+    shutil.copytree(os.path.join(CASES, "noise_white"), swapped)
+    os.replace(swapped / "noise_slice0.txt", swapped / "spare.txt")
+    os.replace(swapped / "noise_slice1.txt", swapped / "noise_slice0.txt")
+    os.replace(swapped / "spare.txt", swapped / "noise_slice1.txt")
+    other = noise.analyse(str(swapped), 100e-12, 27.0)
+    assert other["total_v"] == pytest.approx(figures["total_v"], rel=1e-9)
+    assert other["total_v"] == pytest.approx(other["total_v_1"])
+
+
+# Scaling with OMA
+def test_amplitudes_scale_with_oma_and_noise_does_not():
+    g = first_order_response(0.0)
+    response = response_from(g, np.arange(-300.0, 801.0, 10.0))
+    noise_v = 5.0
+    budget = link.LinkBudget(response, noise_v, 0.0, 0.0, [0.0])
+    at_50 = budget.log10_ber(0.0, 50.0)
+    at_100 = budget.log10_ber(0.0, 100.0)
+    print(f"log10 BER {at_50:.2f} at 50 uApp, {at_100:.2f} at 100 uApp")
+    assert budget.eye(0.0, 100.0) == pytest.approx(2 * budget.eye(0.0, 50.0))
+    assert at_50 == pytest.approx(float(link.log10_gaussian_tail(100.0 / 2 / noise_v)), abs=1e-6)
+    assert at_100 == pytest.approx(float(link.log10_gaussian_tail(200.0 / 2 / noise_v)), abs=1e-6)
+    assert link.oma_ua(-10.0) == pytest.approx(50.0)
+    assert link.oma_dbm(100.0) == pytest.approx(-6.99, abs=0.001)
+
+
+def test_offset_and_jitter_close_the_eye():
+    g = first_order_response(0.0)
+    response = response_from(g, np.arange(-300.0, 801.0, 10.0))
+    clean = link.LinkBudget(response, 5.0, 0.0, 0.0, [0.0])
+    gain = clean.gain[0]
+    offset = link.LinkBudget(response, 5.0, 10.0, 0.0, [0.0])
+    print(f"gain {gain:.3f} per uA, log10 BER clean {clean.log10_ber(0.0, 50.0):.2f}, "
+          f"with offset {offset.log10_ber(0.0, 50.0):.2f}")
+    assert gain == pytest.approx(100.0 / 50.0, rel=1e-6)
+    assert offset.log10_ber(0.0, 50.0) == pytest.approx(float(link.log10_gaussian_tail((50.0 - 20.0) / 5.0))
+                                                        - np.log10(2), abs=0.01)
+    # off centre the slope of the sample against the skew turns jitter into noise
+    jitter = link.LinkBudget(response, 5.0, 0.0, 2.0, [0.0])
+    assert jitter.log10_ber(20.0, 50.0) > clean.log10_ber(20.0, 50.0)
+
+
+def test_worst_slice_eye_in_both_orders():
+    g = first_order_response(0.0)
+    deltas = np.arange(-300.0, 801.0, 10.0)
+    for scales in ({0: 1.0, 1: 0.8, 2: 1.0, 3: 1.0}, {0: 0.8, 1: 1.0, 2: 1.0, 3: 1.0}):
+        budget = link.LinkBudget(response_from(g, deltas, scales=scales), 1.0, 0.0, 0.0, [0.0])
+        print(scales, budget.eye(0.0))
+        assert budget.eye(0.0) == pytest.approx(80.0)
+
+
+def test_margin_of_an_ideal_window():
+    g = first_order_response(0.0)
+    response = response_from(g, np.arange(-300.0, 801.0, 10.0))
+    # eye (100 - 2|s|) x 1 at 50 uA, so BER 1e-12 where (100 - 2|s|) / 2 = 7.03 x noise
+    noise_v = 2.0
+    budget = link.LinkBudget(response, noise_v, 0.0, 0.0, [0.0])
+    skews = np.arange(-100.0, 100.5, 0.5)
+    margin, _ = budget.margin_ui(skews, 50.0)
+    q = -float(np.log10(1e-12))
+    edge = (100.0 - 2 * 7.034 * noise_v) / 2
+    print(f"margin {margin:.3f} UI, about {2 * edge / 100:.3f} UI expected for Q {q}")
+    assert margin == pytest.approx(2 * edge / 100.0, abs=0.01)
+
+
+# Bad inputs
+def test_missing_noise_result_fails(tmp_path):
+    shutil.copytree(os.path.join(CASES, "noise_white"), tmp_path / "partial")
+    os.remove(tmp_path / "partial" / "gain.txt")
+    with pytest.raises(noise.NoiseError, match="missing"):
+        noise.analyse(str(tmp_path / "partial"), 100e-12, 27.0)
+
+
+def test_garbled_noise_result_fails():
+    with pytest.raises(noise.NoiseError, match="garbled"):
+        noise.analyse(os.path.join(CASES, "noise_garbled"), 100e-12, 27.0)
+
+
+def test_missing_window_vectors_fail():
+    time = np.linspace(0, 5e-9, 1001)
+    raw = {"time": time, "xcore.s0p": np.zeros_like(time)}
+    with pytest.raises(pulse.PulseError, match="not in the raw file"):
+        pulse.window_ends(raw, 40)
+
+
+def test_too_few_baseline_windows_fail():
+    samples = {k: (np.arange(k, 40, 4), np.zeros(10)) for k in range(4)}
+    with pytest.raises(pulse.PulseError, match="baseline"):
+        pulse.baselines(samples, [(20, 50.0)])
+
+
+def test_bench_fails_without_simulation_results(tmp_path):
+    """With an ngspice that writes nothing, the bench must stop with a message and no figure."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    script = fake / "ngspice"
+    script.write_text("#!/bin/sh\nexit 0\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    environment = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}")
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
+        environment.pop(name, None)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model_bench.py"), "--dir",
+                             str(tmp_path / "run"), "--corner", "tt"], capture_output=True, text=True,
+                            env=environment, timeout=120)
+    print(result.stderr[-400:])
+    assert result.returncode != 0
+    assert "operating point failed" in result.stderr
+    assert " = " not in result.stdout
