@@ -36,8 +36,8 @@ xfe pad dummy outp outn code7 code6 code5 code4 code3 code2 code1 code0 vcc vdd 
 vcka cka 0 {vcc-0.15}
 vckb ckb 0 {vcc-0.55}
 vcmfb cmfb 0 0.95
-xgma outp outn cka ckb vcc vcc vcc vcc cmfb vcc 0 ib1 gm_stage
-xgmb outp outn ckb cka vcc vcc vcc vcc cmfb vcc 0 ib1 gm_stage
+xgma outp outn cka ckb cka ckb vcc vcc vcc vcc cmfb vcc 0 ib1 gm_stage
+xgmb outp outn ckb cka ckb cka vcc vcc vcc vcc cmfb vcc 0 ib1 gm_stage
 
 * dc_sense input, estimated until its schematic exists
 cw_senseloadp outp 0 5f

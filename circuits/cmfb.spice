@@ -11,22 +11,27 @@ xrsense4 bn sum vss rhigh w=0.5u l=49u b=0        ; 160 kohm
 xrsense5 sum vss vss rhigh w=0.5u l=18.4u b=0     ; 60 kohm, sets the 0.6 ratio
 
 * reference
-* The loop holds the average over the whole cycle, not the hold level. The ratio is set from a slice-pair
-* simulation at tt so that the windows end at VCC - 0.35 V, and the end level moves with the reset waveform at
-* other corners.
-xrref1 vcc ref vss rhigh w=0.5u l=13.69u b=0      ; 44.6 kohm, ref at 0.554 VCC
-xrref2 ref tap vss rhigh w=0.5u l=2.47u b=0       ; 8.3 kohm
-xrref3 tap vss vss rhigh w=0.5u l=14.45u b=0      ; 47.1 kohm, tap at 0.85 of ref for the clamp
+* The loop holds the average over the whole cycle, not the hold level. The ratio is set from a slice
+* simulation at tt so that the windows end near VCC - 0.35 V, and the end level moves with the corner.
+xrref1a vcc cbase vss rhigh w=0.5u l=6.7u b=0     ; 22 kohm, cascode base at 0.78 VCC
+xrref1b cbase ref vss rhigh w=0.5u l=6.74u b=0    ; 22.1 kohm, ref at 0.559 VCC
+xrref2 ref tap vss rhigh w=0.5u l=2.5u b=0        ; 8.4 kohm
+xrref3 tap vss vss rhigh w=0.5u l=14.59u b=0      ; 47.5 kohm, tap at 0.85 of ref for the clamp
 
 * error amplifier
-xqsense sensecol sum emit vss npn13G2 Nx=1 selft=0       ; 50 uA
+xqsense scasc sum emit vss npn13G2 Nx=1 selft=0          ; 50 uA
+xqscasc sensecol cbase scasc vss npn13G2 Nx=1 selft=0    ; cascode, holds the sense VCE near 0.5 V when the line is low
 xrsensecol mirror sensecol vss rppd w=0.5u l=7.56u b=0   ; 4 kohm, keeps the VCE under 1.5 V at ff_cold
 xqref out ref emit vss npn13G2 Nx=1 selft=0              ; 50 uA
 xqtail emit ibias etail vss npn13G2 Nx=1 selft=0         ; 100 uA from the bias line
 xrtail etail vss vss rppd w=1u l=3.5u b=0        ; 1 kohm, 0.1 V like the bias reference
 xmload1 mirror mirror vcc vcc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; diode, VSG about 0.6 V
-xmload2 loaddrain mirror vcc vcc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; mirror into the integrating node
-xrloaddrain loaddrain out vss rppd w=0.5u l=7.56u b=0   ; 4 kohm, keeps the VDS under 1.32 V with the line low at ss_cold
+* The cascode splits the mirror's drop, so each device stays under 1.32 V with the line anywhere from
+* 0.15 V to the clamp. Its body is tied to its source in its own well, because a body on VCC would see
+* the whole drop to the line.
+xmload2 csrc mirror vcc vcc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; mirror into the integrating node
+xmcasc loaddrain tap csrc csrc sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u   ; cascode, holds the mirror drain near tap + 0.6 V
+xrloaddrain loaddrain out vss rppd w=0.5u l=7.56u b=0   ; 4 kohm, takes part of the drop at full current
 
 * clamp the integrator
 * While the slices sit at VCC before start-up the integrator would rail and saturate the sinks, and the first
@@ -34,9 +39,10 @@ xrloaddrain loaddrain out vss rppd w=0.5u l=7.56u b=0   ; 4 kohm, keeps the VDS 
 xmclamp emit tap out out sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u   ; conducts from about tap + 0.5 V
 
 * loop integrator
-xcint out vss cap_cmim w=10.9u l=10.9u           ; 180 fF, sets the loop bandwidth near 85 MHz
+xcint out vss cap_cmim w=9.25u l=9.25u           ; 130 fF, with the sink bases a loop near 55 MHz
 
 * wiring
 cw_sum sum vss 4f
+cw_cbase cbase vss 2f
 cw_out out vss 10f
 .ends cmfb

@@ -14,7 +14,7 @@ PORTS = {
     "dc_dac": "out code7 code6 code5 code4 code3 code2 code1 code0 vdd vss ibias",
     "cherry_hooper": "inp inn outp outn vcc vss ibias",
     "dc_sense": "inp inn ck code5 code4 code3 code2 code1 code0 sign out vcc vdd vss ibias",
-    "gm_stage": "inp inn cka ckb oap oan obp obn cmfb vcc vss ibias",
+    "gm_stage": "inp inn cka ckb ena enb oap oan obp obn cmfb vcc vss ibias",
     "id_array": "s0p s0n s1p s1n s2p s2n s3p s3n rst0 rst1 rst2 rst3 vcc",
     "cmfb": "ap an bp bn out vcc vss ibias",
     "trim_dac": "outp outn code5 code4 code3 code2 code1 code0 sign vdd vcc vss ibias",
