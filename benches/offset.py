@@ -1,0 +1,929 @@
+#!/usr/bin/env python3
+"""Slice offset bench"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lanemeasure as lm  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PS = 1e-12
+NS = 1e-9
+UA = 1e-6
+
+CORNERS = {
+    "tt": dict(process="tt", res="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
+    "ss_cold": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
+    "ss_hot": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
+    "ff_cold": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
+}
+
+CELLS = ["pad_esd", "tia", "dc_dac", "cherry_hooper", "dc_sense", "gm_stage", "id_array", "cmfb", "trim_dac",
+         "cml_latch", "clk_buf", "rst_drv", "bias"]
+
+# photodiode responsivity of the far-end model, A per mW of v(light)
+RESPONSIVITY = 0.5e-3
+
+# operating points
+HOLD_BELOW_VCC = 0.35
+CMFB_LINE = 1.1
+CMFB_LINE_STEP = 0.3
+CMFB_FLOOR = 0.4
+CMFB_CEILING = 0.5
+LATCH_PROBE = 2e-3
+LIGHT_STEP = 2 * UA
+AC_FREQUENCY = 1e9
+RESET_FREQUENCY = 1e6
+RESET_DROP = 0.02
+HOLD_RESISTANCE = 1.0
+HOT = 60
+
+# The effective window is the overlap of open reset and steer less the edges; each ramp prints the node
+# difference per photocurrent that it saw beside the figure that this window gives.
+WINDOW = 90 * PS
+
+# A trim current keeps flowing after the steer phase falls, until the latch has taken its decision, so
+# it counts for more than the gm current. With the trims at zero a ramp at ss_cold sample 1 agreed with
+# the operating points within 0.4 uA, but with the trims set it needed about 30 ps more on the trim
+# currents at ss_cold and none at ss_hot. The lag is set between the two, and every run prints how far
+# its ramp lands from the operating points.
+TRIM_LAG = 20 * PS
+
+# clocks at the pins, as the lane drives them
+CLOCK_EDGE = 40 * PS
+CLOCK_HIGH = 0.1
+CLOCK_LOW = -0.7
+PHASES = (0, 90, 180, 270)
+P0_RISE = 50 * PS
+
+# phases high while slice k integrates (UI k)
+INTEGRATING = {0: (0, 270), 1: (0, 90), 2: (90, 180), 3: (180, 270)}
+STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
+
+# calibration
+TRIM_BITS = 6
+SLICE_LOWERING_SIGN = 1
+SENSE_LOWERING_SIGN = 0
+SENSE_PASSES = 3
+DAC_CODES = 256
+DAC_LSB = 1 * UA
+
+# ramp, all within 10 ns
+RAMP_WARM = 1.0 * NS
+RAMP_LEG = 3.6 * NS
+# The ramp reaches 5 uA either side of the operating-point prediction, because the trims' weight in the
+# running slice is known only to about a third (see TRIM_LAG) and a latch's offset while it samples
+# differs from its tracking offset by up to 8 mV.
+RAMP_BELOW = 5 * UA
+RAMP_ABOVE = 5 * UA
+RAMP_GUARD = 0.25 * NS
+RAMP_STEP = 3 * PS
+DECISION_DELAY = 100 * PS
+LATCH_LEVEL = 0.1
+
+# A latch load stands for the two track pairs of the demux that the bench leaves out.
+DEMUX_INPUT = 20e-15
+
+
+class BenchError(Exception):
+    pass
+
+
+def note(message):
+    print(f"offset: {message}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Calibration replay
+def successive_approximation(decide, lowering_sign, bits=TRIM_BITS):
+    """Sign and magnitude search of the calibration logic. decide(sign, magnitude) gives 1 or 0.
+    Returns (sign, magnitude, at_end_stop)."""
+    start = decide(0, 0)
+    sign = lowering_sign if start else 1 - lowering_sign
+    magnitude = 0
+    for bit in range(bits - 1, -1, -1):
+        trial = magnitude | (1 << bit)
+        if decide(sign, trial) == start:
+            magnitude = trial
+    full = (1 << bits) - 1
+    return sign, magnitude, magnitude == full and decide(sign, full) == start
+
+
+class TrimModel:
+    """Decision variable of a comparator against its trim code, from measured bit weights. base is the
+    value at sign 0 and magnitude 0, sign_step[s] the change from setting sign s at magnitude 0, and
+    weights[s][b] the change from bit b at sign s. The variable is positive where the decision is one."""
+
+    def __init__(self, base, sign_step, weights):
+        self.base = base
+        self.sign_step = sign_step
+        self.weights = weights
+
+    def value(self, sign, magnitude):
+        total = self.base + self.sign_step[sign]
+        for bit, weight in enumerate(self.weights[sign]):
+            if magnitude >> bit & 1:
+                total += weight
+        return total
+
+    def decide(self, sign, magnitude):
+        return 1 if self.value(sign, magnitude) > 0 else 0
+
+    def mean_step(self):
+        spans = [abs(sum(self.weights[sign])) for sign in (0, 1)]
+        return sum(spans) / (2 * ((1 << len(self.weights[0])) - 1))
+
+
+def worst_offset(offsets, dac_step):
+    """Largest offset magnitude over the slices at both DAC codes that the DC loop alternates between,
+    and the slice that has it."""
+    worst, which = -1.0, None
+    for k, offset in enumerate(offsets):
+        for value in (offset, offset + dac_step):
+            if not np.isfinite(value):
+                raise BenchError(f"slice {k} has no finite offset")
+            if abs(value) > worst:
+                worst, which = abs(value), k
+    if which is None:
+        raise BenchError("no slice offset to judge")
+    return worst, which
+
+
+# Ramp
+def ramp_points(low, high, warm=RAMP_WARM, leg=RAMP_LEG):
+    """Light ramp as (time, photocurrent) corners: flat at low, up to high, back down to low."""
+    return [(0.0, low), (warm, low), (warm + leg, high), (warm + 2 * leg, low)]
+
+
+def light_at(points, times):
+    corners_t = np.array([point[0] for point in points])
+    corners_i = np.array([point[1] for point in points])
+    return np.interp(times, corners_t, corners_i)
+
+
+def leg_threshold(light, difference, decisions, latch_offset, rising):
+    """Photocurrent at which one leg's decisions change. light, difference (end-of-window node difference)
+    and decisions are per window in time order. The crossing is placed where the node difference reaches
+    the latch offset, and kept between the two windows whose decisions differ."""
+    light = np.asarray(light, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if len(light) < 2 or len(difference) != len(light) or len(decisions) != len(light):
+        raise BenchError(f"a ramp leg holds {len(light)} windows, too few or of unequal lengths")
+    changes = np.nonzero(np.diff(decisions) != 0)[0]
+    direction = "rising" if rising else "falling"
+    if len(changes) == 0:
+        raise BenchError(f"no decision changed over the {direction} leg "
+                         f"({light.min() / UA:.2f} to {light.max() / UA:.2f} uA)")
+    if len(changes) > 1:
+        raise BenchError(f"the decisions changed {len(changes)} times over the {direction} leg")
+    n = changes[0]
+    expected = 0 if rising else 1
+    if decisions[n] != expected:
+        raise BenchError(f"the decisions went from {decisions[n]} to {decisions[n + 1]} on the {direction} leg, "
+                         "so more light gave fewer ones")
+    a, b = light[n], light[n + 1]
+    va, vb = difference[n], difference[n + 1]
+    estimate = (a + b) / 2 if vb == va else a + (latch_offset - va) * (b - a) / (vb - va)
+    return float(min(max(estimate, min(a, b)), max(a, b))), abs(b - a)
+
+
+def ramp_threshold(light, difference, decisions, latch_offset, turn):
+    """Mean of the rising and falling crossings. light holds the ramp's photocurrent at each window's close,
+    turn the index of the first window of the falling leg."""
+    up, up_bracket = leg_threshold(light[:turn], difference[:turn], decisions[:turn], latch_offset, True)
+    down, down_bracket = leg_threshold(light[turn:], difference[turn:], decisions[turn:], latch_offset, False)
+    return (up + down) / 2, (up - down) / 2, max(up_bracket, down_bracket)
+
+
+# ngspice output
+VALUE = re.compile(r"^([a-z]\([^)]*\)|[\w.#]+)\s*=\s*(\S+)$")
+FAILURES = ("error", "timestep too small", "aborted", "doanalyses", "no convergence", "not found")
+
+
+def parse_values(lines):
+    """name = value lines of ngspice's print, real or 're,im'."""
+    values = {}
+    for line in lines:
+        match = VALUE.match(line.strip().lower())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            parts = [float(part) for part in text.split(",")]
+        except ValueError:
+            raise BenchError(f"ngspice printed '{line.strip()}', which is not a number")
+        if len(parts) == 1:
+            value = parts[0]
+        elif len(parts) == 2:
+            value = complex(parts[0], parts[1])
+        else:
+            raise BenchError(f"ngspice printed '{line.strip()}', which is not a number")
+        if not np.isfinite(abs(value)):
+            raise BenchError(f"ngspice printed a non-finite value for {name}")
+        values[name] = value
+    return values
+
+
+def check_analysis(lines, what):
+    text = "\n".join(lines).lower()
+    for marker in FAILURES:
+        if marker in text:
+            raise BenchError(f"{what}: ngspice reported '{marker}'")
+    if "no. of data rows" not in text:
+        raise BenchError(f"{what}: ngspice gave no result")
+
+
+class Session:
+    """One ngspice process in pipe mode, so that the sample's mismatch holds for every analysis."""
+
+    def __init__(self, deck, folder, log_path):
+        self.log = open(log_path, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as problem:
+            raise BenchError(f"ngspice could not be started: {problem}")
+        self.count = 0
+        self.sources = {}
+        lines = self.run([])
+        if any("error" in line.lower() for line in lines):
+            raise BenchError("ngspice could not read the deck: " + " ".join(line for line in lines if "rror" in line)[:400])
+
+    def run(self, commands):
+        self.count += 1
+        marker = f"offset-bench-mark-{self.count}"
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice stopped")
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return lines
+            lines.append(line.rstrip("\n"))
+        raise BenchError("ngspice stopped before it answered, see offset.log")
+
+    def set(self, values):
+        """Alters the DC value of each named source that differs from what it holds."""
+        commands = []
+        for name, value in values.items():
+            if self.sources.get(name) != value:
+                commands.append(f"alter {name} dc = {value:.9g}")
+                self.sources[name] = value
+        if commands:
+            lines = self.run(commands)
+            if any("error" in line.lower() for line in lines):
+                raise BenchError("ngspice refused an alter: " + " ".join(lines[-3:]))
+
+    def op(self, vectors, what):
+        lines = self.run(["op"])
+        check_analysis(lines, what)
+        return self.read(vectors, what)
+
+    def read(self, vectors, what):
+        values = parse_values(self.run(["print " + " ".join(vectors)]))
+        missing = [name for name in vectors if name.lower() not in values]
+        if missing:
+            raise BenchError(f"{what}: ngspice printed no value for {', '.join(missing)}")
+        return {name: values[name.lower()] for name in vectors}
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+# Deck
+def corner_settings(args):
+    if os.environ.get("SIGNOFF_NETLIST"):
+        try:
+            return dict(
+                name=os.environ.get("SIGNOFF_CORNER", "?"),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                vcc=float(os.environ["SIGNOFF_VCC"]),
+                iavg=float(os.environ["SIGNOFF_IAVG"]),
+                seed=os.environ.get("SIGNOFF_SEED", "?"),
+                header=os.environ["SIGNOFF_HEADER"],
+                netlist=[os.environ["SIGNOFF_NETLIST"]],
+            )
+        except KeyError as missing:
+            raise BenchError(f"signoff left {missing} unset")
+    corner = CORNERS[args.corner]
+    netlist = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in CELLS]
+    return dict(name=args.corner, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], iavg=args.iavg, seed=args.seed,
+                header=None, netlist=netlist)
+
+
+def write_header(folder, corner_name, seed, iavg):
+    corner = CORNERS[corner_name]
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    lines = [
+        f"* {corner_name} iavg={iavg:g} sample {seed}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_{corner['process']}_mismatch",
+        f".lib {models}/cornerRES.lib res_{corner['res']}_mismatch",
+        f".lib {models}/cornerCAP.lib cap_{corner['res']}_mismatch",
+        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}_mismatch",
+        f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".param vcc={corner['vcc']}",
+        f".param iavg={iavg:g}",
+    ]
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def write_spiceinit(folder):
+    ngspice = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {ngspice}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def clock_pins(theta, vcc):
+    """A 50 ohm source pair of one 2.5 GHz phase. The DC values are set for each operating point; the
+    pulses start in the middle of UI 3."""
+    rise = (P0_RISE + theta / 90 * 100 * PS) % (400 * PS)
+    width = 200 * PS - CLOCK_EDGE
+    high, low = vcc + CLOCK_HIGH, vcc + CLOCK_LOW
+    lines = []
+    for side, first, second in (("p", low, high), ("n", high, low)):
+        delay = rise - CLOCK_EDGE / 2
+        start, other = first, second
+        if delay > 200 * PS:
+            delay -= 200 * PS
+            start, other = second, first
+        lines.append(f"vp{theta}{side} p{theta}{side}_src 0 dc {start} pulse({start} {other} {delay / PS:.1f}p "
+                     f"{CLOCK_EDGE / PS:.1f}p {CLOCK_EDGE / PS:.1f}p {width / PS:.1f}p 400p)")
+        lines.append(f"rp{theta}{side} p{theta}{side}_src p{theta}{side} 50")
+    return lines
+
+
+def clock_levels(slice_index, vcc):
+    high, low = vcc + CLOCK_HIGH, vcc + CLOCK_LOW
+    levels = {}
+    for theta in PHASES:
+        on = theta in INTEGRATING[slice_index]
+        levels[f"vp{theta}p"] = high if on else low
+        levels[f"vp{theta}n"] = low if on else high
+    return levels
+
+
+def build_deck(corner, frontend, far_end):
+    vcc = corner["vcc"]
+    stepping = "gminsteps=1" if corner["temp"] > HOT else "gminsteps=0"
+    hold = vcc - HOLD_BELOW_VCC
+    lines = [f"* Slice offset, {corner['name']} sample {corner['seed']}", f".include {corner['header']}"]
+    lines += [f".include {path}" for path in corner["netlist"] + [frontend, far_end]]
+    lines += [
+        "* Operating points skip plain Newton, which never converges on this deck. Source stepping takes a",
+        "* quarter of the time of gmin stepping but fails on the bias reference when hot, so hot corners use",
+        "* gmin stepping. rshunt gives the emitters behind open code switches a path.",
+        f".options noopiter {stepping} rshunt=1e9 reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50",
+        "",
+        "* supplies and reference",
+        "vvcc vcc_supply 0 {vcc}",
+        "vvdd vdd_supply 0 {vdd}",
+        "iref vcc_supply iref 100u",
+        "rref vcc_supply iref 1meg",
+        "cref vcc_supply iref 0.2p",
+        "",
+        "* light and the dark dummy",
+        "vlight light 0 dc 0 pwl(0 0 1n 0)",
+        "xfar light pad vcc_supply 0 far_end",
+        "vdark dark 0 0",
+        "xfardummy dark dummy vcc_supply 0 far_end",
+        "",
+        "* bias and front end",
+        "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
+        "xfront pad dummy chp chn dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vcc_supply vdd_supply 0 ib0 frontend",
+        "",
+        "* clocks",
+    ]
+    for theta in PHASES:
+        lines += clock_pins(theta, vcc)
+    lines += [
+        "xck0 p0p p0n k0p k0n vcc_supply 0 ib4 clk_buf",
+        "xck90 p90p p90n k90p k90n vcc_supply 0 ib4 clk_buf",
+        "xck180 p180p p180n k180p k180n vcc_supply 0 ib4 clk_buf",
+        "xck270 p270p p270n k270p k270n vcc_supply 0 ib4 clk_buf",
+        "",
+        "* slices",
+        "xgma chp chn k270p k270n k0p k0n s0p s0n s2p s2n cmfba vcc_supply 0 ib1 gm_stage",
+        "xgmb chp chn k180n k180p k90p k90n s1p s1n s3p s3n cmfbb vcc_supply 0 ib1 gm_stage",
+        "xcmfba s0p s0n s2p s2n cmfba vcc_supply 0 ib1 cmfb",
+        "xcmfbb s1p s1n s3p s3n cmfbb vcc_supply 0 ib1 cmfb",
+        "xid s0p s0n s1p s1n s2p s2n s3p s3n rst0 rst1 rst2 rst3 vcc_supply id_array",
+        "xrsta k0p k0n rst0 rst2 vcc_supply 0 ib5 rst_drv",
+        "xrstb k90p k90n rst1 rst3 vcc_supply 0 ib5 rst_drv",
+    ]
+    for k in range(4):
+        trims = " ".join(f"trim{k}_{b}" for b in range(TRIM_BITS - 1, -1, -1))
+        lines.append(f"xtrim{k} s{k}p s{k}n {trims} trim{k}_sign vdd_supply vcc_supply 0 ib1 trim_dac")
+    latch_clocks = {0: "k270p k270n", 1: "k0p k0n", 2: "k90p k90n", 3: "k180p k180n"}
+    for k in range(4):
+        lines.append(f"xlatch{k} s{k}p s{k}n {latch_clocks[k]} l{k}p l{k}n vcc_supply 0 ib2 cml_latch")
+        lines.append(f"cload{k}p l{k}p 0 {DEMUX_INPUT}")
+        lines.append(f"cload{k}n l{k}n 0 {DEMUX_INPUT}")
+    senses = " ".join(f"sense{b}" for b in range(TRIM_BITS - 1, -1, -1))
+    lines += [
+        "",
+        "* dc_sense with its clock held low",
+        "vsenseck senseck 0 0",
+        f"xsense chp chn senseck {senses} sense_sign dcout vcc_supply vdd_supply 0 ib7 dc_sense",
+        "cdcout dcout 0 3f",
+        "",
+        "* codes",
+    ]
+    for b in range(8):
+        lines.append(f"vdac{b} dac{b} 0 dc 0")
+    for name in [f"trim{k}_{b}" for k in range(4) for b in range(TRIM_BITS)] + [f"trim{k}_sign" for k in range(4)]:
+        lines.append(f"v{name} {name} 0 dc 0")
+    for name in [f"sense{b}" for b in range(TRIM_BITS)] + ["sense_sign"]:
+        lines.append(f"v{name} {name} 0 dc 0")
+    lines += ["", "* hold sources, 1 ohm for the operating points and open for the ramp"]
+    for k in range(4):
+        for side, phase in (("p", 0), ("n", 180)):
+            lines.append(f"vhold{k}{side} hold{k}{side} 0 dc {hold:.6g} ac 1 {phase}")
+            lines.append(f"rhold{k}{side} hold{k}{side} s{k}{side} {HOLD_RESISTANCE:g}")
+    lines += ["* The CMFB lines are held through the ramp's transient operating point and let go 1 ps later."]
+    lines.append("vholdgate holdgate 0 dc 1 pwl(0 1 1p 0)")
+    for pair in "ab":
+        lines.append(f"vholdcm{pair} holdcm{pair} 0 dc {CMFB_LINE}")
+        lines.append(f"bholdcm{pair} holdcm{pair} cmfb{pair} i=(v(holdcm{pair})-v(cmfb{pair}))*v(holdgate)")
+    lines += [
+        "",
+        "* ramp start: slices 0 and 1 in reset, 3 half way through its window, 2 holding",
+        f".ic v(s0p)={vcc} v(s0n)={vcc} v(s1p)={vcc} v(s1n)={vcc}",
+        f".ic v(s3p)={vcc - 0.17:.4f} v(s3n)={vcc - 0.17:.4f} v(s2p)={hold:.4f} v(s2n)={hold:.4f}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Offsets from operating points
+#
+# A slice integrates the differential current of its nodes for one window, and its latch takes the
+# sign of the node difference at the window's end. The gm stage dumps its current while the slice is
+# in reset, but a trim current flows all the time and leaves a drop across the closed reset switch, so
+# for constant currents the node difference at the window's end is
+#     v(skp) - v(skn) = (In - Ip) * T / C + (Int - Ipt) * Ron
+# with Ip and In the currents drawn from the two nodes, Ipt and Int the trim's share of them, T the
+# effective window, C the node capacitance and Ron the reset switch. The slice decides one when this
+# exceeds the latch's input offset Vos.
+# Each operating point holds the phase clocks at their levels in UI k, so that gm steers into slice k,
+# its reset is open and its latch tracks, and it holds every slice node at the end-of-window common
+# mode through 1 ohm. The holding sources give Ip and In. The tracking latch's output, with equal nodes
+# and with the p node raised, gives Vos. An AC analysis of the held nodes gives C, and one at low
+# frequency with the reset closed gives Ron. The trims and the DAC only add to Ip and In, so each of
+# their codes is one operating point, and a second light level refers every figure to the photocurrent.
+#
+# dc_sense is judged on the difference of its filter nodes, which is linear in its trim and its input,
+# less the offset of its preamplifiers, read near the code found. The StrongARM behind them is left
+# out, and its offset reaches the input divided by the preamplifiers' gain (about 10).
+#
+# One ramp of light up and back down then confirms each slice's threshold at its latch with the codes
+# found. The front end delays the light, which moves the two crossings apart in opposite directions,
+# so their mean is the threshold.
+
+# Measurement
+class Bench:
+    def __init__(self, session, corner):
+        self.session = session
+        self.vcc = corner["vcc"]
+        self.vdd = corner["vdd"]
+        self.hold = self.vcc - HOLD_BELOW_VCC
+        self.codes = {"dac": 0, "sense": (0, 0)}
+        self.codes.update({k: (0, 0) for k in range(4)})
+        self.vectors = ["v(xsense.bp)", "v(xsense.bn)", "v(xsense.af)", "v(xsense.bf)", "v(chp)", "v(chn)"]
+        self.vectors += [f"v(xcmfb{pair}.{node})" for pair in "ab" for node in ("ref", "sum")]
+        for k in range(4):
+            self.vectors += [f"i(vhold{k}p)", f"i(vhold{k}n)", f"v(l{k}p)", f"v(l{k}n)"]
+
+    def code_sources(self):
+        values = {}
+        for b in range(8):
+            values[f"vdac{b}"] = self.vdd if self.codes["dac"] >> b & 1 else 0.0
+        for k in range(4):
+            sign, magnitude = self.codes[k]
+            values[f"vtrim{k}_sign"] = self.vdd if sign else 0.0
+            for b in range(TRIM_BITS):
+                values[f"vtrim{k}_{b}"] = self.vdd if magnitude >> b & 1 else 0.0
+        sign, magnitude = self.codes["sense"]
+        values["vsense_sign"] = self.vdd if sign else 0.0
+        for b in range(TRIM_BITS):
+            values[f"vsense{b}"] = self.vdd if magnitude >> b & 1 else 0.0
+        return values
+
+    def point(self, slice_index, light, what, probe=0.0, line=CMFB_LINE):
+        """Operating point in UI slice_index, with every slice node held."""
+        values = clock_levels(slice_index, self.vcc)
+        values["vholdcma"] = line
+        values["vholdcmb"] = line
+        values.update(self.code_sources())
+        values["vlight"] = light / RESPONSIVITY
+        for k in range(4):
+            values[f"vhold{k}p"] = self.hold + probe
+            values[f"vhold{k}n"] = self.hold
+        self.session.set(values)
+        raw = self.session.op(self.vectors, what)
+        k = slice_index
+        return dict(
+            sense=raw["v(xsense.bp)"] - raw["v(xsense.bn)"],
+            filtered=raw["v(xsense.af)"] - raw["v(xsense.bf)"],
+            front=raw["v(chp)"] - raw["v(chn)"],
+            current=raw[f"i(vhold{k}p)"] - raw[f"i(vhold{k}n)"],
+            latch=raw[f"v(l{k}p)"] - raw[f"v(l{k}n)"],
+            currents=[raw[f"i(vhold{j}p)"] - raw[f"i(vhold{j}n)"] for j in range(4)],
+            common=-(raw[f"i(vhold{k}p)"] + raw[f"i(vhold{k}n)"]) / 2,
+            reference={pair: raw[f"v(xcmfb{pair}.ref)"] for pair in "ab"},
+            sensed={pair: raw[f"v(xcmfb{pair}.sum)"] for pair in "ab"},
+        )
+
+    def admittance(self, ui, frequency, hold, slices, what):
+        """Differential-mode current into the nodes of the given slices for 1 V on each node, in UI ui."""
+        values = clock_levels(ui, self.vcc)
+        for k in range(4):
+            values[f"vhold{k}p"] = hold
+            values[f"vhold{k}n"] = hold
+        self.session.set(values)
+        lines = self.session.run([f"ac lin 1 {frequency:g} {frequency:g}"])
+        check_analysis(lines, what)
+        names = [f"i(vhold{k}{side})" for k in slices for side in "pn"]
+        raw = self.session.read(names, what)
+        return {k: (-complex(raw[f"i(vhold{k}p)"]) + complex(raw[f"i(vhold{k}n)"])) / 2 for k in slices}
+
+
+def node_resistance(bench):
+    """Window over capacitance, and the reset switches' resistance, in ohms."""
+    admittance = bench.admittance(0, AC_FREQUENCY, bench.hold, [0], "AC of slice 0")
+    capacitance = admittance[0].imag / (2 * np.pi * AC_FREQUENCY)
+    if capacitance <= 0:
+        raise BenchError(f"the AC analysis gave a node capacitance of {capacitance * 1e15:.1f} fF")
+    switches = {}
+    for ui, slices in ((3, [0, 1]), (1, [2, 3])):
+        switches.update(bench.admittance(ui, RESET_FREQUENCY, bench.vcc - RESET_DROP, slices,
+                                         f"AC of the reset switches in UI {ui}"))
+    for k in range(4):
+        conductance = switches[k].real
+        if conductance <= 0:
+            raise BenchError(f"slice {k}: the reset switch shows a conductance of {conductance:.3g} S")
+        switches[k] = 1 / conductance - HOLD_RESISTANCE
+    note(f"node capacitance {capacitance * 1e15:.1f} fF, window {WINDOW / PS:.0f} ps, reset switches "
+         + " ".join(f"{switches[k]:.0f}" for k in range(4)) + " ohm")
+    return WINDOW / capacitance, capacitance, switches
+
+
+def cmfb_lines(bench, light, window_resistance, switches, trim_currents):
+    """CMFB line of each pair at which the cycle average of its slice nodes meets the loop's reference.
+    The trim's common-mode current t flows through the closed switch in both reset UIs, the node then
+    falls by I T / C over its window, with I the steered current including t, and by t T / C over the
+    hold UI:
+        average drop = (4 t Ron + 1.5 I T / C + 0.5 t T / C) / 4.
+    I is read from the held nodes at two line voltages and interpolated."""
+    lines = {}
+    for pair, members in (("a", (0, 2)), ("b", (1, 3))):
+        measured = members[0]
+        weight = 1.5 * window_resistance
+        trims = sum(trim_currents[k] / 2 * (4 * switches[k] + 2 * window_resistance) for k in members) / 2
+
+        # secant on the line voltage, from two starting points
+        tried = []
+        for line in (CMFB_LINE, CMFB_LINE - CMFB_LINE_STEP, None):
+            if line is None:
+                (l1, e1), (l2, e2) = tried[-2:]
+                if e1 == e2:
+                    raise BenchError(f"CMFB line {pair}: the common-mode current does not move with the line")
+                line = min(max(l2 - e2 * (l2 - l1) / (e2 - e1), CMFB_FLOOR), bench.vcc - CMFB_CEILING)
+            point = bench.point(measured, light, f"CMFB line {pair} at {line:.3f} V", line=line)
+            ratio = point["sensed"][pair] / bench.hold
+            drop = bench.vcc - point["reference"][pair] / ratio
+            wanted = (4 * drop - trims) / weight
+            tried.append((line, point["common"] - trim_currents[measured] / 2 - wanted))
+        lines[pair] = tried[-1][0]
+        note(f"CMFB line {pair}: average drop {drop * 1e3:.0f} mV wanted, {wanted * 1e3:.3f} mA a node untrimmed, "
+             f"line {lines[pair]:.3f} V ({tried[-1][1] * 1e6:+.1f} uA left)")
+    return lines
+
+
+def trim_steps(bench, measure):
+    """Measures the sign and bit steps of every trim at once. measure() returns a dict of decision
+    variables, one for each trim, with the codes in bench.codes."""
+    targets = [0, 1, 2, 3, "sense"]
+
+    def apply(sign, magnitude):
+        for target in targets:
+            bench.codes[target] = (sign, magnitude)
+        return measure()
+
+    base = apply(0, 0)
+    steps = {target: ([0.0, 0.0], [[0.0] * TRIM_BITS, [0.0] * TRIM_BITS]) for target in targets}
+    for sign in (0, 1):
+        zero = apply(sign, 0) if sign else base
+        for target in targets:
+            steps[target][0][sign] = zero[target] - base[target]
+        for bit in range(TRIM_BITS):
+            value = apply(sign, 1 << bit)
+            for target in targets:
+                steps[target][1][sign][bit] = value[target] - zero[target]
+    for target in targets:
+        bench.codes[target] = (0, 0)
+    return steps
+
+
+def measure_sample(session, corner, folder):
+    bench = Bench(session, corner)
+    iavg = corner["iavg"]
+    figures = {}
+
+    # Measure each slice in its own UI
+    latch_offset, slopes, dark = {}, {}, {}
+    for k in range(4):
+        dark[k] = bench.point(k, 0.0, f"slice {k} dark")
+        lit = bench.point(k, LIGHT_STEP, f"slice {k} lit", probe=LATCH_PROBE)
+        gain = (lit["latch"] - dark[k]["latch"]) / LATCH_PROBE
+        if gain <= 0.5:
+            raise BenchError(f"slice {k}: the tracking latch shows a gain of {gain:.3g} from its input")
+        latch_offset[k] = -dark[k]["latch"] / gain
+        slopes[k] = (lit["current"] - dark[k]["current"]) / LIGHT_STEP
+        if k == 0:
+            front_slope = (lit["filtered"] - dark[0]["filtered"]) / LIGHT_STEP
+        note(f"slice {k}: latch gain {gain:.2f}, latch offset {latch_offset[k] * 1e3:+.2f} mV, "
+             f"gm current {slopes[k]:.3g} A/A of photocurrent")
+    note(f"front end {front_slope:.4g} V/A at the dc_sense filter")
+    if front_slope <= 0:
+        raise BenchError(f"more light lowers the dc_sense input ({front_slope:.3g} V/A)")
+    for k in range(4):
+        if slopes[k] <= 0:
+            raise BenchError(f"slice {k}: more light draws less current from its n node ({slopes[k]:.3g} A/A)")
+    window, capacitance, switches = node_resistance(bench)
+
+    def slice_variable(point, k):
+        return point["current"] * window - latch_offset[k]
+
+    def referred(value, k):
+        return value / (slopes[k] * window)
+
+    # Refer the untrimmed offsets to the input
+    base = {k: slice_variable(dark[k], k) for k in range(4)}
+    untrimmed = {k: -referred(base[k], k) for k in range(4)}
+    note("untrimmed, dark: slices " + " ".join(f"{untrimmed[k] / UA:+.2f}" for k in range(4)) + " uA")
+    figures["untrimmed_ua"] = max(abs(value) for value in untrimmed.values()) / UA
+
+    # Measure every trim's steps at once, dark
+    # dc_sense's trim current also passes through the Cherry-Hooper's output resistance, which moves the
+    # slices' steps by a few nA input-referred.
+    def trims_now():
+        point = bench.point(0, 0.0, "trim step")
+        values = {k: point["currents"][k] * (window + TRIM_LAG / capacitance + switches[k]) for k in range(4)}
+        values["sense"] = point["filtered"]
+        return values
+
+    steps = trim_steps(bench, trims_now)
+    models = {k: TrimModel(base[k], *steps[k]) for k in range(4)}
+    sense_steps = TrimModel(dark[0]["filtered"], *steps["sense"])
+    note("dc_sense trim steps, uA: " + ", ".join(
+        f"sign {s} " + " ".join(f"{w / front_slope / UA:+.3f}" for w in sense_steps.weights[s]) for s in (0, 1)))
+    for k in range(4):
+        note(f"slice {k} trim steps, uA: " + ", ".join(
+            f"sign {s} " + " ".join(f"{referred(w, k) / UA:+.3f}" for w in models[k].weights[s]) for s in (0, 1)))
+    figures["sense_step_ua"] = sense_steps.mean_step() / front_slope / UA
+
+    # Replay the dc_sense search on the filter input, which is linear in the trim, less the preamplifiers'
+    # offset. Their output saturates far from balance, so the offset is read near the code found.
+    preamplifier_offset = 0.0
+    for attempt in range(SENSE_PASSES):
+        shifted = TrimModel(sense_steps.base - preamplifier_offset, sense_steps.sign_step, sense_steps.weights)
+        sign, magnitude, end_stop = successive_approximation(shifted.decide, SENSE_LOWERING_SIGN)
+        if end_stop:
+            raise BenchError(f"dc_sense: the trim search ended at its end stop (sign {sign}, magnitude 63)")
+        if attempt and (sign, magnitude) == bench.codes["sense"]:
+            break
+        bench.codes["sense"] = (sign, magnitude)
+        final = bench.point(0, 0.0, f"dc_sense trim {sign} {magnitude}")
+        step = bench.point(0, LIGHT_STEP / 4, f"dc_sense trim {sign} {magnitude}, lit")
+        gain = (step["sense"] - final["sense"]) / (step["filtered"] - final["filtered"])
+        if gain <= 0:
+            raise BenchError(f"dc_sense: its preamplifiers show a gain of {gain:.3g} near code {sign} {magnitude}")
+        preamplifier_offset = final["filtered"] - final["sense"] / gain
+    sense_residual = -(sense_steps.value(sign, magnitude) - preamplifier_offset) / front_slope
+    sense_untrimmed = -(dark[0]["filtered"] - preamplifier_offset) / front_slope
+    note(f"dc_sense: offset {sense_untrimmed / UA:+.2f} uA untrimmed, trim sign {sign} magnitude {magnitude}, "
+         f"residual {sense_residual / UA:+.3f} uA dark, preamplifier gain {gain:.1f}, "
+         f"preamplifier offset {preamplifier_offset * 1e3:+.2f} mV")
+
+    # Replay each slice's search
+    residual = {}
+    for k in range(4):
+        sign, magnitude, end_stop = successive_approximation(models[k].decide, SLICE_LOWERING_SIGN)
+        if end_stop:
+            raise BenchError(f"slice {k}: the trim search ended at its end stop (sign {sign}, magnitude 63) "
+                             f"with an offset of {untrimmed[k] / UA:+.2f} uA")
+        bench.codes[k] = (sign, magnitude)
+        residual[k] = -referred(models[k].value(sign, magnitude), k)
+        note(f"slice {k} trim sign {sign} magnitude {magnitude}, residual {residual[k] / UA:+.3f} uA dark")
+
+    # Step the DAC until dc_sense changes its decision at iavg
+    sense_at = {}
+
+    def loop_decides(code):
+        if code not in sense_at:
+            bench.codes["dac"] = code
+            sense_at[code] = bench.point(0, iavg, f"dc_sense at DAC code {code}")
+        return sense_at[code]["sense"] > 0
+
+    code = min(max(int(round(iavg / DAC_LSB)), 0), DAC_CODES - 1)
+    loop_decides(code)
+    above = (sense_at[code]["filtered"] - preamplifier_offset) / front_slope
+    code = min(max(code + int(round(above / DAC_LSB)), 0), DAC_CODES - 1)
+    start = loop_decides(code)
+    for _ in range(DAC_CODES):
+        following = code + 1 if start else code - 1
+        if following < 0 or following >= DAC_CODES:
+            raise BenchError(f"the DAC reached its end stop at code {code} at {iavg / UA:g} uA")
+        if loop_decides(following) != start:
+            break
+        code = following
+    low_code = min(code, following)
+    dac_step = (sense_at[low_code]["filtered"] - sense_at[low_code + 1]["filtered"]) / front_slope
+    margin = (sense_at[low_code]["filtered"] - preamplifier_offset) / front_slope
+    note(f"DC loop at {iavg / UA:g} uA: dc_sense changes between DAC codes {low_code} and {low_code + 1}, "
+         f"a step of {dac_step / UA:.3f} uA, {margin / UA:.3f} uA above balance at {low_code}")
+    if dac_step <= 0:
+        raise BenchError(f"the DAC step from code {low_code} to {low_code + 1} is {dac_step / UA:.3f} uA")
+
+    # Predict each slice's threshold from the operating points
+    # A slice flips a residual above the DAC's current, and dc_sense leaves that current a margin below
+    # iavg less its own residual.
+    predicted = {k: residual[k] - sense_residual - margin for k in range(4)}
+    note(f"operating-point offsets at {iavg / UA:g} uA and DAC code {low_code}: "
+         + " ".join(f"{predicted[k] / UA:+.3f}" for k in range(4)) + " uA")
+
+    # Start the ramp with the CMFB lines where the trims leave them
+    bench.codes["dac"] = low_code
+    trim_currents = {k: abs(models[k].value(*bench.codes[k]) - models[k].value(0, 0))
+                     / (window + TRIM_LAG / capacitance + switches[k]) for k in range(4)}
+    bench.lines = cmfb_lines(bench, iavg, window, switches, trim_currents)
+
+    # Confirm with one ramp at the found codes
+    centres = [iavg + predicted[k] for k in range(4)]
+    low, high = min(centres) - RAMP_BELOW, max(centres) + RAMP_ABOVE
+    thresholds = ramp(bench, folder, low, high, latch_offset, slopes, window)
+    offsets = [thresholds[k] - iavg for k in range(4)]
+    for k in range(4):
+        note(f"slice {k}: threshold {offsets[k] / UA:+.3f} uA from the ramp at DAC code {low_code} "
+             f"(operating points {predicted[k] / UA:+.3f} uA), {(offsets[k] + dac_step) / UA:+.3f} uA at "
+             f"code {low_code + 1}")
+    for k in range(4):
+        shift = offsets[k] - predicted[k]
+        note(f"slice {k}: the ramp puts the threshold {shift / UA:+.3f} uA from the operating points, "
+             f"{shift * slopes[k] / max(trim_currents[k], 1e-12) * 100:+.1f}% of its trim current")
+    worst, slice_index = worst_offset(offsets, dac_step)
+    note(f"worst residual {worst / UA:.3f} uA on slice {slice_index}")
+    figures["trimmed_ua"] = worst / UA
+    return figures
+
+
+def ramp(bench, folder, low, high, latch_offset, slopes, window):
+    session = bench.session
+
+    # Apply the codes and the light, and let go of the holds
+    points = ramp_points(low, high)
+    stop = points[-1][0]
+    pwl = " ".join(f"{t / PS:.1f}p {i / RESPONSIVITY:.6g}" for t, i in points)
+    values = bench.code_sources()
+    values.update({f"vholdcm{pair}": bench.lines[pair] for pair in "ab"})
+    session.set(values)
+    commands = [f"alter @vlight[pwl] = [ {pwl} ]"]
+    commands += [f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"]
+    lines = session.run(commands)
+    if any("error" in line.lower() for line in lines):
+        raise BenchError("ngspice refused the ramp settings: " + " ".join(lines[-3:]))
+    note(f"ramp {low / UA:.2f} to {high / UA:.2f} uA and back, {stop / NS:.1f} ns")
+
+    # Run it and read the windows back
+    lines = session.run([f"tran {RAMP_STEP / PS:g}p {stop / PS:.0f}p"])
+    check_analysis(lines, "ramp")
+    raw_path = os.path.join(folder, "ramp.raw")
+    if os.path.exists(raw_path):
+        os.remove(raw_path)
+    saved = ["light", "cmfba", "cmfbb", "k0p", "k0n", "k90p", "k90n", "k180p", "k180n", "k270p", "k270n"]
+    saved += [f"s{k}{side}" for k in range(4) for side in "pn"] + [f"l{k}{side}" for k in range(4) for side in "pn"]
+    session.run([f"write {raw_path} " + " ".join(f"v({name})" for name in saved)])
+    try:
+        raw = lm.read_raw(raw_path)
+    except lm.MeasureError as problem:
+        raise BenchError(str(problem))
+    return ramp_thresholds(raw, points, latch_offset, slopes, window)
+
+
+def ramp_thresholds(raw, points, latch_offset, slopes, window):
+    """Each slice's threshold from the ramp's raw file."""
+    try:
+        time = lm.vector(raw, "time")
+        turn_time = points[2][0]
+        note(f"CMFB lines at the end of the ramp {lm.vector(raw, 'cmfba')[-1]:.3f} and {lm.vector(raw, 'cmfbb')[-1]:.3f} V")
+        thresholds = {}
+        for k in range(4):
+            plus, minus = STEER[k]
+            steer = lm.vector(raw, plus) - lm.vector(raw, minus)
+            ends = lm.crossings(time, steer, 0.0, rising=False)
+            ends = ends[(ends > points[1][0] + RAMP_GUARD) & (ends + DECISION_DELAY < time[-1])]
+            ends = ends[np.abs(ends - turn_time) > RAMP_GUARD]
+            if len(ends) < 6:
+                raise BenchError(f"slice {k}: only {len(ends)} windows closed within the ramp")
+            difference = lm.sample(time, lm.vector(raw, f"s{k}p") - lm.vector(raw, f"s{k}n"), ends)
+            outputs = lm.sample(time, lm.vector(raw, f"l{k}p") - lm.vector(raw, f"l{k}n"), ends + DECISION_DELAY)
+            if np.min(np.abs(outputs)) < LATCH_LEVEL:
+                raise BenchError(f"slice {k}: a latch output was only {np.min(np.abs(outputs)) * 1e3:.0f} mV "
+                                 "when its decision was read")
+            decisions = (outputs > 0).astype(int)
+            light = light_at(points, ends)
+            turn = int(np.searchsorted(ends, turn_time))
+            try:
+                threshold, skew, bracket = ramp_threshold(light, difference, decisions, latch_offset[k], turn)
+            except BenchError as problem:
+                raise BenchError(f"slice {k}: {problem}")
+            fit = np.polyfit(light[turn:], difference[turn:], 1)[0]
+            note(f"slice {k}: crossings {skew / UA:.3f} uA either side of {threshold / UA:.3f} uA, decisions "
+                 f"{bracket / UA:.2f} uA apart, node difference {fit * UA * 1e3:.2f} mV/uA on the falling leg "
+                 f"({fit / slopes[k]:.0f} ohm against {window:.0f} from the operating points)")
+            thresholds[k] = threshold
+    except lm.MeasureError as problem:
+        raise BenchError(str(problem))
+    return thresholds
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Slice offsets with fixed-seed mismatch")
+    parser.add_argument("--dir", default=None, help="run folder outside signoff")
+    parser.add_argument("--corner", default="ss_cold", choices=sorted(CORNERS))
+    parser.add_argument("--seed", type=int, default=1, help="mismatch sample")
+    parser.add_argument("--iavg", type=float, default=20e-6, help="average photocurrent, A")
+    args = parser.parse_args()
+
+    start = cpu_seconds()
+    signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
+    try:
+        corner = corner_settings(args)
+        folder = os.environ.get("SIGNOFF_DIR") if signoff else args.dir
+        if not folder:
+            raise BenchError("give a run folder with --dir")
+        folder = os.path.abspath(folder)
+        os.makedirs(folder, exist_ok=True)
+        if not corner["header"]:
+            corner["header"] = write_header(folder, args.corner, args.seed, args.iavg)
+        write_spiceinit(folder)
+        frontend = os.path.join(ROOT, "circuits", "frontend.spice")
+        far_end = os.path.join(ROOT, "benches", "far_end.spice")
+        for path in corner["netlist"] + [frontend, far_end, corner["header"]]:
+            if not os.path.exists(path):
+                raise BenchError(f"{path} is missing")
+        deck = os.path.join(folder, "offset.sp")
+        with open(deck, "w") as handle:
+            handle.write(build_deck(corner, frontend, far_end))
+        note(f"{corner['name']} sample {corner['seed']} at {corner['iavg'] / UA:g} uA, deck {deck}")
+        session = Session(deck, folder, os.path.join(folder, "offset.log"))
+        try:
+            figures = measure_sample(session, corner, folder)
+        finally:
+            session.close()
+    except BenchError as problem:
+        note(f"failed: {problem}")
+        sys.exit(2)
+
+    figures["cpu_s"] = cpu_seconds() - start
+    for name in ("trimmed_ua", "untrimmed_ua", "sense_step_ua", "cpu_s"):
+        print(f"{name} = {figures[name]:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,204 @@
+"""Offset bench: calibration replay, ramp threshold and failures"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import offset as ob
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+UA = 1e-6
+
+
+def ideal_trim(offset, step, lowering_sign):
+    """Decision variable of a comparator with offset (positive decides one) and a binary trim of step a
+    code, whose lowering sign pulls it toward zero."""
+    weights = [[0.0] * 6, [0.0] * 6]
+    for sign in (0, 1):
+        direction = -1 if sign == lowering_sign else 1
+        weights[sign] = [direction * step * (1 << bit) for bit in range(6)]
+    return ob.TrimModel(offset, [0.0, 0.0], weights)
+
+
+# Successive approximation
+@pytest.mark.parametrize("lowering_sign", [0, 1])
+@pytest.mark.parametrize("offset", [3.3 * UA, -7.8 * UA, 0.2 * UA, -0.1 * UA, 30.9 * UA, -29.6 * UA])
+def test_search_lands_within_one_step(offset, lowering_sign):
+    model = ideal_trim(offset, 0.5 * UA, lowering_sign)
+    sign, magnitude, end_stop = ob.successive_approximation(model.decide, lowering_sign)
+    residual = model.value(sign, magnitude)
+    print(f"offset {offset / UA:+.2f} uA: sign {sign}, magnitude {magnitude}, residual {residual / UA:+.3f} uA")
+    assert not end_stop
+    assert abs(residual) <= 0.5 * UA + 1e-12
+    assert sign == (lowering_sign if offset > 0 else 1 - lowering_sign)
+    assert magnitude == pytest.approx(abs(offset) / (0.5 * UA), abs=1)
+
+
+@pytest.mark.parametrize("offset", [40 * UA, -40 * UA])
+def test_search_beyond_range_reports_end_stop(offset):
+    model = ideal_trim(offset, 0.5 * UA, 1)
+    sign, magnitude, end_stop = ob.successive_approximation(model.decide, 1)
+    print(f"offset {offset / UA:+.1f} uA: sign {sign}, magnitude {magnitude}, end stop {end_stop}")
+    assert end_stop
+    assert magnitude == 63
+
+
+def test_search_with_the_wrong_polarity_runs_into_the_end_stop():
+    model = ideal_trim(3 * UA, 0.5 * UA, 1)
+    _, magnitude, end_stop = ob.successive_approximation(model.decide, 0)
+    assert end_stop and magnitude == 63
+
+
+def test_trim_model_adds_its_measured_steps():
+    model = ob.TrimModel(1.0, [0.0, -0.25], [[1, 2, 4, 8, 16, 32], [-1, -2, -4, -8, -16, -32]])
+    assert model.value(0, 5) == pytest.approx(1.0 + 1 + 4)
+    assert model.value(1, 3) == pytest.approx(1.0 - 0.25 - 3)
+    assert model.mean_step() == pytest.approx(1.0)
+
+
+# Worst offset
+def test_worst_offset_takes_either_order_and_the_second_code():
+    assert ob.worst_offset([0.2 * UA, -1.5 * UA], 1 * UA) == (pytest.approx(1.5 * UA), 1)
+    assert ob.worst_offset([-1.5 * UA, 0.2 * UA], 1 * UA) == (pytest.approx(1.5 * UA), 0)
+    assert ob.worst_offset([0.2 * UA, 0.9 * UA, -0.3 * UA], 1 * UA) == (pytest.approx(1.9 * UA), 1)
+
+
+def test_worst_offset_refuses_a_missing_value():
+    with pytest.raises(ob.BenchError):
+        ob.worst_offset([0.2 * UA, float("nan")], 1 * UA)
+    with pytest.raises(ob.BenchError):
+        ob.worst_offset([], 1 * UA)
+
+
+# Ramp threshold
+def synthetic_ramp(threshold, latch_offset, gain, delay, low=17 * UA, high=23 * UA):
+    """Windows of a slice every 400 ps on the bench's ramp; the slice sees the light delay late."""
+    points = ob.ramp_points(low, high)
+    ends = np.arange(ob.RAMP_WARM + 0.45e-9, points[-1][0] - 0.2e-9, 400e-12)
+    ends = ends[np.abs(ends - points[2][0]) > ob.RAMP_GUARD]
+    seen = ob.light_at(points, ends - delay)
+    difference = gain * (seen - threshold)
+    decisions = (difference > latch_offset).astype(int)
+    light = ob.light_at(points, ends)
+    turn = int(np.searchsorted(ends, points[2][0]))
+    return light, difference, decisions, turn
+
+
+@pytest.mark.parametrize("delay", [0.0, 150e-12])
+def test_ramp_threshold_finds_a_known_crossing(delay):
+    gain = 5e3
+    latch_offset = 3e-3
+    crossing = 19.7 * UA + latch_offset / gain
+    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, latch_offset, gain, delay)
+    threshold, skew, bracket = ob.ramp_threshold(light, difference, decisions, latch_offset, turn)
+    print(f"delay {delay * 1e12:.0f} ps: threshold {threshold / UA:.4f} uA, skew {skew / UA:.3f} uA, "
+          f"bracket {bracket / UA:.3f} uA")
+    assert threshold == pytest.approx(crossing, abs=0.02 * UA)
+    assert bracket == pytest.approx(6 * UA / ob.RAMP_LEG * 400e-12, rel=0.05)
+    if delay:
+        assert skew > 0.05 * UA
+
+
+def test_ramp_threshold_stays_with_the_latch_decisions():
+    # A latch offset far from the one in the decisions is held to the bracket of the decisions.
+    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, 0.0, 5e3, 0.0)
+    threshold, _, bracket = ob.ramp_threshold(light, difference, decisions, 0.5, turn)
+    assert abs(threshold - 19.7 * UA) <= bracket
+
+
+def test_ramp_threshold_refuses_a_swapped_sign():
+    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, 0.0, 5e3, 0.0)
+    with pytest.raises(ob.BenchError, match="fewer ones"):
+        ob.ramp_threshold(light, -difference, 1 - decisions, 0.0, turn)
+
+
+def test_ramp_threshold_refuses_a_ramp_without_crossing():
+    light, difference, decisions, turn = synthetic_ramp(30 * UA, 0.0, 5e3, 0.0)
+    with pytest.raises(ob.BenchError, match="no decision changed"):
+        ob.ramp_threshold(light, difference, decisions, 0.0, turn)
+
+
+def test_ramp_threshold_refuses_unequal_lengths():
+    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, 0.0, 5e3, 0.0)
+    with pytest.raises(ob.BenchError):
+        ob.ramp_threshold(light, difference[:-3], decisions, 0.0, turn)
+
+
+def test_ramp_thresholds_refuse_a_missing_vector():
+    points = ob.ramp_points(17 * UA, 23 * UA)
+    time = np.linspace(0, points[-1][0], 2000)
+    raw = {"time": time, "cmfba": np.ones_like(time), "cmfbb": np.ones_like(time)}
+    with pytest.raises(ob.BenchError, match="not in the raw file"):
+        ob.ramp_thresholds(raw, points, {k: 0.0 for k in range(4)}, {k: 15.0 for k in range(4)}, 180e-15)
+
+
+# ngspice output
+def test_values_are_read_from_print_lines():
+    lines = ["ngspice 14 -> print v(b) i(vh)", "v(b) = 5.004995e-01", "i(vh) = -1.03836e-03,-6.27039e-03"]
+    values = ob.parse_values(lines)
+    assert values["v(b)"] == pytest.approx(0.5004995)
+    assert values["i(vh)"] == pytest.approx(complex(-1.03836e-03, -6.27039e-03))
+
+
+def test_garbled_print_fails():
+    with open(os.path.join(CASES, "offset", "garbled_print.txt")) as handle:
+        lines = handle.read().splitlines()
+    with pytest.raises(ob.BenchError):
+        ob.parse_values(lines)
+
+
+@pytest.mark.parametrize("text", ["", "op simulation(s) aborted\nNo. of Data Rows : 1",
+                                  "Error: no such vector\n", "Doing analysis at TEMP = 0\n"])
+def test_failed_or_empty_analysis_fails(text):
+    with pytest.raises(ob.BenchError):
+        ob.check_analysis(text.splitlines(), "op")
+
+
+def test_bench_exits_non_zero_on_a_missing_netlist(tmp_path):
+    environment = dict(os.environ, SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_VDD="1.14", SIGNOFF_VCC="2.375", SIGNOFF_IAVG="2e-05", SIGNOFF_TEMP="0",
+                       SIGNOFF_CORNER="ss_cold")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "offset.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "is missing" in result.stderr
+    assert "trimmed_ua" not in result.stdout
+
+
+def test_bench_exits_non_zero_on_a_garbled_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    environment = dict(os.environ, SIGNOFF_NETLIST=os.path.join(CASES, "offset", "garbled_cells.spice"),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_VDD="1.14", SIGNOFF_VCC="2.375", SIGNOFF_IAVG="2e-05", SIGNOFF_TEMP="0",
+                       SIGNOFF_CORNER="ss_cold")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "offset.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    print(result.stderr[-600:])
+    assert result.returncode != 0
+    assert "= " not in result.stdout
+
+
+def test_ramp_thresholds_refuse_a_latch_that_did_not_decide():
+    points = ob.ramp_points(17 * UA, 23 * UA)
+    time = np.arange(0, points[-1][0], 1e-12)
+    light = ob.light_at(points, time)
+    raw = {"time": time, "cmfba": np.ones_like(time), "cmfbb": np.ones_like(time)}
+    for theta in (0, 90, 180, 270):
+        rise = (ob.P0_RISE + theta / 90 * 100e-12) % 400e-12
+        high = ((time - rise) % 400e-12) < 200e-12
+        raw[f"k{theta}p"] = np.where(high, 0.3, -0.3)
+        raw[f"k{theta}n"] = -raw[f"k{theta}p"]
+    for k in range(4):
+        raw[f"s{k}p"] = 2.0 + 5e3 * (light - 20 * UA)
+        raw[f"s{k}n"] = np.full_like(time, 2.0)
+        raw[f"l{k}p"] = np.full_like(time, 0.005)
+        raw[f"l{k}n"] = np.zeros_like(time)
+    with pytest.raises(ob.BenchError, match="latch output"):
+        ob.ramp_thresholds(raw, points, {k: 0.0 for k in range(4)}, {k: 15.0 for k in range(4)}, 490.0)
