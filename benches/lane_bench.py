@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Lane on calibrated codes"""
+
+import argparse
+import ast
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, ROOT)
+import lanemeasure as lm  # noqa: E402
+
+LANE = os.path.join(BENCHES, "lane.py")
+CALIBRATE = os.path.join(BENCHES, "calibrate.py")
+
+# light of the lane bench
+IAVG_UA = 75.0
+OMA_UAPP = 50.0
+
+LANE_FIGURES = ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns")
+CODE_KEYS = {"dac", "trim", "sense"}
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def note(message):
+    print(f"lane_bench: {message}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+# Lane bench's own skew
+def lane_skew(script=None):
+    """Default of the lane bench's --skew option, read from its argument parser."""
+    script = script or LANE
+    try:
+        with open(script) as handle:
+            tree = ast.parse(handle.read(), script)
+    except (OSError, SyntaxError) as error:
+        raise BenchError(f"cannot read {script}: {error}")
+    constants = {}
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
+            constants[node.targets[0].id] = node.value
+    for node in ast.walk(tree):
+        if not (isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute)
+                and node.func.attr == "add_argument" and node.args
+                and isinstance(node.args[0], ast.Constant) and node.args[0].value == "--skew"):
+            continue
+        for keyword in node.keywords:
+            if keyword.arg != "default":
+                continue
+            value = keyword.value
+            if isinstance(value, ast.Name) and value.id in constants:
+                value = constants[value.id]
+            try:
+                skew = float(ast.literal_eval(value))
+            except (ValueError, TypeError):
+                break
+            if not math.isfinite(skew):
+                break
+            return skew
+        raise BenchError(f"the --skew option of {script} has no plain numeric default")
+    raise BenchError(f"{script} has no --skew option")
+
+
+def lane_has_codes_option(script=None):
+    script = script or LANE
+    result = subprocess.run([sys.executable, script, "--help"], cwd=ROOT, capture_output=True, text=True)
+    return result.returncode == 0 and "--codes" in result.stdout
+
+
+# Model parameters
+def finite_list(values, count, what):
+    try:
+        values = [float(v) for v in values]
+    except (TypeError, ValueError):
+        raise BenchError(f"{what} is not a list of numbers")
+    if len(values) != count or not all(math.isfinite(v) for v in values):
+        raise BenchError(f"{what} must hold {count} finite numbers, not {values}")
+    return values
+
+
+def stream_params(prepared):
+    """Word-level model parameters from the model's figures at the lane's skew.
+
+    The word-level model decides on gain x (light - DAC) + offset + trim + noise, all in uA, so every
+    term is referred to the input through the mean slice gain, at which the trim LSB is stated."""
+    gains = finite_list(prepared.get("gain_mv_per_ua"), 4, "gain_mv_per_ua")
+    offsets = finite_list(prepared.get("offset_ua"), 4, "offset_ua")
+    noise_mv = finite_list([prepared.get("noise_mv")], 1, "noise_mv")[0]
+    if min(gains) <= 0:
+        raise BenchError(f"a slice gain is not positive: {gains} mV/uA")
+    if noise_mv <= 0:
+        raise BenchError(f"the noise at the slice is not positive: {noise_mv} mV")
+    reference = sum(gains) / len(gains)
+    return {
+        "iavg_ua": IAVG_UA,
+        "oma_uapp": OMA_UAPP,
+        "slice_gain": [g / reference for g in gains],
+        "slice_offset_ua": [o * g / reference for o, g in zip(offsets, gains)],
+        "noise_ua_rms": noise_mv / reference,
+    }
+
+
+def eye_error_pct(model_eye_mv, lane_eye_mv):
+    model_eye_mv, lane_eye_mv = float(model_eye_mv), float(lane_eye_mv)
+    if not (math.isfinite(model_eye_mv) and math.isfinite(lane_eye_mv)):
+        raise BenchError(f"eye not finite: model {model_eye_mv} mV, lane {lane_eye_mv} mV")
+    if lane_eye_mv <= 0:
+        raise BenchError(f"the lane's eye is closed ({lane_eye_mv:.4g} mV), so the eye error has no meaning")
+    return 100.0 * abs(model_eye_mv - lane_eye_mv) / lane_eye_mv
+
+
+# Codes and figures
+def read_codes(path):
+    """Codes that calibrate.py wrote, every key present."""
+    try:
+        with open(path) as handle:
+            given = json.load(handle)
+    except OSError as error:
+        raise BenchError(f"no codes file {path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise BenchError(f"codes file {path} is not JSON: {error.msg}")
+    if not isinstance(given, dict) or set(given) != CODE_KEYS:
+        raise BenchError(f"codes file {path} must hold exactly the keys dac, trim and sense")
+    try:
+        return lm.check_codes(given)
+    except lm.MeasureError as error:
+        raise BenchError(f"codes file {path}: {error}")
+
+
+def parse_figures(text):
+    """Figure lines of the lane bench, kept as printed; any other line is an error."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line from the lane bench: {line.strip()!r}")
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"lane figure {name} is not a number: {value!r}")
+        if not math.isfinite(number):
+            raise BenchError(f"lane figure {name} is not finite: {value}")
+        figures[name] = (number, line.strip())
+    missing = [name for name in LANE_FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"the lane bench printed no {', '.join(missing)}")
+    return figures
+
+
+def copy_spiceinit(folder, target):
+    source = os.path.join(folder, ".spiceinit")
+    if os.path.exists(source):
+        shutil.copy(source, os.path.join(target, ".spiceinit"))
+
+
+# Steps
+def prepare_model(folder, header, netlists, corner, skew_ps):
+    from model import decks, link, noise, pulse
+    from model.lane import prepare
+    try:
+        return prepare(folder, header, netlists, corner, skew_ps, report=note)
+    except (decks.BenchError, pulse.PulseError, noise.NoiseError, link.LinkError, lm.MeasureError) as error:
+        raise BenchError(f"model at {skew_ps:g} ps: {error}")
+
+
+def run_calibration(folder, params_path, codes_path):
+    if os.path.exists(codes_path):
+        os.remove(codes_path)
+    command = [sys.executable, CALIBRATE, "--params", params_path, "--out", codes_path,
+               "--dir", os.path.join(folder, "calibrate")]
+    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for line in result.stdout.splitlines():
+        note(f"calibrate: {line}")
+    if result.returncode == 1:
+        raise BenchError("the RTL calibration around the model failed, so the lane has no codes")
+    if result.returncode != 0:
+        raise BenchError(f"calibrate.py could not run (exit {result.returncode})")
+    return read_codes(codes_path)
+
+
+def run_lane(folder, codes_path, skew_ps, corner_name, signoff):
+    command = [sys.executable, LANE, "--codes", codes_path, "--skew", f"{skew_ps:g}"]
+    environment = dict(os.environ)
+    if signoff:
+        environment["SIGNOFF_DIR"] = folder
+    else:
+        command += ["--dir", folder, "--corner", corner_name]
+    note("running " + " ".join(os.path.relpath(part, ROOT) if part.startswith(ROOT) else part for part in command))
+    result = subprocess.run(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, text=True)
+    for line in result.stdout.splitlines():
+        note(f"lane: {line}")
+    if result.returncode != 0:
+        raise BenchError(f"the lane bench failed (exit {result.returncode})")
+    return parse_figures(result.stdout)
+
+
+def main(argv=None):
+    import lane as transistor_lane
+
+    parser = argparse.ArgumentParser(description="Model, RTL calibration and transistor lane at one corner")
+    parser.add_argument("--dir", default=None, help="run folder outside signoff")
+    parser.add_argument("--corner", default="tt", choices=sorted(transistor_lane.CORNERS))
+    parser.add_argument("--skew", type=float, default=None, help="ps by which the light leads the clock grid "
+                        "(default: the lane bench's own)")
+    parser.add_argument("--codes-only", action="store_true", help="stop after the calibration (development only)")
+    args = parser.parse_args(argv)
+
+    signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
+    try:
+        if signoff and (args.codes_only or args.skew is not None):
+            raise BenchError("--codes-only and --skew are for development runs only")
+        folder = os.environ.get("SIGNOFF_DIR") if signoff else args.dir
+        if not folder:
+            raise BenchError("give a run folder with --dir")
+        folder = os.path.abspath(folder)
+        os.makedirs(folder, exist_ok=True)
+        skew = args.skew if args.skew is not None else lane_skew()
+        if not args.codes_only and not lane_has_codes_option():
+            raise BenchError("benches/lane.py has no --codes option, so the lane cannot run on calibrated codes")
+
+        # Set up the corner
+        if signoff:
+            if not os.path.exists(os.path.join(folder, ".spiceinit")):
+                raise BenchError(f"signoff left no .spiceinit in {folder}")
+            try:
+                header = os.environ["SIGNOFF_HEADER"]
+                corner = dict(name=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(os.environ["SIGNOFF_TEMP"]),
+                              vdd=float(os.environ["SIGNOFF_VDD"]), vcc=float(os.environ["SIGNOFF_VCC"]))
+            except KeyError as missing:
+                raise BenchError(f"signoff left {missing} unset")
+            netlists = [os.environ["SIGNOFF_NETLIST"]]
+        else:
+            header = transistor_lane.write_header(folder, args.corner)
+            corner = dict(transistor_lane.CORNERS[args.corner], name=args.corner)
+            netlists = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in transistor_lane.lane_cells()]
+        note(f"corner {corner['name']}, skew {skew:g} ps, run folder {folder}")
+
+        # Run the model at the lane's skew
+        model_folder = os.path.join(folder, "model")
+        os.makedirs(model_folder, exist_ok=True)
+        copy_spiceinit(folder, model_folder)
+        prepared = prepare_model(model_folder, header, netlists, corner, skew)
+        with open(os.path.join(model_folder, "prepared.json"), "w") as handle:
+            json.dump(prepared, handle, indent=1)
+        model_eye = float(prepared["eye_mv"])
+        note("model eye " + ", ".join(f"{e:.1f}" for e in prepared["slice_eye_mv"]) + f" mV, worst {model_eye:.1f} mV")
+
+        # Map onto the word-level model
+        params = stream_params(prepared)
+        params_path = os.path.join(folder, "params.json")
+        with open(params_path, "w") as handle:
+            json.dump(params, handle, indent=1)
+        note("word-level model: gain " + ", ".join(f"{g:.3f}" for g in params["slice_gain"])
+             + ", offset " + ", ".join(f"{o:+.2f}" for o in params["slice_offset_ua"])
+             + f" uA, noise {params['noise_ua_rms']:.2f} uA rms")
+
+        # Calibrate in the RTL
+        codes_path = os.path.join(folder, "codes.json")
+        codes = run_calibration(folder, params_path, codes_path)
+        note("codes from the RTL around the model: " + lm.describe_codes(codes))
+        if args.codes_only:
+            note(f"stopped after the calibration, {cpu_seconds():.1f} CPU s")
+            return 0
+
+        # Run the transistor lane on those codes
+        lane_folder = os.path.join(folder, "lane")
+        os.makedirs(lane_folder, exist_ok=True)
+        copy_spiceinit(folder, lane_folder)
+        figures = run_lane(lane_folder, codes_path, skew, args.corner, signoff)
+        error = eye_error_pct(model_eye, figures["eye_mv"][0])
+    except BenchError as problem:
+        note(str(problem))
+        return 2
+
+    for name in LANE_FIGURES:
+        print(figures[name][1])
+    print(f"eye_error_pct = {error:.4g}")
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+"""Lane bench on calibrated codes"""
+
+import json
+import os
+
+import pytest
+
+import lane_bench as bench
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "lane_bench")
+FAKE_LANE = os.path.join(CASES, "fake_lane.py")
+FAKE_CALIBRATE = os.path.join(CASES, "fake_calibrate.py")
+
+PREPARED = {
+    "eye_mv": 180.0,
+    "slice_eye_mv": [180.0, 190.0, 200.0, 210.0],
+    "gain_mv_per_ua": [6.0, 10.0, 8.0, 8.0],
+    "offset_ua": [2.0, 2.0, -1.0, 0.5],
+    "noise_ua": 1.5,
+    "noise_mv": 9.0,
+    "skew_ps": 70.0,
+}
+
+
+@pytest.fixture
+def fakes(monkeypatch, tmp_path):
+    """Bench wired to the stand-in scripts, the model replaced by PREPARED."""
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "LANE_BENCH_FAKE_LANE", "LANE_BENCH_FAKE_CALIBRATE"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(bench, "LANE", FAKE_LANE)
+    monkeypatch.setattr(bench, "CALIBRATE", FAKE_CALIBRATE)
+    calls = []
+
+    def prepare(folder, header, netlists, corner, skew_ps):
+        calls.append(skew_ps)
+        return dict(PREPARED)
+
+    monkeypatch.setattr(bench, "prepare_model", prepare)
+    monkeypatch.setenv("LANE_BENCH_RECORD", str(tmp_path / "lane_record.json"))
+    monkeypatch.setenv("LANE_BENCH_PARAMS_RECORD", str(tmp_path / "params_record.json"))
+    return tmp_path, calls
+
+
+def run(tmp_path, capsys):
+    code = bench.main(["--dir", str(tmp_path / "run"), "--corner", "tt"])
+    out = capsys.readouterr().out
+    return code, out
+
+
+# Eye error
+def test_eye_error_on_known_eyes():
+    assert bench.eye_error_pct(180.0, 200.0) == pytest.approx(10.0)
+    assert bench.eye_error_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert bench.eye_error_pct(200.0, 180.0) == pytest.approx(11.111, abs=1e-3)
+    assert bench.eye_error_pct(400.0, 200.0) == pytest.approx(100.0)
+    assert bench.eye_error_pct(100.0, 200.0) == pytest.approx(50.0)
+
+
+def test_eye_error_refuses_a_closed_or_missing_eye():
+    for model, lane in ((180.0, 0.0), (180.0, -20.0), (float("nan"), 200.0), (180.0, float("inf"))):
+        with pytest.raises(bench.BenchError):
+            bench.eye_error_pct(model, lane)
+
+
+# Parameter mapping
+def test_parameters_referred_through_the_mean_gain():
+    params = bench.stream_params(PREPARED)
+    assert params["iavg_ua"] == 75.0
+    assert params["oma_uapp"] == 50.0
+    assert params["slice_gain"] == pytest.approx([0.75, 1.25, 1.0, 1.0])
+    assert params["slice_offset_ua"] == pytest.approx([1.5, 2.5, -1.0, 0.5])
+    assert params["noise_ua_rms"] == pytest.approx(9.0 / 8.0)
+
+
+def test_parameters_load_into_the_word_level_model():
+    from model.stream import Lane
+    lane = Lane(bench.stream_params(PREPARED))
+    assert list(lane.slice_offset_ua) == pytest.approx([1.5, 2.5, -1.0, 0.5])
+
+
+def test_parameters_refuse_a_bad_model_result():
+    for change in ({"gain_mv_per_ua": [8.0, 8.0, 0.0, 8.0]}, {"gain_mv_per_ua": [8.0, 8.0, 8.0]},
+                   {"offset_ua": [1.0, float("nan"), 0.0, 0.0]}, {"noise_mv": 0.0}, {"noise_mv": None}):
+        with pytest.raises(bench.BenchError):
+            bench.stream_params({**PREPARED, **change})
+
+
+# Lane bench's skew
+def test_skew_comes_from_the_lane_parser(tmp_path):
+    assert bench.lane_skew(FAKE_LANE) == 70.0
+    script = tmp_path / "named.py"
+    script.write_text('SKEW_PS = 85\nparser.add_argument("--skew", type=float, default=SKEW_PS)\n')
+    assert bench.lane_skew(str(script)) == 85.0
+    script.write_text('parser.add_argument("--bits", type=int, default=508)\n')
+    with pytest.raises(bench.BenchError):
+        bench.lane_skew(str(script))
+
+
+# Lane figures
+def test_lane_figures_kept_as_printed():
+    text = "errors = 0\nbits = 508\neye_mv = 201.3\nenergy_pj = 1.5\nsoa_margin_mv = 99\nsettle_ns = 4\ncpu_s = 12\n"
+    figures = bench.parse_figures(text)
+    assert figures["eye_mv"] == (201.3, "eye_mv = 201.3")
+    for broken in (text.replace("eye_mv = 201.3\n", ""), text + "lane finished\n", text.replace("4", "nan")):
+        with pytest.raises(bench.BenchError):
+            bench.parse_figures(broken)
+
+
+# Whole bench on stand-ins
+def test_bench_prints_lane_figures_and_eye_error(fakes, capsys):
+    tmp_path, calls = fakes
+    code, out = run(tmp_path, capsys)
+    assert code == 0
+    lines = out.splitlines()
+    assert lines[:6] == ["errors = 0", "bits = 508", "eye_mv = 200", "energy_pj = 1.532", "soa_margin_mv = 121.5",
+                         "settle_ns = 4.25"]
+    assert lines[6] == "eye_error_pct = 10"
+    assert lines[7].startswith("cpu_s = ") and lines[7] != "cpu_s = 900"
+    assert len(lines) == 8
+
+    # skew and codes reach the lane
+    assert calls == [70.0]
+    record = json.loads((tmp_path / "lane_record.json").read_text())
+    argv = record["argv"]
+    assert argv[argv.index("--skew") + 1] == "70"
+    assert argv[argv.index("--dir") + 1] == str(tmp_path / "run" / "lane")
+    assert record["codes"] == {"dac": 76, "trim": [[0, 1], [1, 2], [0, 0], [1, 5]], "sense": [1, 3]}
+    params = json.loads((tmp_path / "params_record.json").read_text())
+    assert params["slice_gain"] == pytest.approx([0.75, 1.25, 1.0, 1.0])
+
+
+def test_bench_passes_the_signoff_environment(fakes, capsys, monkeypatch):
+    tmp_path, _ = fakes
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    for name, value in (("SIGNOFF_NETLIST", str(tmp_path / "cells.spice")), ("SIGNOFF_DIR", str(folder)),
+                        ("SIGNOFF_HEADER", str(tmp_path / "header.spice")), ("SIGNOFF_CORNER", "ss_cold"),
+                        ("SIGNOFF_TEMP", "0"), ("SIGNOFF_VDD", "1.14"), ("SIGNOFF_VCC", "2.375")):
+        monkeypatch.setenv(name, value)
+    assert bench.main([]) == 0
+    record = json.loads((tmp_path / "lane_record.json").read_text())
+    assert record["signoff_dir"] == str(folder / "lane")
+    assert "--dir" not in record["argv"]
+    assert (folder / "lane" / ".spiceinit").exists()
+    assert "eye_error_pct = 10" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("mode", ["fail", "cannot-run", "missing", "garbled", "partial"])
+def test_bench_fails_without_good_codes(fakes, capsys, monkeypatch, mode):
+    tmp_path, _ = fakes
+    monkeypatch.setenv("LANE_BENCH_FAKE_CALIBRATE", mode)
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert out == ""
+    assert not (tmp_path / "lane_record.json").exists()
+
+
+@pytest.mark.parametrize("mode", ["fail", "garbled", "no-codes"])
+def test_bench_fails_when_the_lane_does(fakes, capsys, monkeypatch, mode):
+    tmp_path, _ = fakes
+    monkeypatch.setenv("LANE_BENCH_FAKE_LANE", mode)
+    code, out = run(tmp_path, capsys)
+    assert code != 0
+    assert out == ""

@@ -1,0 +1,99 @@
+# Lane bench on calibrated codes
+
+The `lane` bench runs the transistor lane on the codes that the calibration logic finds on the
+word-level model of the same corner. `benches/lane_bench.py` runs the link model at the lane's own
+phase, maps its figures onto the word-level model, runs the RTL bring-up in Icarus around that
+model and then runs `benches/lane.py` with the codes it wrote. Each step has its own place in the
+run folder.
+
+| Step | What runs | Kept in the run folder |
+|---|---|---|
+| model | `model.lane.prepare`: four pulses at the lane's skew and the noise bench | `model/`, `model/prepared.json` |
+| parameters | the mapping below | `params.json` |
+| calibration | `benches/calibrate.py`, the bring-up of `lane_logic` around `model/stream.py` | `codes.json`, `calibrate/cocotb.log` |
+| lane | `benches/lane.py --codes codes.json --skew S` | `lane/` |
+
+The skew is the default of the lane bench's own `--skew` option, read from its argument parser.
+It is passed to the lane bench explicitly, so the model and the transistors always see the light
+at the same phase. Under signoff the lane bench gets the signoff environment unchanged, with
+`SIGNOFF_DIR` pointing at `lane/`, and the start-up file of the run folder is copied into
+`model/` and `lane/` because ngspice reads it from its working folder.
+
+## Word-level parameters
+
+The word-level model decides on gain x (light less DAC) + offset + trim + noise, with every term
+after the gain in uA. The model's figures are therefore referred to the input through the mean
+slice gain, which is the gain at which the trim LSB of 0.5 uA is stated.
+
+| Parameter of `model/stream.py` | Value |
+|---|---|
+| `iavg_ua` | 75 |
+| `oma_uapp` | 50 |
+| `slice_gain` | gain of slice k (mV/uA) over the mean gain |
+| `slice_offset_ua` | offset of slice k (uA) times its gain over the mean gain |
+| `noise_ua_rms` | rms noise at the slice (mV) over the mean gain |
+
+The slice offset from the model is the slice voltage at the average input with every trim at
+code 0. The model does not measure the `dc_sense` offset, so the word-level model keeps its own
+draw from its fixed seed (2.72 uA), and the remaining parameters keep their defaults.
+
+## Figures
+
+The six lane figures are printed exactly as the lane bench printed them. The lane bench's own
+`cpu_s` is replaced by the bench's total.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `errors`, `bits`, `eye_mv`, `energy_pj`, `soa_margin_mv`, `settle_ns` | as printed by `benches/lane.py` | the lane rows |
+| `eye_error_pct` | 100 x \|model eye - `eye_mv`\| / `eye_mv`, both the noiseless worst-slice eye at the lane's skew | `model_agreement`, at most 20% |
+| `cpu_s` | CPU seconds of the bench and every process it waited for (ngspice, Icarus, the lane bench) | |
+
+The bench exits non-zero, and prints no figure, when any step fails: a model error, a calibration
+failure or time-out (exit 1 of `calibrate.py`), a calibration that could not run, a missing or
+incomplete codes file, a lane bench without `--codes`, a failed lane run, a lane output line that
+is not a figure, or a closed lane eye. It never falls back to fixed codes.
+
+## Running it
+
+Under signoff the `lane` entry of `signoff/lane.toml` runs `python3 benches/lane_bench.py`. For a
+hand run with your own folder, use
+
+```
+python3 benches/lane_bench.py --dir build/lanebench/tt --corner tt
+```
+
+`make lane-codes CORNER=ss_cold` stops after the calibration and leaves the codes in
+`build/lanebench/ss_cold/codes.json`, which is the quick check that the model and the logic agree
+on a corner before you spend a whole lane on it. `--skew` overrides the lane's phase in hand runs.
+
+## Results
+
+The figures below come from hand runs of `benches/lane_bench.py` on 2026-12-20, on the schematics
+with estimated wire loads and the corner header of the lane bench. The tt run at 90 ps was made
+while the lane bench's skew was still 90 ps, and it is the only run with lane figures. At 65 ps
+the lane bench stopped in its own starting point at tt (its operating-point decks ended with
+"timestep too small" at the bias block's reference HBT), and the ss_cold run stopped after the
+calibration (`--codes-only`).
+
+| Figure | tt, 90 ps | tt, 65 ps | ss_cold, 65 ps |
+|---|---|---|---|
+| model eye, worst slice (mV) | 203.2 | 294.3 | 262.1 |
+| slice gain (mV/uA) | 8.15 to 8.17 | 8.16 to 8.18 | 8.31 to 8.33 |
+| slice offset at the average input (uA) | -0.34 to -0.30 | -0.30 to -0.26 | +4.37 to +4.40 |
+| noise, input-referred at the mean gain (uA rms) | 1.10 | 1.10 | 1.04 |
+| bring-up (W cycles) | 23,896 | 23,896 | 23,896 |
+| DAC code | 75 | 75 | 75 |
+| slice trims, [sign, magnitude] | [0, 0] on all four | [0, 0] on all four | [1, 8] on all four |
+| `dc_sense` trim | [0, 10] | [0, 10] | [0, 10] |
+| `errors` / `bits` | 0 / 522 | not run | not run |
+| `eye_mv` | 209.9 | not run | not run |
+| `eye_error_pct` | 3.21 | not run | not run |
+| `energy_pj` | 16.81 | not run | not run |
+| `soa_margin_mv` | 40.4 | not run | not run |
+| `settle_ns` | 9 | not run | not run |
+| `cpu_s` | 1910, of which the lane bench 1751 | not recorded | not recorded |
+
+The schematics carry no mismatch, so the four slices show the same systematic offset. At ss_cold
+the calibration trims each of them by 4 uA (8 LSB, sign high), which leaves a residual below half
+an LSB. The `dc_sense` trim cancels the word-level model's drawn offset of 2.72 uA to within
+0.18 uA. The CPU time was taken while other simulations shared the machine.
