@@ -11,7 +11,7 @@ BITS ?= 508
 # List the targets
 help:
 	@echo "make targets (CORNER=tt|ss_cold|ss_hot|ff_cold where a bench has corners):"
-	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z_-]+):.*## (.*)/  \1\t\2/' | expand -t 22
+	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z0-9_-]+):.*## (.*)/  \1\t\2/' | expand -t 22
 
 lane: ## transistor lane at one corner, through signoff sim
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
@@ -33,3 +33,47 @@ behavioural-lane: ## lane with every block behavioural (development)
 
 lane-dev: ## lane with some blocks behavioural, e.g. STANDINS=deser4,dc_sense (development)
 	$(PYTHON) benches/lane.py --standins $(STANDINS) --corner $(CORNER) --bits $(BITS) --dir $(RUN_DIR)/dev
+
+.PHONY: logic reset lint training-trace
+
+logic: ## cocotb logic bench around the lane model, through signoff sim
+	signoff sim signoff/lane.toml logic --corner tt
+
+reset: ## Icarus reset test of the logic, through signoff sim
+	signoff sim signoff/lane.toml reset --corner tt
+
+lint: ## Verilator lint and Yosys slang read of the RTL
+	$(PYTHON) -m pytest tests/test_rtl.py
+
+training-trace: ## draw doc/training_trace.png from the trace of the last make logic
+	$(PYTHON) doc/plots/training_trace.py
+
+.PHONY: model bathtub
+
+model: ## link model from block benches at one corner, through signoff sim
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+bathtub: ## draw doc/bathtub.png from the bathtub.csv of the last model runs
+	$(PYTHON) doc/plots/bathtub.py
+
+.PHONY: overload
+overload: ## front end and slices at 200 uA average and 400 uApp, HBT self-heating on
+	signoff sim signoff/lane.toml overload --corner $(CORNER)
+
+.PHONY: offset
+IAVG ?= 20e-6
+SAMPLES ?= 8
+offset: ## fixed-seed slice offsets, trimmed and untrimmed, e.g. CORNER=ss_hot IAVG=200e-6 SAMPLES=8
+	signoff sim signoff/lane.toml offset -j 1 --corner $(CORNER) --at iavg=$(IAVG) --samples $(SAMPLES)
+
+.PHONY: deser4
+deser4: ## deserialiser words with the lane's shift clock and data edges, through signoff sim
+	signoff sim signoff/lane.toml deser4 --corner $(CORNER)
+
+.PHONY: lane-codes
+lane-codes: ## model at the lane's skew and RTL calibration codes, no transistor lane (development)
+	$(PYTHON) benches/lane_bench.py --codes-only --corner $(CORNER) --dir build/lanebench/$(CORNER)
+
+.PHONY: crossed_corners
+crossed_corners: ## front end, reset, DACs, back end, deserialiser and overload at the crossed corners (outside sign-off)
+	$(PYTHON) benches/crossed_corners.py --dir build/crossed

@@ -23,19 +23,38 @@ CLOCK_EDGE = 25 / 0.6
 SHIFT_RISE = 360
 WORD_RISE = SHIFT_RISE + 400
 LIGHT_EDGE = 20
+# The model's best skew lies between 59 and 79 ps over the corners. At 65 ps every corner of the light's
+# ramps stays at least 4 ps from a clock ramp's corner, because ngspice stalled where they came within 1 ps.
+SKEW = 65
 
 # run length and start
-SETTLE_BUDGET_NS = 11
+SETTLE_BUDGET_NS = 18
 PIPELINE_BUDGET_NS = 5
-SOA_START_NS = 1.0
-OPTRAN = "optran 0 0 0 10p 8n 0"
+SPARE_BITS = 16
+# slices' run before time zero, a whole number of P periods
+PILOT_PS = 4800
+# Every node is held at the start, and Newton iterations from device internal nodes at zero run out of
+# iterations on the whole lane, so the operating point goes straight to gmin stepping. The transient
+# operating point is only a fall-back, and the log is checked for it.
+OPTRAN = "optran 0 1 0 10p 8n 0"
 
 CORNERS = {
     "tt": dict(process="tt", res="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
     "ss_cold": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
     "ss_hot": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
     "ff_cold": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
+    "ff_hot": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=105, vdd=1.14, vcc=2.375),
 }
+
+SLOW_NODES = [
+    ("DAC reference", "xlane.xfront.xdac.gate"),
+    ("dummy DAC reference", "xlane.xfront.xdacdummy.gate"),
+    ("bias line", "xlane.xbias.line"),
+    ("CMFB A integrator", "xlane.cmfba"),
+    ("CMFB B integrator", "xlane.cmfbb"),
+    ("dc_sense filter p", "xlane.xsense.af"),
+    ("dc_sense filter n", "xlane.xsense.bf"),
+]
 
 STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
 
@@ -178,85 +197,17 @@ def light_source(bits, skew, low, high):
     return "vlight light 0 pwl(" + text + ")"
 
 
-def prelude(args, corner, folder, files, frontend, far_end, header):
-    """Operating point of the bias and the front end alone, which converges; its node voltages start the
-    lane, because the DC DAC's filtered reference takes tens of nanoseconds to charge from zero."""
-    vcc = corner["vcc"]
-    dac = " ".join("vdd_supply" if (args.dac >> i) & 1 else "0" for i in range(7, -1, -1))
-    lines = ["* Lane front-end starting point", f".include {header}"]
-    lines += [f".include {path}" for path in files + [frontend, far_end]]
-    lines += [
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']} vcc={vcc}",
-        "vvcc vcc_supply 0 {vcc}",
-        "vvdd vdd_supply 0 {vdd}",
-        "iref vcc_supply iref 100u",
-        "rref vcc_supply iref 1meg",
-        "vlight light 0 0.15",
-        "xfar light pad vcc_supply 0 far_end",
-        "vdark dark 0 0",
-        "xfardummy dark dummy vcc_supply 0 far_end",
-        "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
-        f"xfront pad dummy chp chn {dac} vcc_supply vdd_supply 0 ib0 frontend",
-        ".control",
-        "op",
-        "wrnodev prelude.ic",
-        ".endc",
-        ".end",
-    ]
-    deck = os.path.join(folder, "prelude.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = os.path.join(folder, "prelude.ic")
-    if os.path.exists(result):
-        os.remove(result)
-    with open(os.path.join(folder, "prelude.log"), "w") as log:
-        subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if not os.path.exists(result):
-        fail(f"the front-end operating point failed, see {folder}/prelude.log")
-    moved = {"xbias": "xlane.xbias", "xfront": "xlane.xfront", "chp": "xlane.chp", "chn": "xlane.chn"}
-    moved.update({f"ib{k}": f"xlane.ib{k}" for k in range(8)})
-    conditions = []
-    with open(result) as handle:
-        for line in handle:
-            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
-            if not match:
-                continue
-            node, value = match.group(1), match.group(2)
-            head, dot, rest = node.partition(".")
-            if node in ("vcc_supply", "vdd_supply", "light", "dark"):
-                continue
-            conditions.append(f".ic v({moved.get(head, head)}{dot}{rest})={value}")
-    if len(conditions) < 10:
-        fail(f"the front-end operating point gave only {len(conditions)} node voltages")
-    return conditions
-
-
-def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save_nodes, conditions):
+def stimulus(args, corner, bits):
     vcc = corner["vcc"]
     high = f"{vcc + 0.1:.4f}"
     low = f"{vcc - 0.7:.4f}"
-    lines = ["* Receive lane PRBS7", f".include {header}"]
-    lines += [f".include {path}" for path in files + parents + [far_end]]
-    lines += [
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']} vcc={vcc}",
-        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 interp",
-        "",
+    lines = [
         "* supplies and reference: a node named like a parameter would be taken for it on the lane's ports",
         "vvcc vcc_supply 0 {vcc}",
         "vvdd vdd_supply 0 {vdd}",
         "iref vcc_supply iref 100u",
         "rref vcc_supply iref 1meg",
         "cref vcc_supply iref 0.2p",
-        "",
-        "* supply charge, 1 V a nC",
-        "bqcc 0 qcc i=-i(vvcc)",
-        "cqcc qcc 0 1n",
-        "rqcc qcc 0 1e15",
-        "bqdd 0 qdd i=-i(vvdd)",
-        "cqdd qdd 0 1n",
-        "rqdd qdd 0 1e15",
         "",
         "* light and the dark dummy",
         light_source(bits, args.skew, 0.1, 0.2),
@@ -272,23 +223,220 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
         lines += clock_source(f"d{theta}", f"d{theta}", 800, FIRST_EDGE + 100 * theta // 45, low, high)
     lines += clock_source("shift", "shift", 800, FIRST_EDGE + args.shift, low, high)
     lines += clock_source("word", "word", 3200, FIRST_EDGE + args.word, low, high)
-    lines += [
-        "",
-        "* starting point: 8 ns of ngspice's transient operating point with the clocks held at their",
-        "* time-zero levels, from slices 0 and 1 in reset, 3 half way through its window and 2 holding",
-        "* (gmin and source stepping fail on the deserialisers' flip-flops)",
+    return lines
+
+
+def slice_conditions(vcc):
+    """Slices 0 and 1 in reset, 3 half way through its window and 2 holding, as the clocks stand at time zero."""
+    return [
         f".ic v(xlane.s0p)={vcc} v(xlane.s0n)={vcc} v(xlane.s1p)={vcc} v(xlane.s1n)={vcc}",
-        f".ic v(xlane.s3p)={vcc - 0.17:.3f} v(xlane.s3n)={vcc - 0.17:.3f} v(xlane.s2p)={vcc - 0.35:.3f} v(xlane.s2n)={vcc - 0.35:.3f}",
-        "* bias and front end from their own operating point",
-    ] + conditions + [
-        ".control",
-        OPTRAN,
-        ".endc",
+        f".ic v(xlane.s3p)={vcc - 0.17:.3f} v(xlane.s3n)={vcc - 0.17:.3f} "
+        f"v(xlane.s2p)={vcc - 0.35:.3f} v(xlane.s2n)={vcc - 0.35:.3f}",
     ]
-    nodes = lane_nodes(args.dac)
-    lines += ["", "* lane", "xlane " + " ".join(nodes[:23])]
+
+
+def lane_instance(codes):
+    nodes = lane_nodes(codes)
+    lines = ["xlane " + " ".join(nodes[:23])]
     lines += ["+ " + " ".join(nodes[start:start + 16]) for start in range(23, len(nodes), 16)]
     lines[-1] += " rx_lane"
+    return lines
+
+
+def run_ngspice(folder, name, lines, result, tolerate=(), optional=False):
+    """Runs a helper deck of the starting point and returns the node voltages that it wrote. A deck that is
+    optional returns None where it would fail."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    path = os.path.join(folder, result)
+    if os.path.exists(path):
+        os.remove(path)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log"), errors="replace") as log:
+        text = log.read().lower()
+    problem = None
+    for marker in ("could not be simulated", "timestep too small", "simulation(s) aborted"):
+        if marker in text and marker not in tolerate:
+            problem = f"the {name} deck of the starting point reported '{marker}', see {folder}/{name}.log"
+    if problem is None and not os.path.exists(path):
+        problem = f"the {name} deck of the starting point failed, see {folder}/{name}.log"
+    if problem:
+        if optional:
+            note(problem)
+            return None
+        fail(problem)
+    driven = ("vcc_supply", "vdd_supply", "light", "dark")
+    voltages = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+            if match and match.group(1) not in driven and not match.group(1).endswith("_src"):
+                voltages[match.group(1)] = float(match.group(2))
+    bad = [name for name, value in voltages.items() if not np.isfinite(value)]
+    if bad:
+        problem = (f"the {name} deck of the starting point wrote {len(bad)} voltages that are not numbers "
+                   f"({', '.join(bad[:3])}), see {folder}/{name}.log")
+        if optional:
+            note(problem)
+            return None
+        fail(problem)
+    if len(voltages) < 20:
+        fail(f"the {name} deck of the starting point gave only {len(voltages)} node voltages")
+    return voltages
+
+
+def lane_part(folder, lane_file, name, keep=None, drop=None, extra=()):
+    """A copy of rx_lane with only the instances named in keep, or without those named in drop, by prefix;
+    extra lines go in before .ends."""
+    with open(lane_file) as handle:
+        text = handle.readlines()
+    lines, instances = [], 0
+    for line in text:
+        head = line.strip().lower()
+        if head.startswith("x"):
+            if (keep and not head.startswith(keep)) or (drop and head.startswith(drop)):
+                continue
+            instances += 1
+        if head.startswith(".ends"):
+            lines += [item + "\n" for item in extra]
+        lines.append(line)
+    if instances == 0:
+        fail(f"no instance left in the {name} copy of {lane_file}")
+    path = os.path.join(folder, f"{name}_lane.spice")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    return path, instances
+
+
+def held(conditions):
+    names = sorted(conditions)
+    return [".ic " + " ".join(f"v({name})={conditions[name]:.6g}" for name in names[start:start + 6])
+            for start in range(0, len(names), 6)]
+
+
+def start_point(args, corner, folder, files, parents, far_end, header, bits, codes):
+    """Node voltages of the running lane at time zero, found in three steps: the operating point of the lane
+    without its deserialisers, the deserialisers alone on those levels, and a short run of the bias, clock
+    buffers, transconductors and slices with the front end's outputs held, which brings the CMFB
+    integrators to their working values. That run ends on a whole period of every clock it uses, so its
+    last point matches the clocks at time zero."""
+    lane_file = [path for path in parents if path.endswith("rx_lane.spice")][0]
+    others = [path for path in parents if path != lane_file]
+    vcc, vdd = corner["vcc"], corner["vdd"]
+    common = [f".include {header}"] + [f".include {path}" for path in files + others + [far_end]]
+    common += [f".temp {corner['temp']}", f".param vdd={vdd} vcc={vcc}", ""]
+
+    # bias and front end alone
+    part, _ = lane_part(folder, lane_file, "front", keep=("xbias", "xfront"))
+    lines = ["* Bias and front end"] + common + [f".include {part}"]
+    lines += stimulus(args, corner, bits) + ["", "* lane"] + lane_instance(codes)
+    lines += [".control", "op", "wrnodev front.ic", ".endc", ".end"]
+    front = run_ngspice(folder, "front", lines, "front.ic")
+    front = {name: value for name, value in front.items()
+             if name.startswith(("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar"))}
+
+    # operating point without the deserialisers
+    # The bias and front end start from their own operating point. Where that is not enough (ss_hot) they
+    # are held there, and the short transient that follows may then stop at its first point, which leaves
+    # the operating point written.
+    part, _ = lane_part(folder, lane_file, "operating", drop=("xdeser",))
+    conditions = None
+    # The last attempt leaves the bias free: at tt the held bias lines stopped the transient operating point
+    # on the reference device, and the free bias settles within 1 mV of the front end's own operating point.
+    stuck = ("timestep too small", "simulation(s) aborted")
+    front_only = {name: value for name, value in front.items() if not name.startswith(("xlane.xbias", "xlane.ib"))}
+    attempts = ((".nodeset ", (), front), (".ic ", stuck, front), (".ic ", stuck, front_only))
+    for attempt, (keyword, tolerate, hold) in enumerate(attempts):
+        lines = ["* Lane operating point without deserialisers"] + common + [f".include {part}"]
+        lines += stimulus(args, corner, bits) + ["", "* held slices"] + slice_conditions(vcc)
+        lines += ["", "* bias and front end"] + [line.replace(".ic ", keyword, 1) for line in held(hold)]
+        lines += ["", "* lane"] + lane_instance(codes)
+        lines += ["* A plain operating point would leave the integrating slice low and its steering pair",
+                  "* saturated, and the transient would not start from there, so the slices are held through a",
+                  "* transient's operating point.",
+                  ".control", "optran 1 1 1 10p 1n 0", "tran 0.5p 1p", "wrnodev operating.ic", ".endc", ".end"]
+        conditions = run_ngspice(folder, f"operating{attempt}", lines, "operating.ic", tolerate,
+                                 optional=attempt < len(attempts) - 1)
+        if conditions is not None:
+            break
+
+    # deserialisers on the converters' levels
+    inputs = [f"c{k}{h}" for k in range(4) for h in range(2)] + ["sclk", "wclk"]
+    top = {"wclk"}
+    sources = [f"vstart_{node} {node} 0 {conditions[node if node in top else f'xlane.{node}']:.6g}"
+               for node in inputs]
+    part, count = lane_part(folder, lane_file, "deserialiser", keep=("xdeser",), extra=sources)
+    if count != 8:
+        fail(f"expected eight deserialisers in {lane_file}, found {count}")
+    lines = ["* Deserialisers at the lane's levels"] + common + [f".include {part}"]
+    lines += ["vvcc vcc_supply 0 {vcc}", "vvdd vdd_supply 0 {vdd}", "", "* lane"] + lane_instance(codes)
+    lines += [".control", "optran 0 0 0 10p 3n 0", "op", "wrnodev deserialiser.ic", ".endc", ".end"]
+    found = run_ngspice(folder, "deserialiser", lines, "deserialiser.ic")
+    conditions.update({name: value for name, value in found.items()
+                       if name.startswith("xlane.xdeser") or name.startswith("word")})
+
+    # slices, transconductors and CMFB running on the clocks
+    keep = ("xbias", "xck0", "xck90", "xck180", "xck270", "xgm", "xcmfb", "xid", "xrst", "xtrim", "xlatch")
+    sources = [f"vstart_{node} {node} 0 {conditions[f'xlane.{node}']:.6g}" for node in ("chp", "chn")]
+    part, _ = lane_part(folder, lane_file, "slices", keep=keep, extra=sources)
+    lines = ["* Slices running"] + common + [f".include {part}"]
+    lines += stimulus(args, corner, bits) + ["", "* held starting point"] + slice_conditions(vcc)
+    names = [name for name in conditions if name.startswith(keep_prefixes(keep)) and not is_slice(name)]
+    lines += held({name: conditions[name] for name in names})
+    lines += ["", "* lane"] + lane_instance(codes)
+    lines += [".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50",
+              ".control", "optran 1 0 0 10p 8n 0", f"tran {args.step}p {PILOT_PS}p", "wrnodev slices.ic", ".endc",
+              ".end"]
+    found = run_ngspice(folder, "slices", lines, "slices.ic", optional=True)
+    if found is None:
+        note("the slices start from their held levels and the CMFB integrators from the operating point")
+        return conditions
+    bias = ("xlane.xbias", "xlane.ib", "xlane.chp", "xlane.chn")
+    conditions.update({name: value for name, value in found.items()
+                       if name.startswith(keep_prefixes(keep)) and not name.startswith(bias)})
+    return conditions
+
+
+def keep_prefixes(keep):
+    return tuple(f"xlane.{prefix}" for prefix in keep) + tuple(
+        f"xlane.{node}" for node in ("s0", "s1", "s2", "s3", "k0", "k90", "k180", "k270", "cmfba", "cmfbb", "rst",
+                                     "ib", "l0", "l1", "l2", "l3"))
+
+
+def is_slice(name):
+    return re.fullmatch(r"xlane\.s[0-3][pn]", name) is not None
+
+
+def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save_nodes, conditions, codes):
+    lines = ["* Receive lane PRBS7", f".include {header}"]
+    lines += [f".include {path}" for path in files + parents + [far_end]]
+    lines += [
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']} vcc={corner['vcc']}",
+        "* itl4=50: with ten Newton iterations a time point, the whole lane stops with 'timestep too small'",
+        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
+        "",
+    ]
+    lines += stimulus(args, corner, bits)
+    lines += [
+        "",
+        "* supply charge, 1 V a nC",
+        "bqcc 0 qcc i=-i(vvcc)",
+        "cqcc qcc 0 1n",
+        "rqcc qcc 0 1e15",
+        "bqdd 0 qdd i=-i(vvdd)",
+        "cqdd qdd 0 1n",
+        "rqdd qdd 0 1e15",
+        "",
+        "* starting point",
+        "* Every node is held at its time-zero value while the operating point is solved, so only the devices'",
+        "* internal nodes are found there. A transient operating point would start them from zero, and the",
+        "* kick on the DAC reference would take 20 ns to recover.",
+        ".ic v(qcc)=0 v(qdd)=0",
+    ] + held(conditions) + [".control", OPTRAN, ".endc"]
+    lines += ["", "* lane"] + lane_instance(codes)
     lines += [
         "",
         f".tran {args.step}p {stop_ps:.0f}p",
@@ -312,20 +460,19 @@ LANE_NODES = (
 )
 
 
-def lane_nodes(code):
-    """Top-level nodes on the rx_lane ports: fixed codes, trims and dc_sense trim at zero."""
+def lane_nodes(codes):
+    """Top-level nodes on the rx_lane ports, with the codes as supply levels."""
     clocks = ["p0p", "p0n", "p90p", "p90n", "p180p", "p180n", "p270p", "p270n",
               "d90p", "d90n", "d135p", "d135n", "d180p", "d180n", "d225p", "d225n",
               "shiftp", "shiftn", "wordp", "wordn"]
-    dac = ["vdd_supply" if (code >> i) & 1 else "0" for i in range(7, -1, -1)]
     words = [f"word{b}" for b in range(31, -1, -1)]
-    return ["pad", "dummy"] + clocks + ["iref"] + dac + ["0"] * 35 + words + ["wclk", "dcout", "vcc_supply", "vdd_supply", "0"]
+    return ["pad", "dummy"] + clocks + ["iref"] + lm.code_levels(codes) + words + ["wclk", "dcout", "vcc_supply", "vdd_supply", "0"]
 
 
-def device_list(all_files, code):
+def device_list(all_files, codes):
     subckts = lm.read_subckts(all_files)
     devices = []
-    tops = [("xlane", "rx_lane", lane_nodes(code)), ("xfar", "far_end", ["light", "pad", "vcc_supply", "0"]),
+    tops = [("xlane", "rx_lane", lane_nodes(codes)), ("xfar", "far_end", ["light", "pad", "vcc_supply", "0"]),
             ("xfardummy", "far_end", ["dark", "dummy", "vcc_supply", "0"])]
     for instance, subckt, nodes in tops:
         devices += lm.flatten_devices(subckts, instance, subckt, nodes)
@@ -369,7 +516,7 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
     # settling of every common mode
     chp = lm.vector(raw, "xlane.chp")
     chn = lm.vector(raw, "xlane.chn")
-    grid = np.arange(2e-9, time[-1], 100 * PS)
+    grid = np.arange(0.0, time[-1], 100 * PS)
     modes_named = [(f"slice {k} end-of-window common mode", window_ends[k], modes[k], 8) for k in range(4)]
     modes_named.append(("Cherry-Hooper output common mode", grid, lm.sample(time, (chp + chn) / 2, grid), 32))
     # the front end's DC offset: the output difference over one PRBS7 period, which holds 64 ones and 63 zeros
@@ -384,12 +531,23 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
         settled.append(when)
         about = f" ({final - corner['vcc']:+.3f} V about VCC)" if name.startswith("slice") else ""
         note(f"{name} {final:.3f} V{about}, settled at {when * 1e9:.2f} ns")
+
+    # slow nodes: value at time zero against the working value, averaged over one word clock period
+    for name, node in SLOW_NODES:
+        wave = lm.vector(raw, node)
+        try:
+            when, final = lm.settle_time(grid, lm.sample(time, wave, grid), 0.010, average=32)
+        except lm.MeasureError as problem:
+            raise lm.MeasureError(f"{name}: {problem}")
+        settled.append(when)
+        note(f"{name} {wave[0]:.3f} V at time zero, {final:.3f} V working, off by {(wave[0] - final) * 1000:+.1f} mV, "
+             f"settled at {when * 1e9:.2f} ns")
     settle = max(settled)
     figures["settle_ns"] = settle * 1e9
 
     # words at mid period after each W rising edge
     bit_waves = [lm.vector(raw, f"word{b}") for b in range(32)]
-    edges, words = lm.sample_words(time, lm.vector(raw, "wclk"), bit_waves, vdd / 2, after=SOA_START_NS * 1e-9)
+    edges, words = lm.sample_words(time, lm.vector(raw, "wclk"), bit_waves, vdd / 2)
     if len(edges) < 4:
         raise lm.MeasureError(f"only {len(edges)} word clock edges")
     stream = lm.words_to_stream(words)
@@ -409,6 +567,11 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
          f"(bit 0 {(delay + 3100) / 1000:.2f} ns)")
     figures["errors"] = errors
     figures["bits"] = compared
+
+    try:
+        stage_report(raw, time, vdd, bits, samples, window_ends, first, last_bit)
+    except lm.MeasureError as problem:
+        note(f"stage report left out: {problem}")
 
     # eye on the compared bits
     compared_samples, compared_labels = [], []
@@ -436,19 +599,38 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
          f"VDD {charge_dd / (stop - start) * 1e3:.2f} mA")
     figures["energy_pj"] = energy / window_bits * 1e12
 
-    # safe operating area
-    # The starting point holds the clocks still, so slices and idle latch emitters begin far from where
-    # running clocks keep them; the margin is judged from SOA_START_NS and the whole run's figure is
-    # noted beside it.
+    # safe operating area over the whole run
     if devices:
-        margin, name, limit = lm.soa_margin(raw, devices, start=SOA_START_NS * 1e-9)
-        whole, whole_name, whole_limit = lm.soa_margin(raw, devices)
-        note(f"least SOA margin at {name}, {limit}, over {len(devices)} devices from {SOA_START_NS} ns; "
-             f"from time zero {whole * 1000:.1f} mV at {whole_name}, {whole_limit}")
+        margin, name, limit = lm.soa_margin(raw, devices)
+        settled, settled_name, settled_limit = lm.soa_margin(raw, devices, start=start)
+        note(f"least SOA margin at {name}, {limit}, over {len(devices)} devices from time zero; "
+             f"over the compared window {settled * 1000:.1f} mV at {settled_name}, {settled_limit}")
         figures["soa_margin_mv"] = margin * 1000
     else:
         note("no kit device in the deck, soa_margin_mv is not measured")
     return figures
+
+
+def stage_report(raw, time, vdd, bits, samples, window_ends, first, last_bit):
+    """Errors of every stage read at its own clock: slices at the end of the window, latches 150 ps later,
+    demux outputs 100 ps before and converters at the shift clock's rising edge."""
+    shifts = lm.crossings(time, lm.vector(raw, "xlane.sclk"), vdd / 2, rising=True)
+    rows = {"slice": [], "latch": [], "demux": [], "converter": []}
+    for k in range(4):
+        sent = bits[k::4]
+        low, high = (first - k + 3) // 4, (last_bit - k) // 4 + 1
+        latch = lm.vector(raw, f"xlane.l{k}p") - lm.vector(raw, f"xlane.l{k}n")
+        rows["slice"].append(lm.stage_errors(np.asarray(samples[k]) > 0, sent, low, high))
+        rows["latch"].append(lm.stage_errors(lm.sample(time, latch, window_ends[k] + 150 * PS) > 0, sent, low, high))
+        for h in range(2):
+            sent = bits[k + 4 * h::8]
+            low, high = (first - k - 4 * h + 7) // 8, (last_bit - k - 4 * h) // 8 + 1
+            demux = lm.vector(raw, f"xlane.m{k}{h}p") - lm.vector(raw, f"xlane.m{k}{h}n")
+            converter = lm.vector(raw, f"xlane.c{k}{h}")
+            rows["demux"].append(lm.stage_errors(lm.sample(time, demux, shifts - 100 * PS) > 0, sent, low, high))
+            rows["converter"].append(lm.stage_errors(lm.sample(time, converter, shifts) > vdd / 2, sent, low, high))
+    for stage, results in rows.items():
+        note(f"{stage} errors: " + ", ".join(f"{errors}/{compared}" for errors, compared, _ in results))
 
 
 def timing_report(raw, time, vdd):
@@ -489,22 +671,44 @@ def timing_report(raw, time, vdd):
             note(f"demux {k} input: setup {margins[:, 0].min() / PS:.0f} ps, hold {margins[:, 1].min() / PS:.0f} ps")
 
 
+def process_cpu():
+    """CPU seconds of this bench and of every ngspice run it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def resolve_codes(args):
+    """Defaults, then the codes file, then single codes given as arguments."""
+    codes = lm.read_codes(args.codes) if args.codes else lm.check_codes(lm.DEFAULT_CODES)
+    if args.dac is not None:
+        codes["dac"] = args.dac
+    for k in range(4):
+        given = getattr(args, f"trim{k}")
+        if given is not None:
+            codes["trim"][k] = list(given)
+    if args.sense is not None:
+        codes["sense"] = list(args.sense)
+    return lm.check_codes(codes)
+
+
 def simulate(folder, deck_path, raw_path, log_path):
-    """Runs ngspice in the run folder and returns its CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Runs ngspice in the run folder."""
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "-r", raw_path, deck_path], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, errors="replace") as log:
         text = log.read()
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see {log_path}:\n" + text[-2000:])
     lowered = text.lower()
+    if "transient op started" in lowered:
+        note("the held operating point did not converge and the transient operating point stood in for it")
     for marker in ("timestep too small", "simulation(s) aborted", "doanalyses: ", "fatal error"):
         if marker in lowered:
             fail(f"ngspice reported '{marker}', see {log_path}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def main():
@@ -515,10 +719,16 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--bits", type=int, default=508, help="bits to compare after settling")
     parser.add_argument("--settle-ns", type=float, default=SETTLE_BUDGET_NS)
-    parser.add_argument("--skew", type=float, default=90, help="ps by which the light leads the clock grid")
+    parser.add_argument("--skew", type=float, default=SKEW, help="ps by which the light leads the clock grid")
     parser.add_argument("--shift", type=float, default=SHIFT_RISE, help="shift clock rising edge, ps after P0")
     parser.add_argument("--word", type=float, default=WORD_RISE, help="word clock rising edge, ps after P0")
-    parser.add_argument("--dac", type=int, default=75, help="dc_dac code")
+    parser.add_argument("--codes", default=None, help="JSON file with dac, trim (four [sign, magnitude]) and sense")
+    parser.add_argument("--dac", type=int, default=None, help="dc_dac code (default 75, the average over 1 uA)")
+    for k in range(4):
+        parser.add_argument(f"--trim{k}", type=int, nargs=2, default=None, metavar=("SIGN", "MAGNITUDE"),
+                            help=f"slice {k} trim")
+    parser.add_argument("--sense", type=int, nargs=2, default=None, metavar=("SIGN", "MAGNITUDE"),
+                        help="dc_sense trim")
     parser.add_argument("--step", type=float, default=5, help="output step, ps")
     parser.add_argument("--no-soa", action="store_true", help="skip the device list (development only)")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw file already in the run folder")
@@ -535,16 +745,22 @@ def main():
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
 
+    try:
+        codes = resolve_codes(args)
+    except lm.MeasureError as problem:
+        fail(str(problem))
+    note("codes: " + lm.describe_codes(codes))
+
     cells = lane_cells()
     files, parents, far_end, all_files, standins = netlist_files(args, cells)
     if standins:
         note("stand-ins: " + ", ".join(standins))
 
-    bits_count = int((args.settle_ns * 1000 + PIPELINE_BUDGET_NS * 1000) / 100) + args.bits + 40
+    bits_count = int((args.settle_ns * 1000 + PIPELINE_BUDGET_NS * 1000) / 100) + args.bits + SPARE_BITS
     bits = lm.prbs7(bits_count)
     stop_ps = FIRST_EDGE + 100 * bits_count + 400
 
-    devices = [] if args.no_soa else device_list(all_files, args.dac)
+    devices = [] if args.no_soa else device_list(all_files, codes)
     save = list(LANE_NODES)
     seen = set(save)
     for _, _, nodes in devices:
@@ -556,12 +772,10 @@ def main():
     deck_path = os.path.join(folder, "lane.sp")
     raw_path = os.path.join(folder, "lane.raw")
     log_path = os.path.join(folder, "lane.log")
-    cpu = None
     if not args.measure_only:
         header = corner["header"] or write_header(folder, args.corner)
-        frontend = [path for path in parents if path.endswith("frontend.spice")]
-        conditions = prelude(args, corner, folder, files, frontend[0], far_end, header) if frontend else []
-        deck = build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save, conditions)
+        conditions = start_point(args, corner, folder, files, parents, far_end, header, bits, codes)
+        deck = build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save, conditions, codes)
         with open(deck_path, "w") as handle:
             handle.write(deck)
         if os.path.exists(raw_path):
@@ -570,15 +784,15 @@ def main():
              f"{len(devices)} devices, deck {deck_path}")
         if args.deck_only:
             return
-        cpu = simulate(folder, deck_path, raw_path, log_path)
+        simulate(folder, deck_path, raw_path, log_path)
 
     try:
         raw = lm.read_raw(raw_path)
         figures = measure(args, raw, bits, corner, stop_ps, devices, standins)
     except lm.MeasureError as problem:
         fail(str(problem))
-    if cpu is not None:
-        figures["cpu_s"] = cpu
+    if not args.measure_only:
+        figures["cpu_s"] = process_cpu()
 
     for name in ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns", "cpu_s"):
         if name in figures:

@@ -170,8 +170,13 @@ def parse_figures(text):
     return figures
 
 
+def spiceinit_source(folder):
+    """signoff names its start-up file's folder in SPICE_USERINIT_DIR; a hand run keeps it in the run folder."""
+    return os.path.join(os.environ.get("SPICE_USERINIT_DIR") or folder, ".spiceinit")
+
+
 def copy_spiceinit(folder, target):
-    source = os.path.join(folder, ".spiceinit")
+    source = spiceinit_source(folder)
     if os.path.exists(source):
         shutil.copy(source, os.path.join(target, ".spiceinit"))
 
@@ -243,8 +248,8 @@ def main(argv=None):
 
         # Set up the corner
         if signoff:
-            if not os.path.exists(os.path.join(folder, ".spiceinit")):
-                raise BenchError(f"signoff left no .spiceinit in {folder}")
+            if not os.path.exists(spiceinit_source(folder)):
+                raise BenchError(f"signoff left no .spiceinit in {os.path.dirname(spiceinit_source(folder))}")
             try:
                 header = os.environ["SIGNOFF_HEADER"]
                 corner = dict(name=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(os.environ["SIGNOFF_TEMP"]),

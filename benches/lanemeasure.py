@@ -1,5 +1,6 @@
 """Lane measurements"""
 
+import json
 import os
 import re
 
@@ -424,3 +425,82 @@ def flatten_devices(subckts, top_instance, top_subckt, top_nodes):
         raise MeasureError(f"{top_instance}: {len(top_nodes)} nodes for {top_subckt} with {len(ports)} ports")
     walk(top_instance, top_subckt, dict(zip(ports, top_nodes)))
     return devices
+
+
+# Codes
+DEFAULT_CODES = {"dac": 75, "trim": [[0, 0], [0, 0], [0, 0], [0, 0]], "sense": [0, 0]}
+
+
+def _sign_magnitude(value, what):
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        raise MeasureError(f"{what} must be [sign, magnitude]")
+    sign, magnitude = value
+    if not isinstance(sign, int) or isinstance(sign, bool) or sign not in (0, 1):
+        raise MeasureError(f"{what}: sign must be 0 or 1, not {sign!r}")
+    if not isinstance(magnitude, int) or isinstance(magnitude, bool) or not 0 <= magnitude <= 63:
+        raise MeasureError(f"{what}: magnitude must be an integer from 0 to 63, not {magnitude!r}")
+    return [sign, magnitude]
+
+
+def check_codes(codes):
+    """Validates a code set {dac, trim, sense} and returns a clean copy."""
+    unknown = set(codes) - set(DEFAULT_CODES)
+    if unknown:
+        raise MeasureError(f"unknown code keys: {', '.join(sorted(unknown))}")
+    dac = codes.get("dac")
+    if not isinstance(dac, int) or isinstance(dac, bool) or not 0 <= dac <= 255:
+        raise MeasureError(f"dac must be an integer from 0 to 255, not {dac!r}")
+    trims = codes.get("trim")
+    if not isinstance(trims, (list, tuple)) or len(trims) != 4:
+        raise MeasureError("trim must hold four [sign, magnitude] pairs")
+    return {"dac": dac,
+            "trim": [_sign_magnitude(trim, f"trim {k}") for k, trim in enumerate(trims)],
+            "sense": _sign_magnitude(codes.get("sense"), "sense")}
+
+
+def read_codes(path):
+    """Codes from a JSON file; keys left out keep their defaults."""
+    try:
+        with open(path) as handle:
+            given = json.load(handle)
+    except OSError as problem:
+        raise MeasureError(f"codes file {path}: {problem.strerror}")
+    except json.JSONDecodeError as problem:
+        raise MeasureError(f"codes file {path} is not JSON: {problem.msg}")
+    if not isinstance(given, dict):
+        raise MeasureError(f"codes file {path} must hold one object")
+    codes = {key: value for key, value in DEFAULT_CODES.items()}
+    codes.update(given)
+    return check_codes(codes)
+
+
+def code_levels(codes, high="vdd_supply", low="0"):
+    """Nodes for the rx_lane code pins: dac7..dac0, then trim k as bits 5..0 and sign, then the sense trim."""
+    def bits(value, count):
+        return [high if (value >> i) & 1 else low for i in range(count - 1, -1, -1)]
+
+    pins = bits(codes["dac"], 8)
+    for sign, magnitude in codes["trim"] + [codes["sense"]]:
+        pins += bits(magnitude, 6) + [high if sign else low]
+    return pins
+
+
+def describe_codes(codes):
+    trims = " ".join(f"[{sign}, {magnitude}]" for sign, magnitude in codes["trim"])
+    sign, magnitude = codes["sense"]
+    return f"dac {codes['dac']}, slice trims {trims}, sense trim [{sign}, {magnitude}]"
+
+
+# Stage errors
+def stage_errors(stream, sent, first, last, least_bits=32):
+    """Errors of one stage output against the bits it should carry. stream holds the decisions read at the
+    stage's own clock, in order; sent the bits that output carries, in order. The latency is searched over
+    one PRBS7 period of offsets, because every subsequence of PRBS7 repeats after 127 of its bits.
+    Returns errors, bits, offset."""
+    stream = np.asarray(stream)
+    sent = np.asarray(sent)
+    if len(stream) == 0:
+        raise MeasureError("no decision read at this stage")
+    offsets = range(-(PRBS7_PERIOD // 2), PRBS7_PERIOD // 2 + 1)
+    offset, errors, compared = find_offset(stream, sent, offsets, first, last, least_bits=least_bits)
+    return errors, compared, offset

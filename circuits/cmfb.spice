@@ -13,10 +13,13 @@ xrsense5 sum vss vss rhigh w=0.5u l=18.4u b=0     ; 60 kohm, sets the 0.6 ratio
 * reference
 * The loop holds the average over the whole cycle, not the hold level. The ratio is set from a slice
 * simulation at tt so that the windows end near VCC - 0.35 V, and the end level moves with the corner.
-xrref1a vcc cbase vss rhigh w=0.5u l=6.7u b=0     ; 22 kohm, cascode base at 0.78 VCC
-xrref1b cbase ref vss rhigh w=0.5u l=6.74u b=0    ; 22.1 kohm, ref at 0.559 VCC
-xrref2 ref tap vss rhigh w=0.5u l=2.5u b=0        ; 8.4 kohm
-xrref3 tap vss vss rhigh w=0.5u l=14.59u b=0      ; 47.5 kohm, tap at 0.85 of ref for the clamp
+* Keep the divider near 8 kohm at ref. At 25 kohm the base current and collector-base capacitance of
+* the reference device moved ref along with the sensed level and left the pair a few millivolts of error,
+* which slowed the loop to 20 to 45 MHz in the lane.
+xrref1a vcc cbase vss rhigh w=1.5u l=6.7u b=0     ; 7.3 kohm, cascode base at 0.78 VCC
+xrref1b cbase ref vss rhigh w=1.5u l=6.74u b=0    ; 7.4 kohm, ref at 0.559 VCC
+xrref2 ref tap vss rhigh w=1.5u l=2.5u b=0        ; 2.8 kohm
+xrref3 tap vss vss rhigh w=1.5u l=14.59u b=0      ; 15.8 kohm, tap at 0.85 of ref for the clamp
 
 * error amplifier
 xqsense scasc sum emit vss npn13G2 Nx=1 selft=0          ; 50 uA
@@ -39,7 +42,7 @@ xrloaddrain loaddrain out vss rppd w=0.5u l=7.56u b=0   ; 4 kohm, takes part of 
 xmclamp emit tap out out sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u   ; conducts from about tap + 0.5 V
 
 * loop integrator
-xcint out vss cap_cmim w=9.25u l=9.25u           ; 130 fF, with the sink bases a loop near 55 MHz
+xcint out vss cap_cmim w=14u l=14u               ; 300 fF, loop near 50 MHz at ss_hot and 100 MHz at ff_cold
 
 * wiring
 cw_sum sum vss 4f

@@ -65,8 +65,8 @@ xcla bn vss cap_cmim w=5u l=5u                  ; 40 fF, absorbs comparator kick
 xclb bp vss cap_cmim w=5u l=5u                  ; 40 fF, absorbs comparator kickback
 
 * clock inverter
-xmcp ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; drives the tail and four resets
-xmcn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; drives the tail and four resets
+xmcp ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u   ; slow edges keep the kick on the comparator nodes small
+xmcn ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; half the PMOS
 
 * PMOS StrongARM comparator for the low common mode, evaluates while ck is high
 xmt tail ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u       ; clocked tail
@@ -76,20 +76,22 @@ xm3 o1 o2 x1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xm4 o2 o1 x2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; latch PMOS
 xm5 o1 o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; latch NMOS
 xm6 o2 o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; latch NMOS
-xmr1 o1 ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; reset
-xmr2 o2 ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; reset
-xmr3 x1 ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; reset
-xmr4 x2 ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; reset
+xmr1 o1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
+xmr2 o2 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
+xmr3 x1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
+xmr4 x2 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
 
-* NOR set-reset latch holds the decision through reset, o2 high sets a one
-xmsa1 qa1 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; small, 312.5 MHz needs no more
-xmsa2 qa qb qa1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; small, 312.5 MHz needs no more
-xmsa3 qa o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; small, 312.5 MHz needs no more
-xmsa4 qa qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; small, 312.5 MHz needs no more
-xmsb1 qb1 o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; small, 312.5 MHz needs no more
-xmsb2 qb qa qb1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; small, 312.5 MHz needs no more
-xmsb3 qb o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; small, 312.5 MHz needs no more
-xmsb4 qb qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; small, 312.5 MHz needs no more
+xco1 o1 vss cap_cmim w=3.7u l=3.7u              ; 20 fF, holds the clock kick on the outputs near 30 mV at ff_cold
+xco2 o2 vss cap_cmim w=3.7u l=3.7u              ; 20 fF, same for the other side
+
+* set-reset latch, NMOS pulls with a weak keeper and no stacked nodes to float
+* A stacked NOR latch left a floating node that the comparator edges kicked to 1.41 V at ff_cold.
+xmss qb o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; o2 high sets a one, overpowers the keeper
+xmsr qa o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; o1 high resets, overpowers the keeper
+xmka qa qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u        ; weak keeper
+xmkan qa qb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak keeper
+xmkb qb qa vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u        ; weak keeper
+xmkbn qb qa vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak keeper
 
 * output buffer
 xmop outb qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; small, drives only the output wire

@@ -26,8 +26,8 @@ xck180 p180p p180n k180p k180n vcc vss ib4 clk_buf
 xck270 p270p p270n k270p k270n vcc vss ib4 clk_buf
 
 * steered transconductors: A feeds slices 0 and 2, B slices 1 and 3
-xgma chp chn k270p k270n s0p s0n s2p s2n cmfba vcc vss ib1 gm_stage
-xgmb chp chn k180n k180p s1p s1n s3p s3n cmfbb vcc vss ib1 gm_stage
+xgma chp chn k270p k270n k0p k0n s0p s0n s2p s2n cmfba vcc vss ib1 gm_stage
+xgmb chp chn k180n k180p k90p k90n s1p s1n s3p s3n cmfbb vcc vss ib1 gm_stage
 xcmfba s0p s0n s2p s2n cmfba vcc vss ib1 cmfb
 xcmfbb s1p s1n s3p s3n cmfbb vcc vss ib1 cmfb
 

@@ -141,3 +141,131 @@ below with the state of the design that answers it.
        feedback path as a one-VBE shift.
      - Bench ``frontend`` at every corner. The pair's emitters sit at 0.84 V at tt and 0.79 V
        at ss_hot in hand runs of the front end.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed from its sign-off run at all four corners, by reading its
+netlists, benches and waveforms at ``tt`` and ``ss_cold``. The repairs are part of the plan.
+
+.. list-table:: Findings on the first lane
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ``ss_cold`` and ``ss_hot`` the words held 32 and 33 errors, every one a slice-0 zero
+       read as a one, behind open slice eyes and correct latch, demux and converter outputs. The
+       bits were lost in the TSPC flops of the two deserialisers fed by ``c00`` and ``c01``.
+     - serious
+     - Static flops with shared clock inverters in ``deser4``, and a ``deser4`` bench with the
+       lane's own shift clock and data edges.
+     - Bench ``deser4`` (rows ``deser4_errors`` and ``deser4_bits`` of the project) and row
+       ``prbs_errors`` at every corner.
+   * - L2
+     - At ``ss_hot`` a TSPC dynamic node was pushed past its rail by clock coupling, a margin of
+       -94 mV.
+     - serious
+     - No dynamic node in ``deser4``.
+     - Row ``safe_operating_area`` at every corner.
+   * - L3
+     - The ``cmfb`` mirror PMOS saw 1.56 to 1.62 V drain to source with the line low, -237 mV at
+       ``tt`` and -298 mV at ``ss_cold``.
+     - serious
+     - The drop is split so that no ``sg13_lv`` pair exceeds 1.32 V at either end of the line.
+     - Rows ``safe_operating_area`` and ``overload_soa``.
+   * - L4
+     - At ``ff_cold`` the lane stopped at its first time point on the slice-0 latch, after the
+       transient operating point.
+     - serious
+     - A start that converges at every corner and crossed corner, from the operating point of
+       every slow node and clocks released from a consistent state.
+     - Rows ``prbs_errors`` and ``prbs_bits`` at ``ff_cold``, and the crossed-corner runs in
+       ``doc/crossed_corners.md``.
+   * - L5
+     - The 3.7 pF ``dc_dac`` reference gate started 130 mV off and settled over 20 ns, so the
+       Cherry-Hooper offset settled at 29 ns and only 386 bits were compared at ``tt``.
+     - serious
+     - Every slow node starts at its working value, and the settling print proves it.
+     - Rows ``prbs_bits`` and the ``settle_ns`` print of the lane bench.
+   * - L6
+     - A lane corner cost 2139 to 2518 CPU s against a 15-minute budget.
+     - serious
+     - The time was found group by group and cut (see the design notes).
+     - ``cpu_s`` of the lane bench at every corner, in the README table.
+   * - L7
+     - Self-heating was off in every HBT, with no figure for it.
+     - moderate
+     - ``selft=0`` stays only in the long transients. The overload bench runs with self-heating
+       on and prints the largest temperature rise.
+     - Bench ``overload``: ``soa_margin_mv`` and ``heating_k``.
+   * - L8
+     - During its reset UI a slice took the gm current of the previous bit through its reset
+       switches, so its integration began 80 mV off at ``ss_cold`` against a 120 mV eye.
+     - serious
+     - The gm current is kept out of a slice in its reset UI, and the model takes the residue
+       left from the transistor pulse response.
+     - Rows ``phase_margin`` at ``ss_cold`` and ``ss_hot``, and ``model_agreement``.
+   * - L9
+     - The CMFB holds the cycle average, so the window ended at VCC - 0.276 to 0.333 V against
+       VCC - 0.35 +- 0.05 V.
+     - moderate
+     - Accepted while the lane meets its rows at ``ff_cold``, where the window ends lowest.
+     - Lane rows at ``ff_cold``.
+   * - L10
+     - The four demultiplexers drew 15.8 mA against 7 mA.
+     - minor
+     - A lower-current bias line for the demux latches where energy or cost needs it.
+     - Row ``energy``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 2 ns lane stretch cost 138 CPU s with kit flops and 73 s with TSPC flops, so static
+       flops could bring back the lane's largest cost.
+     - serious
+     - Candidate static flops timed in the ``deser4`` bench and in a 2 ns lane stretch, and the
+       leanest taken.
+     - ``cpu_s`` of the lane at every corner, and the timing note in the design notes.
+   * - P2
+     - A stepped transient search for the offset row needed 6 to 42 CPU minutes a sample.
+     - serious
+     - Offsets and code steps from ``.op`` and ``.dc`` in the sample's own session, the logic's
+       search replayed on them, and one ramp of at most 10 ns to confirm.
+     - ``cpu_s`` of bench ``offset`` and row ``offset_trimmed``.
+   * - P3
+     - The whole sign-off came to 460 CPU minutes, 230 minutes on 2 cores.
+     - serious
+     - Budgets recomputed from measured ``cpu_s``: lane 20 CPU minutes a corner, offset 1.5 a
+       sample, model 6.
+     - ``cpu_s`` of every bench in the README table.
+   * - P4
+     - At ``ss_cold`` the margin budget closed near 0 UI, with the reset residue taking 80 mV of
+       a 120 mV eye.
+     - serious
+     - The residue is removed first (L8), and the model's h(tau) is checked at the slow corners.
+     - Rows ``phase_margin`` and ``model_ber`` at every corner.
+   * - P5
+     - An all-zero word satisfies the PRBS7 recurrence, so a dead stream locked the checker.
+     - moderate
+     - A run of more than 6 zeros is an error and blocks lock.
+     - Case of the ``logic`` bench with a stuck-at-zero stream.
+   * - P6
+     - About 21 pulses fit in 3 CPU minutes, 20 ps apart, too coarse for a 30 ps margin.
+     - moderate
+     - The ``model`` bench takes 6 CPU minutes a corner for a scan 10 ps apart or closer.
+     - ``margin_ui`` and ``cpu_s`` of bench ``model``.

@@ -308,3 +308,95 @@ def test_flattened_nodes_exist_in_ngspice(tmp_path):
     gate_source = raw["supply"][-1] - raw["xtop.half"][-1]
     assert name == "xtop.xa.xm" and limit == "terminal pair g-s"
     assert margin == pytest.approx(1.32 - gate_source, abs=1e-6)
+
+
+# Codes
+def test_codes_file_sets_every_pin():
+    codes = lm.read_codes(os.path.join(CASES, "codes", "trimmed.json"))
+    pins = lm.code_levels(codes, high="1", low="0")
+    print(lm.describe_codes(codes))
+    assert len(pins) == 8 + 5 * 7
+    assert "".join(pins[:8]) == "10010110"
+    assert "".join(pins[8:15]) == "0000010"
+    assert "".join(pins[15:22]) == "1000001"
+    assert "".join(pins[22:29]) == "0000000"
+    assert "".join(pins[29:36]) == "1111111"
+    assert "".join(pins[36:43]) == "0001011"
+
+
+def test_partial_codes_file_keeps_defaults():
+    codes = lm.read_codes(os.path.join(CASES, "codes", "partial.json"))
+    print(lm.describe_codes(codes))
+    assert codes["dac"] == 75
+    assert codes["trim"] == [[0, 0]] * 4
+    assert codes["sense"] == [0, 12]
+
+
+@pytest.mark.parametrize("name, message", [("garbled.json", "not JSON"), ("out_of_range.json", "trim 1"),
+                                           ("missing.json", "codes file")])
+def test_bad_codes_file_fails(name, message):
+    with pytest.raises(lm.MeasureError, match=message):
+        lm.read_codes(os.path.join(CASES, "codes", name))
+
+
+@pytest.mark.parametrize("codes", [{"dac": 256, "trim": [[0, 0]] * 4, "sense": [0, 0]},
+                                   {"dac": 75, "trim": [[0, 0]] * 3, "sense": [0, 0]},
+                                   {"dac": 75, "trim": [[2, 0]] * 4, "sense": [0, 0]},
+                                   {"dac": 75, "trim": [[0, 0]] * 4, "sense": [0, 0], "gain": 3}])
+def test_bad_codes_are_refused(codes):
+    with pytest.raises(lm.MeasureError):
+        lm.check_codes(codes)
+
+
+def test_code_arguments_override_the_file():
+    import argparse
+    import lane
+    args = argparse.Namespace(codes=os.path.join(CASES, "codes", "trimmed.json"), dac=None, trim0=None, trim1=None,
+                              trim2=[1, 7], trim3=None, sense=None)
+    codes = lane.resolve_codes(args)
+    print(lm.describe_codes(codes))
+    assert codes["dac"] == 150 and codes["trim"][2] == [1, 7] and codes["trim"][3] == [1, 63]
+    args.codes, args.dac = None, 74
+    codes = lane.resolve_codes(args)
+    assert codes["dac"] == 74 and codes["trim"][2] == [1, 7] and codes["trim"][0] == [0, 0]
+
+
+# Stage errors
+@pytest.mark.parametrize("delay", [0, 3, 11])
+def test_stage_errors_find_a_planted_error_at_any_latency(delay):
+    sent = lm.prbs7(200)[1::4]
+    stream = np.concatenate([np.zeros(delay, dtype=np.int8), sent])
+    stream[delay + 20] ^= 1
+    errors, compared, offset = lm.stage_errors(stream, sent, 5, len(sent))
+    print(f"delay {delay}: {errors} errors in {compared} bits at offset {offset}")
+    assert (errors, offset) == (1, -delay)
+    assert compared == len(sent) - 5
+
+
+def test_stage_errors_count_only_the_compared_window():
+    sent = lm.prbs7(200)[::4]
+    stream = sent.copy()
+    stream[2] ^= 1
+    stream[30] ^= 1
+    errors, compared, offset = lm.stage_errors(stream, sent, 10, len(sent))
+    print(errors, compared, offset)
+    assert (errors, compared, offset) == (1, len(sent) - 10, 0)
+
+
+def test_stage_errors_of_an_inverted_stage_are_half_or_more():
+    sent = lm.prbs7(400)[::4]
+    errors, compared, _ = lm.stage_errors(1 - sent, sent, 0, len(sent))
+    print(errors, compared)
+    assert errors >= compared // 4
+
+
+def test_stage_errors_need_decisions():
+    with pytest.raises(lm.MeasureError, match="no decision"):
+        lm.stage_errors([], lm.prbs7(50), 0, 50)
+
+
+def test_stage_errors_keep_the_whole_window_when_a_period_later_also_fits():
+    sent = lm.prbs7(1200)[2::4]
+    errors, compared, offset = lm.stage_errors(sent, sent, 0, len(sent))
+    print(errors, compared, offset)
+    assert (errors, compared, offset) == (0, len(sent), 0)

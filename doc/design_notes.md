@@ -156,3 +156,495 @@ These were met in hand-run benches of the latch, demultiplexer, converter and de
   hold time (2 wrong bits in 128), while D90 passed at tt, ss_hot and ff_cold. The lane's shift
   clock rises at 360 ps after P0 and shows 159 to 189 ps of hold at the deserialiser inputs. So the
   errors of the lane at ss_cold and ss_hot are not yet explained.
+
+## Register writes a cycle late
+
+In the logic bench the PRBS error count still read 25 right after a write that should have
+cleared it. The register block registered its command and code strobes, so a clear or a code
+write landed one W edge after the APB access phase, on the same edge that loaded the next read.
+The strobes now come straight from the access phase, so every write takes effect on the edge that
+ends it, and a read that follows returns the new value.
+
+## Trim residual and window noise
+
+The first logic bench runs left slice residuals of 0.59 and 0.55 uA after trim against a 0.5 uA
+step. The trim judges each trial on 256 samples, and with 0.8 uA rms of slice noise that window
+places the 50% point only to about 0.063 uA rms, so the last kept bit can be one too many. The
+successive approximation is left as it is, because the offset bench replays it. The bench now
+allows one step plus three window resolutions (0.69 uA for a slice). The trim truncates toward
+the starting side, so its residual reaches a whole step (0.5 uA) plus this noise, twice the
+0.25 uA trim step in the offset budget of the receive lane architecture (section "Budgets at
+-10 dBm OMA").
+
+## Link model bench start
+
+The first pulse bench started like the lane, from the front end's own operating point and `optran`.
+The CMFB lines left the transient operating point at 0.48 V against a working level of 1.36 V at
+tt, and the slice baseline still moved 4 mV a nanosecond 14 ns into the run. The pulse bench holds no
+flip-flop, so a full operating point converges with gmin stepping at all four corners, and it starts
+the DAC reference, the bias line and the `dc_sense` filter at their working values. Only the CMFB lines
+settle after that, within about 6 ns, so the first pulse comes at 6 ns and the baseline is
+interpolated through the quiet windows between pulses. The baseline then moved at most 2 mV over a
+whole run at the four corners.
+
+At tt the train stopped three times with "timestep too small" on an input HBT of a phase buffer, each time
+where a corner of the light's PWL fell 0.83 ps from the corner of a clock ramp (skew 90 ps). It stopped
+again with the light corner moved onto the clock corner, and ran with it 3 ps away. The model bench
+scans skews of 35 to 125 ps, whose light corners stay at least 4 ps from any clock corner, and the
+lane's own skew gets its light corners moved 3 ps from a clock corner where they fall closer, which
+shifts that edge by at most 1.5 ps. The cause inside ngspice was not traced further.
+
+## Reset that leaves part of the sample at ss_cold
+
+The model bench at ss_cold first stopped on its isolation check, with 8.2 mV left at the start of
+a pulse response spaced 9 UI from the last. The pulse response showed a second hump four UI after the
+first, 26 mV high against a 422 mV peak. In the transient, a slice starts the window after its own
+pulse 24 mV above a quiet cycle, so its reset leaves about 6% of its last sample. The reset lines swing
+only from 1.47 to 2.375 V at ss_cold (0.9 V), and the same cursor is 4 mV at ss_hot and under 1 mV at
+tt. The pulses are now 17 UI apart with cursors up to +9. The reset itself is not changed here.
+
+## Phase margin at ss_cold
+
+The model bench at ss_cold, run on the `gm_stage` without a dump path, gave a phase margin of 0 UI
+against at least 0.3 UI. At the best skew (98 ps) and -10 dBm the worst-slice PRBS7 eye was 136 mV,
+and 117 and 111 mV with the window 0.15 UI early and late. The budget needed
+2 x (7.03 x 7.74 mV + 28.2 mV) = 165 mV before any jitter. The noise was within its budget (7.74 mV
+rms at the slice, 0.55 uA input-referred, of which kT/C 0.21 mV and latch 0.42 mV), so the eye was
+short. The offset cost more than planned, because 2 uA was 28.2 mV through a DC gain of 14.1 mV/uA,
+which the residue below raised.
+
+| Cursor j at the best skew, slice 0 | -1 | 0 | +1 | +3 | +4 | +5 |
+|---|---|---|---|---|---|---|
+| without dump path (98 ps), mV | 92.0 | 419.3 | 149.0 | 6.5 | 24.8 | 10.0 |
+| with dump path (73 ps), mV | 30.5 | 345.3 | 37.8 | 0.8 | 10.8 | 1.1 |
+
+The waveforms placed the loss in the ID core. A slice whose reset UI carried a pulse started its next
+window 141 mV above a quiet cycle (skew 95 ps), so nearly all of h1 was the gm current through the
+closed reset switches (L8). The incomplete reset above added h4 and h5 (35 mV). The precursor h-1 is
+the front end's response spilling into the previous window, and a later skew trades it against h1.
+
+The `gm_stage` with a dump path, which sends each slice's reset-UI current to VCC, fixes it. The
+same bench then gives 0.54 UI at ss_cold, with a 263 mV eye at the best skew and 233 and 226 mV at
+0.15 UI early and late, against 157 mV needed. The reset still leaves h4 at 10.8 mV (3% of h0).
+
+## Offset bench: trim currents in the running slice
+
+The offset bench replays the calibration on operating points and confirms each slice's threshold with
+one ramp of light. Its first replay weighted a trim current like the gm current, and with the
+`gm_stage` dump path in place the ramp at ss_cold sample 1 then put slice 0 2.3 uA above the replay's
+prediction and slice 1 beyond the ramp's reach. A ramp with every trim at zero agreed with the
+operating points within 0.4 uA at the same sample, so the static figures of the front end, the gm
+stages and the latches held, and the error lay in the trims. A trim current flows all the time. It
+leaves a drop across the closed reset switch, which the gm current no longer does, and it keeps
+integrating after the steer phase falls until the latch has decided. The bench now weights a trim
+current by the window, the reset switch and a 20 ps lag. The lag that fits was about 30 ps at ss_cold
+and none at ss_hot, so a replay on static figures can still miss by up to a third of the trim current,
+and each run prints how far its ramp lands from the replay. The figure is taken from the ramp.
+In two of eight samples at ss_cold a ramp of 4 uA either side then missed a slice, because the latch
+sampled with another offset than it shows while tracking (slice 1 of sample 6 tracks at +10.2 mV and
+decided between +13.4 and +18.4 mV in the ramp). The ramp now reaches 5 uA either side over 3.6 ns
+legs, 8.2 ns in all.
+
+## Offset bench: operating points at ss_hot
+
+Every operating point of the offset deck fails plain Newton iteration, even from a converged solution
+one light step away, and needs stepping. Source stepping costs about 1 CPU second an operating point
+at ss_cold, but at ss_hot it fails on the bias reference (`xbias.xqref`, "timestep too small" in the
+transient operating point that follows), with or without node sets on the bias line. Gmin stepping
+converges at ss_hot but takes 6 to 9 CPU seconds an operating point, so the bench uses it above 60 C
+only, and an ss_hot sample costs 300 to 380 CPU seconds against the 90 that the plan allows.
+
+## Reset residue from the steering
+
+The first lane's reset residue (L8) was reproduced in a hand-run slice bench on 2026-12-20. The bench
+holds both gm stages, the four phase buffers and both reset drivers on the bench's 2.5 GHz phases through
+50 ohm, `id_array`, both `cmfb`, the four `trim_dac` at code 0 and the four slice latches. A one-pole
+source with the front end's Zt and bandwidth at the corner (from its own `.op` and `.ac`) drives the gm
+inputs through 40 ohm with 50 uApp, in a pattern with isolated ones and zeros after runs of six. The
+waveforms of slice 0 at tt show where the residue comes from. In UI 3 the steer phase sends gm A's current
+into slice 0 while its reset switches are closed, and the differential settles at 57 mV (the previous
+bit's current times Ron). The window then starts from there, so the previous bit moved the next sample by
+45 to 62 mV.
+
+`gm_stage` now has a dump pair from its two collector nodes to VCC. Two emitter-coupled gates pull the dump
+base from VCC down to VCC - 0.35 V only while a slice integrates, so a slice takes current only while its
+steer phase and its enable phase are both high, and the current of its reset UI goes to VCC. The enable
+phases are two new ports (`ena`, `enb`), fed with P0 for gm A and P90 for gm B. The gate threshold is the
+average of the steer phases. The table gives the worst slice of each corner. The residue is the largest
+differential voltage when the reset gate passes VCC - 0.35 V, and the eye is the least one less the
+greatest zero at the end of the window.
+
+| Corner | Eye before | Residue before | Eye after | Residue after | Left by earlier bits, after |
+|---|---|---|---|---|---|
+| tt | 236 mV | 89 mV | 230 mV | 13.7 mV | 3.1 mV |
+| ss_cold | 115 mV | 171 mV | 208 mV | 14.5 mV | 7.1 mV |
+| ss_hot | 145 mV | 93 mV | 149 mV | 19.1 mV | 5.8 mV |
+| ff_cold | 304 mV | 73 mV | 287 mV | 12.7 mV | 2.1 mV |
+
+At ss_hot the dump lets go about 12 ps before the reset gate reaches VCC - 0.35 V, so 13.6 mV of the
+19.1 mV at that moment is the current bit's own signal. A fit of the release voltage on the current bit,
+the previous bit and the bit held four UI earlier leaves at most the figure in the last column. Releasing
+the dump later would meet a tenth of the eye on the raw figure but costs 8 mV of eye at ss_hot.
+
+## Integration window after the dump
+
+The first dump gates ran at 0.5 mA into 700 ohm and let go of the dump only as the reset released. The eye
+at tt fell from 236 to 205 mV, because the node no longer started the window at the current bit's
+current times Ron. The gates now run at 0.6 mA into 583 ohm, so the window opens with the enable phase's
+edge, and the degeneration went from 200 to 150 ohm for about 18% more gm. The cost is 2.4 mA on VCC for
+the four gates.
+
+## CMFB line at its clamp after the dump
+
+With the dump, a slice gets its common-mode current in one UI of four instead of two, and its reset UI no
+longer sits at the current times Ron below VCC. The CMFB line rose to its clamp (1.71 V at tt), the windows
+ended only 0.26 V below VCC, and the loop gain halved. The common-mode sinks now have 1.2 kohm of
+degeneration instead of 3.5 kohm, which leaves their noise far below the front end's. The reference moved
+from 0.554 to 0.559 VCC and the loop capacitor from 180 to 130 fF. A 20 uA common-mode step on slices 0
+and 2 recovered to 1/e in 2.8 ns at tt and 3.2 ns at ss_cold, about 57 and 50 MHz. With 110 fF the
+recovery did not get shorter at either corner, so the sink bases and the sense node set the loop as much
+as the capacitor does, and ss_cold sits at the lower edge of the 50 to 100 MHz range. The windows now end
+0.36 V below VCC at tt, 0.30 to 0.32 V at ss_cold and ss_hot and 0.41 V at ff_cold (mean of the last 2 ns
+of each run), so ff_cold is 10 mV outside VCC - 0.35 +- 0.05 V, as L9 allows while the lane meets its rows
+there.
+
+## CMFB mirror drop
+
+The sweep of the four slice nodes from VCC to VCC - 0.8 V, with a gm stage's sinks as load, drives the
+line from 0.16 to 1.78 V. With the line low the old mirror output device saw up to 2.13 V from drain to
+source at ff_cold (margin -806 mV), and the sense device 1.64 V VCE (-138 mV). A PMOS cascode with its gate
+on the clamp tap and its body on its own source now splits the mirror's drop, and an npn cascode, based
+from a new divider tap at 0.78 VCC, holds the sense device's VCE. Over the same sweep the least margin in
+`cmfb` is 128 mV (the clamp at ss_cold), the cascode keeps 150 mV and the mirror device 272 mV at every
+corner. In the slice bench the mirror device sees at most 0.84 V (ff_cold) and the cascode 0.48 V
+(ss_cold), also with eight times the 50 uApp signal.
+
+## Reset that leaves part of the held bit at ss_cold
+
+With the dump in place the residue at ss_cold was still 22.6 mV against a 193 mV eye. The waveforms show
+the bit held in the previous cycle decaying from -220 mV to -15 mV over the two reset UIs. The difference
+hardly moves while the reset switches are still saturated, because the reset lines swing only 0.91 V at
+ss_cold. The reset driver now swings 1.05 V at tt (0.97 V at ss_cold) from a 9.5 mA tail into 110 ohm,
+with 300 ohm instead of 600 ohm under its followers. The residue at ss_cold fell to 14.5 mV, and the lower
+load brought the release at ss_hot from 16.8 to 14.6 ps. The pair and cascode devices now carry 2.4 mA a
+unit emitter (ICMAX 3.5 mA), and the two drivers draw 5 mA more.
+
+## Static deserialiser
+
+The TSPC flops of `deser4` were replaced by static master-slave flops built from pass-gate latches
+with a pass-gate feedback path, one shared clock pair for the shift register and one for the word
+register. The block now has 140 sg13_lv devices against 96 for the TSPC cell. Each candidate was
+tried in the `deser4` bench (eight converters and deserialisers, the lane's shift clock, W and data
+edges, PRBS7 words) and the better ones in a 2 ns stretch of the tt lane deck (transient operating
+point plus 2 ns, written by `benches/lane.py --deck-only` and run by hand with the candidate in place
+of the include). These failures were met on the way.
+
+- A latch held by a weak keeper (0.15/0.5 um) lost 23 of 96 bits at tt. At the master of the third
+  stage the pass gate and the keeper settled at 0.52 V, so a one was never written. A 1.5 um keeper
+  wrote correctly, but the weakly held node rose 164 mV above VDD when its pass gate switched off
+  (safe-area margin -44 mV at tt).
+- A clocked-inverter feedback left the node between its two NMOS floating. Gate coupling pushed it
+  to -0.17 V, where it stayed, and the device between it and a high storage node saw 1.41 V
+  (margin -95 mV at tt).
+- With pass-gate feedback and two inverters for the clock pair, ckb followed ckn by 20 to 30 ps.
+  Between the two edges one polarity of the storage node has no driver, and clock injection lifted it
+  107 mV above VDD at tt (margin -46 mV at ff_cold). ckn now comes from the first inverter through a
+  pass gate held on, so it crosses within 10 ps of ckb. The input inverter and every wide device were
+  then removed, because the Miller kick of a fast edge into a lightly loaded node was the next
+  limit. An attempt with 0.26 um channels in the forward inverters made it worse (-27 mV at ff_cold).
+- Word latches open while W is low, which save four latches, captured every word, but at ss_cold the
+  word settled 44 ps after W rose (49 ps at ss_hot). The logic takes the word on that edge, so the
+  word register is made of flops again. The word now changes 160 to 330 ps after W and holds for the
+  rest of the period.
+- The bench's operating point went through a failed gmin stepping on the latch loops before source
+  stepping succeeded, which took two thirds of its time. The bench skips gmin stepping.
+
+| Candidate | Devices | Bench result | Lane stretch, CPU s |
+|---|---|---|---|
+| TSPC flops (reference) | 96 | 5 wrong bits at ss_cold | 113 and 120 |
+| keeper latches, word latches | 82 | 23 wrong bits | |
+| clocked-inverter feedback, word latches | 106 | margin -95 mV | |
+| pass-gate feedback, matched clocks, word latches | 108 | word settles 44 ps after W at ss_cold | 114 |
+| pass-gate feedback, matched clocks, word flops | 140 | no error at seven corners | 134 and 147 |
+
+The stretch figures come from two back-to-back series on 2026-12-20 on a shared machine, so compare
+ratios. The installed cell costs 19 to 23% more than the TSPC cell, and the word flops account for
+all of it. The same TSPC stretch took 75 s earlier that day on a quiet machine. The TSPC cell, run in
+the same bench at ss_cold, read 5 of 96 bits wrong, every one a zero read as a one on a slice-0 bit,
+which is the lane's failure. Slice 0's data changes 158 ps after the shift edge at the flop pins, the
+least hold time of the four slices.
+
+The bench results of the installed cell are below, from `signoff sim` at the four named corners and
+from hand runs of the same deck at the crossed ones, all on 2026-12-20. Setup and hold are taken at the flop pins
+against the shift clock, the word change against W at the flop pins, and the safe-area margin over
+every device of the eight deserialisers.
+
+| Corner | Errors | Bits | Setup, ps | Hold, ps | Word change after W, ps | Safe-area margin, mV | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 96 | 242 | 193 | 224 | 40.5 | 86 |
+| ss_cold | 0 | 96 | 272 | 164 | 318 | 84.4 | 84 |
+| ss_hot | 0 | 96 | 250 | 178 | 327 | 105.4 | 100 |
+| ff_cold | 0 | 96 | 227 | 207 | 161 | 3.1 | 95 |
+| ff, 105 C, 1.14 V | 0 | 96 | 229 | 194 | 200 | 128.3 | 93 |
+| ff, 105 C, 1.26 V | 0 | 96 | 212 | 205 | 170 | 4.9 | 72 |
+| ss, 0 C, 1.26 V | 0 | 96 | 249 | 187 | 248 | -36.0 | 109 |
+
+The slow process at 0 C with the high supply is still open. There the higher thresholds let every
+fast edge kick its neighbours longer before the driver takes over: the converter output swings from
+-48 mV to 1.304 V, ckb overshoots by 55 mV and the feedback node of the first master by 83 mV. The
+worst pair is the first master's input PMOS, between the converter output and ckb. The bench's
+margins at ff_cold and at ff 105 C with 1.26 V are only 3 to 5 mV.
+
+## Lane start
+
+The first lane started from ngspice's transient operating point (`optran`) with the clocks held at
+their time-zero levels. That run takes the `.ic` values only as its first point, starts every other
+node and every device's internal nodes from zero, and then lets the circuit move for 8 ns. In a deck
+of the bias and the front end alone, started at their own operating point, the `dc_dac` reference
+gate rose from 0.918 V to 1.05 V during those 8 ns. Its 3.7 pF sits behind a 100 uA mirror, so the
+gate needed about 20 ns to come back, and the Cherry-Hooper offset with it. With the clocks held the
+integrating slice also ran down until its steering pair saturated, and at ff_cold the transient
+operating point itself stopped with "timestep too small".
+
+A plain operating point of the lane is no better start. It leaves slice 3 at 1.08 V with its
+steering pair saturated, and no transient would leave that point. A test deck of the bias, the four
+phase buffers and one slice pair stopped at its first time point on the phase buffer that drives the
+steering pair, and ran once the slices were held at their reset, window and hold levels while the
+operating point was solved.
+
+The lane bench now finds the state of the running lane at time zero in four short runs before the
+lane itself:
+1. the operating point of the bias and the front end alone;
+2. the operating point of the lane without its deserialisers, started from the first, with the slices
+   held at the levels that the clocks give them at time zero (0 and 1 in reset, 3 half way through its
+   window, 2 holding);
+3. the eight deserialisers alone, driven at the converters' and the shift and word clocks' levels,
+   through a 3 ns transient operating point;
+4. 4.8 ns of the bias, phase buffers, transconductors, CMFB, slices, trims and slice latches on the
+   running clocks, with the Cherry-Hooper outputs held, which brings the CMFB integrators to their
+   working values and ends on a whole number of P periods.
+The lane's transient then holds every node at these values while its operating point is solved, so
+only the devices' internal nodes are found there. Newton iterations from internal nodes at zero ran
+out of iterations on the whole lane, so the operating point goes straight to gmin stepping, which
+converged at every corner that was run. The settling print gives each slow node's value at time zero
+beside its working value.
+
+At ss_hot the second step did not converge from the front end's operating point, neither by gmin
+stepping nor by source stepping nor as a transient operating point. With the bias and front end held
+at their own operating point it converged, but the 1 ps transient that follows, which is only there
+to hold the slices, stopped at its first point on the DAC reference device. The operating point that
+it wrote is used, and the bench notes the first attempt's failure in its log.
+
+| Slow node | tt, at time zero | tt, working | ss_cold, at time zero | ss_cold, working |
+|---|---|---|---|---|
+| `dc_dac` reference gate | 0.917 V | 0.917 V | 0.986 V | 0.986 V |
+| bias line | 0.889 V | 0.889 V | 0.932 V | 0.932 V |
+| CMFB A integrator | 1.434 V | 1.403 V | 1.219 V | 1.426 V |
+| CMFB B integrator | 1.516 V | 1.403 V | 1.568 V | 1.425 V |
+| `dc_sense` filter, p and n | 1.475 and 1.476 V | 1.476 and 1.475 V | 1.310 and 1.293 V | 1.310 and 1.293 V |
+
+These come from the lane bench runs of 20 December at tt (through `signoff sim`) and ss_cold (run
+folder of its own), with the blocks installed at 10:38. The DAC reference, the bias line and the
+`dc_sense` filter start within 1 mV of their working values. The CMFB integrators do not, because the
+slices' run lasts only 4.8 ns and the CMFB loops settle more slowly than planned: at ss_cold the
+error of integrator B fell with a time constant near 7.6 ns and that of A near 3.5 ns, so B came
+within 10 mV only at 16.4 ns. The slices' common modes follow them, and they set `settle_ns` (9.0 ns
+at tt, 16.4 ns at ss_cold). The Cherry-Hooper offset, averaged over one PRBS7 period, can show its
+settling no earlier than 6.3 ns, half that period. The run therefore allows 18 ns for settling
+ahead of its 508 compared bits. A longer run of the slices would start the integrators closer, at 50
+CPU s for every 4.8 ns at tt and several times that at ff_cold.
+
+## Where the lane's time goes
+
+The lane deck was timed at tt over its held operating point and a 2 ns stretch of transient, once as
+it stands and once with each group of instances left out of `rx_lane` (and its starting values
+dropped). These runs were made on the blocks installed before the new `gm_stage`, `cmfb`, `rst_drv`
+and static `deser4`, with the TSPC deserialiser, while other runs shared the machine, so take the
+ratios rather than the seconds. The rows for `dc_sense` and the trims were run after the new `cmfb`
+was installed, against starting values found for the old one, so they are not comparable.
+
+| Left out | Operating point, CPU s | 2 ns of transient, CPU s | Time points | Newton iterations |
+|---|---|---|---|---|
+| nothing | 31.7 | 40.3 | 649 | 2440 |
+| deserialisers | 18.1 | 17.8 | 649 | 2431 |
+| front end | 28.6 | 40.2 | 646 | 2421 |
+| transconductors, CMFB, slices, reset drivers | 30.9 | 43.8 | 635 | 2837 |
+| slice latches | 28.6 | 37.8 | 651 | 2721 |
+| demultiplexers and their clock buffers | 16.8 | 30.6 | 652 | 2401 |
+| converters (`cml2cmos`) | 27.5 | 32.9 | 660 | 2763 |
+
+The number of time points hardly moves, because the clock and data edges of the blocks that stay set
+the step. The time goes into evaluating the devices at each point, and the deserialisers' PSP
+transistors take more than half of it, the twenty demultiplexer latches a quarter and the eight
+converters a sixth. The bipolar front end and slices cost little. Three option changes were timed on
+the same stretch and none was kept:
+
+| Change | Effect on the 2 ns stretch |
+|---|---|
+| largest step 10 ps instead of 5 ps | 15% fewer time points, 5% more iterations, no saving |
+| `abstol=1e-9 vntol=1e-5` | 11% more iterations |
+| `.options klu` | refused, because KLU cannot hold a node given by `.ic` that has no entry of its own in the matrix |
+
+The start costs about 30 CPU s for the held operating point (gmin stepping) and 1 to 7 CPU minutes for
+the three helper decks, most of it in the slices' run, which is why that run was cut from 9.6 to
+4.8 ns. With its 18 ns settling allowance a run is 754 bits long, against 898 bits with the former
+30 ns allowance.
+
+## Overload bench start
+
+The overload bench runs the front end and the slices at 200 uA average and 400 uApp with HBT
+self-heating on. Its first runs failed in four ways:
+- With self-heating on, ngspice's transient operating point failed at ss_cold and ss_hot with "the
+  temperature limiting function received NaN". The bench now runs its first 0.8 ns without
+  self-heating and starts every thermal node at zero after it.
+- With steps of up to 5 ps, a run with self-heating stopped at 66 ps on the tail of a slice latch
+  with the same message. Steps of up to 2 ps run through, and the bench tries 1 and 0.5 ps before it
+  gives up.
+- After the transient operating point the DAC reference sat at 1.049 V instead of 0.917 V (tt). The
+  bench takes the front end from its own operating point after the first 0.8 ns.
+- Runs restarted from the node voltages where the run before had stopped did not take up where it
+  ended. With the CMFB lines near their working value, the lines then swung by 0.5 V and more, which a
+  single continuous run does not show. The lines now settle in the same transient that carries the
+  measured bits.
+
+With the dump pair in `gm_stage` and the cascoded mirror in `cmfb`, the CMFB lines take long to settle
+at overload. At tt they rise from 0.84 V, overshoot to 1.65 V, fall to 0.48 V and reach 1.40 V only
+after about 16 ns, with and without self-heating. During the overshoot the integrator nodes fall to
+1.20 V, 1.3 V below VCC against the 0.7 V limit, and at ss_cold the lines drop to 0.22 V before they
+recover. After settling the least node sits 0.50 V below VCC at tt. The bench therefore lets the lines
+settle for 24 ns, until they move less than 2 mV a cycle, which costs about 220 CPU seconds a run
+instead of the 2 minutes planned. The overshoot comes from the start, where the lines sit far below
+their working value. With the 300 fF loop capacitor that followed, the tt run still overshoots (1.45 V,
+then 0.74 V, with the nodes again 1.3 V below VCC) and settles at about 14 ns. The large-signal
+recovery of the `cmfb` loop has not been looked at yet.
+
+## HBT self-heating at overload
+
+Every block file keeps `selft=0` on its npn13G2 devices, because long lane transients stall with the
+thermal nodes in place (see "Transient stalls on HBT self-heating"). The lane, the block benches and
+the first 0.8 ns of the overload bench run without self-heating. The overload bench turns it on in
+its own copy of the netlist and reads each HBT's thermal node over the 32 measured bits. Where a node
+has not yet reached its working value, the mean that its first-order network settles to is taken.
+The runs below are `signoff sim signoff/lane.toml overload` on 2026-12-20 with the blocks in the work
+tree at 10:58 (130 fF `cmfb` loop capacitor). Runs at tt and ss_cold with the 300 fF version
+gave the same margins and rises.
+
+| Corner | Largest rise, K | Hottest HBT | Least margin, mV | Device and limit |
+|---|---|---|---|---|
+| tt | 7.22 | `rst_drv` cascode (xrstb.xqcasc1) | 86.8 | `rst_drv` cascode xqcasc2, VCE |
+| ss_cold | 6.89 | `rst_drv` cascode | 50.5 | `cml_latch` clock follower xqfkb (slice 2), VCE |
+| ss_hot | 6.69 | `rst_drv` cascode | 106.8 | `rst_drv` cascode xqcasc2, VCE |
+| ff_cold | 8.65 | dummy TIA cascode (xtiadummy.xq2) | 60.0 | `trim_dac` sign inverter PMOS, gate to source |
+| ff, 105 C, ff_cold supplies | 8.91 | dummy TIA cascode | 18.0 | `rst_drv` follower sink xqfsink2, VCE |
+
+A rise of 9 K lowers VBE by about 15 mV at constant current, which the lane's figures leave out. It
+is largest in the TIA cascodes (1.5 mA at about 0.85 V in an Nx=2 device) and the `rst_drv` pair
+cascodes (2.4 mA a unit emitter). With self-heating on, every device keeps its margin at overload
+at the four locked corners and at the fast process at 105 C. The thinnest is the `rst_drv` follower
+sink at ff and 105 C.
+
+## DC sense at the slow corners
+
+A short transient of two `dc_sense` comparators with their inputs 2 mV apart in either sign (about
+0.6 uA at the input), clocked like W, decides correctly at tt, at ff_cold, at the fast crossings and
+at ss with the fast resistor corner, but not at ss with the slow one. At ss_cold the decisions come
+out the wrong way round, and at ss_hot and at ss, 0 C and the high supplies neither comparator
+decides. The stage that fails is the StrongARM. The preamplifier's rhigh loads are at their high
+corner there, and its outputs sit at 0.49 to 0.59 V against 0.47 V at tt, so the PMOS input pair,
+whose tail sits near VDD, keeps only about 0.6 V of gate drive near its threshold. Its outputs reach
+0.19 and 0.25 V at ss_cold and 0.47 and 0.54 V at ss_hot by the end of the 1.6 ns evaluation phase
+and never regenerate, so the set-reset latch keeps the state it started with. This is not mended
+yet. A lower preamplifier common mode or more current in the comparator would restore the gate drive.
+In the same deck at 1.26 V (ff_cold, and ss at 0 C with the high supplies) the clock edge kicks the
+drain of that input PMOS about 60 mV below ground while its body sits at VDD, which breaks the 1.32 V
+rule by 2 to 3 mV.
+
+## Lane start-up at the 65 ps skew
+
+`benches/lane_bench.py --corner tt` at the lane bench's 65 ps skew, with the calibrated codes (DAC
+75, slice trims 0, `dc_sense` trim [0, 10]), stopped before the transient in two runs on 2026-12-20.
+Both operating-point decks of the lane bench's starting point failed gmin and source stepping and
+then the transient operating point, with "timestep too small" at the initial time point on the
+bias block's reference HBT (`xlane.xbias.xqref`). The same codes ran the whole lane at 90 ps
+earlier the same day with no error. The starting point was being reworked at the time, so the
+cause is not found and no fix is made in the bench on calibrated codes, which reports the failure
+and exits non-zero.
+
+## Reset driver cascode at 0 C and the high supply
+
+The overload bench at ff MOS with the slow resistor and HBT corners, 0 C and the high supplies (a
+crossed corner outside sign-off) found the pair cascode of a `rst_drv` at 1.502 V VCE. The peak sits
+on the edge where the pair turns on. The cascode's emitter drops to 1.09 V as its current rises to
+2.4 mA a unit emitter, while the reset line, held up by its gate load, is still at 2.59 V. The base
+divider sets 0.757 VCC (1.988 V), so the high supply lifts the line more than the emitter, and the
+slow HBTs at 0 C add VBE. The same device keeps 4.8 mV at ss, 0 C and the high supplies, and 86.8 mV
+at tt. This is not mended yet.
+
+## CMFB loop slow in the lane
+
+In the lane runs of 2026-12-20 (`ss_cold` and `tt`) the CMFB lines settled with time constants of 3.5 to
+7.6 ns, 20 to 45 MHz. The waveforms of the error amplifier show why. Over the settling at `ss_cold` the
+sense node of loop A moved 28 mV and its reference node 20 mV, and in loop B both moved 19 mV together,
+so the pair saw only a few millivolts of error. The reference node was fed from a divider of about
+25 kohm. The base current of the reference device, and its collector-base capacitance to the line,
+moved that node in the direction that cancels the error, which cut the amplifier's effective
+transconductance and added a large apparent capacitance to the integrator. Loop B started with its
+reference node 19 mV off along with its sense node, so it settled at the pace of the divider, which is
+why it was slower than A.
+
+A short bench in `build/cmfb` (both gm stages with their dump path, the ID array, reset drivers, clock
+buffers, trims and slice latches, bias block, 50 ohm clock sources, data on the gm bases through 50 ohm)
+confirmed the cause at `tt`. After a 150 mV step on the line the reference node first dropped 6 mV and
+then crept back over 10 ns. Making the divider three times wider, so that the reference node sees
+about 8 kohm, removed the slow tail and brought the recovery to 1/e down to 1.2 ns, too fast, so the
+loop capacitor went from 130 to 300 fF. The divider now draws about 75 uA instead of 25 uA.
+
+Step of 150 mV on both lines (A up, B down), recovery to within 10 mV of the settled level:
+
+| Corner | Settling A, B (ns) | Recovery to 1/e | Overshoot | Window end below VCC |
+|---|---|---|---|---|
+| `tt` | 4.4, 4.4 | 2.16 ns (74 MHz) | 1.3% | 391 mV |
+| `ss_cold` | 5.6, 5.2 | 2.52 ns (63 MHz) | 0.3% | 335 mV |
+| `ss_hot` | 8.4, 7.6 | 3.18 to 3.22 ns (49 to 50 MHz) | 0% | 324 mV |
+| `ff_cold` | 2.8, 2.4 | 1.56 to 1.64 ns (97 to 102 MHz) | 3.7% | 445 mV |
+
+The window end is the lowest slice common mode of each cycle, averaged over 20 to 28 ns of the same
+bench, so it is not the lane's figure. The old circuit gave 395 mV at `tt` in this bench. The line range
+sweep (slice nodes from VCC to VCC - 0.8 V with the sinks as load) leaves a least margin of 114 mV
+(the PMOS cascode at `ss_cold`). The spread from `ss_hot` to `ff_cold` is a factor of two, so the
+capacitor alone cannot give margin at both ends of the 50 to 100 MHz range. A 500 ohm degeneration
+of the pair with 160 fF gave 51 to 52 MHz at `ss_hot`, hardly better, and was not kept.
+
+## Lane at the corners with the repaired blocks
+
+The lane bench was run on 20 December with the blocks installed by 10:38 (the `gm_stage` with its
+dump path, the cascoded `cmfb`, the 9.5 mA `rst_drv` and the static-flop `deser4`), at tt through
+`signoff sim` and at ss_cold and ff_cold in run folders of their own. The runs at tt and ss_cold
+allowed 7 ns for settling and the one at ff_cold 18 ns.
+
+| Corner | Errors | Bits | Worst eye, mV | Energy, pJ/bit | Least SOA margin, mV | Settled, ns | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 522 | 294.3 | 16.81 | 41.0 (`deser4` first latch, input PMOS, drain to gate) | 9.0 | 1775 |
+| ss_cold | 0 | 448 | 263.5 | 14.79 | 41.9 (demux latch clock follower, VCE) | 16.4 | 1895 |
+| ff_cold | 0 | 645 | 353.6 | 18.61 | 2.7 (`dc_sense` comparator input PMOS, drain to bulk) | 6.3 | 2600 |
+
+Every stage was also read at its own clock (slices at the end of the window, latches 150 ps later,
+demux outputs 100 ps before and converters at the shift clock's rising edge), and no stage held an
+error at any of these corners. The static deserialiser removed the slow-corner errors of the first
+lane. At ss_cold only 448 bits were compared after settling, because the CMFB B integrator started
+143 mV off and settled at 16.4 ns, and the run then allowed only 7 ns. The bench now allows 18 ns.
+
+At ss_hot the held start stopped at its first time point on a Cherry-Hooper input device
+(`xch.xq1n`), after the held operating point had converged by gmin stepping. The same deck started
+from the transient operating point of the first lane instead ran to 3.495 ns and then stopped with
+"timestep too small" on an input device of the P0 phase buffer (`xck0.xq2`), exactly at a corner of
+the light's PWL ramp, which lies 4.2 ps from the nearest clock corner at the 65 ps skew. The cause
+was not found, and ss_hot has no lane result with these blocks.
+
+At the fast process at 105 C with 1.14 V and 2.375 V (`--corner ff_hot`, outside sign-off) the start
+converged and the lane ran through its first nanosecond, which was as far as it was run. Its slices'
+run needed the transient operating point as a fall-back. The slow process at 0 C is ss_cold above.
+
+Every run cost 1775 to 2600 CPU s, above the 15 CPU minutes that the plan budgets and the 25 minutes
+that it allows at most. The deserialisers, demultiplexers and converters take most of it (see the
+section on where the lane's time goes).
