@@ -22,8 +22,8 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - serious
      - Noise budget 0.8 uA rms, 120 fF integrators, 200 mV centred eye and 140 mV at +-0.15 UI,
        and a front end close to first order including the channel.
-     - Row ``phase_margin`` at every corner and a model test of eye against window offset on a
-       first-order pulse. Both belong to the link model, which is not built yet.
+     - Row ``phase_margin`` of bench ``model`` at every corner, and the model test of eye against
+       window offset on a first-order pulse (``tests/test_model.py``).
    * - R2
      - A 75 ohm reset switch needs 20 to 35 um of PMOS, 110 to 180 fF a line. With 0.5 mA a line
        the release took 280 ps and no slice was reset.
@@ -39,8 +39,8 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - serious
      - The track pair takes the integrator nodes directly and the clock pair sits one follower
        lower. A node falls at most 0.7 V below VCC. The safe area is held at overload too.
-     - Row ``safe_operating_area`` in the lane run at every corner. Row ``overload_soa`` needs
-       the overload bench, which is not built yet.
+     - Row ``safe_operating_area`` in the lane run at every corner, and row ``overload_soa`` of
+       bench ``overload``.
    * - R4
      - Slices 2 and 3 took their first bit on falling edges of D0 and D45, so the word came out
        as 4, 5, 2, 3, 8, 9, 6, 7.
@@ -69,23 +69,22 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - serious
      - A ``dc_sense`` comparator on the low-passed Cherry-Hooper output, trimmed dark. The loop
        holds its ones density at 50%.
-     - Logic bench cases for a power step and a slow drift around the model, and row
-       ``offset_trimmed`` at 20 and 200 uA. The logic, its bench and the offset bench are not
-       built yet.
+     - Cases of bench ``logic`` for a power step and a slow drift around the model, and row
+       ``offset_trimmed`` of bench ``offset`` at 20 and 200 uA.
    * - R8
      - At 200 uA average with a 3 dB extinction ratio the one level is 267 uA, beyond code 255,
        so a DAC centring scan failed above 110 uApp.
      - moderate
      - Removed by R7. Calibration has no scan, and a DAC at its end stop is reported, not failed.
-     - Logic bench case at 200 uA average and high OMA, not built yet.
+     - Case of bench ``logic`` at 200 uA average and high OMA.
    * - R9
      - The offset row as 32 runs of a 42 ns search, the lane and a fault on a lane row cost 210
        to 255 CPU minutes, over the 120 minutes of CI on 2 cores.
      - serious
      - A CPU budget for each bench, 160 CPU minutes in all. The offset run is one transient of
        1.5 CPU minutes, and faults aim at short benches.
-     - The lane bench prints ``cpu_s``. In the sign-off run named in the README a lane run took
-       2293 to 2710 CPU seconds, over its 15-minute budget, and the item is open.
+     - Every command bench prints ``cpu_s``, and the README table carries them. A lane corner
+       still costs more than its 25-minute ceiling, and the item stands in ``signoff/pending``.
    * - R10
      - Followers on 2.375 V reach 1.425 V at most, so the gm bases sit near 1.3 V, and series
        degeneration left 0.2 V for the tail. At ``ss_hot`` the steering VCE fell to 0.32 V.
@@ -121,9 +120,8 @@ below with the state of the design that answers it.
      - serious
      - The overload bench repeats its fast-corner run at 105 C with the same supplies and prints
        the smaller margin.
-     - The front end's operating point was run at the fast process, 105 C and 2.625 V, and its
-       largest VCE is 1.34 V under a 0 to 400 uA overload sweep. The overload bench is not built
-       yet, and the item stands in ``signoff/pending``.
+     - Bench ``overload`` repeats its ``ff_cold`` run at 105 C with the same supplies and prints
+       the smaller margin.
    * - S3
      - At 200 uA average the DAC code decides where the slices are read. Picking the code that
        centres the slices, or the nominal code, hides a ``dc_sense`` error of several uA that the
@@ -132,7 +130,9 @@ below with the state of the design that answers it.
      - After the dark trims, the offset bench searches the DAC code with the transistor
        ``dc_sense`` as the loop does, holds it, and reports each slice's threshold against the
        average. The ``dc_sense`` trim step is specified.
-     - Not built yet. The offset bench stands in ``signoff/pending``.
+     - Bench ``offset``. It steps the DAC against the ``dc_sense`` preamplifier output, not its
+       clocked comparator, which the crossed-corner runs found slow at ss (``dc_sense_slow`` in
+       ``signoff/pending``).
    * - S4
      - A follower output at one VBE, with no DC current in the feedback resistor, leaves the
        Cherry-Hooper pair's emitters near 0 V and no room for a tail.

@@ -119,7 +119,9 @@ not part of any figure yet.
 
 ## Open failures of the first whole lane
 
-These failures were met in the sign-off run of commit b64de86 and are not mended yet:
+These failures were met in the sign-off run of commit b64de86. The later sections on the static
+deserialiser, the reset residue, the CMFB mirror drop, the lane start and the lane at the corners
+say how each was mended, and which are still open:
 - At tt the Cherry-Hooper output offset settled within 10 mV only at 29 ns, so only 386 bits were
   compared after settling against 508 wanted, with no error among them. The slow part is the DC
   path of the DAC and its dummy, which the bench starts from an operating point of the front end.
@@ -565,10 +567,21 @@ rule by 2 to 3 mV.
 75, slice trims 0, `dc_sense` trim [0, 10]), stopped before the transient in two runs on 2026-12-20.
 Both operating-point decks of the lane bench's starting point failed gmin and source stepping and
 then the transient operating point, with "timestep too small" at the initial time point on the
-bias block's reference HBT (`xlane.xbias.xqref`). The same codes ran the whole lane at 90 ps
-earlier the same day with no error. The starting point was being reworked at the time, so the
-cause is not found and no fix is made in the bench on calibrated codes, which reports the failure
-and exits non-zero.
+bias block's reference HBT (`xlane.xbias.xqref`). The same failure came with the default codes and
+with the earlier `cmfb`, so neither the codes nor that block caused it. The two decks held the bias
+lines at the values of the front end's own operating point, where the bias carries none of the
+lane's mirrors. A third attempt now holds only the front end and leaves the bias free. In a hand
+run of that deck at tt the transient operating point converged with no error, and the bias line
+came to 0.8884 V against 0.8890 V in the front end's operating point. The start then went on
+through the deserialiser and slice decks, but in the sign-off run of 1b1aa3e the whole lane's
+transient stopped at its initial time point on the same reference device, with every node held at
+the start's values, and at ss_cold (where the held start still converged) on a TIA input device.
+The hand runs that passed at tt, ss_cold and ff_cold earlier the same day held the bias at the
+front end's values with the earlier version of the start. Which change of the start made the
+transient's first point fail is not found yet, and the lane rows at tt and ss_cold stand in
+`signoff/pending`. A hand run of that tt deck with the bias nodes left out of the held values
+stopped at the same initial time point on the same device, so the held bias values are not the
+cause either.
 
 ## Reset driver cascode at 0 C and the high supply
 
@@ -648,3 +661,15 @@ run needed the transient operating point as a fall-back. The slow process at 0 C
 Every run cost 1775 to 2600 CPU s, above the 15 CPU minutes that the plan budgets and the 25 minutes
 that it allows at most. The deserialisers, demultiplexers and converters take most of it (see the
 section on where the lane's time goes).
+
+## Lane and model at ss_hot
+
+At ss_hot the transistor lane and the model's pulse transient both stop with "timestep too small"
+on an input device of the Cherry-Hooper (`xch.xq1n` at the lane's first time point, `xch.xq1p` at
+26.8 ns in the model's phase scan and at 6.4 ns in its pulses at the lane's 65 ps skew). Each stop
+falls at the end of a 20 ps ramp of the light's PWL source, where ngspice takes a breakpoint. Before
+the CMFB loop was made faster the model's phase scan ran through at ss_hot (margin 0.503 UI), so the
+stop depends on where the ramp corners fall against the internal state, not on a stage that
+loses bits. The lane and model rows at ss_hot have no result, and their pending rows say so. A
+smoother light source in the benches is the next attempt.
+
