@@ -56,6 +56,13 @@ model: ## link model from block benches at one corner, through signoff sim
 bathtub: ## draw doc/bathtub.png from the bathtub.csv of the last model runs
 	$(PYTHON) doc/plots/bathtub.py
 
+.PHONY: lane-eye channel-plot
+channel-plot: ## draw doc/channel_loss.png from an .ac run of the channel deck at tt
+	$(PYTHON) doc/plots/channel_loss.py
+
+lane-eye: ## draw doc/lane_eye.png from the raw file of the last make lane at tt
+	$(PYTHON) doc/plots/lane_eye.py
+
 .PHONY: overload
 overload: ## front end and slices at 200 uA average and 400 uApp, HBT self-heating on
 	signoff sim signoff/lane.toml overload --corner $(CORNER)

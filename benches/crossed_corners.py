@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 import lanemeasure as lm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,37 +46,6 @@ def note(message):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def pdk_path():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-
-
-# Header and start-up file
-def write_header(folder, case):
-    models = os.path.join(pdk_path(), "libs.tech", "ngspice", "models")
-    lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{case['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{case['process']}",
-        f".lib {models}/cornerRES.lib res_{case['res']}",
-        f".lib {models}/cornerCAP.lib cap_{case['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{case['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{case['dio']}",
-        f".temp {case['temp']}",
-        f".param vdd={case['vdd']} vcc={case['vcc']}",
-    ]
-    path = os.path.join(folder, "header.spice")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
-
-
-def write_spiceinit(folder):
-    osdi = os.path.join(pdk_path(), "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 # Deck benches
@@ -383,8 +353,8 @@ def main():
         for bench in args.benches.split(","):
             folder = os.path.abspath(os.path.join(args.dir, name, bench))
             os.makedirs(folder, exist_ok=True)
-            header = write_header(folder, case)
-            write_spiceinit(folder)
+            header = kit.write_header(folder, case, conditions=True)
+            kit.write_spiceinit(folder)
             before = child_cpu()
             note(f"{name} {bench} in {folder}")
             if bench == "overload":

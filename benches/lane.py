@@ -12,9 +12,12 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 import lanemeasure as lm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import sources  # noqa: E402
 PS = 1e-12
 
 # bench timing in ps from the first P0 rising edge at the pins; time zero falls in the middle of UI 3
@@ -28,23 +31,18 @@ LIGHT_EDGE = 20
 SKEW = 65
 
 # run length and start
-SETTLE_BUDGET_NS = 18
+# The CMFB integrators start 20 to 90 mV from their working level at tt, ss_cold and ff_cold and settle
+# within 3 ns, but at ss_hot the slices' run leaves them about 190 mV low and they settle at 8.3 ns.
+SETTLE_BUDGET_NS = 9
 PIPELINE_BUDGET_NS = 5
 SPARE_BITS = 16
 # slices' run before time zero, a whole number of P periods
 PILOT_PS = 4800
-# Every node is held at the start, and Newton iterations from device internal nodes at zero run out of
-# iterations on the whole lane, so the operating point goes straight to gmin stepping. The transient
+# Most nodes are held or set at the start, and Newton iterations from device internal nodes at zero
+# run out of iterations on the whole lane, so the operating point goes to gmin stepping. The transient
 # operating point is only a fall-back, and the log is checked for it.
 OPTRAN = "optran 0 1 0 10p 8n 0"
 
-CORNERS = {
-    "tt": dict(process="tt", res="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
-    "ss_cold": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
-    "ss_hot": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
-    "ff_cold": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
-    "ff_hot": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=105, vdd=1.14, vcc=2.375),
-}
 
 SLOW_NODES = [
     ("DAC reference", "xlane.xfront.xdac.gate"),
@@ -55,6 +53,15 @@ SLOW_NODES = [
     ("dc_sense filter p", "xlane.xsense.af"),
     ("dc_sense filter n", "xlane.xsense.bf"),
 ]
+
+# nodes that the lane's operating point solves for itself, but for the DAC references, whose 20 ns
+# settling keeps them held
+FREE_AT_START = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
+HELD_AT_START = ("xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate")
+# The CMFB integrators rail in an operating point with the slices held. From there (0.69 V at ss_hot)
+# they were still 190 mV short after the slices' run, so they start it at 1.3 V instead, within 90 mV of
+# their working level at the four corners (1.25 to 1.39 V in the lane runs of 2026-12-20).
+CMFB_START = 1.3
 
 STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
 
@@ -79,49 +86,21 @@ def lane_cells():
 
 # Corner and header
 def corner_settings(args):
-    if os.environ.get("SIGNOFF_NETLIST"):
-        try:
-            return dict(
-                name=os.environ.get("SIGNOFF_CORNER", "?"),
-                temp=float(os.environ["SIGNOFF_TEMP"]),
-                vdd=float(os.environ["SIGNOFF_VDD"]),
-                vcc=float(os.environ["SIGNOFF_VCC"]),
-                header=os.environ["SIGNOFF_HEADER"],
-            )
-        except KeyError as missing:
-            fail(f"signoff left {missing} unset")
-    corner = CORNERS[args.corner]
+    try:
+        corner = kit.signoff_corner()
+    except kit.KitError as problem:
+        fail(str(problem))
+    if corner:
+        return corner
+    corner = kit.CORNERS[args.corner]
     return dict(name=args.corner, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=None)
 
 
 def write_header(folder, corner_name):
-    corner = CORNERS[corner_name]
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    models = os.path.join(pdk, "libs.tech", "ngspice", "models")
-    lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['res']}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".include {stdcell_path()}",
-    ]
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    osdi = os.path.join(pdk, "libs.tech", "ngspice", "osdi")
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(init) + "\n")
-    return header
-
-
-def stdcell_path():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    models = os.path.join(kit.pdk_path(), "libs.tech", "ngspice", "models")
+    extra = [f".include {models}/sg13g2_bondpad.lib", f".include {kit.stdcell_path()}"]
+    kit.write_spiceinit(folder)
+    return kit.write_header(folder, corner_name, extra=extra)
 
 
 # Netlist files
@@ -136,7 +115,7 @@ def netlist_files(args, cells):
         if not os.path.exists(far_end):
             fail("benches/far_end.spice is missing")
         netlist = os.environ["SIGNOFF_NETLIST"]
-        return [netlist], parents, far_end, [netlist] + parents + [far_end, stdcell_path()], []
+        return [netlist], parents, far_end, [netlist] + parents + [far_end, kit.stdcell_path()], []
     real = [name.strip() for name in args.real.split(",") if name.strip()]
     if args.standins == "all":
         standins = [cell for cell in cells if cell not in real]
@@ -157,33 +136,11 @@ def netlist_files(args, cells):
     if not os.path.exists(far_end):
         far_end = os.path.join(ROOT, "behavioural", "far_end.spice")
         note("benches/far_end.spice is missing, the behavioural far end stands in")
-    return files, parents, far_end, files + parents + [far_end, stdcell_path()], standins
+    return files, parents, far_end, files + parents + [far_end, kit.stdcell_path()], standins
 
 
 # Stimulus
-def clock_source(name, node, period, rise, vlow, vhigh):
-    """A 50 ohm source pair of one clock phase; rise is a rising mid-edge in ps. Each side starts at the
-    level it has at time zero, so that the starting point is an instant of the running clocks."""
-    lines = []
-    phase = rise % period
-    high_at_zero = phase >= period / 2
-    first = (phase + period / 2) % period if high_at_zero else phase
-    delay = first - CLOCK_EDGE / 2
-    if delay < 0:
-        # an edge within half a ramp of time zero is taken as done at time zero
-        high_at_zero = not high_at_zero
-        delay += period / 2
-    width = period / 2 - CLOCK_EDGE
-    for side, inverted in (("p", False), ("n", True)):
-        start, other = (vhigh, vlow) if high_at_zero != inverted else (vlow, vhigh)
-        lines.append(
-            f"v{name}{side} {node}{side}_src 0 pulse({start} {other} {delay:.3f}p {CLOCK_EDGE:.3f}p "
-            f"{CLOCK_EDGE:.3f}p {width:.3f}p {period}p)")
-        lines.append(f"r{name}{side} {node}{side}_src {node}{side} 50")
-    return lines
-
-
-def light_source(bits, skew, low, high):
+def light_points(bits, skew, low, high):
     points = [(0.0, (low + high) / 2)]
     level = points[0][1]
     for n, bit in enumerate(bits):
@@ -193,8 +150,7 @@ def light_source(bits, skew, low, high):
             points.append((edge - LIGHT_EDGE / 2, level))
             points.append((edge + LIGHT_EDGE / 2, target))
             level = target
-    text = " ".join(f"{t:.3f}p {v:.4f}" for t, v in points)
-    return "vlight light 0 pwl(" + text + ")"
+    return points
 
 
 def stimulus(args, corner, bits):
@@ -210,19 +166,24 @@ def stimulus(args, corner, bits):
         "cref vcc_supply iref 0.2p",
         "",
         "* light and the dark dummy",
-        light_source(bits, args.skew, 0.1, 0.2),
+    ] + sources.light_lines(light_points(bits, args.skew, 0.1, 0.2)) + [
         "xfar light pad vcc_supply 0 far_end",
         "vdark dark 0 0",
         "xfardummy dark dummy vcc_supply 0 far_end",
         "",
         "* clocks",
     ]
+    stop = FIRST_EDGE + 100 * len(bits) + 400
+
+    def clock(name, period, rise):
+        return sources.clock_pair(name, name, period, rise, CLOCK_EDGE, low, high, stop)
+
     for theta in (0, 90, 180, 270):
-        lines += clock_source(f"p{theta}", f"p{theta}", 400, FIRST_EDGE + 100 * theta // 90, low, high)
+        lines += clock(f"p{theta}", 400, FIRST_EDGE + 100 * theta // 90)
     for theta in (90, 135, 180, 225):
-        lines += clock_source(f"d{theta}", f"d{theta}", 800, FIRST_EDGE + 100 * theta // 45, low, high)
-    lines += clock_source("shift", "shift", 800, FIRST_EDGE + args.shift, low, high)
-    lines += clock_source("word", "word", 3200, FIRST_EDGE + args.word, low, high)
+        lines += clock(f"d{theta}", 800, FIRST_EDGE + 100 * theta // 45)
+    lines += clock("shift", 800, FIRST_EDGE + args.shift)
+    lines += clock("word", 3200, FIRST_EDGE + args.word)
     return lines
 
 
@@ -338,16 +299,16 @@ def start_point(args, corner, folder, files, parents, far_end, header, bits, cod
              if name.startswith(("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar"))}
 
     # operating point without the deserialisers
-    # The bias and front end start from their own operating point. Where that is not enough (ss_hot) they
-    # are held there, and the short transient that follows may then stop at its first point, which leaves
-    # the operating point written.
+    # The front end is held at its own operating point, which the transient's operating point needs at
+    # ss_hot; the short transient that follows may then stop at its first point, which leaves the
+    # operating point written. The bias is left free first, because held bias lines stopped the
+    # transient operating point on the reference device at tt. The attempts are ordered by what
+    # converged at the four corners.
     part, _ = lane_part(folder, lane_file, "operating", drop=("xdeser",))
     conditions = None
-    # The last attempt leaves the bias free: at tt the held bias lines stopped the transient operating point
-    # on the reference device, and the free bias settles within 1 mV of the front end's own operating point.
     stuck = ("timestep too small", "simulation(s) aborted")
     front_only = {name: value for name, value in front.items() if not name.startswith(("xlane.xbias", "xlane.ib"))}
-    attempts = ((".nodeset ", (), front), (".ic ", stuck, front), (".ic ", stuck, front_only))
+    attempts = ((".ic ", stuck, front_only), (".ic ", stuck, front), (".nodeset ", (), front))
     for attempt, (keyword, tolerate, hold) in enumerate(attempts):
         lines = ["* Lane operating point without deserialisers"] + common + [f".include {part}"]
         lines += stimulus(args, corner, bits) + ["", "* held slices"] + slice_conditions(vcc)
@@ -384,19 +345,26 @@ def start_point(args, corner, folder, files, parents, far_end, header, bits, cod
     lines = ["* Slices running"] + common + [f".include {part}"]
     lines += stimulus(args, corner, bits) + ["", "* held starting point"] + slice_conditions(vcc)
     names = [name for name in conditions if name.startswith(keep_prefixes(keep)) and not is_slice(name)]
-    lines += held({name: conditions[name] for name in names})
+    start = {name: conditions[name] for name in names}
+    start.update({"xlane.cmfba": CMFB_START, "xlane.cmfbb": CMFB_START})
+    lines += held(start)
     lines += ["", "* lane"] + lane_instance(codes)
     lines += [".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50",
               ".control", "optran 1 0 0 10p 8n 0", f"tran {args.step}p {PILOT_PS}p", "wrnodev slices.ic", ".endc",
               ".end"]
     found = run_ngspice(folder, "slices", lines, "slices.ic", optional=True)
     if found is None:
-        note("the slices start from their held levels and the CMFB integrators from the operating point")
+        note(f"the slices start from their held levels and the CMFB integrators from {CMFB_START} V")
+        conditions.update({"xlane.cmfba": CMFB_START, "xlane.cmfbb": CMFB_START})
         return conditions
     bias = ("xlane.xbias", "xlane.ib", "xlane.chp", "xlane.chn")
     conditions.update({name: value for name, value in found.items()
                        if name.startswith(keep_prefixes(keep)) and not name.startswith(bias)})
     return conditions
+
+
+def is_free(name):
+    return name.startswith(FREE_AT_START) and name not in HELD_AT_START
 
 
 def keep_prefixes(keep):
@@ -431,11 +399,16 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
         "rqdd qdd 0 1e15",
         "",
         "* starting point",
-        "* Every node is held at its time-zero value while the operating point is solved, so only the devices'",
-        "* internal nodes are found there. A transient operating point would start them from zero, and the",
-        "* kick on the DAC reference would take 20 ns to recover.",
+        "* The slices, the CMFB integrators, the dc_sense filter and the CMOS back end are held at their",
+        "* running values while the operating point is solved. The bias and the front end are only set",
+        "* near their own solution: with them held as well, the first time point after a converged",
+        "* operating point stopped on the bias reference at tt and on front-end devices at ss_cold and",
+        "* ss_hot.",
         ".ic v(qcc)=0 v(qdd)=0",
-    ] + held(conditions) + [".control", OPTRAN, ".endc"]
+    ] + held({name: value for name, value in conditions.items() if not is_free(name)})
+    free = held({name: value for name, value in conditions.items() if is_free(name)})
+    lines += [line.replace(".ic ", ".nodeset ", 1) for line in free]
+    lines += [".control", OPTRAN, ".endc"]
     lines += ["", "* lane"] + lane_instance(codes)
     lines += [
         "",
@@ -519,8 +492,6 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
     grid = np.arange(0.0, time[-1], 100 * PS)
     modes_named = [(f"slice {k} end-of-window common mode", window_ends[k], modes[k], 8) for k in range(4)]
     modes_named.append(("Cherry-Hooper output common mode", grid, lm.sample(time, (chp + chn) / 2, grid), 32))
-    # the front end's DC offset: the output difference over one PRBS7 period, which holds 64 ones and 63 zeros
-    modes_named.append(("Cherry-Hooper output offset", grid, lm.sample(time, chp - chn, grid), lm.PRBS7_PERIOD))
     settled = []
     for name, times, values, average in modes_named:
         try:
@@ -544,6 +515,16 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
              f"settled at {when * 1e9:.2f} ns")
     settle = max(settled)
     figures["settle_ns"] = settle * 1e9
+
+    # Report the front end's DC offset, the output difference over one PRBS7 period (64 ones and 63
+    # zeros), without judging settling by it. A period's average can show settling no earlier than half a
+    # period (6.35 ns), and its slow inputs, the DAC references, are judged above.
+    front_offset = np.convolve(lm.sample(time, chp - chn, grid), np.ones(lm.PRBS7_PERIOD) / lm.PRBS7_PERIOD,
+                               mode="valid")
+    if len(front_offset) < 2:
+        raise lm.MeasureError("the run is shorter than two PRBS7 periods")
+    note(f"Cherry-Hooper output offset {front_offset[-1] * 1000:+.1f} mV over the last PRBS7 period, "
+         f"{front_offset[0] * 1000:+.1f} mV over the first")
 
     # words at mid period after each W rising edge
     bit_waves = [lm.vector(raw, f"word{b}") for b in range(32)]
@@ -716,7 +697,7 @@ def main():
     parser.add_argument("--standins", default="", help="CELL,CELL or all: behavioural stand-ins (development only)")
     parser.add_argument("--real", default="", help="CELL,CELL taken from circuits/ even with --standins all")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--bits", type=int, default=508, help="bits to compare after settling")
     parser.add_argument("--settle-ns", type=float, default=SETTLE_BUDGET_NS)
     parser.add_argument("--skew", type=float, default=SKEW, help="ps by which the light leads the clock grid")

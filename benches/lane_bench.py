@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, BENCHES)
 sys.path.insert(0, ROOT)
+import kit  # noqa: E402
 import lanemeasure as lm  # noqa: E402
 
 LANE = os.path.join(BENCHES, "lane.py")
@@ -227,7 +228,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="Model, RTL calibration and transistor lane at one corner")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
-    parser.add_argument("--corner", default="tt", choices=sorted(transistor_lane.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--skew", type=float, default=None, help="ps by which the light leads the clock grid "
                         "(default: the lane bench's own)")
     parser.add_argument("--codes-only", action="store_true", help="stop after the calibration (development only)")
@@ -251,15 +252,13 @@ def main(argv=None):
             if not os.path.exists(spiceinit_source(folder)):
                 raise BenchError(f"signoff left no .spiceinit in {os.path.dirname(spiceinit_source(folder))}")
             try:
-                header = os.environ["SIGNOFF_HEADER"]
-                corner = dict(name=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(os.environ["SIGNOFF_TEMP"]),
-                              vdd=float(os.environ["SIGNOFF_VDD"]), vcc=float(os.environ["SIGNOFF_VCC"]))
-            except KeyError as missing:
-                raise BenchError(f"signoff left {missing} unset")
-            netlists = [os.environ["SIGNOFF_NETLIST"]]
+                corner = kit.signoff_corner()
+            except kit.KitError as problem:
+                raise BenchError(str(problem))
+            header, netlists = corner.pop("header"), corner.pop("netlists")
         else:
             header = transistor_lane.write_header(folder, args.corner)
-            corner = dict(transistor_lane.CORNERS[args.corner], name=args.corner)
+            corner = dict(kit.CORNERS[args.corner], name=args.corner)
             netlists = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in transistor_lane.lane_cells()]
         note(f"corner {corner['name']}, skew {skew:g} ps, run folder {folder}")
 

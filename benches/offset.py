@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 import lanemeasure as lm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,12 +19,7 @@ PS = 1e-12
 NS = 1e-9
 UA = 1e-6
 
-CORNERS = {
-    "tt": dict(process="tt", res="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
-    "ss_cold": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
-    "ss_hot": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
-    "ff_cold": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
-}
+CORNERS = kit.CORNERS
 
 CELLS = ["pad_esd", "tia", "dc_dac", "cherry_hooper", "dc_sense", "gm_stage", "id_array", "cmfb", "trim_dac",
          "cml_latch", "clk_buf", "rst_drv", "bias"]
@@ -78,11 +74,14 @@ DAC_LSB = 1 * UA
 # ramp, all within 10 ns
 RAMP_WARM = 1.0 * NS
 RAMP_LEG = 3.6 * NS
-# The ramp reaches 5 uA either side of the operating-point prediction, because the trims' weight in the
-# running slice is known only to about a third (see TRIM_LAG) and a latch's offset while it samples
-# differs from its tracking offset by up to 8 mV.
-RAMP_BELOW = 5 * UA
-RAMP_ABOVE = 5 * UA
+# The ramp reaches 9 uA either side of the operating-point prediction, because the trims' weight in the
+# running slice is known only to about a third (see TRIM_LAG), a latch's offset while it samples differs
+# from its tracking offset by up to 9 mV, and the replay misses the running slice by up to 4.5 uA.
+RAMP_BELOW = 9 * UA
+RAMP_ABOVE = 9 * UA
+# The confirming ramp starts from the running slice, and only the trims' weight over the codes moved
+# is uncertain.
+CONFIRM_REACH = 5 * UA
 RAMP_GUARD = 0.25 * NS
 RAMP_STEP = 3 * PS
 DECISION_DELAY = 100 * PS
@@ -146,6 +145,12 @@ class TrimModel:
         return sum(spans) / (2 * ((1 << len(self.weights[0])) - 1))
 
 
+def running_model(model, shift, scale):
+    """The decision variable of a running slice whose threshold sits shift (A) from the model's, with
+    scale the variable per ampere of photocurrent."""
+    return TrimModel(model.base - shift * scale, model.sign_step, model.weights)
+
+
 def worst_offset(offsets, dac_step):
     """Largest offset magnitude over the slices at both DAC codes that the DC loop alternates between,
     and the slice that has it."""
@@ -173,10 +178,9 @@ def light_at(points, times):
     return np.interp(times, corners_t, corners_i)
 
 
-def leg_threshold(light, difference, decisions, latch_offset, rising):
-    """Photocurrent at which one leg's decisions change. light, difference (end-of-window node difference)
-    and decisions are per window in time order. The crossing is placed where the node difference reaches
-    the latch offset, and kept between the two windows whose decisions differ."""
+def leg_change(light, difference, decisions, rising):
+    """Index of the last window before one leg's decisions change. light, difference (end-of-window node
+    difference) and decisions are per window in time order."""
     light = np.asarray(light, dtype=float)
     difference = np.asarray(difference, dtype=float)
     decisions = np.asarray(decisions, dtype=int)
@@ -194,18 +198,46 @@ def leg_threshold(light, difference, decisions, latch_offset, rising):
     if decisions[n] != expected:
         raise BenchError(f"the decisions went from {decisions[n]} to {decisions[n + 1]} on the {direction} leg, "
                          "so more light gave fewer ones")
+    return n
+
+
+def leg_threshold(light, difference, decisions, latch_offset, rising):
+    """Photocurrent at which one leg's decisions change, placed where the node difference reaches the
+    latch offset and kept between the two windows whose decisions differ."""
+    n = leg_change(light, difference, decisions, rising)
+    light = np.asarray(light, dtype=float)
+    difference = np.asarray(difference, dtype=float)
     a, b = light[n], light[n + 1]
     va, vb = difference[n], difference[n + 1]
     estimate = (a + b) / 2 if vb == va else a + (latch_offset - va) * (b - a) / (vb - va)
     return float(min(max(estimate, min(a, b)), max(a, b))), abs(b - a)
 
 
+def sampling_offset(difference, changes, turn, latch_offset):
+    """Node difference at which the clocked latch decides, from the node differences between which each
+    leg's decisions change (changes holds the index of the last window before each change). The tracking
+    offset stands where it lies in both ranges or where they do not overlap."""
+    difference = np.asarray(difference, dtype=float)
+    ranges = []
+    for start, n in ((0, changes[0]), (turn, changes[1])):
+        pair = difference[start + n:start + n + 2]
+        ranges.append((min(pair), max(pair)))
+    low, high = max(ranges[0][0], ranges[1][0]), min(ranges[0][1], ranges[1][1])
+    if high < low or low <= latch_offset <= high:
+        return latch_offset
+    return (low + high) / 2
+
+
 def ramp_threshold(light, difference, decisions, latch_offset, turn):
     """Mean of the rising and falling crossings. light holds the ramp's photocurrent at each window's close,
-    turn the index of the first window of the falling leg."""
-    up, up_bracket = leg_threshold(light[:turn], difference[:turn], decisions[:turn], latch_offset, True)
-    down, down_bracket = leg_threshold(light[turn:], difference[turn:], decisions[turn:], latch_offset, False)
-    return (up + down) / 2, (up - down) / 2, max(up_bracket, down_bracket)
+    turn the index of the first window of the falling leg. The crossings are placed at the latch's
+    sampling offset, which differs from its tracking offset by up to 9 mV."""
+    changes = (leg_change(light[:turn], difference[:turn], decisions[:turn], True),
+               leg_change(light[turn:], difference[turn:], decisions[turn:], False))
+    offset = sampling_offset(difference, changes, turn, latch_offset)
+    up, up_bracket = leg_threshold(light[:turn], difference[:turn], decisions[:turn], offset, True)
+    down, down_bracket = leg_threshold(light[turn:], difference[turn:], decisions[turn:], offset, False)
+    return (up + down) / 2, (up - down) / 2, max(up_bracket, down_bracket), offset
 
 
 # ngspice output
@@ -338,13 +370,13 @@ def corner_settings(args):
 
 def write_header(folder, corner_name, seed, iavg):
     corner = CORNERS[corner_name]
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    models = os.path.join(kit.pdk_path(), "libs.tech", "ngspice", "models")
     lines = [
         f"* {corner_name} iavg={iavg:g} sample {seed}",
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}_mismatch",
         f".lib {models}/cornerMOShv.lib mos_{corner['process']}_mismatch",
         f".lib {models}/cornerRES.lib res_{corner['res']}_mismatch",
-        f".lib {models}/cornerCAP.lib cap_{corner['res']}_mismatch",
+        f".lib {models}/cornerCAP.lib cap_{corner['cap']}_mismatch",
         f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}_mismatch",
         f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
         f".include {models}/sg13g2_bondpad.lib",
@@ -361,11 +393,7 @@ def write_header(folder, corner_name, seed, iavg):
 
 
 def write_spiceinit(folder):
-    ngspice = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {ngspice}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    kit.write_spiceinit(folder)
 
 
 def clock_pins(theta, vcc):
@@ -510,9 +538,11 @@ def build_deck(corner, frontend, far_end):
 # less the offset of its preamplifiers, read near the code found. The StrongARM behind them is left
 # out, and its offset reaches the input divided by the preamplifiers' gain (about 10).
 #
-# One ramp of light up and back down then confirms each slice's threshold at its latch with the codes
+# A ramp of light up and back down then gives each slice's threshold at its latch with the codes
 # found. The front end delays the light, which moves the two crossings apart in opposite directions,
-# so their mean is the threshold.
+# so their mean is the threshold. The running slice can sit several uA from its operating points, and
+# the logic calibrates the running slice, so the slice searches are replayed once more with the shift
+# that the ramp shows, and a second ramp confirms the codes where any moved.
 
 # Measurement
 class Bench:
@@ -793,19 +823,43 @@ def measure_sample(session, corner, folder):
                      / (window + TRIM_LAG / capacitance + switches[k]) for k in range(4)}
     bench.lines = cmfb_lines(bench, iavg, window, switches, trim_currents)
 
-    # Confirm with one ramp at the found codes
+    # Find where each running slice stands with one ramp at the replayed codes
     centres = [iavg + predicted[k] for k in range(4)]
     low, high = min(centres) - RAMP_BELOW, max(centres) + RAMP_ABOVE
     thresholds = ramp(bench, folder, low, high, latch_offset, slopes, window)
     offsets = [thresholds[k] - iavg for k in range(4)]
     for k in range(4):
-        note(f"slice {k}: threshold {offsets[k] / UA:+.3f} uA from the ramp at DAC code {low_code} "
-             f"(operating points {predicted[k] / UA:+.3f} uA), {(offsets[k] + dac_step) / UA:+.3f} uA at "
-             f"code {low_code + 1}")
-    for k in range(4):
         shift = offsets[k] - predicted[k]
-        note(f"slice {k}: the ramp puts the threshold {shift / UA:+.3f} uA from the operating points, "
-             f"{shift * slopes[k] / max(trim_currents[k], 1e-12) * 100:+.1f}% of its trim current")
+        note(f"slice {k}: threshold {offsets[k] / UA:+.3f} uA from the ramp at trim {bench.codes[k][0]} "
+             f"{bench.codes[k][1]}, {shift / UA:+.3f} uA from the operating points")
+
+    # Redo each slice's search on the running slice
+    # The logic decides on the running slice, whose threshold can sit several uA from what the held
+    # nodes show (a charge of the steered current that no operating point has). The search is replayed
+    # once more on the operating-point steps moved by the shift that the ramp found.
+    expected, replayed = {}, dict(bench.codes)
+    for k in range(4):
+        moved = running_model(models[k], offsets[k] - predicted[k], slopes[k] * window)
+        sign, magnitude, end_stop = successive_approximation(moved.decide, SLICE_LOWERING_SIGN)
+        if end_stop:
+            raise BenchError(f"slice {k}: the search on the running slice ended at its end stop "
+                             f"(sign {sign}, magnitude 63)")
+        step = models[k].value(sign, magnitude) - models[k].value(*bench.codes[k])
+        expected[k] = offsets[k] - referred(step, k)
+        if (sign, magnitude) != bench.codes[k]:
+            note(f"slice {k}: trim sign {sign} magnitude {magnitude} on the running slice, "
+                 f"{expected[k] / UA:+.3f} uA expected")
+        bench.codes[k] = (sign, magnitude)
+
+    # Confirm with a second ramp where a code moved
+    if any(bench.codes[k] != replayed[k] for k in range(4)):
+        centres = [iavg + expected[k] for k in range(4)]
+        low, high = min(centres) - CONFIRM_REACH, max(centres) + CONFIRM_REACH
+        thresholds = ramp(bench, folder, low, high, latch_offset, slopes, window)
+        offsets = [thresholds[k] - iavg for k in range(4)]
+    for k in range(4):
+        note(f"slice {k}: threshold {offsets[k] / UA:+.3f} uA at DAC code {low_code} "
+             f"(expected {expected[k] / UA:+.3f} uA), {(offsets[k] + dac_step) / UA:+.3f} uA at code {low_code + 1}")
     worst, slice_index = worst_offset(offsets, dac_step)
     note(f"worst residual {worst / UA:.3f} uA on slice {slice_index}")
     figures["trimmed_ua"] = worst / UA
@@ -869,12 +923,14 @@ def ramp_thresholds(raw, points, latch_offset, slopes, window):
             light = light_at(points, ends)
             turn = int(np.searchsorted(ends, turn_time))
             try:
-                threshold, skew, bracket = ramp_threshold(light, difference, decisions, latch_offset[k], turn)
+                threshold, skew, bracket, sampling = ramp_threshold(light, difference, decisions,
+                                                                    latch_offset[k], turn)
             except BenchError as problem:
                 raise BenchError(f"slice {k}: {problem}")
             fit = np.polyfit(light[turn:], difference[turn:], 1)[0]
             note(f"slice {k}: crossings {skew / UA:.3f} uA either side of {threshold / UA:.3f} uA, decisions "
-                 f"{bracket / UA:.2f} uA apart, node difference {fit * UA * 1e3:.2f} mV/uA on the falling leg "
+                 f"{bracket / UA:.2f} uA apart, latch deciding at {sampling * 1e3:+.2f} mV (tracking "
+                 f"{latch_offset[k] * 1e3:+.2f} mV), node difference {fit * UA * 1e3:.2f} mV/uA on the falling leg "
                  f"({fit / slopes[k]:.0f} ohm against {window:.0f} from the operating points)")
             thresholds[k] = threshold
     except lm.MeasureError as problem:

@@ -12,7 +12,10 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import kit  # noqa: E402
 import lanemeasure as lm  # noqa: E402
+from model import sources  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PS = 1e-12
@@ -48,12 +51,6 @@ TAIL_PS = 400
 RTH_UNIT = 3.26e3
 CTH_UNIT = 1.6e-12
 
-CORNERS = {
-    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
-    "ss_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
-    "ss_hot": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
-    "ff_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
-}
 
 # Each latch output carries one cml_demux input, 17 fF a side in an .ac of the demux driven differentially at tt.
 DEMUX_INPUT = "17f"
@@ -87,57 +84,19 @@ def child_cpu():
 
 # Corner and header
 def corner_settings(args):
-    if os.environ.get("SIGNOFF_NETLIST"):
-        try:
-            return dict(
-                name=os.environ.get("SIGNOFF_CORNER", "?"),
-                temp=float(os.environ["SIGNOFF_TEMP"]),
-                vdd=float(os.environ["SIGNOFF_VDD"]),
-                vcc=float(os.environ["SIGNOFF_VCC"]),
-                header=os.environ["SIGNOFF_HEADER"],
-            )
-        except KeyError as missing:
-            fail(f"signoff left {missing} unset")
-        except ValueError as garbled:
-            fail(f"signoff gave a corner setting that is not a number: {garbled}")
+    try:
+        corner = kit.signoff_corner()
+    except kit.KitError as problem:
+        fail(str(problem))
+    if corner:
+        return corner
     if args.header:
         if args.temp is None or args.vdd is None or args.vcc is None:
             fail("--header needs --temp, --vdd and --vcc")
         return dict(name=args.name or "custom", temp=args.temp, vdd=args.vdd, vcc=args.vcc,
                     header=os.path.abspath(args.header))
-    corner = CORNERS[args.corner]
+    corner = kit.CORNERS[args.corner]
     return dict(name=args.corner, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=None)
-
-
-def write_header(folder, corner_name):
-    corner = CORNERS[corner_name]
-    models = os.path.join(pdk_path(), "libs.tech", "ngspice", "models")
-    lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']} vcc={corner['vcc']}",
-    ]
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return header
-
-
-def pdk_path():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-
-
-def write_spiceinit(folder):
-    osdi = os.path.join(pdk_path(), "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 def header_at(header, folder, temp):
@@ -195,28 +154,8 @@ def set_self_heating(text, on=True):
 
 
 # Stimulus
-def clock_source(name, rise, vlow, vhigh, period=CYCLE):
-    """A 50 ohm source pair of one 2.5 GHz phase whose rising mid-edge is at rise ps; each side starts at
-    the level that the running clock has at time zero."""
-    phase = rise % period
-    high_at_zero = phase >= period / 2
-    first = (phase + period / 2) % period if high_at_zero else phase
-    delay = first - CLOCK_EDGE / 2
-    if delay < 0:
-        high_at_zero = not high_at_zero
-        delay += period / 2
-    width = period / 2 - CLOCK_EDGE
-    lines = []
-    for side, inverted in (("p", False), ("n", True)):
-        start, other = (vhigh, vlow) if high_at_zero != inverted else (vlow, vhigh)
-        lines.append(f"v{name}{side} {name}{side}_src 0 pulse({start} {other} {delay:.3f}p {CLOCK_EDGE:.3f}p "
-                     f"{CLOCK_EDGE:.3f}p {width:.3f}p {period}p)")
-        lines.append(f"r{name}{side} {name}{side}_src {name}{side} 50")
-    return lines
-
-
-def light_source(bits, lead):
-    """Light whose bit n starts 100 (n - lead) ps after the first data edge of the clock grid; the bit in
+def light_points(bits, lead):
+    """Light (ps, mW) whose bit n starts 100 (n - lead) ps after the first data edge of the clock grid; the bit in
     progress at time zero sets the starting level."""
     first = FIRST_EDGE - SKEW - 100 * lead
     level = None
@@ -235,7 +174,7 @@ def light_source(bits, lead):
             points.append((edge - LIGHT_EDGE / 2, level))
             points.append((edge + LIGHT_EDGE / 2, target))
             level = target
-    return "vlight light 0 pwl(" + " ".join(f"{t:.3f}p {v:.4f}" for t, v in points) + ")"
+    return points
 
 
 def pattern(first, count):
@@ -378,7 +317,7 @@ def build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, la
         "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
         "",
         "* light and the dark dummy",
-        light_source(bits, LEAD_BITS),
+    ] + sources.light_lines(light_points(bits, LEAD_BITS)) + [
         "xfar light pad vcc_supply 0 far_end",
         "vdark dark 0 0",
         "xfardummy dark dummy vcc_supply 0 far_end",
@@ -389,7 +328,8 @@ def build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, la
         "* bench clocks and phase buffers",
     ]
     for theta in (0, 90, 180, 270):
-        lines += clock_source(f"p{theta}", FIRST_EDGE + 100 * theta // 90, low, high)
+        lines += sources.clock_pair(f"p{theta}", f"p{theta}", CYCLE, FIRST_EDGE + 100 * theta // 90, CLOCK_EDGE,
+                                    low, high, stop_ps)
         lines.append(f"xck{theta} p{theta}p p{theta}n k{theta}p k{theta}n vcc_supply 0 ib4 clk_buf")
     lines += [
         "",
@@ -704,7 +644,7 @@ def run_corner(corner, folder, header, files, cold_files, devices, sizes, label)
 def main():
     parser = argparse.ArgumentParser(description="front end and slices at 200 uA average and 400 uApp")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--header", default=None, help="own model header (crossed corners)")
     parser.add_argument("--name", default=None, help="name of the own corner")
     parser.add_argument("--temp", type=float, default=None)
@@ -728,8 +668,8 @@ def main():
             header = corner["header"]
         else:
             sources = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in bench_cells()]
-            header = corner["header"] or write_header(folder, args.corner)
-            write_spiceinit(folder)
+            header = corner["header"] or kit.write_header(folder, args.corner, conditions=True)
+            kit.write_spiceinit(folder)
         # The blocks carry selft=0 because long lane transients stall with self-heating. This bench turns it
         # on in its own copy, and keeps a copy without it for its first 0.8 ns only, whose transient
         # operating point fails with the thermal nodes at ss_cold.

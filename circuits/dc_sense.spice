@@ -59,8 +59,10 @@ xqcp af ibias kp vss npn13G2 Nx=1 selft=0               ; cascode, VCE near 1.1 
 xmpt ptail pref vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=64 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 64 units, about 38 uA
 xmpa bn gp ptail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u       ; large area, its offset is divided by the HBT gain
 xmpb bp gn ptail vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u       ; large area, its offset is divided by the HBT gain
-xrla2 bn vss vss rhigh w=0.5u l=7u b=0          ; about 20 kohm, output common mode near 0.4 V keeps the pair saturated
-xrlb2 bp vss vss rhigh w=0.5u l=7u b=0          ; about 20 kohm, output common mode near 0.4 V keeps the pair saturated
+* The loads are rppd like the reference resistor. With rhigh loads the output common mode rose from
+* 0.43 V at tt to 0.54 V at ss_cold and left the StrongARM pair too little gate drive to regenerate.
+xrla2 bn vss vss rppd w=0.5u l=38u b=0          ; 20 kohm, output common mode 0.32 to 0.41 V across the corners
+xrlb2 bp vss vss rppd w=0.5u l=38u b=0          ; 20 kohm, output common mode 0.32 to 0.41 V across the corners
 xcla bn vss cap_cmim w=5u l=5u                  ; 40 fF, absorbs comparator kickback
 xclb bp vss cap_cmim w=5u l=5u                  ; 40 fF, absorbs comparator kickback
 
@@ -69,29 +71,37 @@ xmcp ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd
 xmcn ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; half the PMOS
 
 * PMOS StrongARM comparator for the low common mode, evaluates while ck is high
+* The input and latch PMOS sit in a well of their own on the tail. With their body at VDD the clock
+* edge that kicks x1 and x2 below ground put more than 1.32 V across drain and bulk at 1.26 V.
 xmt tail ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u       ; clocked tail
-xm1 x1 bp tail vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; offset divided by the preamplifier gain
-xm2 x2 bn tail vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; offset divided by the preamplifier gain
-xm3 o1 o2 x1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; latch PMOS
-xm4 o2 o1 x2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; latch PMOS
+xm1 x1 bp tail tail sg13_lv_pmos w=4u l=0.25u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u        ; 4 um decides within 1.1 ns at ss_hot, body on the tail
+xm2 x2 bn tail tail sg13_lv_pmos w=4u l=0.25u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u        ; 4 um decides within 1.1 ns at ss_hot, body on the tail
+xm3 o1 o2 x1 tail sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; latch PMOS, body on the tail
+xm4 o2 o1 x2 tail sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; latch PMOS, body on the tail
 xm5 o1 o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; latch NMOS
 xm6 o2 o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; latch NMOS
+xmeq o1 ckb o2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; equaliser, keeps the low output from being kicked below ground at reset
 xmr1 o1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
 xmr2 o2 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
 xmr3 x1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
 xmr4 x2 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; reset, small to limit the clock kick
 
-xco1 o1 vss cap_cmim w=3.7u l=3.7u              ; 20 fF, holds the clock kick on the outputs near 30 mV at ff_cold
-xco2 o2 vss cap_cmim w=3.7u l=3.7u              ; 20 fF, same for the other side
+xco1 o1 vss cap_cmim w=2.5u l=2.5u              ; about 9 fF, holds the clock kick yet lets the outputs regenerate at ss_hot
+xco2 o2 vss cap_cmim w=2.5u l=2.5u              ; about 9 fF, same for the other side
+cw_tail tail vss 10f                            ; n-well of the four PMOS on the tail
 
 * set-reset latch, NMOS pulls with a weak keeper and no stacked nodes to float
 * A stacked NOR latch left a floating node that the comparator edges kicked to 1.41 V at ff_cold.
-xmss qb o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; o2 high sets a one, overpowers the keeper
-xmsr qa o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; o1 high resets, overpowers the keeper
+xmss qb o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; o2 high sets a one, still 16 times the keeper
+xmsr qa o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; o1 high resets, half width so the fall is slower
 xmka qa qb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u        ; weak keeper
 xmkan qa qb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak keeper
 xmkb qb qa vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u        ; weak keeper
 xmkbn qb qa vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u       ; weak keeper
+* The fall of one side kicks the other below ground through the keeper's gate capacitance. At ff_cold
+* qb went to -0.2 V when qa fell, and the keeper PMOS saw 1.46 V gate to source.
+xcqa qa vss cap_cmim w=3.7u l=3.7u              ; about 20 fF, keeps the kick to 45 mV at ff_cold
+xcqb qb vss cap_cmim w=3.7u l=3.7u              ; about 20 fF, same for the other side
 
 * output buffer
 xmop outb qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; small, drives only the output wire

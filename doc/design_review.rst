@@ -131,8 +131,8 @@ below with the state of the design that answers it.
        ``dc_sense`` as the loop does, holds it, and reports each slice's threshold against the
        average. The ``dc_sense`` trim step is specified.
      - Bench ``offset``. It steps the DAC against the ``dc_sense`` preamplifier output, not its
-       clocked comparator, which the crossed-corner runs found slow at ss (``dc_sense_slow`` in
-       ``signoff/pending``).
+       clocked comparator. The comparator's decisions at every locked and crossed corner are
+       checked in the crossed-corner runs ("Crossed corners", backend deck).
    * - S4
      - A follower output at one VBE, with no DC current in the feedback resistor, leaves the
        Cherry-Hooper pair's emitters near 0 V and no room for a tail.
@@ -185,7 +185,7 @@ netlists, benches and waveforms at ``tt`` and ``ss_cold``. The repairs are part 
      - A start that converges at every corner and crossed corner, from the operating point of
        every slow node and clocks released from a consistent state.
      - Rows ``prbs_errors`` and ``prbs_bits`` at ``ff_cold``, and the crossed-corner runs in
-       ``doc/crossed_corners.md``.
+       the document "Crossed corners".
    * - L5
      - The 3.7 pF ``dc_dac`` reference gate started 130 mV off and settled over 20 ns, so the
        Cherry-Hooper offset settled at 29 ns and only 386 bits were compared at ``tt``.

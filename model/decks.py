@@ -3,9 +3,14 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 
+from model import sources
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import kit  # noqa: E402
 
 UI_PS = 100
 CYCLE_PS = 400
@@ -33,12 +38,7 @@ POSTCURSORS = 9
 # integrating node held at its end-of-window level in the noise bench
 NODE_BELOW_VCC = 0.35
 
-CORNERS = {
-    "tt": dict(process="tt", res="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
-    "ss_cold": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
-    "ss_hot": dict(process="ss", res="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
-    "ff_cold": dict(process="ff", res="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
-}
+CORNERS = kit.CORNERS
 
 # steer phase of each slice, whose falling difference closes the window
 STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
@@ -55,14 +55,10 @@ class BenchError(Exception):
 # Corner and header
 def corner_from_environment():
     """Corner of a signoff run, or None outside signoff."""
-    if not os.environ.get("SIGNOFF_NETLIST"):
-        return None
     try:
-        return dict(name=os.environ.get("SIGNOFF_CORNER", "?"), temp=float(os.environ["SIGNOFF_TEMP"]),
-                    vdd=float(os.environ["SIGNOFF_VDD"]), vcc=float(os.environ["SIGNOFF_VCC"]),
-                    header=os.environ["SIGNOFF_HEADER"], netlists=[os.environ["SIGNOFF_NETLIST"]])
-    except KeyError as missing:
-        raise BenchError(f"signoff left {missing} unset")
+        return kit.signoff_corner()
+    except kit.KitError as problem:
+        raise BenchError(str(problem))
 
 
 def corner_by_name(name, folder):
@@ -70,19 +66,7 @@ def corner_by_name(name, folder):
     if name not in CORNERS:
         raise BenchError(f"unknown corner {name}")
     corner = CORNERS[name]
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    models = os.path.join(pdk, "libs.tech", "ngspice", "models")
-    lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['res']}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
-    ]
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    header = kit.write_header(folder, corner)
     cells = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in lane_cells()]
     return dict(name=name, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=header,
                 netlists=cells)
@@ -95,14 +79,7 @@ def lane_cells():
 
 def write_spiceinit(folder):
     """ngspice start-up file of a run folder, unless signoff left one there."""
-    path = os.path.join(folder, ".spiceinit")
-    if os.path.exists(path):
-        return
-    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    kit.write_spiceinit(folder, keep=True)
 
 
 def parent_files():
@@ -178,47 +155,18 @@ def core_subckt(keep=PULSE_CELLS, tied=None):
 
 
 # Stimulus
-def clock_source(name, node, period, rise, vlow, vhigh):
-    """A 50 ohm source pair of one clock phase, starting at its time-zero levels; rise is a mid-edge in ps."""
-    lines = []
-    phase = rise % period
-    high_at_zero = phase >= period / 2
-    first = (phase + period / 2) % period if high_at_zero else phase
-    delay = first - CLOCK_EDGE / 2
-    if delay < 0:
-        high_at_zero = not high_at_zero
-        delay += period / 2
-    width = period / 2 - CLOCK_EDGE
-    for side, inverted in (("p", False), ("n", True)):
-        start, other = (vhigh, vlow) if high_at_zero != inverted else (vlow, vhigh)
-        lines.append(f"v{name}{side} {node}{side}_src 0 pulse({start} {other} {delay:.3f}p {CLOCK_EDGE:.3f}p "
-                     f"{CLOCK_EDGE:.3f}p {width:.3f}p {period}p)")
-        lines.append(f"r{name}{side} {node}{side}_src {node}{side} 50")
-    return lines
-
-
-def clear_of_clock_corners(time, distance=3.0):
-    """A light corner within a picosecond of a clock ramp's corner, or on it, stops the transient with
-    'timestep too small' (tt, skew 90 ps), so such a corner is moved to distance ps from it."""
-    for phase in (FIRST_EDGE - CLOCK_EDGE / 2, FIRST_EDGE + CLOCK_EDGE / 2):
-        nearest = phase + UI_PS * round((time - phase) / UI_PS)
-        if abs(time - nearest) < distance:
-            return nearest - distance if time < nearest else nearest + distance
-    return time
-
-
-def pulse_light(pulses):
-    """PWL light: zero level with a 100 ps one for each (bit, skew_ps), the bit's edge at
-    FIRST_EDGE + 100 bit - skew at the pins."""
+def pulse_light_points(pulses):
+    """Light points (ps, mW): zero level with a 100 ps one for each (bit, skew_ps), the bit's edge at
+    FIRST_EDGE + 100 bit - skew at the pins. The source has no breakpoints (model.sources), so a light
+    corner may sit on a clock corner."""
     points = [(0.0, LIGHT_ZERO)]
     for bit, skew in sorted(pulses, key=lambda item: item[0] * UI_PS - item[1]):
         rise = FIRST_EDGE + UI_PS * bit - skew
         if rise - LIGHT_EDGE / 2 <= points[-1][0]:
             raise BenchError("light pulses overlap or start before time zero")
-        corners = [(rise - LIGHT_EDGE / 2, LIGHT_ZERO), (rise + LIGHT_EDGE / 2, LIGHT_ONE),
+        points += [(rise - LIGHT_EDGE / 2, LIGHT_ZERO), (rise + LIGHT_EDGE / 2, LIGHT_ONE),
                    (rise + UI_PS - LIGHT_EDGE / 2, LIGHT_ONE), (rise + UI_PS + LIGHT_EDGE / 2, LIGHT_ZERO)]
-        points += [(clear_of_clock_corners(t), v) for t, v in corners]
-    return "vlight light 0 pwl(" + " ".join(f"{t:.3f}p {v:.4f}" for t, v in points) + ")"
+    return points
 
 
 def pulse_plan(skews, spacing=PULSE_SPACING, first=FIRST_PULSE_BIT):
@@ -324,7 +272,7 @@ def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions
         ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
         "",
         "* light and the dark dummy",
-        pulse_light(pulses),
+    ] + sources.light_lines(pulse_light_points(pulses)) + [
         "xfar light pad vcc_supply 0 far_end",
         "vdark dark 0 0",
         "xfardummy dark dummy vcc_supply 0 far_end",
@@ -332,7 +280,8 @@ def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions
         "* clocks",
     ]
     for theta in (0, 90, 180, 270):
-        lines += clock_source(f"p{theta}", f"p{theta}", CYCLE_PS, FIRST_EDGE + UI_PS * theta // 90, low, high)
+        lines += sources.clock_pair(f"p{theta}", f"p{theta}", CYCLE_PS, FIRST_EDGE + UI_PS * theta // 90,
+                                    CLOCK_EDGE, low, high, stop_ps)
     lines += [
         "",
         "* start from slices 0 and 1 in reset, 3 half way through its window and 2 holding",

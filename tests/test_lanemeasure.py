@@ -400,3 +400,31 @@ def test_stage_errors_keep_the_whole_window_when_a_period_later_also_fits():
     errors, compared, offset = lm.stage_errors(sent, sent, 0, len(sent))
     print(errors, compared, offset)
     assert (errors, compared, offset) == (0, len(sent), 0)
+
+
+def test_start_holds_the_dac_references_and_sets_the_front_end():
+    import lane
+    assert lane.is_free("xlane.xbias.line")
+    assert lane.is_free("xlane.xfront.xch.ct2")
+    assert lane.is_free("xlane.chp")
+    assert not lane.is_free("xlane.xfront.xdac.gate")
+    assert not lane.is_free("xlane.xfront.xdacdummy.gate")
+    assert not lane.is_free("xlane.s0p")
+    assert not lane.is_free("xlane.cmfba")
+
+
+def test_start_deck_splits_held_and_set_nodes(tmp_path):
+    import argparse
+    import lane
+    conditions = {"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917, "xlane.s0p": 2.5, "xlane.cmfba": 1.39}
+    args = argparse.Namespace(skew=lane.SKEW, shift=lane.SHIFT_RISE, word=lane.WORD_RISE, step=5)
+    corner = dict(name="tt", temp=27, vdd=1.2, vcc=2.5)
+    codes = {"dac": 75, "trim": [[0, 0]] * 4, "sense": [0, 0]}
+    deck = lane.build_deck(args, corner, [], [], "far_end.spice", "header.spice", lm.prbs7(40), 4850, ["pad"],
+                           conditions, codes)
+    held = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    set_near = [line for line in deck.splitlines() if line.startswith(".nodeset ")]
+    assert any("v(xlane.xfront.xdac.gate)=0.917" in line for line in held)
+    assert any("v(xlane.s0p)=2.5" in line for line in held)
+    assert any("v(xlane.xbias.line)=0.889" in line for line in set_near)
+    assert not any("xbias" in line for line in held)

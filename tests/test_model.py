@@ -179,12 +179,12 @@ def test_drifting_baseline_is_followed():
         assert np.allclose(values, 1e-3 * g(deltas), atol=1e-6)
 
 
-def test_light_corners_keep_clear_of_clock_corners():
-    near = decks.pulse_light([(60, 90.0)])
-    clear = decks.pulse_light([(60, 95.0)])
-    print(near)
-    assert "6367.833p" in near and "6467.833p" in near and "6350.000p" in near
-    assert "6365.000p" in clear and "6465.000p" in clear
+def test_light_pulse_edges_sit_at_bit_less_skew():
+    points = decks.pulse_light_points([(60, 90.0)])
+    rise = decks.FIRST_EDGE + decks.UI_PS * 60 - 90.0
+    half = decks.LIGHT_EDGE / 2
+    assert points[1:] == [(rise - half, decks.LIGHT_ZERO), (rise + half, decks.LIGHT_ONE),
+                          (rise + decks.UI_PS - half, decks.LIGHT_ONE), (rise + decks.UI_PS + half, decks.LIGHT_ZERO)]
 
 
 def test_window_length_from_reset_release_to_steer_fall():

@@ -94,7 +94,7 @@ def test_ramp_threshold_finds_a_known_crossing(delay):
     latch_offset = 3e-3
     crossing = 19.7 * UA + latch_offset / gain
     light, difference, decisions, turn = synthetic_ramp(19.7 * UA, latch_offset, gain, delay)
-    threshold, skew, bracket = ob.ramp_threshold(light, difference, decisions, latch_offset, turn)
+    threshold, skew, bracket, _ = ob.ramp_threshold(light, difference, decisions, latch_offset, turn)
     print(f"delay {delay * 1e12:.0f} ps: threshold {threshold / UA:.4f} uA, skew {skew / UA:.3f} uA, "
           f"bracket {bracket / UA:.3f} uA")
     assert threshold == pytest.approx(crossing, abs=0.02 * UA)
@@ -106,8 +106,29 @@ def test_ramp_threshold_finds_a_known_crossing(delay):
 def test_ramp_threshold_stays_with_the_latch_decisions():
     # A latch offset far from the one in the decisions is held to the bracket of the decisions.
     light, difference, decisions, turn = synthetic_ramp(19.7 * UA, 0.0, 5e3, 0.0)
-    threshold, _, bracket = ob.ramp_threshold(light, difference, decisions, 0.5, turn)
+    threshold, _, bracket, _ = ob.ramp_threshold(light, difference, decisions, 0.5, turn)
     assert abs(threshold - 19.7 * UA) <= bracket
+
+
+@pytest.mark.parametrize("sampling, tracking", [(8e-3, 0.0), (-6e-3, 2e-3)])
+def test_ramp_threshold_places_the_crossing_at_the_sampling_offset(sampling, tracking):
+    gain = 5e3
+    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, sampling, gain, 0.0)
+    threshold, _, bracket, found = ob.ramp_threshold(light, difference, decisions, tracking, turn)
+    crossing = 19.7 * UA + sampling / gain
+    print(f"latch at {sampling * 1e3:+.1f} mV, tracking {tracking * 1e3:+.1f} mV: threshold {threshold / UA:.3f} uA "
+          f"against {crossing / UA:.3f} uA, sampling offset {found * 1e3:+.2f} mV, bracket {bracket / UA:.2f} uA")
+    assert abs(found - sampling) < gain * bracket / 2
+    assert threshold == pytest.approx(crossing, abs=0.2 * UA)
+
+
+def test_sampling_offset_keeps_the_tracking_offset_where_the_legs_disagree():
+    difference = np.array([-3.0, -1.0, 1.0, 3.0, 2.0, 0.5, -0.5]) * 1e-3
+    # rising leg changes between -1 and +1 mV, falling leg between +2 and +0.5 mV: they overlap
+    assert ob.sampling_offset(difference, (1, 0), 4, 9e-3) == pytest.approx(0.75e-3)
+    assert ob.sampling_offset(difference, (1, 0), 4, 0.6e-3) == pytest.approx(0.6e-3)
+    # falling leg changes between +0.5 and -0.5 mV, which misses +1 to +3 mV on the rising leg
+    assert ob.sampling_offset(difference, (2, 1), 4, 9e-3) == pytest.approx(9e-3)
 
 
 def test_ramp_threshold_refuses_a_swapped_sign():
@@ -202,3 +223,21 @@ def test_ramp_thresholds_refuse_a_latch_that_did_not_decide():
         raw[f"l{k}n"] = np.zeros_like(time)
     with pytest.raises(ob.BenchError, match="latch output"):
         ob.ramp_thresholds(raw, points, {k: 0.0 for k in range(4)}, {k: 15.0 for k in range(4)}, 490.0)
+
+
+# Search on the running slice
+@pytest.mark.parametrize("shift", [3.6 * UA, -4.5 * UA, 0.4 * UA])
+def test_running_search_lands_on_the_running_balance(shift):
+    step = 0.8 * UA
+    held = ideal_trim(-9.0 * UA, step, 1)
+    _, replayed, _ = ob.successive_approximation(held.decide, 1)
+    # a running slice whose threshold sits shift above the held one
+    running = ideal_trim(-9.0 * UA - shift, step, 1)
+    moved = ob.running_model(held, shift, 1.0)
+    sign, magnitude, end_stop = ob.successive_approximation(moved.decide, 1)
+    residual = running.value(sign, magnitude)
+    print(f"shift {shift / UA:+.1f} uA: magnitude {replayed} held, {magnitude} running, residual "
+          f"{residual / UA:+.3f} uA")
+    assert not end_stop
+    assert abs(residual) <= step + 1e-12
+    assert abs(running.value(*ob.successive_approximation(held.decide, 1)[:2])) > step or abs(shift) < step

@@ -163,13 +163,8 @@ def test_hot_header_replaces_the_temperature(tmp_path):
 
 
 # Light pattern
-def pwl_points(line):
-    values = line.split("pwl(")[1].rstrip(")").split()
-    return [(float(values[i].rstrip("p")), float(values[i + 1])) for i in range(0, len(values), 2)]
-
-
 def test_light_starts_in_the_bit_under_way_at_time_zero():
-    points = pwl_points(ov.light_source([1, 0, 0, 1, 1, 0, 1, 0, 0], ov.LEAD_BITS))
+    points = ov.light_points([1, 0, 0, 1, 1, 0, 1, 0, 0], ov.LEAD_BITS)
     print("light", points[:6])
     assert points[0] == (0.0, ov.ONE_MW)
     first_edge = ov.FIRST_EDGE - ov.SKEW - 100 * ov.LEAD_BITS
@@ -181,4 +176,4 @@ def test_light_starts_in_the_bit_under_way_at_time_zero():
 
 def test_light_that_starts_after_time_zero_fails():
     with pytest.raises(ov.BenchError):
-        ov.light_source([1, 0, 1], 0)
+        ov.light_points([1, 0, 1], 0)

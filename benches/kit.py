@@ -1,0 +1,92 @@
+"""Kit corners and ngspice start-up for benches run outside signoff"""
+
+import os
+
+# locked corners, and the fast process at the hot end with the low supplies
+CORNERS = {
+    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", dio="tt", temp=27, vdd=1.2, vcc=2.5),
+    "ss_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", temp=0, vdd=1.14, vcc=2.375),
+    "ss_hot": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", temp=105, vdd=1.14, vcc=2.375),
+    "ff_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", temp=0, vdd=1.26, vcc=2.625),
+    "ff_hot": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", temp=105, vdd=1.14, vcc=2.375),
+}
+LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+
+class KitError(Exception):
+    pass
+
+
+def pdk_path():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+
+def stdcell_path():
+    return os.path.join(pdk_path(), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def header_lines(corner, conditions=False):
+    """Corner libraries of the kit for a dict with process, res, cap, hbt and dio; with conditions, the
+    temperature and the supply parameters follow."""
+    models = os.path.join(pdk_path(), "libs.tech", "ngspice", "models")
+    try:
+        lines = [
+            f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+            f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+            f".lib {models}/cornerRES.lib res_{corner['res']}",
+            f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+            f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
+            f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
+        ]
+        if conditions:
+            lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']} vcc={corner['vcc']}"]
+    except KeyError as missing:
+        raise KitError(f"corner lacks {missing}")
+    return lines
+
+
+def write_header(folder, corner, conditions=False, extra=()):
+    """Writes folder/header.spice for a corner given by name or as a dict, and returns its path."""
+    if isinstance(corner, str):
+        if corner not in CORNERS:
+            raise KitError(f"unknown corner {corner}")
+        corner = CORNERS[corner]
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(header_lines(corner, conditions) + list(extra)) + "\n")
+    return path
+
+
+def write_spiceinit(folder, keep=False):
+    """ngspice start-up file of a run folder: one thread and the kit's OSDI models. With keep, a file
+    already there (signoff's own) is left as it is."""
+    path = os.path.join(folder, ".spiceinit")
+    if keep and os.path.exists(path):
+        return path
+    osdi = os.path.join(pdk_path(), "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in OSDI_MODELS]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def signoff_corner():
+    """The corner that signoff runs, from its environment, or None outside signoff."""
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        return None
+    try:
+        return dict(
+            name=os.environ.get("SIGNOFF_CORNER", "?"),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            vcc=float(os.environ["SIGNOFF_VCC"]),
+            header=os.environ["SIGNOFF_HEADER"],
+            netlists=[os.environ["SIGNOFF_NETLIST"]],
+        )
+    except KeyError as missing:
+        raise KitError(f"signoff left {missing} unset")
+    except ValueError as garbled:
+        raise KitError(f"signoff gave a corner setting that is not a number: {garbled}")

@@ -581,7 +581,7 @@ front end's values with the earlier version of the start. Which change of the st
 transient's first point fail is not found yet, and the lane rows at tt and ss_cold stand in
 `signoff/pending`. A hand run of that tt deck with the bias nodes left out of the held values
 stopped at the same initial time point on the same device, so the held bias values are not the
-cause either.
+cause either. The cause was found later (note "Lane start: the front end solved in place").
 
 ## Reset driver cascode at 0 C and the high supply
 
@@ -671,5 +671,139 @@ falls at the end of a 20 ps ramp of the light's PWL source, where ngspice takes 
 the CMFB loop was made faster the model's phase scan ran through at ss_hot (margin 0.503 UI), so the
 stop depends on where the ramp corners fall against the internal state, not on a stage that
 loses bits. The lane and model rows at ss_hot have no result, and their pending rows say so. A
-smoother light source in the benches is the next attempt.
+smoother light source in the benches is the next attempt. The sources without breakpoints (note
+"Breakpoints of the bench sources") removed these stops.
 
+
+## DC sense regeneration and clock kick
+
+The waveforms of the crossed-corner backend deck (two `dc_sense` with inputs 2 mV apart in either
+sign, clocked like W) show where the slow-corner decisions were lost. The preamplifier's rhigh loads
+set its output common mode at 0.43 V at tt but 0.54 V at ss_cold, measured during reset. The
+StrongARM pair was left with too little gate drive, and its outputs reached only 0.18 and 0.24 V by
+the end of the evaluation phase. With rppd loads alone the outputs rose to 0.38 and 0.68 V at
+ss_cold and still did not regenerate, because the 20 fF caps on `o1` and `o2` held both latch pairs
+near threshold at 1.14 V for most of the phase.
+
+The block now has these changes:
+- The preamplifier loads are 20 kohm rppd, the material of the reference resistor, so the common
+  mode moves with the rppd corner (about 10%) instead of the rhigh corner (about 25%). It sits at
+  0.32 to 0.41 V across the locked and crossed corners.
+- The output caps are about 9 fF and the input pair is 4 um wide, which brings the decision to
+  1.06 ns after the clock edge at ss_hot, the slowest case, inside the 1.6 ns phase.
+- An NMOS between `o1` and `o2`, on while ck is low, lifts the low output while the high one falls.
+  Without it the reset edge kicked the low output 110 mV below ground once the caps were smaller.
+- The input and latch PMOS have their body on the tail, in a well of their own. With the body at
+  VDD the clock edge that starts evaluation kicks `x1` and `x2` 60 to 70 mV below ground, which put
+  more than 1.32 V across drain and bulk at 1.26 V (-8 mV with the final sizes at ff_cold). On the
+  tail the kick is 23 to 32 mV and those pairs keep more than 16 mV. The well is loaded by a 10 fF
+  estimate (`cw_tail`).
+
+The backend deck, run on 2026-12-20 between 15:12 and 15:16 with this block, decides 1/0 at tt,
+ss_cold, ss_hot, ff_cold and the four crossed cases. The least `dc_sense` margin is 16.2 mV at ss, 0 C
+and the high supplies (the clock inverter NMOS, drain to source, from the clock overshoot above VDD,
+which was there before). A slow ramp of the input through zero at tt, ss_cold, ss_hot and ff_cold
+flips both comparators within 0.15 mV of zero at the filter nodes in either direction. One
+`dc_sense` at tt, in a run of the two comparators alone, draws 77 uA from VDD and 153 uA from VCC,
+against 81 uA and 153 uA before.
+
+## Breakpoints of the bench sources
+
+The lane's twenty clock sources and its light were PULSE and PWL sources, and ngspice puts a
+breakpoint at every corner of such a waveform. At each breakpoint the time step is cut to a tenth
+and the integration order drops to one, and with four phases, four D clocks, the shift and word
+clocks and the light, a corner falls every few picoseconds. A 2 ns stretch of the tt lane deck
+(run by hand on 2026-12-20, same start, same options) took 646 time points and 57 CPU s of transient
+with those sources, and 409 time points and 32 CPU s with behavioural sources `v=pwl(time, ...)`
+through the same points, which set no breakpoints. The slice, latch and converter waveforms of the
+two runs differ by at most 20 mV, on edges only, and the Cherry-Hooper outputs by under 1 mV. The
+stops at ss_hot ("timestep too small" on a Cherry-Hooper device at a light corner) came at such
+breakpoints. The lane bench and the model's pulse decks now take their sources from
+`model/sources.py`.
+
+## pwl() past its last point
+
+The first model runs with behavioural sources failed their baseline check at every corner (slice
+0 moved by 46 to 96 mV). The Cherry-Hooper output after the last light pulse settled 23 mV below its
+level before the first pulse. The light had gone on falling, because ngspice extrapolates `pwl()` in a
+behavioural source along its last segment, where a PWL source holds its last value. Every source now
+ends with a point far beyond the run at its last level.
+
+## Offset bench: where an ss_hot sample spends its CPU
+
+An ss_hot sample of the offset bench (sample 8 at 20 uA, run by hand on 2026-12-20 with each
+analysis timed from the ngspice process) took 327.5 CPU s: 35 operating points 249 s (6 to 13 s
+each, all by gmin stepping), three AC analyses 17.5 s and the ramp 57.7 s, of which about 12 s is
+its own operating point and the rest 8.2 ns of transient at the 3 ps maximum step. The plan allows
+90 s, and the bench still does not meet it at ss_hot. The following was tried on that sample and
+kept out of the bench.
+
+| Tried | Result at ss_hot, sample 8 |
+|---|---|
+| DC sweep of the light from a converged point, 21 steps of 0.1 uA | no new stepping, so continuation holds for light |
+| DC sweep of the clock levels from one UI to the next in 20 steps | falls back to gmin stepping again and again, because the latches that stop tracking meet a fork |
+| One DC sweep through every point a sample needs (36 points, 150 steps with lead-in steps, each UI change made with every held pair unbalanced by 100 mV) | 190.7 CPU s with 12 fallbacks to gmin stepping, against about 180 s for the same points one by one |
+| Source stepping with 20 fixed steps, or spice3 gmin stepping with 10 steps | both fail on the bias reference (`xbias.xqref`), and so does the transient operating point that follows |
+| Clock sources without breakpoints in the ramp | 2753 time points and 49.4 CPU s against 3218 and 47.2 s, because the 3 ps maximum step sets the time points |
+| Ramp with a 6 ps or 10 ps maximum step | 41.6 CPU s at 6 ps, and 10 ps stops with "timestep too small" on `xbias.xqref` at 2.16 ns |
+
+At ss_cold the same kind of sweeps fell back to source stepping three or four times in every sweep
+of 7 to 21 steps, even for light steps of 0.1 uA, while one operating point costs 0.6 to 1.1 CPU s
+there. The operating points at ss_hot can only get cheaper with a start that the bias reference
+accepts without gmin stepping, and the ramps only with fewer time points. With one ramp an ss_cold
+sample cost 65 to 109 CPU s (16 runs on 2026-12-20). The second ramp of the search on the running
+slice (see the next note) adds about 80 s at ss_cold and 45 to 90 s at ss_hot.
+
+## Offset bench: ss_hot samples 6 and 8
+
+Sample 6 at 20 uA failed its ramp because the ramp did not reach slice 1. Its latch tracks with an
+offset of +12.7 mV, but in the ramp it still decided zero at +18.5 mV of node difference and decided
+one at +23.8 mV, about 25 uA of light against the 20.6 uA that the replay predicted. Every latch
+decides at another node difference than its tracking offset (sample 8: -1.6, +9.6, +16.2 and -5.1
+mV against -5.6, +1.0, +10.5 and -5.0 mV). The first ramp now reaches 9 uA either side of the
+prediction, and where the tracking offset lies outside the node differences between which both
+legs' decisions change, each crossing is placed in the middle of that range instead. On a synthetic
+ramp in the tests this puts the threshold 0.03 and 0.17 uA from the true crossing, against 0.30
+and 0.50 uA before.
+
+Sample 8 at 20 uA missed because of slice 3, whose latch decides at its tracking offset, so the
+error lies before the latch. A ramp of the same sample with every trim at zero (run by hand) put
+slices 0 to 2 between 0.6 and 1.3 uA above the operating-point prediction and slice 3 4.5 uA below
+it (-14.8 against -10.3 uA). In that ramp slice 3 starts its windows no further from zero than the
+other slices, and the error builds up during the window: the difference integrated over one window
+of slice 3 passes zero at 6.8 uA of light, against 12.4 and 12.6 uA for slices 0 and 1. The steered
+current of `gm_stage` b into slice 3 thus carries a differential charge that an operating point with
+the clocks held cannot show.
+
+The calibration in the lane decides on the running slice and trims such an offset out, but the
+bench replayed the search on the operating points alone, so its codes were off by up to 5 steps.
+The bench now takes the shift of each slice from the first ramp, replays the slice searches once
+more on the operating-point steps moved by that shift, and runs a second ramp (5 uA either side)
+whenever a code moves. The figure comes from the last ramp. Hand runs at ss_hot, 20 uA, on
+2026-12-20:
+
+| Sample | Codes moved | First ramp, worst | Second ramp, worst | Expected against found | CPU |
+|---|---|---|---|---|---|
+| 6 | slices 0 to 3 (4 to 7, 2 to 8, 3 to 1, sign of 0) | 6.32 uA, slice 1 | 1.57 uA | within 0.63 uA | 652 s |
+| 8 | slices 0 to 3 (12 to 11, 10 to 8, 10 to 8, 11 to 16) | 3.84 uA, slice 3 | 1.79 uA | within 1.41 uA | 346 s |
+
+The second ramp costs 45 to 90 CPU s at ss_hot. At ss_cold (8 samples at 20 and at 200 uA, run on
+2026-12-20) the worst figure went from 3.98 and 4.09 uA with one ramp to 2.36 and 2.60 uA, both
+times from sample 6. The first ramp places a threshold only to about 1 uA, because its decisions lie
+2 uA apart and the latch does not decide at the same node difference in both ramps, so where the
+shift is small a moved code can also land further off (sample 1 at 20 uA: 1.35 uA with one ramp,
+1.89 uA after the second search). In 7 of the 16 runs the figure grew, by 0.08 to 0.53 uA.
+
+## DC sense latch kick at ff_cold
+
+The first lane run at ff_cold with the repaired `dc_sense` (lane bench through `signoff sim`,
+2026-12-20, 16:04) gave a safe-area margin of -140.3 mV on the set-reset latch's keeper PMOS
+(`xsense.xmka`, gate to source). The latch started the run holding a one and flipped at its first
+decision, 1.7 ns in. The waveform of `qb` shows the stage. As `xmsr` pulled `qa` down, `qb`, held
+low by its keeper inverter, was kicked to -0.20 V through that inverter's gate capacitance, so the
+keeper PMOS with its gate on `qb` saw 1.46 V. In the DC loop the latch flips whenever the error
+changes sign, so this is a working event and not an artefact of the start. Rerunning the first 3 ns
+of the same deck, a 9 fF capacitor on each latch node left -0.10 V, a 20 fF capacitor -0.06 V, and
+20 fF with the set and reset NMOS halved to 0.5 um -0.045 V, which the block now uses (15 mV of
+margin at 1.26 V). The backend deck of the crossed-corner runs decides correctly with it at every
+locked and crossed case.

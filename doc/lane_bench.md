@@ -68,32 +68,27 @@ on a corner before you spend a whole lane on it. `--skew` overrides the lane's p
 
 ## Results
 
-The figures below come from hand runs of `benches/lane_bench.py` on 2026-12-20, on the schematics
-with estimated wire loads and the corner header of the lane bench. The tt run at 90 ps was made
-while the lane bench's skew was still 90 ps, and it is the only run with lane figures. At 65 ps
-the lane bench stopped in its own starting point at tt (its operating-point decks ended with
-"timestep too small" at the bias block's reference HBT), and the ss_cold run stopped after the
-calibration (`--codes-only`).
+The figures below come from runs of the `lane` bench through `signoff sim` at each locked corner on
+2026-12-20, started at 16:04 on the schematics with estimated wire loads, four corners and two
+other simulations sharing the 8-core machine. Those runs compared bits from a 5 ns settling
+allowance. The final blocks differ from them in the `dc_sense` set-reset latch (two 20 fF
+capacitors and narrower set and reset devices), and the final bench allows 9 ns, so the sign-off run in the README is the one to
+quote.
 
-| Figure | tt, 90 ps | tt, 65 ps | ss_cold, 65 ps |
-|---|---|---|---|
-| model eye, worst slice (mV) | 203.2 | 294.3 | 262.1 |
-| slice gain (mV/uA) | 8.15 to 8.17 | 8.16 to 8.18 | 8.31 to 8.33 |
-| slice offset at the average input (uA) | -0.34 to -0.30 | -0.30 to -0.26 | +4.37 to +4.40 |
-| noise, input-referred at the mean gain (uA rms) | 1.10 | 1.10 | 1.04 |
-| bring-up (W cycles) | 23,896 | 23,896 | 23,896 |
-| DAC code | 75 | 75 | 75 |
-| slice trims, [sign, magnitude] | [0, 0] on all four | [0, 0] on all four | [1, 8] on all four |
-| `dc_sense` trim | [0, 10] | [0, 10] | [0, 10] |
-| `errors` / `bits` | 0 / 522 | not run | not run |
-| `eye_mv` | 209.9 | not run | not run |
-| `eye_error_pct` | 3.21 | not run | not run |
-| `energy_pj` | 16.81 | not run | not run |
-| `soa_margin_mv` | 40.4 | not run | not run |
-| `settle_ns` | 9 | not run | not run |
-| `cpu_s` | 1910, of which the lane bench 1751 | not recorded | not recorded |
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DAC code | 75 | 75 | 75 | 75 |
+| slice trims, [sign, magnitude] | [0, 0] on all four | [1, 8] on all four | [1, 8] on all four | [0, 7] on all four |
+| `dc_sense` trim | [0, 10] | [0, 10] | [0, 10] | [0, 10] |
+| `errors` / `bits` | 0 / 559 | 0 / 553 | 0 / 497 | 0 / 559 |
+| `eye_mv` | 291.7 | 261.4 | 169.1 | 351.0 |
+| `eye_error_pct` | 0.24 | 0.15 | 0.48 | 0.49 |
+| `energy_pj` | 16.83 | 14.77 | 15.31 | 18.65 |
+| `soa_margin_mv` | 40.1 | 34.4 | 100.5 | -140.3 (the `dc_sense` latch, since repaired) |
+| `settle_ns` | 2.06 | 2.70 | 8.30 | 2.06 |
+| `cpu_s` | 2087 | 2030 | 2443 | 2396 |
 
-The schematics carry no mismatch, so the four slices show the same systematic offset. At ss_cold
-the calibration trims each of them by 4 uA (8 LSB, sign high), which leaves a residual below half
-an LSB. The `dc_sense` trim cancels the word-level model's drawn offset of 2.72 uA to within
-0.18 uA. The CPU time was taken while other simulations shared the machine.
+The schematics carry no mismatch, so the four slices show the same systematic offset, and the
+calibration trims each of them alike. At ss_hot the CMFB integrators started about 190 mV from
+their working level and set `settle_ns`, so only 497 bits were compared in the 5 ns allowance. The
+bench now allows 9 ns.
