@@ -290,6 +290,7 @@ class Session:
             raise BenchError(f"ngspice could not be started: {problem}")
         self.count = 0
         self.sources = {}
+        self.retry = None
         lines = self.run([])
         if any("error" in line.lower() for line in lines):
             raise BenchError("ngspice could not read the deck: " + " ".join(line for line in lines if "rror" in line)[:400])
@@ -326,7 +327,15 @@ class Session:
 
     def op(self, vectors, what):
         lines = self.run(["op"])
-        check_analysis(lines, what)
+        try:
+            check_analysis(lines, what)
+        except BenchError:
+            if self.retry is None:
+                raise
+            # Retry once with gmin stepping. Source stepping failed at one DAC step of an ss_cold sample.
+            note(f"{what}: the operating point failed, retrying with gmin stepping")
+            lines = self.run(["option gminsteps=1", "op", f"option {self.retry}"])
+            check_analysis(lines, what)
         return self.read(vectors, what)
 
     def read(self, vectors, what):
@@ -968,6 +977,8 @@ def main():
             handle.write(build_deck(corner, frontend, far_end))
         note(f"{corner['name']} sample {corner['seed']} at {corner['iavg'] / UA:g} uA, deck {deck}")
         session = Session(deck, folder, os.path.join(folder, "offset.log"))
+        if corner["temp"] <= HOT:
+            session.retry = "gminsteps=0"
         try:
             figures = measure_sample(session, corner, folder)
         finally:

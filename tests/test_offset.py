@@ -241,3 +241,33 @@ def test_running_search_lands_on_the_running_balance(shift):
     assert not end_stop
     assert abs(residual) <= step + 1e-12
     assert abs(running.value(*ob.successive_approximation(held.decide, 1)[:2])) > step or abs(shift) < step
+
+
+def fake_session(answers, retry):
+    session = ob.Session.__new__(ob.Session)
+    calls = []
+
+    def run(commands):
+        calls.append(commands)
+        return answers.pop(0)
+
+    session.run = run
+    session.retry = retry
+    return session, calls
+
+
+def test_failed_operating_point_is_retried_once_with_gmin_stepping():
+    answers = [["Error: Transient op failed, timestep too small"], ["No. of Data Rows : 1"], ["v(x) = 1.25"]]
+    session, calls = fake_session(answers, "gminsteps=0")
+    assert session.op(["v(x)"], "test") == {"v(x)": 1.25}
+    assert calls[1] == ["option gminsteps=1", "op", "option gminsteps=0"]
+
+
+def test_operating_point_that_fails_twice_or_without_retry_fails():
+    session, _ = fake_session([["Error: no convergence"], ["Error: no convergence"]], "gminsteps=0")
+    with pytest.raises(ob.BenchError):
+        session.op(["v(x)"], "test")
+    session, calls = fake_session([["Error: no convergence"]], None)
+    with pytest.raises(ob.BenchError):
+        session.op(["v(x)"], "test")
+    assert len(calls) == 1

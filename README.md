@@ -20,72 +20,73 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/lane.toml` of commit 1b1aa3e,
-made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure comes from the
-schematics with estimated wire loads, or from the link model where the row says so. No block is
-extracted yet. The run ended SIGNOFF FAIL, because two rows judged at tt alone that had been met
-in earlier runs (`prbs_errors_typical` and `energy`) gave no result and were not on the pending
-list. They stand in `signoff/pending` now, with every other row that the run did not meet. The
-commit that lists them changes no circuit, bench or code, and the whole sign-off was not run again
-on it.
+The figures below come from the sign-off run `signoff run signoff/lane.toml` of commit 4d829e3,
+made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20 (17:35 to 18:36 UTC). Every
+figure comes from the schematics with estimated wire loads, or from the link model where the row
+says so. No block is extracted yet. The run ended SIGNOFF FAIL, because one of the 32 offset samples
+(ss_cold, 20 uA, sample 8) stopped in an operating point of its DAC search and gave no value, and
+`offset_trimmed` was not on the pending list. The offset bench now retries such an operating point
+once with gmin stepping, which the whole sign-off has not run yet (see below). The other rows that
+the run did not meet, and every part not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, typical (`prbs_errors_typical`) | 0 | no result | | | | schematic | open, regressed |
-| PRBS7 errors (`prbs_errors`) | 0 | no result | no result | no result | 0 | schematic | open |
-| bits compared (`prbs_bits`) | at least 508 | no result | no result | no result | 645 | schematic | open |
-| worst slice eye, mV (`id_eye`) | at least 60 | no result | no result | no result | 354.6 | schematic | open |
-| energy, pJ/bit (`energy`) | at most 18 | no result | | | | schematic | open |
-| safe-area margin, mV (`safe_operating_area`) | at least 0 | no result | no result | no result | 1.8 | schematic | open |
-| model against transistors, % (`model_agreement`) | at most 20 | no result | no result | no result | 0.05 | model and schematic | open |
-| overload safe-area margin, mV (`overload_soa`) | at least 0 | 86.8 | 50.5 | 106.8 | 18.0 | schematic | met |
+| PRBS7 errors, typical (`prbs_errors_typical`) | 0 | 0 |  |  |  | schematic | met |
+| PRBS7 errors (`prbs_errors`) | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| bits compared (`prbs_bits`) | at least 508 | 623 | 617 | 560 | 623 | schematic | met |
+| worst slice eye, mV (`id_eye`) | at least 60 | 291.7 | 261.4 | 169.0 | 351.0 | schematic | met |
+| energy, pJ/bit (`energy`) | at most 18 | 16.83 |  |  |  | schematic | met |
+| safe-area margin, mV (`safe_operating_area`) | at least 0 | 40.1 | 34.4 | 100.5 | 4.4 | schematic | met |
+| model against transistors, % (`model_agreement`) | at most 20 | 0.24 | 0.15 | 0.42 | 0.36 | model and schematic | met |
+| overload safe-area margin, mV (`overload_soa`) | at least 0 | 86.4 | 50.4 | 106.8 | 17.7 | schematic | met |
 | transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3844 | 3308 | 3079 | schematic | met |
 | bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.76 | 5.23 | 5.00 | 6.38 | schematic | met |
-| channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 | | | | bench model | met |
-| offset after trim, uA (`offset_trimmed`) | at most 4 | | 3.50 | 4.59, and sample 6 failed | | schematic, 8 samples at 20 and 200 uA | open |
-| offset before trim, uA (`offset_untrimmed`) | stretch | | 13.45 | 17.97 | | schematic, 8 samples | reported |
-| log10 BER at -9 dBm (`model_ber`) | at most -12 | -79.1 | -71.2 | no result | -102.2 | model | open |
-| phase margin, UI (`phase_margin`) | at least 0.3 | 0.595 | 0.577 | no result | 0.620 | model | open |
-| sensitivity, dBm (`sensitivity`) | stretch -11 | -12.73 | -12.49 | no result | -13.21 | model | reported |
-| logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 21 | | | | RTL | met |
-| reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 | | | | RTL | met |
+| channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 |  |  |  | bench model | met |
+| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 2.60 (1 of 16 gave none) | 2.16 |  | schematic, 8 samples at 20 and 200 uA | open |
+| offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.45 (1 of 16 gave none) | 17.97 |  | schematic, 8 samples | reported |
+| log10 BER at -9 dBm (`model_ber`) | at most -12 | -77.6 | -69.3 | -49.2 | -99.3 | model | met |
+| phase margin, UI (`phase_margin`) | at least 0.3 | 0.596 | 0.573 | 0.513 | 0.622 | model | met |
+| sensitivity, dBm (`sensitivity`) | stretch -11 | -12.69 | -12.43 | -11.82 | -13.15 | model | reported |
+| logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 21 |  |  |  | RTL | met |
+| reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 |  |  |  | RTL | met |
 | deserialiser errors and bits (project's `deser4_errors`, `deser4_bits`) | 0, at least 64 | 0 of 96 | 0 of 96 | 0 of 96 | 0 of 96 | schematic | met |
 | flow slack and violations | | | | | | | not built |
 
-The model assumed 1 ps rms random jitter and a 2 uA offset at every corner, and front-end noise of
-1.10, 1.04 and 1.03 uA rms at tt, ss_cold and ff_cold. The overload bench ran with HBT
+The lane ran at each corner on the codes that the calibration logic found on the word-level model
+of that corner (slice trims [0, 0] at tt, [1, 8] at ss_cold and ss_hot, [0, 7] at ff_cold, the DAC
+at 75 and the `dc_sense` trim at [0, 10]). The model
+assumed 1 ps rms random jitter and a 2 uA offset at every corner, and front-end noise of 1.10,
+1.04, 1.21 and 1.03 uA rms at tt, ss_cold, ss_hot and ff_cold. The overload bench ran with HBT
 self-heating on, and its largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold
-the overload figure is the smaller of the 0 C and 105 C runs.
+the overload figure is the smaller of the 0 C and 105 C runs. The lane compared bits once every
+common mode and slow node had settled, at 2.1, 2.7, 8.4 and 2.1 ns. At ss_hot the CMFB integrators
+set that time, and it stands in `signoff/pending` against the 5 ns of the plan.
 
-In this run the lane gave no result at tt, ss_cold and ss_hot. At tt and ss_cold the transistor
-lane stopped at its initial time point (on the bias reference and on a TIA input device), after a
-start whose operating point left the bias free. At ss_hot the model's pulses at the lane's phase
-stopped at a light-ramp corner in the Cherry-Hooper, and the model bench's phase scan stopped the
-same way. At ff_cold the lane ran through, with its least safe-area margin of 1.8 mV at the
-`dc_sense` input PMOS and 18.65 pJ/bit, on codes from the logic (slice trims of magnitude 7). Hand
-runs earlier the same day, with the previous start and the previous CMFB, gave 0
-errors over 522, 448 and 645 bits at tt, ss_cold and ff_cold (eyes 294, 264 and 354 mV, 16.81
-pJ/bit at tt), and are recorded in `doc/design_notes.md`.
+The offset sample that gave no value was run again by hand with the retry, in a run folder of its
+own on the same day, and gave 2.36 uA after trim (7.38 uA before), within the 4 uA limit and below
+the worst of the other 31 samples (2.60 uA). The retry changes nothing in a sample whose operating
+points converge, so the other samples stand as the sign-off run gave them.
 
-CPU seconds of each bench in that run (the lane's figure covers its model pulses, the RTL
-calibration and the transistor lane):
+CPU seconds of each bench in that run, with eight runs sharing the eight cores (the lane's figure
+covers its model pulses, the RTL calibration and the transistor lane):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lane (`benches/lane_bench.py`) | stopped, 61 | stopped, 56 | stopped, 87 | 2328 |
-| model | 302 | 263 | stopped, 299 | 272 |
-| overload | 225 | 257 | 243 | 538 (0 C and 105 C) |
-| offset, one sample | | 71 to 107 | 298 to 465 | |
-| logic (no corner) | 100 | | | |
+| lane (`benches/lane_bench.py`) | 2521 | 2530 | 3081 | 2950 |
+| model | 309 | 294 | 361 | 414 |
+| overload | 276 | 285 | 323 | 699 |
+| offset, one sample | | 170 to 227 | 451 to 819 | |
+| logic (no corner) | 113 | | | |
 | reset (no corner) | 2 | | | |
 
 The deck benches (`channel`, `frontend`, `deser4`) print no `cpu_s`, and `reset_release` was not
-run because no locked row uses it. A stopped lane's figure is the CPU that it spent before it
-stopped.
+run because no locked row uses it. The command benches took 453 CPU minutes in all. A lane
+corner costs more than the 25 CPU minutes that the plan allows, and an offset sample several times
+its 1.5 minutes, so the sign-off does not fit CI on 2 cores yet. Both stand in `signoff/pending`.
 
-The command benches took 189 CPU minutes in all, and the whole sign-off 39 minutes on 8 cores. A lane corner that runs
-through costs more than the 25 CPU minutes that the plan allows, and an offset sample at ss_hot
-about four times its 1.5-minute budget, so the sign-off does not fit CI on 2 cores yet.
+The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
+`make bathtub`, `make training-trace`): the channel's loss at tt, the four slice outputs of the tt
+lane over one cycle, the model's bathtub curves and the calibration's training trace.
 
 ## Using it
 
@@ -119,7 +120,7 @@ transistors'.
 | `behavioural/` | behavioural stand-ins for the blocks, used while the lane was first closed |
 | `benches/` | ngspice decks and command benches, the far-end bench model |
 | `model/` | the link model (pulse response, peak-distortion eye, noise, BER) and the word-level lane |
-| `rtl/` | the calibration logic in SystemVerilog (`doc/logic.md`) |
+| `rtl/` | the calibration logic in SystemVerilog (described in "Calibration logic" in `doc/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the measurements, the model, the logic benches and the block files |
-| `doc/` | design review, design notes, crossed corners, link model, logic and plots |
+| `doc/` | design review, design notes, crossed corners, link model, lane bench, logic, and the plots with their scripts (`doc/plots/`) |

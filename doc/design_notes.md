@@ -807,3 +807,13 @@ of the same deck, a 9 fF capacitor on each latch node left -0.10 V, a 20 fF capa
 20 fF with the set and reset NMOS halved to 0.5 um -0.045 V, which the block now uses (15 mV of
 margin at 1.26 V). The backend deck of the crossed-corner runs decides correctly with it at every
 locked and crossed case.
+
+## Offset bench: an operating point of the DAC search at ss_cold
+
+In the sign-off run of 4d829e3 one of the 32 offset samples (ss_cold, 20 uA, sample 8) stopped
+at DAC code 22 of its `dc_sense` search. Source stepping failed there, and so did ngspice's
+transient operating point that follows it. Every other operating point of that sample and of the
+other samples converged, and the same sample had converged with the earlier `dc_sense` latch. The
+bench now retries a failed operating point once with gmin stepping at the corners that use source
+stepping. A hand run of that sample on 2026-12-20 took the retry at DAC code 22 and gave 2.36 uA
+after trim, at 382 CPU s.

@@ -69,11 +69,11 @@ on a corner before you spend a whole lane on it. `--skew` overrides the lane's p
 ## Results
 
 The figures below come from runs of the `lane` bench through `signoff sim` at each locked corner on
-2026-12-20, started at 16:04 on the schematics with estimated wire loads, four corners and two
+2026-12-20, started at 16:04 on the schematics with estimated wire loads, with four corners and two
 other simulations sharing the 8-core machine. Those runs compared bits from a 5 ns settling
 allowance. The final blocks differ from them in the `dc_sense` set-reset latch (two 20 fF
-capacitors and narrower set and reset devices), and the final bench allows 9 ns, so the sign-off run in the README is the one to
-quote.
+capacitors and narrower set and reset devices), and the final bench allows 9 ns, so quote the
+sign-off run in the README instead.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
