@@ -73,6 +73,14 @@ def write_spiceinit(folder, keep=False):
     return path
 
 
+def named_corner(name):
+    """A locked or extra corner by name, for a run outside signoff (no header yet)."""
+    if name not in CORNERS:
+        raise KitError(f"unknown corner {name}")
+    corner = CORNERS[name]
+    return dict(name=name, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=None)
+
+
 def signoff_corner():
     """The corner that signoff runs, from its environment, or None outside signoff."""
     if not os.environ.get("SIGNOFF_NETLIST"):

@@ -87,13 +87,9 @@ def lane_cells():
 # Corner and header
 def corner_settings(args):
     try:
-        corner = kit.signoff_corner()
+        return kit.signoff_corner() or kit.named_corner(args.corner)
     except kit.KitError as problem:
         fail(str(problem))
-    if corner:
-        return corner
-    corner = kit.CORNERS[args.corner]
-    return dict(name=args.corner, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=None)
 
 
 def write_header(folder, corner_name):
@@ -140,6 +136,11 @@ def netlist_files(args, cells):
 
 
 # Stimulus
+def run_stop(count):
+    """End of a run of count bits, in ps."""
+    return FIRST_EDGE + 100 * count + 400
+
+
 def light_points(bits, skew, low, high):
     points = [(0.0, (low + high) / 2)]
     level = points[0][1]
@@ -173,7 +174,7 @@ def stimulus(args, corner, bits):
         "",
         "* clocks",
     ]
-    stop = FIRST_EDGE + 100 * len(bits) + 400
+    stop = run_stop(len(bits))
 
     def clock(name, period, rise):
         return sources.clock_pair(name, name, period, rise, CLOCK_EDGE, low, high, stop)
@@ -271,9 +272,9 @@ def lane_part(folder, lane_file, name, keep=None, drop=None, extra=()):
     return path, instances
 
 
-def held(conditions):
+def held(conditions, keyword=".ic"):
     names = sorted(conditions)
-    return [".ic " + " ".join(f"v({name})={conditions[name]:.6g}" for name in names[start:start + 6])
+    return [f"{keyword} " + " ".join(f"v({name})={conditions[name]:.6g}" for name in names[start:start + 6])
             for start in range(0, len(names), 6)]
 
 
@@ -308,11 +309,11 @@ def start_point(args, corner, folder, files, parents, far_end, header, bits, cod
     conditions = None
     stuck = ("timestep too small", "simulation(s) aborted")
     front_only = {name: value for name, value in front.items() if not name.startswith(("xlane.xbias", "xlane.ib"))}
-    attempts = ((".ic ", stuck, front_only), (".ic ", stuck, front), (".nodeset ", (), front))
+    attempts = ((".ic", stuck, front_only), (".ic", stuck, front), (".nodeset", (), front))
     for attempt, (keyword, tolerate, hold) in enumerate(attempts):
         lines = ["* Lane operating point without deserialisers"] + common + [f".include {part}"]
         lines += stimulus(args, corner, bits) + ["", "* held slices"] + slice_conditions(vcc)
-        lines += ["", "* bias and front end"] + [line.replace(".ic ", keyword, 1) for line in held(hold)]
+        lines += ["", "* bias and front end"] + held(hold, keyword)
         lines += ["", "* lane"] + lane_instance(codes)
         lines += ["* A plain operating point would leave the integrating slice low and its steering pair",
                   "* saturated, and the transient would not start from there, so the slices are held through a",
@@ -406,8 +407,7 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
         "* ss_hot.",
         ".ic v(qcc)=0 v(qdd)=0",
     ] + held({name: value for name, value in conditions.items() if not is_free(name)})
-    free = held({name: value for name, value in conditions.items() if is_free(name)})
-    lines += [line.replace(".ic ", ".nodeset ", 1) for line in free]
+    lines += held({name: value for name, value in conditions.items() if is_free(name)}, ".nodeset")
     lines += [".control", OPTRAN, ".endc"]
     lines += ["", "* lane"] + lane_instance(codes)
     lines += [
@@ -739,7 +739,7 @@ def main():
 
     bits_count = int((args.settle_ns * 1000 + PIPELINE_BUDGET_NS * 1000) / 100) + args.bits + SPARE_BITS
     bits = lm.prbs7(bits_count)
-    stop_ps = FIRST_EDGE + 100 * bits_count + 400
+    stop_ps = run_stop(bits_count)
 
     devices = [] if args.no_soa else device_list(all_files, codes)
     save = list(LANE_NODES)

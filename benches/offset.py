@@ -357,24 +357,20 @@ class Session:
 
 # Deck
 def corner_settings(args):
-    if os.environ.get("SIGNOFF_NETLIST"):
-        try:
-            return dict(
-                name=os.environ.get("SIGNOFF_CORNER", "?"),
-                temp=float(os.environ["SIGNOFF_TEMP"]),
-                vdd=float(os.environ["SIGNOFF_VDD"]),
-                vcc=float(os.environ["SIGNOFF_VCC"]),
-                iavg=float(os.environ["SIGNOFF_IAVG"]),
-                seed=os.environ.get("SIGNOFF_SEED", "?"),
-                header=os.environ["SIGNOFF_HEADER"],
-                netlist=[os.environ["SIGNOFF_NETLIST"]],
-            )
-        except KeyError as missing:
-            raise BenchError(f"signoff left {missing} unset")
-    corner = CORNERS[args.corner]
+    try:
+        corner = kit.signoff_corner()
+        if corner:
+            corner.update(iavg=float(os.environ["SIGNOFF_IAVG"]), seed=os.environ.get("SIGNOFF_SEED", "?"),
+                          netlist=corner.pop("netlists"))
+            return corner
+        corner = kit.named_corner(args.corner)
+    except kit.KitError as problem:
+        raise BenchError(str(problem))
+    except KeyError as missing:
+        raise BenchError(f"signoff left {missing} unset")
     netlist = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in CELLS]
-    return dict(name=args.corner, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], iavg=args.iavg, seed=args.seed,
-                header=None, netlist=netlist)
+    corner.update(iavg=args.iavg, seed=args.seed, netlist=netlist)
+    return corner
 
 
 def write_header(folder, corner_name, seed, iavg):
@@ -399,10 +395,6 @@ def write_header(folder, corner_name, seed, iavg):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path
-
-
-def write_spiceinit(folder):
-    kit.write_spiceinit(folder)
 
 
 def clock_pins(theta, vcc):
@@ -434,9 +426,14 @@ def clock_levels(slice_index, vcc):
     return levels
 
 
+def gmin_stepping(corner):
+    """Source stepping fails on the bias reference when hot, so hot corners step gmin."""
+    return corner["temp"] > HOT
+
+
 def build_deck(corner, frontend, far_end):
     vcc = corner["vcc"]
-    stepping = "gminsteps=1" if corner["temp"] > HOT else "gminsteps=0"
+    stepping = "gminsteps=1" if gmin_stepping(corner) else "gminsteps=0"
     hold = vcc - HOLD_BELOW_VCC
     lines = [f"* Slice offset, {corner['name']} sample {corner['seed']}", f".include {corner['header']}"]
     lines += [f".include {path}" for path in corner["netlist"] + [frontend, far_end]]
@@ -966,7 +963,7 @@ def main():
         os.makedirs(folder, exist_ok=True)
         if not corner["header"]:
             corner["header"] = write_header(folder, args.corner, args.seed, args.iavg)
-        write_spiceinit(folder)
+        kit.write_spiceinit(folder)
         frontend = os.path.join(ROOT, "circuits", "frontend.spice")
         far_end = os.path.join(ROOT, "benches", "far_end.spice")
         for path in corner["netlist"] + [frontend, far_end, corner["header"]]:
@@ -977,7 +974,7 @@ def main():
             handle.write(build_deck(corner, frontend, far_end))
         note(f"{corner['name']} sample {corner['seed']} at {corner['iavg'] / UA:g} uA, deck {deck}")
         session = Session(deck, folder, os.path.join(folder, "offset.log"))
-        if corner["temp"] <= HOT:
+        if not gmin_stepping(corner):
             session.retry = "gminsteps=0"
         try:
             figures = measure_sample(session, corner, folder)

@@ -84,19 +84,15 @@ def child_cpu():
 
 # Corner and header
 def corner_settings(args):
-    try:
-        corner = kit.signoff_corner()
-    except kit.KitError as problem:
-        fail(str(problem))
-    if corner:
-        return corner
-    if args.header:
+    if args.header and not os.environ.get("SIGNOFF_NETLIST"):
         if args.temp is None or args.vdd is None or args.vcc is None:
             fail("--header needs --temp, --vdd and --vcc")
         return dict(name=args.name or "custom", temp=args.temp, vdd=args.vdd, vcc=args.vcc,
                     header=os.path.abspath(args.header))
-    corner = kit.CORNERS[args.corner]
-    return dict(name=args.corner, temp=corner["temp"], vdd=corner["vdd"], vcc=corner["vcc"], header=None)
+    try:
+        return kit.signoff_corner() or kit.named_corner(args.corner)
+    except kit.KitError as problem:
+        fail(str(problem))
 
 
 def header_at(header, folder, temp):
