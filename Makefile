@@ -84,3 +84,14 @@ lane-codes: ## model at the lane's skew and RTL calibration codes, no transistor
 .PHONY: crossed_corners
 crossed_corners: ## front end, reset, DACs, back end, deserialiser and overload at the crossed corners (outside sign-off)
 	$(PYTHON) benches/crossed_corners.py --dir build/crossed
+
+.PHONY: array
+array: ## integration gain of the four slices on the extracted ID array, through signoff sim
+	signoff sim signoff/id_array.toml array --corner $(CORNER)
+
+.PHONY: gds id-array-plot
+gds: ## draw build/gds/id_array.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -n sg13g2 -zz -r layout/id_array.py
+
+id-array-plot: ## draw doc/id_array_layout.png from build/gds/id_array.gds
+	$(PYTHON) doc/plots/id_array_layout.py

@@ -98,3 +98,10 @@ def signoff_corner():
         raise KitError(f"signoff left {missing} unset")
     except ValueError as garbled:
         raise KitError(f"signoff gave a corner setting that is not a number: {garbled}")
+
+
+def settable(node):
+    """False for a node that an extracted netlist ties to ground. Magic's netlists tie their substrate
+    node to ground through 1 mohm, and an .ic there fights the tie: with it, the slices' start run of the
+    lane stopped at its transient operating point at ss_hot."""
+    return node.rsplit(".", 1)[-1] != "untied_substrate"

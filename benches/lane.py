@@ -273,7 +273,7 @@ def lane_part(folder, lane_file, name, keep=None, drop=None, extra=()):
 
 
 def held(conditions, keyword=".ic"):
-    names = sorted(conditions)
+    names = sorted(name for name in conditions if kit.settable(name))
     return [f"{keyword} " + " ".join(f"v({name})={conditions[name]:.6g}" for name in names[start:start + 6])
             for start in range(0, len(names), 6)]
 

@@ -348,7 +348,7 @@ def build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, la
         lines.append(f"cdemux{k}p l{k}p 0 {DEMUX_INPUT}")
         lines.append(f"cdemux{k}n l{k}n 0 {DEMUX_INPUT}")
     lines += ["", "* starting point"]
-    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(conditions.items())]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(conditions.items()) if kit.settable(node)]
     lines += [
         "",
         f".tran {step_ps}p {stop_ps:.0f}p",

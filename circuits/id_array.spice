@@ -4,38 +4,25 @@
 * slice 0
 xc0p s0p vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
 xc0n s0n vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
-xm0p s0p rst0 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
-xm0n s0n rst0 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
+xm0p s0p rst0 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
+xm0n s0n rst0 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
 
 * slice 1
 xc1p s1p vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
 xc1n s1n vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
-xm1p s1p rst1 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
-xm1n s1n rst1 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
+xm1p s1p rst1 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
+xm1n s1n rst1 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
 
 * slice 2
 xc2p s2p vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
 xc2n s2n vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
-xm2p s2p rst2 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
-xm2n s2n rst2 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
+xm2p s2p rst2 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
+xm2n s2n rst2 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
 
 * slice 3
 xc3p s3p vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
 xc3n s3n vcc cap_cmim w=8.9u l=8.9u              ; 120 fF integrator
-xm3p s3p rst3 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
-xm3n s3n rst3 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.0p pd=14.04u ps=17.46u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps
+xm3p s3p rst3 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
+xm3n s3n rst3 vcc vcc sg13_lv_pmos w=22u l=0.13u ng=8 ad=4.18p as=5.005p pd=25.04u ps=31.14u   ; 120 ohm at VSG 1.0 V, Ron x 120 fF = 14.5 ps, drain on the four inner strips
 
-* estimated wiring
-cw_s0p s0p vcc 8f
-cw_s0n s0n vcc 8f
-cw_s1p s1p vcc 8f
-cw_s1n s1n vcc 8f
-cw_s2p s2p vcc 8f
-cw_s2n s2n vcc 8f
-cw_s3p s3p vcc 8f
-cw_s3n s3n vcc 8f
-cw_rst0 rst0 vcc 15f
-cw_rst1 rst1 vcc 15f
-cw_rst2 rst2 vcc 15f
-cw_rst3 rst3 vcc 15f
 .ends id_array

@@ -113,7 +113,11 @@ below with the state of the design that answers it.
      - Once the array is drawn, every lane-configuration bench that holds ``id_array`` extracts
        the layout in its own run and simulates that netlist, and a failed extraction fails the
        bench.
-     - Not built yet. The array is not drawn, and the item stands in ``signoff/pending``.
+     - ``signoff/lane.toml`` gives ``id_array`` its layout, so the ``lane``, ``model``,
+       ``offset``, ``overload`` and ``reset_release`` benches simulate the Magic extraction of
+       ``build/gds/id_array.gds``. The extraction puts 7.8 to 7.9 fF of wiring on each integrator
+       node, against the 8 fF that the schematic estimated, and bench ``array`` of
+       ``signoff/id_array.toml`` holds the spread of integration gain over the four slices.
    * - S2
      - The corners pair 2.625 V with 0 C only. With VBE 0.18 V lower at 105 C, a follower set to
        1.45 V VCE at ``ff_cold`` reaches about 1.63 V at 2.625 V and 105 C, above BVCEO.

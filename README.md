@@ -88,10 +88,40 @@ The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`
 `make bathtub`, `make training-trace`): the channel's loss at tt, the four slice outputs of the tt
 lane over one cycle, the model's bathtub curves and the calibration's training trace.
 
+## Drawn ID array
+
+The four slices' integrators and reset switches (`id_array`) are drawn by `layout/id_array.py`
+(`make gds`) with the kit's `cmim`, `pmos` and `ntap1` PCells, as one row of ten 8.9 um MIM plates
+on a 10.6 um pitch with a dummy plate on VCC at each end. The halves of the slices are mirrored in
+pairs, so that the two nodes of a slice lie side by side around its own reset line.
+`signoff run signoff/id_array.toml` (kind analog, run here on 2026-12-20 at 21:05 UTC) passed DRC
+with no violation and matched the layout to `circuits/id_array.spice` (16 devices, 13 ports). Its
+`array` bench drives a known differential current into each slice through one window, with the reset
+driven by the lane's own clock buffers and reset drivers and each slice loaded by its trim DAC and
+latch, and reads the integrated voltage at the window's close.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gain spread over the four slices, % (`gain_spread`, at most 3) | 0.19 | 0.51 | 0.35 | 0.09 |
+
+| Layout figure | Value |
+|---|---|
+| area | 106.0 x 16.76 um, 1777 um2 |
+| extracted wiring on each integrator node | 7.84 fF (7.88 fF on s0p and s3p, next to the dummies) |
+| extracted wiring on each reset line | 4.70 fF |
+| coupling between facing nodes of neighbouring slices | 0.89 fF |
+| coupling between the two nodes of a slice | 0.68 fF |
+| extracted wiring in all | 99.4 fF |
+
+On the schematic the same bench gives a spread of 0.02% at ss_cold, so the drawn wiring adds the
+rest. The lane configuration gives `id_array` its layout, so every bench that holds the array
+simulates Magic's extraction of it, with the other blocks as schematics. The picture
+`doc/id_array_layout.png` is made from the GDS by `make id-array-plot`.
+
 ## Using it
 
 You need the tools of the `chip` machine: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus
-Verilog 13, Verilator, Yosys with `read_slang`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means
+Verilog 13, Verilator, Yosys with `read_slang`, KLayout, Magic, Netgen, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means
 signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Install the Python packages once, then run the tests and the typical-corner lane:
@@ -103,8 +133,8 @@ make lane
 ```
 
 `make lane` runs the transistor lane at the typical corner through `signoff sim` and prints its
-figures. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls after the
-tests.
+figures. The whole sign-off is `make gds`, then `signoff run signoff/id_array.toml` and
+`signoff run signoff/lane.toml`, which `.ci/run` calls after the tests.
 
 A bare `make` lists one target a bench (`make lane CORNER=ss_cold`, `make model`, `make logic` and so
 on). The lane bench first runs a few pulses at its own light phase and `.noise` for the link model,
@@ -119,6 +149,7 @@ transistors'.
 | `circuits/` | one SPICE subcircuit a block, and the parents `frontend` and `rx_lane` |
 | `behavioural/` | behavioural stand-ins for the blocks, used while the lane was first closed |
 | `benches/` | ngspice decks and command benches, the far-end bench model |
+| `layout/` | the `klayout.db` script that draws `id_array` |
 | `model/` | the link model (pulse response, peak-distortion eye, noise, BER) and the word-level lane |
 | `rtl/` | the calibration logic in SystemVerilog (described in "Calibration logic" in `doc/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

@@ -486,6 +486,7 @@ the same stretch and none was kept:
 | largest step 10 ps instead of 5 ps | 15% fewer time points, 5% more iterations, no saving |
 | `abstol=1e-9 vntol=1e-5` | 11% more iterations |
 | `.options klu` | refused, because KLU cannot hold a node given by `.ic` that has no entry of its own in the matrix |
+| `.options klu` with a 1e15 ohm resistor to ground on every node given by `.ic` or `.nodeset` (run of 2026-12-20 at tt) | accepted, but the held operating point was still in gmin stepping after 11 CPU minutes, against 3.4 for the operating point and the 2 ns stretch without KLU, so it was stopped |
 
 The start costs about 30 CPU s for the held operating point (gmin stepping) and 1 to 7 CPU minutes for
 the three helper decks, most of it in the slices' run, which is why that run was cut from 9.6 to
@@ -817,3 +818,60 @@ other samples converged, and the same sample had converged with the earlier `dc_
 bench now retries a failed operating point once with gmin stepping at the corners that use source
 stepping. A hand run of that sample on 2026-12-20 took the retry at DAC code 22 and gave 2.36 uA
 after trim, at 382 CPU s.
+
+## ID array layout
+
+The drawn `id_array` is one row of ten `cap_cmim` plates (8.9 x 8.9 um) on a 10.6 um pitch: the
+eight integrators and a dummy at each end, whose top plate is tied to VCC so that LVS drops it.
+Each integrator sits in a half slice with its reset PMOS below it, and every half slice is the same
+cell (`id_half`). The halves are mirrored in pairs so that the two nodes of a slice lie side by side
+around the slice's reset line, and slice 1 and slice 3 are mirror images of slices 0 and 2. From
+left to right the plates are dummy, s0p, s0n, s1n, s1p, s2p, s2n, s3n, s3p and dummy.
+
+| Net | Drawn as |
+|---|---|
+| sNp, sNn | Metal2 drain bar across the PMOS, a Metal2 to Metal4 column, a Metal5 island and a TopVia1 into a TopMetal1 tab on the top plate |
+| rstN | poly strap over the eight gates, Metal1 to the slice centre, then a 1 um Metal3 line to the bottom edge |
+| vcc | Metal5 sheet under every plate, a Metal5 column at each half slice's outer edge, and a 1.5 um Metal1 rail over the ntap1 strip, which ties the PMOS sources and wells |
+
+You draw it with `make gds`, which writes `build/gds/id_array.gds`, and `make id-array-plot` renders
+`doc/id_array_layout.png`. The PMOS has its drain on the four inner diffusion strips and its source
+on the five outer ones, so the integrator node carries the smaller junction. The schematic gives
+the drawn junctions (ad = 4.18 um2, as = 5.005 um2, pd = 25.04 um, ps = 31.14 um), which are also
+the kit's defaults for eight fingers. The perimeters it held before (14.04 and 17.46 um) left out
+the gate edges that Magic and the kit model count. LVS did not report them, because junction values
+are not compared.
+
+`signoff run signoff/id_array.toml --only drc,lvs,pex` on 2026-12-20 gave no DRC violation, an LVS
+match of 16 devices and 13 ports, and an area of 106.0 x 16.76 um (1776.6 um2). `signoff extract`
+of the same layout gave this wiring capacitance on each port.
+
+| Slice | sNp (fF) | sNn (fF) | rstN (fF) | sN to the next slice (fF) |
+|---|---|---|---|---|
+| 0 | 7.88 | 7.84 | 4.70 | 0.89 (s0n to s1n) |
+| 1 | 7.84 | 7.84 | 4.70 | 0.89 (s1p to s2p) |
+| 2 | 7.84 | 7.84 | 4.70 | 0.89 (s2n to s3n) |
+| 3 | 7.88 | 7.84 | 4.70 | none |
+
+Of each node's total, 0.68 fF couples to the other node of its slice and 0.43 fF to its reset line.
+The end plates s0p and s3p face a dummy, so their 0.89 fF goes to VCC instead of to the next slice,
+which is why they read 0.04 fF higher. The coupling to the next slice is about 0.7% of a node's
+128 fF. A VCC TopMetal1 shield between the plates would remove it, at about 3.1 um of width for each
+slice boundary.
+
+### TopMetal1 tab open on a plate that is not a whole number of via pitches
+
+The first layout fault drew one plate 8.6 um long, and LVS reported an open top plate on s2n rather
+than the size. The `cmim` PCell draws its TopMetal1 only over its Vmim array, which fills 8.9 um to
+within 0.04 um of the edge but leaves 0.52 um clear on an 8.6 um side. The tab overlapped the plate
+by 0.46 um and so missed it. The tab now runs 1.5 um into the plate, and the same fault is reported
+as a size mismatch (area 76.54 against 79.21 um2 on `xc2n`).
+
+## Start of the lane on the extracted array
+
+With the extracted `id_array` in place, the slices' start run of the lane at ss_hot stopped at its
+transient operating point ("timestep too small" on a `gm_stage` steering HBT), and the lane fell
+back to held slice levels. Magic's netlist ties its substrate node to ground through 1 mohm, and
+the start run had taken that node's voltage from the operating-point deck as one more `.ic`. The
+`.ic` fought the tie. Without it the same deck, run by hand on 2026-12-20, came through in 207 CPU
+s. The lane and overload benches now leave such nodes out of their `.ic` and `.nodeset` lines.
