@@ -905,6 +905,22 @@ def ramp(bench, folder, low, high, latch_offset, slopes, window):
     return ramp_thresholds(raw, points, latch_offset, slopes, window)
 
 
+def undecided_at_changes(outputs, turn, slice_index):
+    """Mask of the windows whose latch had decided when it was read. A window whose latch output is still
+    small sits at the threshold, so it is left out where its two neighbours on the same leg decided
+    opposite ways. Anywhere else a small output fails the sample."""
+    decided = np.abs(outputs) >= LATCH_LEVEL
+    for index in np.flatnonzero(~decided):
+        before, after = index - 1, index + 1
+        same_leg = before >= 0 and after < len(outputs) and (before < turn) == (index < turn) == (after < turn)
+        if not (same_leg and decided[before] and decided[after] and (outputs[before] > 0) != (outputs[after] > 0)):
+            raise BenchError(f"slice {slice_index}: a latch output was only {abs(outputs[index]) * 1e3:.0f} mV "
+                             "when its decision was read")
+        note(f"slice {slice_index}: window {index} of the ramp left undecided, its latch output "
+             f"{outputs[index] * 1e3:+.0f} mV between opposite decisions")
+    return decided
+
+
 def ramp_thresholds(raw, points, latch_offset, slopes, window):
     """Each slice's threshold from the ramp's raw file."""
     try:
@@ -922,12 +938,12 @@ def ramp_thresholds(raw, points, latch_offset, slopes, window):
                 raise BenchError(f"slice {k}: only {len(ends)} windows closed within the ramp")
             difference = lm.sample(time, lm.vector(raw, f"s{k}p") - lm.vector(raw, f"s{k}n"), ends)
             outputs = lm.sample(time, lm.vector(raw, f"l{k}p") - lm.vector(raw, f"l{k}n"), ends + DECISION_DELAY)
-            if np.min(np.abs(outputs)) < LATCH_LEVEL:
-                raise BenchError(f"slice {k}: a latch output was only {np.min(np.abs(outputs)) * 1e3:.0f} mV "
-                                 "when its decision was read")
+            turn = int(np.searchsorted(ends, turn_time))
+            decided = undecided_at_changes(outputs, turn, k)
+            ends, difference, outputs = ends[decided], difference[decided], outputs[decided]
+            turn = int(np.searchsorted(ends, turn_time))
             decisions = (outputs > 0).astype(int)
             light = light_at(points, ends)
-            turn = int(np.searchsorted(ends, turn_time))
             try:
                 threshold, skew, bracket, sampling = ramp_threshold(light, difference, decisions,
                                                                     latch_offset[k], turn)

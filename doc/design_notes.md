@@ -875,3 +875,14 @@ back to held slice levels. Magic's netlist ties its substrate node to ground thr
 the start run had taken that node's voltage from the operating-point deck as one more `.ic`. The
 `.ic` fought the tie. Without it the same deck, run by hand on 2026-12-20, came through in 207 CPU
 s. The lane and overload benches now leave such nodes out of their `.ic` and `.nodeset` lines.
+
+## Offset ramp: a window at the threshold
+
+With the extracted array the fixed-seed mismatch draws changed, because the array now holds 64
+single-finger reset transistors instead of eight. In the sign-off run of 66756d9, ss_hot sample 1 at
+200 uA failed its confirming ramp: on the falling leg, slice 2's latch output was only 22 mV when
+its decision was read 100 ps after the window closed. That window's node difference was -2.33 mV,
+between a window at +10.26 mV that decided one and a window at -15.67 mV that decided zero, so the
+latch had sampled almost exactly at its threshold and was still regenerating. The bench now leaves
+such a window out of the threshold fit and says so in its log, but only where its two neighbours on
+the same leg decided opposite ways. A small latch output anywhere else still fails the sample.
