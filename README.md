@@ -20,73 +20,71 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/lane.toml` of commit 4d829e3,
-made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20 (17:35 to 18:36 UTC). Every
-figure comes from the schematics with estimated wire loads, or from the link model where the row
-says so. No block is extracted yet. The run ended SIGNOFF FAIL, because one of the 32 offset samples
-(ss_cold, 20 uA, sample 8) stopped in an operating point of its DAC search and gave no value, and
-`offset_trimmed` was not on the pending list. The offset bench now retries such an operating point
-once with gmin stepping, which the whole sign-off has not run yet (see below). The other rows that
-the run did not meet, and every part not built yet, stand in `signoff/pending`.
+The figures below come from the sign-off run of commit 3172dad, made by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-20 (22:18 to 23:11 UTC). `signoff run signoff/id_array.toml` ended
+SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with only the flow's three rows
+open. Every bench that holds the ID array (lane, model, offset and overload) simulates Magic's
+extraction of the drawn array, with the other blocks as schematics with estimated wire loads. The
+front-end, channel and deserialiser benches hold no array. Every row that the run did not meet, and
+every part not built yet, stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors, typical (`prbs_errors_typical`) | 0 | 0 |  |  |  | schematic | met |
-| PRBS7 errors (`prbs_errors`) | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| bits compared (`prbs_bits`) | at least 508 | 623 | 617 | 560 | 623 | schematic | met |
-| worst slice eye, mV (`id_eye`) | at least 60 | 291.7 | 261.4 | 169.0 | 351.0 | schematic | met |
-| energy, pJ/bit (`energy`) | at most 18 | 16.83 |  |  |  | schematic | met |
-| safe-area margin, mV (`safe_operating_area`) | at least 0 | 40.1 | 34.4 | 100.5 | 4.4 | schematic | met |
-| model against transistors, % (`model_agreement`) | at most 20 | 0.24 | 0.15 | 0.42 | 0.36 | model and schematic | met |
-| overload safe-area margin, mV (`overload_soa`) | at least 0 | 86.4 | 50.4 | 106.8 | 17.7 | schematic | met |
+| PRBS7 errors, typical (`prbs_errors_typical`) | 0 | 0 |  |  |  | schematic, extracted array | met |
+| PRBS7 errors (`prbs_errors`) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array | met |
+| bits compared (`prbs_bits`) | at least 508 | 623 | 616 | 560 | 623 | schematic, extracted array | met |
+| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 262.7 | 169.2 | 352.6 | schematic, extracted array | met |
+| energy, pJ/bit (`energy`) | at most 18 | 16.81 |  |  |  | schematic, extracted array | met |
+| safe-area margin, mV (`safe_operating_area`) | at least 0 | 41.1 | 34.4 | 100.6 | 9.1 | schematic, extracted array | met |
+| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.16 | 0.43 | 0.17 | model, schematic, extracted array | met |
+| overload safe-area margin, mV (`overload_soa`) | at least 0 | 94.8 | 50.4 | 114.6 | 17.7 | schematic, extracted array | met |
 | transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3844 | 3308 | 3079 | schematic | met |
 | bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.76 | 5.23 | 5.00 | 6.38 | schematic | met |
 | channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 |  |  |  | bench model | met |
-| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 2.60 (1 of 16 gave none) | 2.16 |  | schematic, 8 samples at 20 and 200 uA | open |
-| offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.45 (1 of 16 gave none) | 17.97 |  | schematic, 8 samples | reported |
-| log10 BER at -9 dBm (`model_ber`) | at most -12 | -77.6 | -69.3 | -49.2 | -99.3 | model | met |
-| phase margin, UI (`phase_margin`) | at least 0.3 | 0.596 | 0.573 | 0.513 | 0.622 | model | met |
-| sensitivity, dBm (`sensitivity`) | stretch -11 | -12.69 | -12.43 | -11.82 | -13.15 | model | reported |
+| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 2.04 | 2.27 |  | schematic, extracted array, 8 samples at 20 and 200 uA | met |
+| offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.82 | 18.58 |  | schematic, extracted array, 8 samples | reported |
+| log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.7 | -68.9 | -48.1 | -99.8 | model of the extracted array | met |
+| phase margin, UI (`phase_margin`) | at least 0.3 | 0.594 | 0.574 | 0.508 | 0.623 | model of the extracted array | met |
+| sensitivity, dBm (`sensitivity`) | stretch -11 | -12.67 | -12.43 | -11.77 | -13.16 | model of the extracted array | reported |
 | logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 21 |  |  |  | RTL | met |
 | reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 |  |  |  | RTL | met |
 | deserialiser errors and bits (project's `deser4_errors`, `deser4_bits`) | 0, at least 64 | 0 of 96 | 0 of 96 | 0 of 96 | 0 of 96 | schematic | met |
 | flow slack and violations | | | | | | | not built |
 
 The lane ran at each corner on the codes that the calibration logic found on the word-level model
-of that corner (slice trims [0, 0] at tt, [1, 8] at ss_cold and ss_hot, [0, 7] at ff_cold, the DAC
-at 75 and the `dc_sense` trim at [0, 10]). The model
-assumed 1 ps rms random jitter and a 2 uA offset at every corner, and front-end noise of 1.10,
-1.04, 1.21 and 1.03 uA rms at tt, ss_cold, ss_hot and ff_cold. The overload bench ran with HBT
-self-heating on, and its largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold
-the overload figure is the smaller of the 0 C and 105 C runs. The lane compared bits once every
-common mode and slow node had settled, at 2.1, 2.7, 8.4 and 2.1 ns. At ss_hot the CMFB integrators
-set that time, and it stands in `signoff/pending` against the 5 ns of the plan.
-
-The offset sample that gave no value was run again by hand with the retry, in a run folder of its
-own on the same day, and gave 2.36 uA after trim (7.38 uA before), within the 4 uA limit and below
-the worst of the other 31 samples (2.60 uA). The retry changes nothing in a sample whose operating
-points converge, so the other samples stand as the sign-off run gave them.
+of that corner (slice trims [0, 0] at tt, [1, 8] and [1, 9] at ss_cold, [1, 8] at ss_hot and
+[0, 7] at ff_cold, the DAC at 75 and the `dc_sense` trim at [0, 10]). The model assumed 1 ps rms
+random jitter and a 2 uA offset at every corner, and front-end noise of 1.10, 1.05, 1.23 and 1.03
+uA rms at tt, ss_cold, ss_hot and ff_cold. The overload bench ran with HBT self-heating on, and its
+largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold the overload figure is
+the smaller of the 0 C and 105 C runs. The lane compared bits once every common mode and slow node
+had settled, at 2.1, 2.8, 8.4 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
+stands in `signoff/pending` against the 5 ns of the plan. In one offset sample (ss_hot, 200 uA,
+sample 1) a window of the confirming ramp sat at slice 2's threshold and was left out of the fit, as
+its log says.
 
 CPU seconds of each bench in that run, with eight runs sharing the eight cores (the lane's figure
 covers its model pulses, the RTL calibration and the transistor lane):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lane (`benches/lane_bench.py`) | 2521 | 2530 | 3081 | 2950 |
-| model | 309 | 294 | 361 | 414 |
-| overload | 276 | 285 | 323 | 699 |
-| offset, one sample | | 170 to 227 | 451 to 819 | |
-| logic (no corner) | 113 | | | |
+| lane (`benches/lane_bench.py`) | 1663 | 2013 | 2344 | 2195 |
+| model | 343 | 336 | 352 | 359 |
+| overload | 232 | 234 | 279 | 544 |
+| offset, one sample | | 136 to 211 | 457 to 688 | |
+| logic (no corner) | 102 | | | |
 | reset (no corner) | 2 | | | |
 
-The deck benches (`channel`, `frontend`, `deser4`) print no `cpu_s`, and `reset_release` was not
-run because no locked row uses it. The command benches took 453 CPU minutes in all. A lane
-corner costs more than the 25 CPU minutes that the plan allows, and an offset sample several times
-its 1.5 minutes, so the sign-off does not fit CI on 2 cores yet. Both stand in `signoff/pending`.
+The deck benches (`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and
+`reset_release` was not run because no locked row uses it. The command benches took 379 CPU
+minutes in all. A lane corner costs more than the 25 CPU minutes that the plan allows, and an offset
+sample several times its 1.5 minutes, so the sign-off does not fit CI on 2 cores yet. Both stand in
+`signoff/pending`.
 
 The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
-`make bathtub`, `make training-trace`): the channel's loss at tt, the four slice outputs of the tt
-lane over one cycle, the model's bathtub curves and the calibration's training trace.
+`make bathtub`, `make training-trace`, `make id-array-plot`): the channel's loss at tt, the four
+slice outputs of the tt lane over one cycle, the model's bathtub curves, the calibration's training
+trace and the drawn array.
 
 ## Drawn ID array
 
@@ -94,7 +92,7 @@ The four slices' integrators and reset switches (`id_array`) are drawn by `layou
 (`make gds`) with the kit's `cmim`, `pmos` and `ntap1` PCells, as one row of ten 8.9 um MIM plates
 on a 10.6 um pitch with a dummy plate on VCC at each end. The halves of the slices are mirrored in
 pairs, so that the two nodes of a slice lie side by side around its own reset line.
-`signoff run signoff/id_array.toml` (kind analog, run here on 2026-12-20 at 21:05 UTC) passed DRC
+`signoff run signoff/id_array.toml` (kind analog) of the sign-off run of 3172dad above passed DRC
 with no violation and matched the layout to `circuits/id_array.spice` (16 devices, 13 ports). Its
 `array` bench drives a known differential current into each slice through one window, with the reset
 driven by the lane's own clock buffers and reset drivers and each slice loaded by its trim DAC and
@@ -113,10 +111,11 @@ latch, and reads the integrated voltage at the window's close.
 | coupling between the two nodes of a slice | 0.68 fF |
 | extracted wiring in all | 99.4 fF |
 
-On the schematic the same bench gives a spread of 0.02% at ss_cold, so the drawn wiring adds the
-rest. The lane configuration gives `id_array` its layout, so every bench that holds the array
-simulates Magic's extraction of it, with the other blocks as schematics. The picture
-`doc/id_array_layout.png` is made from the GDS by `make id-array-plot`.
+On the schematic the same bench gave a spread of 0.02% at ss_cold (`signoff sim` with `--schematic`
+on 2026-12-20), so the drawn wiring adds the rest. The lane configuration gives `id_array` its
+layout, so every bench that holds the array simulates Magic's extraction of it, with the other
+blocks as schematics. The picture `doc/id_array_layout.png` is made from the GDS by
+`make id-array-plot`.
 
 ## Using it
 
