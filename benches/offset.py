@@ -905,7 +905,7 @@ def ramp(bench, folder, low, high, latch_offset, slopes, window):
     return ramp_thresholds(raw, points, latch_offset, slopes, window)
 
 
-def undecided_at_changes(outputs, turn, slice_index):
+def decided_windows(outputs, turn, slice_index):
     """Mask of the windows whose latch had decided when it was read. A window whose latch output is still
     small sits at the threshold, so it is left out where its two neighbours on the same leg decided
     opposite ways. Anywhere else a small output fails the sample."""
@@ -939,7 +939,7 @@ def ramp_thresholds(raw, points, latch_offset, slopes, window):
             difference = lm.sample(time, lm.vector(raw, f"s{k}p") - lm.vector(raw, f"s{k}n"), ends)
             outputs = lm.sample(time, lm.vector(raw, f"l{k}p") - lm.vector(raw, f"l{k}n"), ends + DECISION_DELAY)
             turn = int(np.searchsorted(ends, turn_time))
-            decided = undecided_at_changes(outputs, turn, k)
+            decided = decided_windows(outputs, turn, k)
             ends, difference, outputs = ends[decided], difference[decided], outputs[decided]
             turn = int(np.searchsorted(ends, turn_time))
             decisions = (outputs > 0).astype(int)

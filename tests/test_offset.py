@@ -276,7 +276,7 @@ def test_operating_point_that_fails_twice_or_without_retry_fails():
 # Windows read at the threshold
 def test_a_small_latch_output_between_opposite_decisions_is_left_out():
     outputs = np.array([-0.34, -0.34, 0.33, 0.34, 0.34, 0.34, -0.022, -0.34])
-    decided = ob.undecided_at_changes(outputs, 4, 2)
+    decided = ob.decided_windows(outputs, 4, 2)
     assert list(decided) == [True, True, True, True, True, True, False, True]
 
 
@@ -290,4 +290,4 @@ def test_a_small_latch_output_between_opposite_decisions_is_left_out():
 ])
 def test_a_small_latch_output_elsewhere_fails(outputs, turn):
     with pytest.raises(ob.BenchError, match="latch output"):
-        ob.undecided_at_changes(np.array(outputs), turn, 1)
+        ob.decided_windows(np.array(outputs), turn, 1)

@@ -102,6 +102,9 @@ latch, and reads the integrated voltage at the window's close.
 |---|---|---|---|---|
 | gain spread over the four slices, % (`gain_spread`, at most 3) | 0.19 | 0.51 | 0.35 | 0.09 |
 
+The layout figures come from the Magic extraction that `signoff extract signoff/id_array.toml` wrote
+on 2026-12-20, the same netlist that the sign-off run of 3172dad simulated.
+
 | Layout figure | Value |
 |---|---|
 | area | 106.0 x 16.76 um, 1777 um2 |

@@ -886,3 +886,13 @@ between a window at +10.26 mV that decided one and a window at -15.67 mV that de
 latch had sampled almost exactly at its threshold and was still regenerating. The bench now leaves
 such a window out of the threshold fit and says so in its log, but only where its two neighbours on
 the same leg decided opposite ways. A small latch output anywhere else still fails the sample.
+
+## Array bench without its loads
+
+The first `array` bench drove the integrators alone, with the reset from the lane's clock buffers and
+reset drivers. `signoff run signoff/id_array.toml` refused it, because the deck never used `{vdd}`
+while the corners set it, and the locked row gives no reason for a deck without that supply. The
+bench now loads each slice as the lane does, with its trim DAC at code 0 (whose code switches run on
+VDD) and its latch with one demultiplexer input on each output. The loads lowered the integrated
+voltage at tt from 196 to 179 mV on the extracted array, and the spread stayed under 0.6% at every
+corner.
