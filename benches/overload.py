@@ -36,16 +36,34 @@ AVERAGE_MW = 0.4
 FIRST_MEASURED = 112
 MEASURED_BITS = 32
 LEAD_BITS = 4
-START_CYCLES = 2
-SETTLE_CYCLES = 60
 WARM_PATTERN = [1, 1, 0, 1, 0, 0, 1, 0]
+TAIL_PS = 400
+HOT_TEMP = 105
+
+# settling of the CMFB lines, in clock cycles
+SETTLE_LIMIT = 60
 CMFB_TOLERANCE = 0.002
 START_TOLERANCE = 0.005
-START_ATTEMPTS = ((True, 5), (False, 5))
-RUN_ATTEMPTS = ((False, 2), (False, 1), (False, 0.5))
 
-HOT_TEMP = 105
-TAIL_PS = 400
+# held start: the lines are held for the first cycles, the thermal nodes until they carry no mean power over
+# the warm-up light's period of two cycles
+LOOPS = ("cmfba", "cmfbb")
+LINE_GUESS = 1.35
+LINE_HOLD_CYCLES = 3
+HEAT_LIMIT = 6
+HEAT_TOLERANCE = 0.15
+HEAT_DELAY = 50
+HEAT_CYCLES = 2
+HOLD_OHM = 1
+
+# DAC code search: steps of the long-step transient, in us, and the change that counts as settled, in V
+CODE_STEP_US = 2
+CODE_STEPS = 10
+CODE_STOP_US = 1000
+CODE_SETTLED = 1e-6
+
+# largest time step of each attempt, in ps
+RUN_STEPS = (2, 1, 0.5)
 
 # npn13G2 thermal network of the kit: rth = 3.26 kK/W (4/Nx)^0.9, cth = 1.6 pF (Nx/4)^0.95
 RTH_UNIT = 3.26e3
@@ -55,7 +73,15 @@ CTH_UNIT = 1.6e-12
 # Each latch output carries one cml_demux input, 17 fF a side in an .ac of the demux driven differentially at tt.
 DEMUX_INPUT = "17f"
 
+FAILURES = ("timestep too small", "simulation(s) aborted", "fatal error", "could not find a valid modelname",
+            "unknown subckt", "no such vector", "iteration limit reached")
+
+
 class BenchError(Exception):
+    pass
+
+
+class StepError(BenchError):
     pass
 
 
@@ -108,25 +134,21 @@ def header_at(header, folder, temp):
     return path
 
 
-# Netlists with and without self-heating
-def joined_netlists(source_files, folder):
-    """Joins the cell files into two netlists, with selft=1 and with selft=0 on every npn13G2."""
+# Netlist with self-heating
+def joined_netlist(source_files, folder):
+    """Joins the cell files into one netlist with selft=1 on every npn13G2."""
     parts = []
     for path in source_files:
         if not os.path.exists(path):
             fail(f"{path} is missing")
         with open(path) as handle:
             parts.append(handle.read())
-    text = "\n".join(parts)
-    paths = []
-    for on in (True, False):
-        changed, count = set_self_heating(text, on)
-        path = os.path.join(folder, "cells_selft.spice" if on else "cells_cold.spice")
-        with open(path, "w") as handle:
-            handle.write(changed)
-        paths.append(path)
+    changed, count = set_self_heating("\n".join(parts), True)
+    path = os.path.join(folder, "cells_selft.spice")
+    with open(path, "w") as handle:
+        handle.write(changed)
     note(f"self-heating set in {count} npn13G2 instance lines")
-    return paths
+    return path
 
 
 def set_self_heating(text, on=True):
@@ -179,14 +201,125 @@ def pattern(first, count):
     return bits[first % lm.PRBS7_PERIOD:]
 
 
+def bench_bits(settle_cycles):
+    """The warm-up pattern for settle_cycles cycles and the lead, then the lead and measured PRBS7 bits."""
+    warm = np.array(WARM_PATTERN * (settle_cycles // 2 + 1), dtype=np.int8)
+    prbs = pattern(FIRST_MEASURED - LEAD_BITS, LEAD_BITS + MEASURED_BITS + 8)
+    return np.concatenate([warm[:4 * settle_cycles + LEAD_BITS], prbs])
+
+
+def measured_window(settle_cycles):
+    """Start of the first measured bit and end of the run, in ps, after settle_cycles cycles of settling."""
+    first_ps = CYCLE * settle_cycles + FIRST_EDGE + 100 * LEAD_BITS - SKEW
+    return first_ps, first_ps + 100 * MEASURED_BITS + TAIL_PS
+
+
+def shifted_light(points, time, shift_at, shift_ps):
+    """Light that the bench source gives at each time point: its points read at time + shift_ps from
+    shift_at on, and at time before."""
+    table = np.array(points, dtype=float)
+    read = np.where(time >= shift_at, time + shift_ps * PS, time)
+    return np.interp(read / PS, table[:, 0], table[:, 1])
+
+
 def code_nodes(code):
     return ["vdd_supply" if (code >> i) & 1 else "0" for i in range(7, -1, -1)]
 
 
+# ngspice
+class Session:
+    """One ngspice process in pipe mode, so that a transient can be stopped, altered and resumed."""
+
+    def __init__(self, deck, folder, log_path):
+        self.log_path = log_path
+        self.log = open(log_path, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                            bufsize=1, errors="replace")
+        except OSError as problem:
+            raise BenchError(f"ngspice could not be started: {problem}")
+        self.count = 0
+        self.run([], "reading the deck")
+
+    def run(self, commands, what):
+        """Sends commands; returns ngspice's answer, and fails on any error that it reports."""
+        self.count += 1
+        marker = f"overload-bench-mark-{self.count}"
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{what}: ngspice stopped, see {self.log_path}")
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                check_answer(lines, what, self.log_path)
+                return lines
+            lines.append(line.rstrip("\n"))
+        self.log.flush()
+        raise BenchError(f"{what}: ngspice stopped before it answered, see {self.log_path}")
+
+    def cpu(self):
+        """CPU seconds that the process has used so far."""
+        with open(f"/proc/{self.process.pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+
+
+def check_answer(lines, what, log_path):
+    """Raises on an ngspice failure in an answer; a time step failure raises StepError."""
+    # A transient that meets its stop condition can still report the last Newton failure that a shorter
+    # step recovered from, so doAnalyses lines after a stop are left to the check of the time reached.
+    stopped = any("condition met: stop" in line.lower() for line in lines)
+    for line in lines:
+        lowered = line.lower()
+        if "pause requested" in lowered or (stopped and lowered.startswith("doanalyses:")
+                                            and "timestep too small" not in lowered):
+            continue
+        if "timestep too small" in lowered:
+            raise StepError(f"{what}: ngspice reported 'timestep too small', see {log_path}")
+        for marker in FAILURES + ("doanalyses:",):
+            if marker in lowered:
+                raise BenchError(f"{what}: ngspice reported '{line.strip()}', see {log_path}")
+        if re.match(r"\s*error\b", lowered):
+            raise BenchError(f"{what}: ngspice reported '{line.strip()}', see {log_path}")
+
+
+def read_conditions(path, keep=lambda node: True):
+    """Node voltages written by wrnodev."""
+    if not os.path.exists(path):
+        raise BenchError(f"ngspice wrote no node voltages to {path}")
+    conditions = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+            if match and keep(match.group(1)):
+                try:
+                    conditions[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise BenchError(f"{path}: '{line.strip()}' holds no number")
+    if len(conditions) < 10:
+        raise BenchError(f"{path} holds only {len(conditions)} node voltages")
+    return conditions
+
+
 # DAC code
-def find_dac_code(corner, folder, header, files):
-    """Successive approximation of the DAC code on the front end's operating point with 200 uA of light,
-    as the DC loop settles it: the largest code whose offset is not on the side of the full-scale code."""
+def dac_deck(corner, header, files):
+    """Bias and front end at the average light, with the DAC code set by one source."""
     lines = ["* DAC code at 200 uA", f".include {header}"]
     lines += [f".include {path}" for path in files]
     lines += [
@@ -200,109 +333,115 @@ def find_dac_code(corner, folder, header, files):
         "vdark dark 0 0",
         "xfardummy dark dummy vcc_supply 0 far_end",
         "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
+        "",
+        "* code bits from the code source, which sits half way between two codes",
+        "* Each bit reaches its gates through 1 us, so that the long-step transient sees no jump when the",
+        "* code changes. The gates draw no current, so the bits settle exactly.",
+        "vcode code 0 0.5",
     ]
-    lines += [f"vcode{i} code{i} 0 0" for i in range(8)]
-    lines += ["xfront pad dummy chp chn " + " ".join(f"code{i}" for i in range(7, -1, -1))
-              + " vcc_supply vdd_supply 0 ib0 frontend"]
-    lines += [".control"]
-    lines += [f"alter vcode{i} dc = {corner['vdd']}" for i in range(8)]
-    lines += ["op", "let fullscale = v(chp) - v(chn)", "echo \"code_step 255 = $&fullscale\"",
-              "set fullscale = \"$&fullscale\""]
-    lines += [f"alter vcode{i} dc = 0" for i in range(8)]
-    for i in range(7, -1, -1):
-        lines += [
-            f"alter vcode{i} dc = {corner['vdd']}",
-            "op",
-            "let offset = v(chp) - v(chn)",
-            f"echo \"code_step {1 << i} = $&offset\"",
-            "let product = offset * $fullscale",
-            "if product > 0",
-            f"  alter vcode{i} dc = 0",
-            "end",
-        ]
-    lines += ["op", "let final = v(chp) - v(chn)", "echo \"code_final = $&final\""]
     for i in range(8):
-        lines += [f"let level = v(code{i})", f"echo \"code_bit{i} = $&level\""]
-    lines += [".endc", ".end"]
+        lines += [f"bcode{i} codesource{i} 0 v={corner['vdd']}*(floor(v(code)/{1 << i})-2*floor(v(code)/{2 << i}))",
+                  f"rcode{i} codesource{i} code{i} 1k", f"ccode{i} code{i} 0 1n"]
+    lines += ["xfront pad dummy chp chn " + " ".join(f"code{i}" for i in range(7, -1, -1))
+              + " vcc_supply vdd_supply 0 ib0 frontend",
+              ".options method=gear maxord=1", ".save v(chp) v(chn)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def find_dac_code(corner, folder, header, files):
+    """The DAC code that the successive approximation of the calibration settles on with 200 uA of light,
+    and the front end's node voltages at that code."""
     deck = os.path.join(folder, "dac_code.sp")
     with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    text = run_ngspice(folder, deck, os.path.join(folder, "dac_code.log"))
-    return parse_code(text, corner["vdd"])
-
-
-def parse_code(text, vdd):
-    """The code from the echoed bit levels of the search deck."""
-    bits = {}
-    for match in re.finditer(r"(?m)^code_bit(\d) = (\S+)", text):
-        try:
-            bits[int(match.group(1))] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"code bit {match.group(1)} is not a number: {match.group(2)}")
-    if sorted(bits) != list(range(8)):
-        raise BenchError("the DAC code search printed no complete code")
-    code = 0
-    for i, level in bits.items():
-        if abs(level - vdd) < 0.01 * vdd:
-            code |= 1 << i
-        elif abs(level) > 0.01 * vdd:
-            raise BenchError(f"code bit {i} sits at {level} V, neither rail")
-    final = re.search(r"(?m)^code_final = (\S+)", text)
-    if not final:
-        raise BenchError("the DAC code search printed no final offset")
-    return code, float(final.group(1))
-
-
-# Front-end operating point
-def prelude(corner, folder, header, files, code):
-    """Operating point of the bias and the front end at the average light, whose node voltages start the
-    run, because the DAC reference takes tens of nanoseconds to charge."""
-    lines = ["* Overload front-end starting point", f".include {header}"]
-    lines += [f".include {path}" for path in files]
-    lines += [
-        f".param vdd={corner['vdd']} vcc={corner['vcc']}",
-        "vvcc vcc_supply 0 {vcc}",
-        "vvdd vdd_supply 0 {vdd}",
-        "iref vcc_supply iref 100u",
-        "rref vcc_supply iref 1meg",
-        f"vlight light 0 {AVERAGE_MW}",
-        "xfar light pad vcc_supply 0 far_end",
-        "vdark dark 0 0",
-        "xfardummy dark dummy vcc_supply 0 far_end",
-        "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
-        "xfront pad dummy chp chn " + " ".join(code_nodes(code)) + " vcc_supply vdd_supply 0 ib0 frontend",
-        ".control", "op", "wrnodev prelude.ic", ".endc", ".end",
-    ]
-    deck = os.path.join(folder, "prelude.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(dac_deck(corner, header, files))
     result = os.path.join(folder, "prelude.ic")
     if os.path.exists(result):
         os.remove(result)
-    run_ngspice(folder, deck, os.path.join(folder, "prelude.log"))
-    if not os.path.exists(result):
-        raise BenchError(f"the front-end operating point wrote no node voltages, see {folder}/prelude.log")
-    conditions = {}
-    with open(result) as handle:
-        for line in handle:
-            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
-            if match and match.group(1) not in ("vcc_supply", "vdd_supply", "light", "dark", "iref"):
-                conditions[match.group(1)] = float(match.group(2))
-    if len(conditions) < 10:
-        raise BenchError(f"the front-end operating point gave only {len(conditions)} node voltages")
-    return conditions
+
+    # Each code is reached by continuation in one long-step transient: the code source is altered and the
+    # transient resumed for CODE_STEPS steps, so that only the first point is solved from scratch. A .dc
+    # sweep of the codes fell back to gmin stepping at most points at ss_hot. Should a step fail all the
+    # same, the remaining codes each get an operating point of their own.
+    session = Session(deck, folder, os.path.join(folder, "dac_code.log"))
+    search = {"visits": 0, "continuing": True}
+
+    def offset(code):
+        search["visits"] += 1
+        if search["continuing"]:
+            stop = search["visits"] * CODE_STEPS * CODE_STEP_US
+            command = "resume" if search["visits"] > 1 else f"tran {CODE_STEP_US}u {CODE_STOP_US}u"
+            commands = [f"alter vcode dc = {code + 0.5}", f"stop when time = {stop}u", command,
+                        "let last = length(time) - 1", "let settled = v(chp)[last] - v(chn)[last]",
+                        "let before = v(chp)[last - 2] - v(chn)[last - 2]", "print settled before"]
+            try:
+                values = parse_prints(session.run(commands, f"DAC code {code}"), ("settled", "before"))
+            except StepError as problem:
+                note(f"{problem}; operating points from here on")
+                search["continuing"] = False
+                # clear the stop condition, which an operating point would otherwise evaluate without a time
+                session.run(["delete all"], "clearing the stop")
+            else:
+                change = abs(values["settled"] - values["before"])
+                if change > CODE_SETTLED:
+                    raise BenchError(f"the offset at code {code} still moves by {change * 1e6:.1f} uV")
+                return values["settled"]
+        commands = [f"alter vcode dc = {code + 0.5}", "op", "let settled = v(chp) - v(chn)", "print settled"]
+        return parse_prints(session.run(commands, f"DAC code {code}"), ("settled",))["settled"]
+
+    try:
+        code = successive_approximation(offset)
+        residual = offset(code)
+        session.run(["wrnodev prelude.ic"], "front-end operating point")
+    finally:
+        session.close()
+    front = read_conditions(result, lambda node: not held(node) and not re.match(r"code", node))
+    return code, residual, front
+
+
+def successive_approximation(offset):
+    """The calibration's search from the most significant bit, on a function that gives the offset of a code:
+    a bit stays set unless the offset with it is on the side of the full-scale code's offset."""
+    fullscale = offset(255)
+    code = 0
+    for i in range(7, -1, -1):
+        trial = code | (1 << i)
+        if offset(trial) * fullscale <= 0:
+            code = trial
+    return code
+
+
+def parse_prints(lines, names):
+    """Values of the named vectors from ngspice's print answer (name = value a line)."""
+    values = {}
+    for line in lines:
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1).lower() in names:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"ngspice printed '{line.strip()}', not a number")
+    missing = [name for name in names if name not in values or not np.isfinite(values[name])]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    return values
 
 
 # Bench deck
-def build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, label, transient_op, step_ps):
+def build_deck(corner, header, files, code, stop_ps, conditions, saves, thermal, heat_start):
     vcc = corner["vcc"]
     high = f"{vcc + 0.1:.4f}"
     low = f"{vcc - 0.7:.4f}"
+    light = sources.light_lines(light_points(bench_bits(SETTLE_LIMIT), LEAD_BITS))
+    if "pwl(time," not in light[0]:
+        raise BenchError(f"the light source reads no time: {light[0]}")
+    light[0] = light[0].replace("pwl(time,", "pwl(time + 1e-9 * v(shift),")
     lines = ["* Overload of the front end and slices", f".include {header}"]
     lines += [f".include {path}" for path in files]
     lines += [
         f".param vdd={corner['vdd']} vcc={vcc}",
         ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2",
+        "* KLU halves the operating point's gmin stepping on this deck, which runs no .noise",
+        ".options klu",
         "",
         "* supplies and reference",
         "vvcc vcc_supply 0 {vcc}",
@@ -313,7 +452,9 @@ def build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, la
         "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
         "",
         "* light and the dark dummy",
-    ] + sources.light_lines(light_points(bits, LEAD_BITS)) + [
+        "* The light reads its pattern shift ns ahead, so that the measured bits can follow the settling.",
+        "vshift shift 0 0",
+    ] + light + [
         "xfar light pad vcc_supply 0 far_end",
         "vdark dark 0 0",
         "xfardummy dark dummy vcc_supply 0 far_end",
@@ -347,19 +488,24 @@ def build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, la
         lines.append(f"xlatch{k} s{k}p s{k}n k{clock}p k{clock}n l{k}p l{k}n vcc_supply 0 ib2 cml_latch")
         lines.append(f"cdemux{k}p l{k}p 0 {DEMUX_INPUT}")
         lines.append(f"cdemux{k}n l{k}n 0 {DEMUX_INPUT}")
-    lines += ["", "* starting point"]
-    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(conditions.items()) if kit.settable(node)]
     lines += [
         "",
-        f".tran {step_ps}p {stop_ps:.0f}p",
-        ".save " + " ".join(f"v({node})" for node in saves),
-        ".control",
+        "* holds on the CMFB lines and the HBT thermal nodes",
+        "* Each switch opens when its release source goes to 0. Until then the bench moves the thermal holds",
+        "* to the rises at which they carry no mean power, the nodes' working values.",
+        "vreleaselines releaselines 0 1",
+        "vreleaseheat releaseheat 0 1",
+        f".model holdswitch sw vt=0.5 vh=0.2 ron={HOLD_OHM} roff=1e12",
     ]
-    # The first segment starts from ngspice's transient operating point where it can, because gmin
-    # stepping takes four times as long on this deck. Later segments start where the one before ended.
-    if transient_op:
-        lines.append("optran 0 0 0 10p 8n 0")
-    lines += ["run", f"write {label}.raw", f"wrnodev {label}.ic", ".endc", ".end"]
+    for loop in LOOPS:
+        lines += [f"vhold{loop} hold{loop} 0 {LINE_GUESS}",
+                  f"shold{loop} {loop} hold{loop} releaselines 0 holdswitch"]
+    for k, (_, node) in enumerate(thermal):
+        lines += [f"vheat{k} heat{k} 0 {heat_start[k]:.5f}", f"sheat{k} {node} heat{k} releaseheat 0 holdswitch"]
+    lines += ["", "* starting point"]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(conditions.items()) if kit.settable(node)]
+    currents = [f"i(vhold{loop})" for loop in LOOPS] + [f"i(vheat{k})" for k in range(len(thermal))]
+    lines += ["", ".save " + " ".join([f"v({node})" for node in saves] + currents), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -397,7 +543,7 @@ def device_list(files, code):
 
 
 def hbt_sizes(files, code):
-    """Emitter count Nx of every npn13G2 in the bench, by device name as the device list gives it."""
+    """Emitter count Nx and multiplier m of every npn13G2 in the bench, by device name as the device list gives it."""
     subckts = lm.read_subckts(files)
     widths = {}
     current = None
@@ -410,19 +556,17 @@ def hbt_sizes(files, code):
             elif head == ".ends":
                 current = None
             elif current and head.startswith("x") and "npn13g2" in [f.lower() for f in fields]:
-                nx = 1.0
-                for field in fields:
-                    key, _, value = field.partition("=")
-                    if key.lower() == "nx":
-                        nx = float(value)
-                widths[(current, head)] = nx
+                found = {"nx": 1.0, "m": 1.0}
+                for key, value in re.findall(r"(?i)\b(nx|m)\s*=\s*([0-9.eE+-]+)", line):
+                    found[key.lower()] = float(value)
+                widths[(current, head)] = (found["nx"], found["m"])
     sizes = {}
 
     def walk(path, subckt):
         for instance, _, child in subckts[subckt][1]:
             name = f"{path}.{instance}"
             if child == "npn13g2":
-                sizes[name] = widths.get((subckt, instance), 1.0)
+                sizes[name] = widths.get((subckt, instance), (1.0, 1.0))
             elif child in subckts:
                 walk(name, child)
 
@@ -435,9 +579,18 @@ def thermal_nodes(devices):
     return [(name, f"{name}.t") for kind, name, _ in devices if kind == "npn"]
 
 
+def thermal_nodes(devices):
+    return [(name, f"{name}.t") for kind, name, _ in devices if kind == "npn"]
+
+
 # Measurements
 def thermal_tau(nx):
     return RTH_UNIT * (4.0 / nx) ** 0.9 * CTH_UNIT * (nx / 4.0) ** 0.95
+
+
+def thermal_resistance(nx, m=1.0):
+    """Resistance of the thermal node of an instance of m devices in parallel to ground, K/W."""
+    return RTH_UNIT * (4.0 / nx) ** 0.9 / m
 
 
 def working_rise(time, rise, start, stop, tau):
@@ -452,6 +605,20 @@ def working_rise(time, rise, start, stop, tau):
     mean = float(np.mean(values))
     slope = (values[-1] - values[0]) / (stop - start)
     return mean + tau * slope
+
+
+def cycle_mean(time, values, start, stop):
+    """Time average of a waveform over [start, stop], by the trapezoid rule on its own points."""
+    if stop <= start:
+        raise lm.MeasureError("the averaging window is empty")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise lm.MeasureError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    wave = np.interp(grid, time, values)
+    if not np.all(np.isfinite(wave)):
+        raise lm.MeasureError("the averaged waveform holds non-finite values")
+    return float(np.sum((wave[1:] + wave[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
 def largest_rise(raw, nodes, start=0.0):
@@ -477,76 +644,6 @@ def worse_margin(runs):
     return min(runs, key=lambda run: run["margin"])
 
 
-# ngspice
-def run_ngspice(folder, deck, log_path):
-    """Runs one deck in the run folder; returns what ngspice wrote to its standard output."""
-    before = child_cpu()
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, errors="replace")
-    with open(log_path, "w") as log:
-        log.write(result.stdout + "\n" + result.stderr)
-    note(f"{os.path.basename(deck)} ran in {child_cpu() - before:.1f} CPU s")
-    text = result.stdout + "\n" + result.stderr
-    lowered = text.lower()
-    for marker in ("timestep too small", "simulation(s) aborted", "doanalyses: ", "fatal error",
-                   "could not find a valid modelname", "unknown subckt"):
-        if marker in lowered:
-            raise BenchError(f"ngspice reported '{marker}', see {log_path}")
-    garbled = re.search(r"(?im)^\s*error\b.*$", text)
-    if garbled:
-        raise BenchError(f"ngspice reported '{garbled.group(0).strip()}', see {log_path}")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}:\n" + text[-1500:])
-    return result.stdout
-
-
-def simulate(corner, folder, header, files, code, conditions, bits, stop_ps, saves, label, attempts=RUN_ATTEMPTS):
-    """One transient; returns its raw file and the node voltages where it ended."""
-    deck_path = os.path.join(folder, f"{label}.sp")
-    raw_path = os.path.join(folder, f"{label}.raw")
-    end_path = os.path.join(folder, f"{label}.ic")
-
-    # ngspice stops with "timestep too small" now and then: at the first time point after its transient
-    # operating point, and with self-heating when a Newton step at a clock edge drives a thermal node to
-    # NaN. Each attempt that follows starts another way or takes shorter steps.
-    for number, (transient_op, step_ps) in enumerate(attempts):
-        deck = build_deck(corner, header, files, code, bits, stop_ps, conditions, saves, label, transient_op, step_ps)
-        with open(deck_path, "w") as handle:
-            handle.write(deck)
-        for path in (raw_path, end_path):
-            if os.path.exists(path):
-                os.remove(path)
-        try:
-            run_ngspice(folder, deck_path, os.path.join(folder, f"{label}.log"))
-            break
-        except BenchError as problem:
-            if "timestep too small" not in str(problem) or number == len(attempts) - 1:
-                raise
-            start = "a transient operating point" if transient_op else "an operating point"
-            note(f"{label}: timestep too small from {start} with steps up to {step_ps} ps, run again")
-    raw = lm.read_raw(raw_path)
-    if raw["time"][-1] < stop_ps * PS * 0.999:
-        raise BenchError(f"{label}: the transient ended at {raw['time'][-1] * 1e9:.3f} ns, not {stop_ps / 1000:.3f} ns")
-    return raw, read_conditions(end_path)
-
-
-def read_conditions(path):
-    """Node voltages written by wrnodev."""
-    if not os.path.exists(path):
-        raise BenchError(f"ngspice wrote no node voltages to {path}")
-    conditions = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
-            if match:
-                try:
-                    conditions[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise BenchError(f"{path}: '{line.strip()}' holds no number")
-    if len(conditions) < 10:
-        raise BenchError(f"{path} holds only {len(conditions)} node voltages")
-    return conditions
-
-
 def held(node):
     """Nodes that take no starting value: those that a source drives, and the far end's, whose bond-wire
     inductors carry the photocurrent of the moment, which a starting point cannot hold."""
@@ -554,80 +651,212 @@ def held(node):
             or node.startswith(("xfar.", "xfardummy.")))
 
 
-def last_cycle_drift(time, values):
-    """Change of a line over the last clock cycle of a segment, after the first cycle has settled the rest."""
-    end = time[-1]
-    if end - time[0] < 2 * CYCLE * PS:
-        raise lm.MeasureError("the run is shorter than two clock cycles")
-    return float(lm.sample(time, values, end) - lm.sample(time, values, end - CYCLE * PS))
+def cycle_drifts(time, values, end, count=2):
+    """Change of a line over each of the last count clock cycles that end at end."""
+    if end - count * CYCLE * PS < time[0] - 1e-15 or end > time[-1] + 1e-15:
+        raise lm.MeasureError(f"the run holds no {count} cycles before {end * 1e9:.3f} ns")
+    edges = [end - (count - n) * CYCLE * PS for n in range(count + 1)]
+    levels = lm.sample(time, values, edges)
+    return [float(levels[n + 1] - levels[n]) for n in range(count)]
 
 
-def run_corner(corner, folder, header, files, cold_files, devices, sizes, label):
-    """One overload run at one temperature: DAC code, front-end operating point, warm-up, measured run."""
-    code, residual = find_dac_code(corner, folder, header, files)
-    note(f"{label}: DAC code {code} cancels the average, Cherry-Hooper offset {residual * 1000:.1f} mV")
-    front = prelude(corner, folder, header, files, code)
+def current_vector(raw, source):
+    """Branch current of a voltage source, under either name that ngspice writes."""
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in raw:
+            return lm.vector(raw, name)
+    raise lm.MeasureError(f"the run holds no current of {source}")
+
+
+# Bench run
+class Bench:
+    """The bench transient of one run in one ngspice session: held start, release, settling, measured bits."""
+
+    def __init__(self, corner, folder, label, thermal, sizes, step_ps, heat_start):
+        self.corner = corner
+        self.folder = folder
+        self.label = label
+        self.thermal = thermal
+        self.heat_start = heat_start
+        self.resistance = [thermal_resistance(*sizes[name]) for name, _ in thermal]
+        self.step_ps = step_ps
+        self.session = None
+        self.cpu = {}
+
+    def start(self, deck):
+        path = os.path.join(self.folder, f"{self.label}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        self.session = Session(path, self.folder, os.path.join(self.folder, f"{self.label}.log"))
+        self.mark = self.session.cpu()
+
+    def clock(self, part):
+        now = self.session.cpu()
+        self.cpu[part] = self.cpu.get(part, 0.0) + now - self.mark
+        self.mark = now
+
+    def advance(self, stop_ps, what, first=False):
+        command = f"tran {self.step_ps}p {self.stop_ps}p" if first else "resume"
+        self.session.run([f"stop when time = {stop_ps}p", command], what)
+
+    def probe(self, vectors, reached_ps, what):
+        path = os.path.join(self.folder, f"{self.label}_probe.raw")
+        if os.path.exists(path):
+            os.remove(path)
+        self.session.run([f"write {os.path.basename(path)} " + " ".join(vectors)], what)
+        raw = lm.read_raw(path)
+        if abs(raw["time"][-1] - reached_ps * PS) > 0.01 * PS:
+            raise BenchError(f"{what}: the transient stopped at {raw['time'][-1] * 1e9:.4f} ns, "
+                             f"not {reached_ps / 1000:.4f} ns")
+        return raw
+
+    def run(self, deck, stop_ps):
+        self.stop_ps = stop_ps
+        heat = np.array(self.heat_start)
+        self.start(deck)
+        try:
+            # hold the lines and thermal nodes while the bench leaves its operating point
+            now = LINE_HOLD_CYCLES * CYCLE
+            self.advance(now, f"{self.label}: operating point and first cycles", first=True)
+            self.clock("operating point and first cycles")
+            raw = self.probe([f"v({loop})" for loop in LOOPS], now, f"{self.label}: CMFB lines")
+            self.check_release(raw, now * PS)
+            self.session.run(["alter vreleaselines dc = 0"], f"{self.label}: line release")
+
+            # Move each thermal hold to the rise at which it carries no mean power, then release. A hold
+            # that moves charges its node's capacitance through the switch, so each later cycle of power
+            # is read from HEAT_DELAY after the move.
+            for evaluation in range(1, HEAT_LIMIT + 1):
+                powers = self.powers(now, f"{self.label}: thermal evaluation {evaluation}")
+                steps = powers * np.array(self.resistance)
+                note(f"{self.label}: thermal evaluation {evaluation}: nodes off by up to "
+                     f"{np.max(np.abs(steps)):.2f} K at {self.thermal[int(np.argmax(np.abs(steps)))][0]}")
+                if np.max(np.abs(steps)) < HEAT_TOLERANCE:
+                    break
+                if evaluation == HEAT_LIMIT:
+                    raise BenchError(f"{self.label}: the thermal nodes still moved by {np.max(np.abs(steps)):.2f} K "
+                                     f"after {HEAT_LIMIT} evaluations")
+                heat = heat + steps
+                self.session.run([f"alter vheat{k} dc = {value:.5f}" for k, value in enumerate(heat)],
+                                 f"{self.label}: thermal holds")
+                now += HEAT_DELAY + HEAT_CYCLES * CYCLE
+                self.advance(now, f"{self.label}: thermal evaluation {evaluation + 1}")
+            self.session.run(["alter vreleaseheat dc = 0"], f"{self.label}: thermal release")
+            self.clock("thermal holds")
+            released = now
+
+            # settle the lines, judged over each of the last two cycles at an even count
+            cycles = -(-now // CYCLE) + 2
+            cycles += cycles % 2
+            while True:
+                if cycles > SETTLE_LIMIT:
+                    raise BenchError(f"{self.label}: the CMFB lines have not settled in {SETTLE_LIMIT} cycles")
+                self.advance(cycles * CYCLE, f"{self.label}: settling")
+                raw = self.probe([f"v({loop})" for loop in LOOPS], cycles * CYCLE, f"{self.label}: CMFB lines")
+                drifts = {loop: cycle_drifts(raw["time"], lm.vector(raw, loop), cycles * CYCLE * PS)
+                          for loop in LOOPS}
+                if all(abs(drift) < CMFB_TOLERANCE for values in drifts.values() for drift in values):
+                    break
+                cycles += 2
+            self.clock("settling")
+            note(f"{self.label}: CMFB lines " + ", ".join(
+                f"{lm.sample(raw['time'], lm.vector(raw, loop), cycles * CYCLE * PS):.4f} V moving "
+                + " and ".join(f"{drift * 1000:+.2f}" for drift in drifts[loop]) + " mV a cycle" for loop in LOOPS)
+                + f" after {cycles} cycles, the lines free from cycle {LINE_HOLD_CYCLES} and the thermal nodes "
+                f"from {released / 1000:.2f} ns")
+
+            # shift the light to the lead and measured bits
+            shift_ps = CYCLE * (SETTLE_LIMIT - cycles)
+            first_ps, end_ps = measured_window(cycles)
+            self.session.run([f"alter vshift dc = {shift_ps / 1000:.4f}"], f"{self.label}: light shift")
+            self.advance(end_ps, f"{self.label}: measured bits")
+            final = os.path.join(self.folder, f"{self.label}.raw")
+            if os.path.exists(final):
+                os.remove(final)
+            self.session.run([f"write {os.path.basename(final)}"], f"{self.label}: writing the run")
+            self.clock("measured bits")
+        finally:
+            self.session.close()
+        raw = lm.read_raw(final)
+        if raw["time"][-1] < end_ps * PS * 0.999:
+            raise BenchError(f"{self.label}: the transient ended at {raw['time'][-1] * 1e9:.3f} ns, "
+                             f"not {end_ps / 1000:.3f} ns")
+        return raw, dict(release=released * PS, settled=cycles, shift_at=cycles * CYCLE * PS, shift_ps=shift_ps,
+                         first=first_ps * PS, end=end_ps * PS)
+
+    def powers(self, now, what):
+        """Mean power into each held thermal node over the last period of the warm-up light."""
+        raw = self.probe([f"i(vheat{k})" for k in range(len(self.thermal))], now, what)
+        window = ((now - HEAT_CYCLES * CYCLE) * PS, now * PS)
+        return np.array([cycle_mean(raw["time"], current_vector(raw, f"vheat{k}"), *window)
+                         for k in range(len(self.thermal))])
+
+    def check_release(self, raw, at):
+        """The lines must sit at their hold level when they are released."""
+        for loop in LOOPS:
+            value = float(lm.sample(raw["time"], lm.vector(raw, loop), at))
+            if abs(value - LINE_GUESS) > START_TOLERANCE:
+                raise BenchError(f"{self.label}: {loop} sits at {value:.4f} V, not at its hold {LINE_GUESS} V")
+
+
+def run_corner(corner, folder, header, files, devices, sizes, label):
+    """One overload run at one temperature: DAC code and front-end operating point, then the bench."""
+    before = child_cpu()
+    code, residual, front = find_dac_code(corner, folder, header, files)
+    code_cpu = child_cpu() - before
+    note(f"{label}: DAC code {code} cancels the average, Cherry-Hooper offset {residual * 1000:.1f} mV, "
+         f"{code_cpu:.1f} CPU s")
     vcc = corner["vcc"]
     thermal = thermal_nodes(devices)
-    loops = ["cmfba", "cmfbb"]
     state = {**front, "s0p": vcc, "s0n": vcc, "s1p": vcc, "s1n": vcc,
              "s3p": vcc - 0.17, "s3n": vcc - 0.17, "s2p": vcc - 0.35, "s2n": vcc - 0.35}
-    saves = loops + [node for _, node in thermal]
+    _, stop_ps = measured_window(SETTLE_LIMIT)
 
-    # The warm-up light repeats every two cycles, so that each run takes up exactly where the one before
-    # ended, with every node except the far end's started from the state where that run stopped.
-    warm_bits = np.array(WARM_PATTERN * (2 * SETTLE_CYCLES), dtype=np.int8)
-
-    # start without self-heating, because the transient operating point fails with it at ss_cold
-    raw, end = simulate(corner, folder, header, cold_files, code, state, warm_bits, CYCLE * START_CYCLES, loops,
-                        f"{label}_start", START_ATTEMPTS)
-    state = {**{node: value for node, value in end.items() if not held(node)}, **front}
-
-    # heat every HBT from zero and set its thermal node to the mean that its network settles to
-    for _, node in thermal:
-        state[node] = 0.0
-    raw, end = simulate(corner, folder, header, files, code, state, warm_bits, CYCLE * START_CYCLES, saves,
-                        f"{label}_heat")
-    time = raw["time"]
-    state = {node: value for node, value in end.items() if not held(node)}
-    for name, node in thermal:
-        state[node] = working_rise(time, lm.vector(raw, node), 0.0, time[-1], thermal_tau(sizes[name]))
-
-    # settle the CMFB lines and run the measured bits in one transient, because a restart with the lines
-    # near their working value kicks them by hundreds of millivolts
-    first_ps = CYCLE * SETTLE_CYCLES + FIRST_EDGE + 100 * LEAD_BITS - SKEW
-    stop_ps = first_ps + 100 * MEASURED_BITS + TAIL_PS
-    prbs = pattern(FIRST_MEASURED - LEAD_BITS, LEAD_BITS + MEASURED_BITS + 8)
-    bits = np.concatenate([warm_bits[:4 * SETTLE_CYCLES + LEAD_BITS], prbs])
+    # Start the front end's thermal holds at its operating point and the rest at zero. Those nodes get no
+    # .ic, which would fight the holds.
+    heat_start = [state.pop(node, 0.0) for _, node in thermal]
     saves = sorted({node for _, _, nodes in devices for node in nodes if node not in ("0", "gnd")}
-                   | {node for _, node in thermal} | set(loops) | {"chp", "chn", "light"})
-    raw, _ = simulate(corner, folder, header, files, code, state, bits, stop_ps, saves, label)
-    time = raw["time"]
-    for node in loops + [node for _, node in thermal]:
-        at_zero = float(lm.vector(raw, node)[0])
-        if abs(at_zero - state[node]) > START_TOLERANCE:
-            raise BenchError(f"{label}: {node} starts at {at_zero:.4f}, not at {state[node]:.4f}")
+                   | {node for _, node in thermal} | set(LOOPS) | {"chp", "chn", "light", "shift"})
 
-    # judge the CMFB lines over the last settling cycle
-    start = time[np.searchsorted(time, CYCLE * SETTLE_CYCLES * PS)]
-    window = time <= start
-    drifts = {node: last_cycle_drift(time[window], lm.vector(raw, node)[window]) for node in loops}
-    note(f"{label}: CMFB lines " + ", ".join(
-        f"{lm.sample(time, lm.vector(raw, node), start):.4f} V moving {drifts[node] * 1000:+.1f} mV a cycle"
-        for node in loops) + f" after {SETTLE_CYCLES * CYCLE / 1000:.1f} ns")
-    if any(abs(drift) > CMFB_TOLERANCE for drift in drifts.values()):
-        raise BenchError(f"{label}: the CMFB lines have not settled before the measured bits")
-    moved = max(abs(float(lm.sample(time, lm.vector(raw, node), first_ps * PS) - lm.vector(raw, node)[0]))
+    # ngspice stops with "timestep too small" now and then, with self-heating when a Newton step at a
+    # clock edge drives a thermal node to NaN, so each attempt that follows takes shorter steps.
+    for number, step_ps in enumerate(RUN_STEPS):
+        bench = Bench(corner, folder, label, thermal, sizes, step_ps, heat_start)
+        deck = build_deck(corner, header, files, code, stop_ps, state, saves, thermal, heat_start)
+        try:
+            raw, timing = bench.run(deck, stop_ps)
+            break
+        except StepError as problem:
+            if number == len(RUN_STEPS) - 1:
+                raise
+            note(f"{problem}; run again with steps up to {RUN_STEPS[number + 1]} ps")
+    note(f"{label}: CPU s " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in
+                                          [("DAC code", code_cpu)] + list(bench.cpu.items())))
+    return measure(raw, timing, devices, thermal, sizes, label)
+
+
+def measure(raw, timing, devices, thermal, sizes, label):
+    """Least margin and largest rise over the measured bits."""
+    time = raw["time"]
+    first = timing["first"]
+    points = light_points(bench_bits(SETTLE_LIMIT), LEAD_BITS)
+    expected = shifted_light(points, time, timing["shift_at"], timing["shift_ps"])
+    error = float(np.max(np.abs(lm.vector(raw, "light") - expected)))
+    if error > 1e-3:
+        raise BenchError(f"{label}: the light departs from its pattern by {error:.4f} mW")
+
+    moved = max(abs(float(lm.sample(time, lm.vector(raw, node), first)
+                          - lm.sample(time, lm.vector(raw, node), timing["release"])))
                 for _, node in thermal)
     note(f"{label}: thermal nodes moved up to {moved:.2f} K from their working values during settling")
-    margin, device, limit = lm.soa_margin(raw, devices, start=first_ps * PS)
-    peak, peaked = largest_rise(raw, thermal, start=first_ps * PS)
+    margin, device, limit = lm.soa_margin(raw, devices, start=first)
+    peak, peaked = largest_rise(raw, thermal, start=first)
 
     # A thermal node still short of its working value after settling is taken at the mean it settles to.
-    stop = (first_ps + 100 * MEASURED_BITS) * PS
+    stop = first + 100 * MEASURED_BITS * PS
     heat, hottest = peak, peaked
     for name, node in thermal:
-        rise = working_rise(time, lm.vector(raw, node), first_ps * PS, stop, thermal_tau(sizes[name]))
+        rise = working_rise(time, lm.vector(raw, node), first, stop, thermal_tau(sizes[name][0]))
         if rise > heat:
             heat, hottest = rise, name
     note(f"{label}: largest thermal node {peak:.2f} K at {peaked} over the measured bits, "
@@ -660,27 +889,24 @@ def main():
 
     try:
         if signoff:
-            sources = [os.environ["SIGNOFF_NETLIST"]]
+            cells = [os.environ["SIGNOFF_NETLIST"]]
             header = corner["header"]
         else:
-            sources = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in bench_cells()]
+            cells = [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in bench_cells()]
             header = corner["header"] or kit.write_header(folder, args.corner, conditions=True)
             kit.write_spiceinit(folder)
         # The blocks carry selft=0 because long lane transients stall with self-heating. This bench turns it
-        # on in its own copy, and keeps a copy without it for its first 0.8 ns only, whose transient
-        # operating point fails with the thermal nodes at ss_cold.
-        hot_netlist, cold_netlist = joined_netlists(sources, folder)
+        # on in its own copy.
+        netlist = joined_netlist(cells, folder)
         parents = [os.path.join(ROOT, "circuits", "frontend.spice"), os.path.join(ROOT, "benches", "far_end.spice")]
-        files = [hot_netlist] + parents
-        cold_files = [cold_netlist] + parents
+        files = [netlist] + parents
         devices = device_list(files, 0)
         sizes = hbt_sizes(files, 0)
-        runs = [run_corner(corner, folder, header, files, cold_files, devices, sizes, corner["name"])]
+        runs = [run_corner(corner, folder, header, files, devices, sizes, corner["name"])]
         if corner["name"] == "ff_cold" or args.hot:
             hot = dict(corner, temp=HOT_TEMP)
             hot_header = header_at(header, folder, HOT_TEMP)
-            runs.append(run_corner(hot, folder, hot_header, files, cold_files, devices,
-                                   sizes, f"{corner['name']}_{HOT_TEMP}c"))
+            runs.append(run_corner(hot, folder, hot_header, files, devices, sizes, f"{corner['name']}_{HOT_TEMP}c"))
         worst = worse_margin(runs)
         hottest = max(runs, key=lambda run: run["heat"])
     except (BenchError, lm.MeasureError) as problem:

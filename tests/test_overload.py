@@ -127,28 +127,168 @@ def test_worse_margin_keeps_a_negative_margin():
         ov.worse_margin([])
 
 
-# DAC code search output
-def test_code_from_the_search_output():
-    code, residual = ov.parse_code(read_case("overload_code.log"), 1.2)
-    print(f"code {code}, residual {residual * 1000:.2f} mV")
+# DAC code search
+def logged_steps():
+    """Offsets at the codes that the calibration visited, from a logged search that ended at code 199."""
+    steps = {}
+    for line in read_case("overload_code.log").splitlines():
+        if line.startswith("code_step"):
+            fields = line.split()
+            steps[int(fields[1])] = float(fields[3])
+    return steps
+
+
+def test_search_replayed_on_the_logged_offsets():
+    steps = logged_steps()
+    table = {255: steps[255], 128: steps[128], 192: steps[64], 224: steps[32], 208: steps[16], 200: steps[8],
+             196: steps[4], 198: steps[2], 199: steps[1]}
+    visited = []
+
+    def offset(code):
+        visited.append(code)
+        return table[code]
+
+    code = ov.successive_approximation(offset)
+    print(f"code {code}, visited {visited}")
     assert code == 199
-    assert residual == pytest.approx(0.00239838)
+    assert visited == [255, 128, 192, 224, 208, 200, 196, 198, 199]
 
 
-@pytest.mark.parametrize("case", ["overload_code_garbled.log", "overload_code_short.log"])
-def test_garbled_or_short_search_output_fails(case):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_finds_the_crossing_of_a_ramp(sign):
+    offsets = sign * (np.arange(256) - 77.3) * 1e-3
+    code = ov.successive_approximation(lambda code: offsets[code])
+    print(f"sign {sign}: code {code}, offset there {offsets[code] * 1000:.2f} mV")
+    assert code == 77
+
+
+def test_search_follows_its_own_path_past_a_dip():
+    # A dip above code 128 sends the search high, where the ramp's own crossing lies near code 40.
+    offsets = (np.arange(256) - 40.5) * 1e-3
+    offsets[128:136] = -0.01
+    code = ov.successive_approximation(lambda code: offsets[code])
+    print(f"code {code}")
+    assert code == 135
+
+
+def test_printed_values_of_a_stopped_run():
+    lines = read_case("overload_print.log").splitlines()
+    values = ov.parse_prints(lines, ("settled", "before"))
+    print(values)
+    assert values["settled"] == pytest.approx(1.3899285434e-01)
+    assert values["before"] == pytest.approx(1.3899290078e-01)
+
+
+@pytest.mark.parametrize("lines", [["settled = 1.2e-3"], ["settled = nan", "before = 1e-3"],
+                                   ["settled = 1.2e-3x", "before = 1e-3"]])
+def test_missing_or_garbled_prints_fail(lines):
     with pytest.raises(ov.BenchError):
-        ov.parse_code(read_case(case), 1.2)
+        ov.parse_prints(lines, ("settled", "before"))
 
 
-# CMFB warm-up
-def test_last_cycle_drift_of_a_ramp():
-    time = np.linspace(0, 0.8e-9, 801)
-    line = 1.0 + 50.0 * time * 1e9 * np.where(time < 0.4e-9, 2.0, 1.0) * 1e-3
-    drift = ov.last_cycle_drift(time, line)
-    print(f"drift over the last cycle {drift * 1000:.2f} mV")
-    assert drift == pytest.approx(0.4 * 0.050, rel=1e-6)
-    assert ov.last_cycle_drift(time, line[::-1]) < 0
+# ngspice answers
+def test_a_stop_passes_and_failures_raise():
+    ov.check_answer(["7 : condition met: stop  when time = 8e-10", "doAnalyses: pause requested",
+                     "simulation interrupted"], "stop", "log")
+    with pytest.raises(ov.StepError):
+        ov.check_answer(["doAnalyses: TRAN:  Timestep too small; time = 1.2e-10"], "run", "log")
+    with pytest.raises(ov.BenchError):
+        ov.check_answer(["Error: no such vector i(vholdx)"], "probe", "log")
+    with pytest.raises(ov.BenchError):
+        ov.check_answer(["doAnalyses: Too many iterations without convergence"], "op", "log")
+    ov.check_answer(["825: condition met: stop  when time = 8e-10",
+                     "doAnalyses: Too many iterations without convergence"], "stop", "log")
+    with pytest.raises(ov.StepError):
+        ov.check_answer(["825: condition met: stop  when time = 8e-10",
+                         "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10"], "run", "log")
+
+
+# CMFB settling
+def test_cycle_drifts_of_a_ramp():
+    time = np.linspace(0, 1.2e-9, 1201)
+    slope = np.where(time < 0.8e-9, 100e6, 50e6)
+    line = 1.0 + np.concatenate([[0], np.cumsum(slope[:-1] * np.diff(time))])
+    drifts = ov.cycle_drifts(time, line, 1.2e-9)
+    print(f"drifts over the last two cycles {drifts[0] * 1000:.2f} and {drifts[1] * 1000:.2f} mV")
+    assert drifts[0] == pytest.approx(0.4e-9 * 100e6, rel=1e-3)
+    assert drifts[1] == pytest.approx(0.4e-9 * 50e6, rel=1e-3)
+    assert ov.cycle_drifts(time, 2 - line, 1.2e-9)[1] < 0
+
+
+def test_cycle_drifts_outside_the_run_fail():
+    time = np.linspace(0, 0.6e-9, 61)
+    with pytest.raises(lm.MeasureError):
+        ov.cycle_drifts(time, np.ones(61), 0.6e-9)
+    with pytest.raises(lm.MeasureError):
+        ov.cycle_drifts(time, np.ones(61), 0.9e-9, count=1)
+
+
+# Held start
+def test_cycle_mean_of_a_switched_current():
+    edges = [0.0, 0.3e-9, 0.4e-9, 0.7e-9, 0.8e-9]
+    time = np.array([0.0, 0.3e-9 - 1e-15, 0.3e-9 + 1e-15, 0.4e-9 - 1e-15, 0.4e-9 + 1e-15, 0.55e-9,
+                     0.7e-9 - 1e-15, 0.7e-9 + 1e-15, 0.8e-9])
+    current = np.array([40, 40, -20, -20, 40, 40, 40, -20, -20]) * 1e-6
+    mean = ov.cycle_mean(time, current, edges[2], edges[4])
+    print(f"mean {mean * 1e6:.3f} uA")
+    assert mean == pytest.approx(0.75 * 40e-6 - 0.25 * 20e-6, rel=0.01)
+
+
+def test_cycle_mean_outside_the_run_or_garbled_fails():
+    time = np.linspace(0, 0.8e-9, 81)
+    with pytest.raises(lm.MeasureError):
+        ov.cycle_mean(time, np.ones(81), 0.6e-9, 1.0e-9)
+    with pytest.raises(lm.MeasureError):
+        ov.cycle_mean(time, np.ones(81), 0.4e-9, 0.4e-9)
+    with pytest.raises(lm.MeasureError):
+        ov.cycle_mean(time, np.full(81, np.nan), 0.0, 0.4e-9)
+
+
+def test_thermal_resistance_of_parallel_devices():
+    single = ov.thermal_resistance(1)
+    print(f"rth {single:.0f} K/W at Nx=1, {ov.thermal_resistance(1, 4):.0f} K/W for m=4")
+    assert single == pytest.approx(3.26e3 * 4 ** 0.9)
+    assert ov.thermal_resistance(1, 4) == pytest.approx(single / 4)
+    assert ov.thermal_resistance(4) == pytest.approx(3.26e3)
+
+
+def test_current_under_either_name():
+    raw = {"time": np.zeros(2), "i(vholdcmfba)": np.ones(2), "vheat3#branch": np.full(2, 2.0)}
+    assert ov.current_vector(raw, "vholdcmfba")[0] == 1.0
+    assert ov.current_vector(raw, "vheat3")[0] == 2.0
+    with pytest.raises(lm.MeasureError):
+        ov.current_vector(raw, "vheat4")
+
+
+# Light shift
+@pytest.mark.parametrize("settled", [6, 24])
+def test_shifted_light_equals_a_pattern_built_for_the_settling(settled):
+    long = ov.light_points(ov.bench_bits(ov.SETTLE_LIMIT), ov.LEAD_BITS)
+    short = np.array(ov.light_points(ov.bench_bits(settled), ov.LEAD_BITS))
+    first, end = ov.measured_window(settled)
+    time = np.linspace(0, end, 20001) * 1e-12
+    shifted = ov.shifted_light(long, time, settled * ov.CYCLE * 1e-12, (ov.SETTLE_LIMIT - settled) * ov.CYCLE)
+    direct = np.interp(time * 1e12, short[:, 0], short[:, 1])
+    print(f"settled at {settled} cycles: largest difference {np.max(np.abs(shifted - direct)):.2e} mW")
+    assert np.max(np.abs(shifted - direct)) < 1e-9
+
+
+def test_shifted_light_at_an_odd_cycle_differs():
+    long = ov.light_points(ov.bench_bits(ov.SETTLE_LIMIT), ov.LEAD_BITS)
+    time = np.linspace(0, 4e-9, 4001)
+    shifted = ov.shifted_light(long, time, 5 * ov.CYCLE * 1e-12, (ov.SETTLE_LIMIT - 5) * ov.CYCLE)
+    plain = ov.shifted_light(long, time, 4e-9, 0)
+    assert np.max(np.abs(shifted - plain)) > 0.5
+
+
+def test_measured_bits_follow_the_settling():
+    for settled in (4, 10):
+        bits = ov.bench_bits(settled)
+        first, _ = ov.measured_window(settled)
+        index = 4 * settled + 2 * ov.LEAD_BITS
+        print(f"settled at {settled} cycles: first measured bit {index} at {first} ps")
+        assert list(bits[index:index + ov.MEASURED_BITS]) == list(ov.pattern(ov.FIRST_MEASURED, ov.MEASURED_BITS))
+        assert first == ov.FIRST_EDGE - ov.SKEW - 100 * ov.LEAD_BITS + 100 * index
 
 
 # Hot repeat header
