@@ -38,6 +38,10 @@ LIGHT_STEP = 2 * UA
 AC_FREQUENCY = 1e9
 RESET_FREQUENCY = 1e6
 RESET_DROP = 0.02
+# differential step on the held nodes that gives the reset switches' conductance
+RESET_PROBE = 1e-3
+# sweep steps between two points of a slice sequence, where a DC sweep continues
+SLICE_SUBSTEPS = 8
 HOLD_RESISTANCE = 1.0
 HOT = 60
 
@@ -61,15 +65,22 @@ P0_RISE = 50 * PS
 
 # phases high while slice k integrates (UI k)
 INTEGRATING = {0: (0, 270), 1: (0, 90), 2: (90, 180), 3: (180, 270)}
+# slices in reset in UI k, whose reset switches the slice sequence of slice k measures
+RESETTING = {1: (2, 3), 3: (0, 1)}
 STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
 
 # calibration
 TRIM_BITS = 6
+# sweep steps between two codes of the trim sequence, where a DC sweep continues
+TRIM_SUBSTEPS = 8
 SLICE_LOWERING_SIGN = 1
 SENSE_LOWERING_SIGN = 0
 SENSE_PASSES = 3
 DAC_CODES = 256
 DAC_LSB = 1 * UA
+# codes either side of the first guess that one DAC sweep covers, and sweep steps from code to code
+DAC_REACH = 12
+DAC_SUBSTEPS = 4
 
 # ramp, all within 10 ns
 RAMP_WARM = 1.0 * NS
@@ -278,6 +289,10 @@ def check_analysis(lines, what):
         raise BenchError(f"{what}: ngspice gave no result")
 
 
+# Each analysis leaves ngspice's running totals in offset.log, so that its cost can be read there.
+COUNTERS = "rusage totiter totanalysis"
+
+
 class Session:
     """One ngspice process in pipe mode, so that the sample's mismatch holds for every analysis."""
 
@@ -309,9 +324,20 @@ class Session:
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == marker:
+                if COUNTERS in commands:
+                    self.log.write(f"ngspice cpu seconds = {self.cpu():.3f}\n")
                 return lines
             lines.append(line.rstrip("\n"))
         raise BenchError("ngspice stopped before it answered, see offset.log")
+
+    def cpu(self):
+        """CPU seconds that the running ngspice has used, where /proc gives them."""
+        try:
+            with open(f"/proc/{self.process.pid}/stat") as handle:
+                fields = handle.read().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, ValueError, IndexError):
+            return float("nan")
 
     def set(self, values):
         """Alters the DC value of each named source that differs from what it holds."""
@@ -326,7 +352,7 @@ class Session:
                 raise BenchError("ngspice refused an alter: " + " ".join(lines[-3:]))
 
     def op(self, vectors, what):
-        lines = self.run(["op"])
+        lines = self.run(["op", COUNTERS])
         try:
             check_analysis(lines, what)
         except BenchError:
@@ -334,12 +360,50 @@ class Session:
                 raise
             # Retry once with gmin stepping. Source stepping failed at one DAC step of an ss_cold sample.
             note(f"{what}: the operating point failed, retrying with gmin stepping")
-            lines = self.run(["option gminsteps=1", "op", f"option {self.retry}"])
+            lines = self.run(["option gminsteps=1", "op", f"option {self.retry}", COUNTERS])
             check_analysis(lines, what)
         return self.read(vectors, what)
 
-    def read(self, vectors, what):
-        values = parse_values(self.run(["print " + " ".join(vectors)]))
+    def sweep(self, changes, vectors, what, points=1, indices=None):
+        """Operating points along a DC sweep of one source, given as (name, start, stop) in changes, in the
+        given number of steps. ngspice solves the first point from scratch and every later one by
+        continuation from the one before. Returns the values at the last point, or a list of the values at
+        each of the given indices."""
+        if len(changes) != 1:
+            raise BenchError(f"{what}: a sweep takes one source, not {len(changes)}")
+        self.set({name: start for name, start, _ in changes})
+        name, start, stop = changes[0]
+        command = f"dc {name} {start:.9g} {stop:.9g} {(stop - start) / points:.9g}"
+        lines = self.run([command, COUNTERS])
+        try:
+            check_analysis(lines, what)
+        except BenchError:
+            if self.retry is None:
+                raise
+            note(f"{what}: the sweep failed, retrying with gmin stepping")
+            lines = self.run(["option gminsteps=1", command, f"option {self.retry}", COUNTERS])
+            check_analysis(lines, what)
+        rows = re.search(r"no\. of data rows\s*:\s*(\d+)", "\n".join(lines).lower())
+        if not rows or int(rows.group(1)) != points + 1:
+            raise BenchError(f"{what}: the sweep gave {rows.group(1) if rows else 'no'} points, not {points + 1}")
+        restarts = sum("starting dynamic gmin" in line.lower() or "starting source stepping" in line.lower()
+                       for line in lines)
+        if restarts > 1:
+            note(f"{what}: the sweep stepped from scratch {restarts - 1} more times")
+
+        # Alter the swept source again before the next point, whatever ngspice left it at
+        self.sources.pop(name, None)
+        if indices is None:
+            return self.read(vectors, what, index=points)
+        return [self.read(vectors, what, index=index) for index in indices]
+
+    def read(self, vectors, what, index=None):
+        if index is None:
+            values = parse_values(self.run(["print " + " ".join(vectors)]))
+        else:
+            suffix = f"[{index}]"
+            lines = self.run(["print " + " ".join(name + suffix for name in vectors)])
+            values = parse_values([line.replace(suffix, "", 1) for line in lines])
         missing = [name for name in vectors if name.lower() not in values]
         if missing:
             raise BenchError(f"{what}: ngspice printed no value for {', '.join(missing)}")
@@ -426,6 +490,50 @@ def clock_levels(slice_index, vcc):
     return levels
 
 
+def slice_sequence(vcc):
+    """Points of the slice sequence as (light source, p node rise, n node rise) over the held level:
+    dark, lit with the latch probe, every node near VCC for the reset switches, and those nodes moved
+    apart by the reset probe."""
+    reset = vcc - RESET_DROP - (vcc - HOLD_BELOW_VCC)
+    lit = LIGHT_STEP / RESPONSIVITY
+    return [(0.0, 0.0, 0.0), (lit, LATCH_PROBE, 0.0), (lit, reset, reset),
+            (lit, reset + RESET_PROBE, reset - RESET_PROBE)]
+
+
+def slice_table(vcc, column):
+    points = [point[column] for point in slice_sequence(vcc)]
+    corners = [(-1, points[0])] + list(enumerate(points)) + [(len(points), points[-1])]
+    return "pwl(v(slseq)," + ",".join(f"{x},{y:.9g}" for x, y in corners) + ")"
+
+
+def trim_sequence():
+    """Codes of the trim sequence: zero, each bit alone at sign 0, sign 1 alone, each bit alone at sign 1."""
+    codes = [(0, 0)] + [(0, 1 << bit) for bit in range(TRIM_BITS)]
+    return codes + [(1, 0)] + [(1, 1 << bit) for bit in range(TRIM_BITS)]
+
+
+def sequence_table(line):
+    """pwl() of the sequence voltage for one code line (a bit number or 'sign'), 1 where the code at that
+    step of the trim sequence sets the line, linear between steps."""
+    levels = []
+    for sign, magnitude in trim_sequence():
+        levels.append(sign if line == "sign" else magnitude >> line & 1)
+    corners = [(-1, levels[0])] + list(enumerate(levels)) + [(len(levels), levels[-1])]
+    return "pwl(v(seq)," + ",".join(f"{x},{y}" for x, y in corners) + ")"
+
+
+def dac_bit_expression(bit, sweep="v(dacseq)"):
+    """Expression of DAC bit `bit` against the swept code: the bit of the code below, moving linearly to
+    the bit of the code above."""
+    low = f"floor({sweep})"
+    fraction = f"({sweep}-{low})"
+
+    def bit_of(code):
+        return f"(floor(({code})/{1 << bit})-2*floor(({code})/{2 << bit}))"
+
+    return f"((1-{fraction})*{bit_of(low)}+{fraction}*{bit_of(low + '+1')})"
+
+
 def gmin_stepping(corner):
     """Source stepping fails on the bias reference when hot, so hot corners step gmin."""
     return corner["temp"] > HOT
@@ -451,7 +559,7 @@ def build_deck(corner, frontend, far_end):
         "cref vcc_supply iref 0.2p",
         "",
         "* light and the dark dummy",
-        "vlight light 0 dc 0 pwl(0 0 1n 0)",
+        "vlight light lightseq dc 0 pwl(0 0 1n 0)",
         "xfar light pad vcc_supply 0 far_end",
         "vdark dark 0 0",
         "xfardummy dark dummy vcc_supply 0 far_end",
@@ -497,21 +605,39 @@ def build_deck(corner, frontend, far_end):
         "",
         "* codes",
     ]
+    lines += ["* The DAC code lines stand on lines that follow a code sweep, linear from code to code and zero",
+              "* except in that sweep."]
+    lines.append("vdacseq dacseq 0 dc 0")
     for b in range(8):
-        lines.append(f"vdac{b} dac{b} 0 dc 0")
-    for name in [f"trim{k}_{b}" for k in range(4) for b in range(TRIM_BITS)] + [f"trim{k}_sign" for k in range(4)]:
-        lines.append(f"v{name} {name} 0 dc 0")
-    for name in [f"sense{b}" for b in range(TRIM_BITS)] + ["sense_sign"]:
-        lines.append(f"v{name} {name} 0 dc 0")
+        lines.append(f"bdacseq{b} dacseq{b} 0 v={{vdd}}*{dac_bit_expression(b)}")
+        lines.append(f"vdac{b} dac{b} dacseq{b} dc 0")
+    lines += ["* Every trim code line stands on a sequence line, which is zero except in the sweep of the trim",
+              "* sequence. That sweep steps all five trims through the same codes by continuation."]
+    lines.append("vseq seq 0 dc 0")
+    for b in range(TRIM_BITS):
+        lines.append(f"bseq{b} seq{b} 0 v={{vdd}}*{sequence_table(b)}")
+    lines.append(f"bseqsign seqsign 0 v={{vdd}}*{sequence_table('sign')}")
+    for k in range(4):
+        lines += [f"vtrim{k}_{b} trim{k}_{b} seq{b} dc 0" for b in range(TRIM_BITS)]
+        lines.append(f"vtrim{k}_sign trim{k}_sign seqsign dc 0")
+    lines += [f"vsense{b} sense{b} seq{b} dc 0" for b in range(TRIM_BITS)]
+    lines.append("vsense_sign sense_sign seqsign dc 0")
     lines += ["", "* hold sources, 1 ohm for the operating points and open for the ramp"]
     for k in range(4):
         for side, phase in (("p", 0), ("n", 180)):
-            lines.append(f"vhold{k}{side} hold{k}{side} 0 dc {hold:.6g} ac 1 {phase}")
+            lines.append(f"vhold{k}{side} hold{k}{side} hold{side} dc {hold:.6g} ac 1 {phase}")
             lines.append(f"rhold{k}{side} hold{k}{side} s{k}{side} {HOLD_RESISTANCE:g}")
+    lines += ["* The light and the held nodes stand on lines that follow the slice sequence (see slice_sequence),",
+              "* zero except in its sweep."]
+    lines.append("vslseq slseq 0 dc 0")
+    for node, column in (("lightseq", 0), ("holdp", 1), ("holdn", 2)):
+        lines.append(f"b{node} {node} 0 v={slice_table(vcc, column)}")
     lines += ["* The CMFB lines are held through the ramp's transient operating point and let go 1 ps later."]
     lines.append("vholdgate holdgate 0 dc 1 pwl(0 1 1p 0)")
+    lines += ["* Line b is given against line a, so that one sweep moves both lines."]
+    for pair, reference, value in (("a", "0", CMFB_LINE), ("b", "holdcma", 0.0)):
+        lines.append(f"vholdcm{pair} holdcm{pair} {reference} dc {value}")
     for pair in "ab":
-        lines.append(f"vholdcm{pair} holdcm{pair} 0 dc {CMFB_LINE}")
         lines.append(f"bholdcm{pair} holdcm{pair} cmfb{pair} i=(v(holdcm{pair})-v(cmfb{pair}))*v(holdgate)")
     lines += [
         "",
@@ -536,9 +662,19 @@ def build_deck(corner, frontend, far_end):
 # Each operating point holds the phase clocks at their levels in UI k, so that gm steers into slice k,
 # its reset is open and its latch tracks, and it holds every slice node at the end-of-window common
 # mode through 1 ohm. The holding sources give Ip and In. The tracking latch's output, with equal nodes
-# and with the p node raised, gives Vos. An AC analysis of the held nodes gives C, and one at low
-# frequency with the reset closed gives Ron. The trims and the DAC only add to Ip and In, so each of
-# their codes is one operating point, and a second light level refers every figure to the photocurrent.
+# and with the p node raised, gives Vos. An AC analysis of the held nodes gives C, and the current of
+# held nodes moved apart by 1 mV with the reset closed gives Ron (an AC analysis at 1 MHz where the
+# sweeps do not continue). The trims and the DAC only add to Ip
+# and In, so each of their codes is one operating point, and a second light level refers every figure to
+# the photocurrent.
+#
+# Every analysis command solves its first operating point from scratch, which takes gmin stepping at
+# ss_hot (2000 to 6000 Newton iterations) because Newton from ngspice's default start runs the
+# npn13G2 devices into NaN there. The points that share a UI and differ only in light, held levels, CMFB
+# line or codes are therefore reached by one DC sweep, which continues from point to point: the sweep
+# drives lines that follow a table of the swept voltage (slice sequence, trim sequence, DAC codes). At the
+# source-stepping corners a DC sweep steps again at almost every point, so there each point stays an
+# operating point of its own.
 #
 # dc_sense is judged on the difference of its filter nodes, which is linear in its trim and its input,
 # less the offset of its preamplifiers, read near the code found. The StrongARM behind them is left
@@ -554,6 +690,7 @@ def build_deck(corner, frontend, far_end):
 class Bench:
     def __init__(self, session, corner):
         self.session = session
+        self.continuation = gmin_stepping(corner)
         self.vcc = corner["vcc"]
         self.vdd = corner["vdd"]
         self.hold = self.vcc - HOLD_BELOW_VCC
@@ -579,18 +716,106 @@ class Bench:
             values[f"vsense{b}"] = self.vdd if magnitude >> b & 1 else 0.0
         return values
 
-    def point(self, slice_index, light, what, probe=0.0, line=CMFB_LINE):
-        """Operating point in UI slice_index, with every slice node held."""
+    def settings(self, slice_index, light, line):
         values = clock_levels(slice_index, self.vcc)
         values["vholdcma"] = line
-        values["vholdcmb"] = line
+        values["vholdcmb"] = 0.0
         values.update(self.code_sources())
         values["vlight"] = light / RESPONSIVITY
         for k in range(4):
-            values[f"vhold{k}p"] = self.hold + probe
+            values[f"vhold{k}p"] = self.hold
             values[f"vhold{k}n"] = self.hold
-        self.session.set(values)
-        raw = self.session.op(self.vectors, what)
+        return values
+
+    def point(self, slice_index, light, what, line=CMFB_LINE):
+        """Operating point in UI slice_index, with every slice node held."""
+        self.session.set(self.settings(slice_index, light, line))
+        return self.figures(slice_index, self.session.op(self.vectors, what))
+
+    def along(self, name, start, stop, points, indices, vectors, what):
+        """Values at the given indices of a sweep of one source in the given number of steps. Where
+        continuation holds (the gmin-stepping corners), one DC sweep reaches every point from the one
+        before. At the source-stepping corners, where a DC sweep steps again at almost every point, each
+        point read is an operating point of its own."""
+        if self.continuation:
+            return self.session.sweep([(name, start, stop)], vectors, what, points=points, indices=indices)
+        values = []
+        for index in indices:
+            self.session.set({name: start + (stop - start) * index / points})
+            values.append(self.session.op(vectors, what))
+        return values
+
+    def step(self, slice_index, start, stop, what):
+        """Two operating points in UI slice_index with the codes unchanged, start and stop each given as
+        (light, line), where the second differs from the first in one source."""
+        first = self.settings(slice_index, *start)
+        last = self.settings(slice_index, *stop)
+        changes = [(name, first[name], last[name]) for name in first if first[name] != last[name]]
+        if len(changes) != 1:
+            raise BenchError(f"{what}: a step moves exactly one source, not {len(changes)}")
+        name, begin, end = changes[0]
+        self.session.set(first)
+        raw = self.along(name, begin, end, 1, [0, 1], self.vectors, what)
+        return self.figures(slice_index, raw[0]), self.figures(slice_index, raw[1])
+
+    def slice_points(self, slice_index, count, what):
+        """The first count points of the slice sequence in UI slice_index, codes at zero. Returns the
+        figures of each point and the raw currents of every held node."""
+        for target in (0, 1, 2, 3, "sense"):
+            self.codes[target] = (0, 0)
+        self.codes["dac"] = 0
+        self.session.set(self.settings(slice_index, 0.0, CMFB_LINE))
+        wanted = slice_sequence(self.vcc)[:count]
+        reads = self.vectors + ["v(lightseq)", "v(holdp)", "v(holdn)"]
+        reads += [name for name in (f"i(vhold{k}{side})" for k in range(4) for side in "pn") if name not in reads]
+        raw = self.along("vslseq", 0.0, float(count - 1), (count - 1) * SLICE_SUBSTEPS,
+                         [n * SLICE_SUBSTEPS for n in range(count)], reads, what)
+        self.session.set({"vslseq": 0.0})
+        for n, (values, point) in enumerate(zip(raw, wanted)):
+            stood = (values["v(lightseq)"], values["v(holdp)"], values["v(holdn)"])
+            if any(abs(a - b) > 1e-9 for a, b in zip(stood, point)):
+                raise BenchError(f"{what}: point {n} of the slice sequence stood at "
+                                 + ", ".join(f"{value * 1e3:.4f}" for value in stood) + " mV, not "
+                                 + ", ".join(f"{value * 1e3:.4f}" for value in point) + " mV")
+        return [self.figures(slice_index, values) for values in raw], raw
+
+    def trim_sweep(self, what):
+        """Operating points in UI 0, dark, at every code of the trim sequence, set on all five trims at once,
+        through the sequence lines where the sweeps continue. Returns a list in the order of
+        trim_sequence()."""
+        targets = (0, 1, 2, 3, "sense")
+        if not self.continuation:
+            # Set the codes on their own sources, because source stepping would scale the sequence voltage
+            # and pass through other codes, which costs source stepping half as much again.
+            points = []
+            for code in trim_sequence():
+                self.codes.update({target: code for target in targets})
+                points.append(self.point(0, 0.0, what))
+            self.codes.update({target: (0, 0) for target in targets})
+            return points
+        for target in targets:
+            self.codes[target] = (0, 0)
+        self.session.set(self.settings(0, 0.0, CMFB_LINE))
+        count = len(trim_sequence())
+        raw = self.along("vseq", 0.0, float(count - 1), (count - 1) * TRIM_SUBSTEPS,
+                         [n * TRIM_SUBSTEPS for n in range(count)], self.vectors, what)
+        self.session.set({"vseq": 0.0})
+        return [self.figures(0, values) for values in raw]
+
+    def dac_sweep(self, light, low, high, what):
+        """Operating points in UI 0 at the given light for every DAC code from low to high, with the other
+        codes as they stand, reached by one sweep of the code lines. Returns a dict by code."""
+        dac = self.codes["dac"]
+        self.codes["dac"] = 0
+        self.session.set(self.settings(0, light, CMFB_LINE))
+        self.codes["dac"] = dac
+        points = (high - low) * DAC_SUBSTEPS
+        raw = self.along("vdacseq", float(low), float(high), points,
+                         [n * DAC_SUBSTEPS for n in range(high - low + 1)], self.vectors, what)
+        self.session.set({"vdacseq": 0.0})
+        return {low + n: self.figures(0, values) for n, values in enumerate(raw)}
+
+    def figures(self, slice_index, raw):
         k = slice_index
         return dict(
             sense=raw["v(xsense.bp)"] - raw["v(xsense.bn)"],
@@ -607,32 +832,46 @@ class Bench:
     def admittance(self, ui, frequency, hold, slices, what):
         """Differential-mode current into the nodes of the given slices for 1 V on each node, in UI ui."""
         values = clock_levels(ui, self.vcc)
+        values["vlight"] = LIGHT_STEP / RESPONSIVITY
         for k in range(4):
             values[f"vhold{k}p"] = hold
             values[f"vhold{k}n"] = hold
         self.session.set(values)
-        lines = self.session.run([f"ac lin 1 {frequency:g} {frequency:g}"])
+        lines = self.session.run([f"ac lin 1 {frequency:g} {frequency:g}", COUNTERS])
         check_analysis(lines, what)
         names = [f"i(vhold{k}{side})" for k in slices for side in "pn"]
         raw = self.session.read(names, what)
         return {k: (-complex(raw[f"i(vhold{k}p)"]) + complex(raw[f"i(vhold{k}n)"])) / 2 for k in slices}
 
 
-def node_resistance(bench):
-    """Window over capacitance, and the reset switches' resistance, in ohms."""
+def reset_conductance(base, probed, slice_index, step):
+    """Differential conductance into the held nodes of one slice, from the hold currents before and after
+    its p node was raised and its n node lowered by step."""
+    def differential(raw):
+        return (-raw[f"i(vhold{slice_index}p)"] + raw[f"i(vhold{slice_index}n)"]) / 2
+
+    return (differential(probed) - differential(base)) / step
+
+
+def node_resistance(bench, conductances):
+    """Window over capacitance, and the reset switches' resistance, in ohms, from the AC analysis of
+    slice 0 and the switch conductances that the slice sequences gave, or else from AC analyses at low
+    frequency with the reset closed, which give the same within 1e-5."""
     admittance = bench.admittance(0, AC_FREQUENCY, bench.hold, [0], "AC of slice 0")
     capacitance = admittance[0].imag / (2 * np.pi * AC_FREQUENCY)
     if capacitance <= 0:
         raise BenchError(f"the AC analysis gave a node capacitance of {capacitance * 1e15:.1f} fF")
+    conductances = dict(conductances)
+    for ui, slices in RESETTING.items():
+        if not all(k in conductances for k in slices):
+            measured = bench.admittance(ui, RESET_FREQUENCY, bench.vcc - RESET_DROP, list(slices),
+                                        f"AC of the reset switches in UI {ui}")
+            conductances.update({k: measured[k].real for k in slices})
     switches = {}
-    for ui, slices in ((3, [0, 1]), (1, [2, 3])):
-        switches.update(bench.admittance(ui, RESET_FREQUENCY, bench.vcc - RESET_DROP, slices,
-                                         f"AC of the reset switches in UI {ui}"))
     for k in range(4):
-        conductance = switches[k].real
-        if conductance <= 0:
-            raise BenchError(f"slice {k}: the reset switch shows a conductance of {conductance:.3g} S")
-        switches[k] = 1 / conductance - HOLD_RESISTANCE
+        if conductances[k] <= 0:
+            raise BenchError(f"slice {k}: the reset switch shows a conductance of {conductances[k]:.3g} S")
+        switches[k] = 1 / conductances[k] - HOLD_RESISTANCE
     note(f"node capacitance {capacitance * 1e15:.1f} fF, window {WINDOW / PS:.0f} ps, reset switches "
          + " ".join(f"{switches[k]:.0f}" for k in range(4)) + " ohm")
     return WINDOW / capacitance, capacitance, switches
@@ -651,15 +890,17 @@ def cmfb_lines(bench, light, window_resistance, switches, trim_currents):
         weight = 1.5 * window_resistance
         trims = sum(trim_currents[k] / 2 * (4 * switches[k] + 2 * window_resistance) for k in members) / 2
 
-        # secant on the line voltage, from two starting points
+        # secant on the line voltage, from two starting points swept in one go
         tried = []
-        for line in (CMFB_LINE, CMFB_LINE - CMFB_LINE_STEP, None):
+        starts = bench.step(measured, (light, CMFB_LINE), (light, CMFB_LINE - CMFB_LINE_STEP),
+                            f"CMFB line {pair} at {CMFB_LINE:.3f} and {CMFB_LINE - CMFB_LINE_STEP:.3f} V")
+        for line, point in ((CMFB_LINE, starts[0]), (CMFB_LINE - CMFB_LINE_STEP, starts[1]), (None, None)):
             if line is None:
                 (l1, e1), (l2, e2) = tried[-2:]
                 if e1 == e2:
                     raise BenchError(f"CMFB line {pair}: the common-mode current does not move with the line")
                 line = min(max(l2 - e2 * (l2 - l1) / (e2 - e1), CMFB_FLOOR), bench.vcc - CMFB_CEILING)
-            point = bench.point(measured, light, f"CMFB line {pair} at {line:.3f} V", line=line)
+                point = bench.point(measured, light, f"CMFB line {pair} at {line:.3f} V", line=line)
             ratio = point["sensed"][pair] / bench.hold
             drop = bench.vcc - point["reference"][pair] / ratio
             wanted = (4 * drop - trims) / weight
@@ -670,28 +911,19 @@ def cmfb_lines(bench, light, window_resistance, switches, trim_currents):
     return lines
 
 
-def trim_steps(bench, measure):
-    """Measures the sign and bit steps of every trim at once. measure() returns a dict of decision
-    variables, one for each trim, with the codes in bench.codes."""
-    targets = [0, 1, 2, 3, "sense"]
-
-    def apply(sign, magnitude):
-        for target in targets:
-            bench.codes[target] = (sign, magnitude)
-        return measure()
-
-    base = apply(0, 0)
-    steps = {target: ([0.0, 0.0], [[0.0] * TRIM_BITS, [0.0] * TRIM_BITS]) for target in targets}
-    for sign in (0, 1):
-        zero = apply(sign, 0) if sign else base
-        for target in targets:
-            steps[target][0][sign] = zero[target] - base[target]
-        for bit in range(TRIM_BITS):
-            value = apply(sign, 1 << bit)
-            for target in targets:
-                steps[target][1][sign][bit] = value[target] - zero[target]
-    for target in targets:
-        bench.codes[target] = (0, 0)
+def trim_steps(values):
+    """Sign and bit steps of every trim, from the decision variables measured at each code of
+    trim_sequence(), one dict of variables (one for each trim) a code."""
+    codes = trim_sequence()
+    if len(values) != len(codes):
+        raise BenchError(f"the trim sequence gave {len(values)} points, not {len(codes)}")
+    at = dict(zip(codes, values))
+    steps = {}
+    for target in values[0]:
+        sign_step = [at[(sign, 0)][target] - at[(0, 0)][target] for sign in (0, 1)]
+        weights = [[at[(sign, 1 << bit)][target] - at[(sign, 0)][target] for bit in range(TRIM_BITS)]
+                   for sign in (0, 1)]
+        steps[target] = (sign_step, weights)
     return steps
 
 
@@ -701,10 +933,15 @@ def measure_sample(session, corner, folder):
     figures = {}
 
     # Measure each slice in its own UI
-    latch_offset, slopes, dark = {}, {}, {}
+    # Where the sweeps continue, the sequences in UI 1 and UI 3 go on to the reset switches of the slices
+    # that are in reset there. Elsewhere those two points would cost more than an AC analysis.
+    latch_offset, slopes, dark, conductances = {}, {}, {}, {}
     for k in range(4):
-        dark[k] = bench.point(k, 0.0, f"slice {k} dark")
-        lit = bench.point(k, LIGHT_STEP, f"slice {k} lit", probe=LATCH_PROBE)
+        resetting = RESETTING.get(k, ()) if bench.continuation else ()
+        points, raw = bench.slice_points(k, 4 if resetting else 2, f"slice {k} sequence")
+        dark[k], lit = points[0], points[1]
+        for j in resetting:
+            conductances[j] = reset_conductance(raw[2], raw[3], j, RESET_PROBE)
         gain = (lit["latch"] - dark[k]["latch"]) / LATCH_PROBE
         if gain <= 0.5:
             raise BenchError(f"slice {k}: the tracking latch shows a gain of {gain:.3g} from its input")
@@ -720,7 +957,7 @@ def measure_sample(session, corner, folder):
     for k in range(4):
         if slopes[k] <= 0:
             raise BenchError(f"slice {k}: more light draws less current from its n node ({slopes[k]:.3g} A/A)")
-    window, capacitance, switches = node_resistance(bench)
+    window, capacitance, switches = node_resistance(bench, conductances)
 
     def slice_variable(point, k):
         return point["current"] * window - latch_offset[k]
@@ -737,13 +974,12 @@ def measure_sample(session, corner, folder):
     # Measure every trim's steps at once, dark
     # dc_sense's trim current also passes through the Cherry-Hooper's output resistance, which moves the
     # slices' steps by a few nA input-referred.
-    def trims_now():
-        point = bench.point(0, 0.0, "trim step")
+    def trim_variables(point):
         values = {k: point["currents"][k] * (window + TRIM_LAG / capacitance + switches[k]) for k in range(4)}
         values["sense"] = point["filtered"]
         return values
 
-    steps = trim_steps(bench, trims_now)
+    steps = trim_steps([trim_variables(point) for point in bench.trim_sweep("trim sequence")])
     models = {k: TrimModel(base[k], *steps[k]) for k in range(4)}
     sense_steps = TrimModel(dark[0]["filtered"], *steps["sense"])
     note("dc_sense trim steps, uA: " + ", ".join(
@@ -764,8 +1000,8 @@ def measure_sample(session, corner, folder):
         if attempt and (sign, magnitude) == bench.codes["sense"]:
             break
         bench.codes["sense"] = (sign, magnitude)
-        final = bench.point(0, 0.0, f"dc_sense trim {sign} {magnitude}")
-        step = bench.point(0, LIGHT_STEP / 4, f"dc_sense trim {sign} {magnitude}, lit")
+        final, step = bench.step(0, (0.0, CMFB_LINE), (LIGHT_STEP / 4, CMFB_LINE),
+                                 f"dc_sense trim {sign} {magnitude}, dark and lit")
         gain = (step["sense"] - final["sense"]) / (step["filtered"] - final["filtered"])
         if gain <= 0:
             raise BenchError(f"dc_sense: its preamplifiers show a gain of {gain:.3g} near code {sign} {magnitude}")
@@ -791,6 +1027,9 @@ def measure_sample(session, corner, folder):
     sense_at = {}
 
     def loop_decides(code):
+        if code not in sense_at and bench.continuation:
+            low, high = max(code - DAC_REACH, 0), min(code + DAC_REACH, DAC_CODES - 1)
+            sense_at.update(bench.dac_sweep(iavg, low, high, f"dc_sense at DAC codes {low} to {high}"))
         if code not in sense_at:
             bench.codes["dac"] = code
             sense_at[code] = bench.point(0, iavg, f"dc_sense at DAC code {code}")
@@ -880,7 +1119,7 @@ def ramp(bench, folder, low, high, latch_offset, slopes, window):
     stop = points[-1][0]
     pwl = " ".join(f"{t / PS:.1f}p {i / RESPONSIVITY:.6g}" for t, i in points)
     values = bench.code_sources()
-    values.update({f"vholdcm{pair}": bench.lines[pair] for pair in "ab"})
+    values.update(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"])
     session.set(values)
     commands = [f"alter @vlight[pwl] = [ {pwl} ]"]
     commands += [f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"]
@@ -890,7 +1129,7 @@ def ramp(bench, folder, low, high, latch_offset, slopes, window):
     note(f"ramp {low / UA:.2f} to {high / UA:.2f} uA and back, {stop / NS:.1f} ns")
 
     # Run it and read the windows back
-    lines = session.run([f"tran {RAMP_STEP / PS:g}p {stop / PS:.0f}p"])
+    lines = session.run([f"tran {RAMP_STEP / PS:g}p {stop / PS:.0f}p", COUNTERS])
     check_analysis(lines, "ramp")
     raw_path = os.path.join(folder, "ramp.raw")
     if os.path.exists(raw_path):

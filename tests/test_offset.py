@@ -260,7 +260,7 @@ def test_failed_operating_point_is_retried_once_with_gmin_stepping():
     answers = [["Error: Transient op failed, timestep too small"], ["No. of Data Rows : 1"], ["v(x) = 1.25"]]
     session, calls = fake_session(answers, "gminsteps=0")
     assert session.op(["v(x)"], "test") == {"v(x)": 1.25}
-    assert calls[1] == ["option gminsteps=1", "op", "option gminsteps=0"]
+    assert calls[1] == ["option gminsteps=1", "op", "option gminsteps=0", ob.COUNTERS]
 
 
 def test_operating_point_that_fails_twice_or_without_retry_fails():
@@ -291,3 +291,223 @@ def test_a_small_latch_output_between_opposite_decisions_is_left_out():
 def test_a_small_latch_output_elsewhere_fails(outputs, turn):
     with pytest.raises(ob.BenchError, match="latch output"):
         ob.decided_windows(np.array(outputs), turn, 1)
+
+
+# Sweeps by continuation
+def test_trim_sequence_sets_each_bit_alone_at_both_signs():
+    codes = ob.trim_sequence()
+    assert codes[0] == (0, 0) and codes[7] == (1, 0)
+    assert [magnitude for _, magnitude in codes[1:7]] == [1, 2, 4, 8, 16, 32]
+    assert [magnitude for _, magnitude in codes[8:]] == [1, 2, 4, 8, 16, 32]
+    assert [sign for sign, _ in codes] == [0] * 7 + [1] * 7
+
+
+def table_value(table, x):
+    numbers = [float(part) for part in table[len("pwl(v(seq),"):-1].split(",")]
+    return np.interp(x, numbers[0::2], numbers[1::2])
+
+
+@pytest.mark.parametrize("line", [0, 3, 5, "sign"])
+def test_sequence_table_follows_the_trim_sequence(line):
+    table = ob.sequence_table(line)
+    for step, (sign, magnitude) in enumerate(ob.trim_sequence()):
+        wanted = sign if line == "sign" else magnitude >> line & 1
+        assert table_value(table, step) == wanted
+    if line == 3:
+        assert table_value(table, 3.5) == pytest.approx(0.5)
+        assert table_value(table, 4.25) == pytest.approx(0.75)
+
+
+def test_trim_steps_recover_known_weights():
+    weights = {0: [[0.11, 0.23, 0.44, 0.9, 1.8, 3.7], [-0.1, -0.2, -0.41, -0.8, -1.6, -3.3]],
+               "sense": [[-2e-3, -4e-3, -8e-3, -16e-3, -32e-3, -64e-3], [2e-3, 4e-3, 8e-3, 16e-3, 32e-3, 64e-3]]}
+    base = {0: -5.0, "sense": 0.3}
+    sign_step = {0: [0.0, 0.05], "sense": [0.0, -1e-3]}
+    values = []
+    for sign, magnitude in ob.trim_sequence():
+        point = {}
+        for target in base:
+            total = base[target] + sign_step[target][sign]
+            total += sum(w for bit, w in enumerate(weights[target][sign]) if magnitude >> bit & 1)
+            point[target] = total
+        values.append(point)
+    steps = ob.trim_steps(values)
+    for target in base:
+        assert steps[target][0] == pytest.approx(sign_step[target])
+        assert steps[target][1][0] == pytest.approx(weights[target][0])
+        assert steps[target][1][1] == pytest.approx(weights[target][1])
+
+
+def test_trim_steps_refuse_a_short_sequence():
+    with pytest.raises(ob.BenchError, match="trim sequence"):
+        ob.trim_steps([{0: 0.0}] * 13)
+
+
+@pytest.mark.parametrize("code", [0, 1, 17, 18, 19, 20, 127, 128, 200, 254])
+def test_dac_bits_follow_the_swept_code(code):
+    def evaluate(bit, x):
+        text = ob.dac_bit_expression(bit).replace("v(dacseq)", repr(float(x)))
+        return eval(text, {"floor": np.floor})
+
+    for bit in range(8):
+        assert evaluate(bit, code) == (code >> bit & 1)
+        halfway = ((code >> bit & 1) + ((code + 1) >> bit & 1)) / 2
+        assert evaluate(bit, code + 0.5) == pytest.approx(halfway)
+
+
+def test_sweep_reads_the_points_asked_for():
+    answers = [["No. of Data Rows : 3"], ["v(x)[0] = 1.5"], ["v(x)[2] = 2.5"]]
+    session, calls = fake_session(answers, None)
+    session.sources = {}
+    session.set = lambda values: None
+    values = session.sweep([("vx", 0.0, 1.0)], ["v(x)"], "test", points=2, indices=[0, 2])
+    assert values == [{"v(x)": 1.5}, {"v(x)": 2.5}]
+    assert calls[0] == ["dc vx 0 1 0.5", ob.COUNTERS]
+    assert calls[2] == ["print v(x)[2]"]
+
+
+def test_sweep_with_missing_points_fails():
+    session, _ = fake_session([["No. of Data Rows : 2"]], None)
+    session.sources = {}
+    session.set = lambda values: None
+    with pytest.raises(ob.BenchError, match="points"):
+        session.sweep([("vx", 0.0, 1.0)], ["v(x)"], "test", points=4)
+
+
+def test_sweep_that_stepped_again_says_so(capsys):
+    with open(os.path.join(CASES, "offset", "sweep_restarted.txt")) as handle:
+        output = handle.read().splitlines()
+    session, _ = fake_session([output, ["v(x)[104] = 1.0"]], None)
+    session.sources = {}
+    session.set = lambda values: None
+    assert session.sweep([("vseq", 0.0, 13.0)], ["v(x)"], "trim sequence", points=104) == {"v(x)": 1.0}
+    assert "stepped from scratch 1 more times" in capsys.readouterr().err
+
+
+def test_sweep_of_two_sources_is_refused():
+    session, _ = fake_session([], None)
+    with pytest.raises(ob.BenchError, match="one source"):
+        session.sweep([("va", 0.0, 1.0), ("vb", 0.0, 1.0)], ["v(x)"], "test")
+
+
+def fake_bench(readings, continuation=True):
+    """A bench whose sweeps return the given raw values, one dict a point read."""
+    bench = ob.Bench.__new__(ob.Bench)
+    bench.vcc, bench.vdd, bench.hold = 2.375, 1.14, 2.025
+    bench.codes = {"dac": 0, "sense": (0, 0)}
+    bench.codes.update({k: (0, 0) for k in range(4)})
+    bench.vectors = ["v(l0p)"]
+    bench.continuation = continuation
+    calls = []
+
+    class Recorder:
+        def run(self, lines):
+            calls.extend(lines)
+            return []
+
+        def set(self, values):
+            pass
+
+        def sweep(self, changes, vectors, what, points=1, indices=None):
+            calls.append((changes, points, indices))
+            return [{name: reading.get(name, 0.0) for name in vectors} for reading in readings]
+
+    bench.session = Recorder()
+    bench.figures = lambda slice_index, raw: raw
+    return bench, calls
+
+
+def test_slice_sequence_stands_dark_lit_and_near_vcc():
+    light, probe, reset = ob.LIGHT_STEP / ob.RESPONSIVITY, ob.LATCH_PROBE, 0.35 - ob.RESET_DROP
+    wanted = [(0, 0, 0), (light, probe, 0), (light, reset, reset),
+              (light, reset + ob.RESET_PROBE, reset - ob.RESET_PROBE)]
+    assert np.ravel(ob.slice_sequence(2.375)) == pytest.approx(np.ravel(wanted))
+    for column in range(3):
+        numbers = [float(part) for part in ob.slice_table(2.375, column)[len("pwl(v(slseq),"):-1].split(",")]
+        for n, point in enumerate(wanted):
+            assert np.interp(n, numbers[0::2], numbers[1::2]) == pytest.approx(point[column])
+
+
+def sequence_readings(vcc, count, spoil=None):
+    readings = []
+    for n, (light, rise_p, rise_n) in enumerate(ob.slice_sequence(vcc)[:count]):
+        reading = {"v(lightseq)": light, "v(holdp)": rise_p, "v(holdn)": rise_n}
+        if n == spoil:
+            reading["v(holdn)"] += 1e-3
+        readings.append(reading)
+    return readings
+
+
+def test_slice_points_sweep_the_sequence_in_substeps():
+    bench, calls = fake_bench(sequence_readings(2.375, 4))
+    points, raw = bench.slice_points(1, 4, "slice 1 sequence")
+    assert len(points) == 4
+    changes, count, indices = calls[0]
+    assert changes == [("vslseq", 0.0, 3.0)]
+    assert count == 3 * ob.SLICE_SUBSTEPS
+    assert indices == [0, ob.SLICE_SUBSTEPS, 2 * ob.SLICE_SUBSTEPS, 3 * ob.SLICE_SUBSTEPS]
+
+
+def test_slice_points_that_did_not_stand_where_asked_fail():
+    bench, _ = fake_bench(sequence_readings(2.375, 4, spoil=3))
+    with pytest.raises(ob.BenchError, match="point 3 of the slice sequence"):
+        bench.slice_points(3, 4, "slice 3 sequence")
+
+
+def test_reset_conductance_of_a_known_switch():
+    # 150 ohm switch and 1 ohm hold resistor, each node pulled by its own half of the differential step
+    conductance = 1 / 151.0
+    base = {"i(vhold2p)": -1.1e-3, "i(vhold2n)": -1.1e-3}
+    probed = {"i(vhold2p)": -1.1e-3 - conductance * 1e-3, "i(vhold2n)": -1.1e-3 + conductance * 1e-3}
+    assert ob.reset_conductance(base, probed, 2, 1e-3) == pytest.approx(conductance)
+    swapped = {"i(vhold2p)": probed["i(vhold2n)"], "i(vhold2n)": probed["i(vhold2p)"]}
+    assert ob.reset_conductance(base, swapped, 2, 1e-3) < 0
+
+
+def test_step_that_moves_two_sources_is_refused():
+    bench, _ = fake_bench([])
+    with pytest.raises(ob.BenchError, match="one source"):
+        bench.step(0, (0.0, 1.1), (2e-6, 0.8), "slice 0")
+
+
+def test_step_without_continuation_takes_an_operating_point_at_each_end():
+    bench, calls = fake_bench([], continuation=False)
+    answers = iter([{"v(l0p)": 1.0}, {"v(l0p)": 2.0}])
+    sources = []
+    bench.session.set = lambda values: sources.append(dict(values))
+    bench.session.op = lambda vectors, what: next(answers)
+    first, last = bench.step(0, (0.0, 1.1), (2e-6, 1.1), "slice 0")
+    assert (first["v(l0p)"], last["v(l0p)"]) == (1.0, 2.0)
+    assert sources[-1] == {"vlight": 2e-6 / ob.RESPONSIVITY}
+
+
+def test_reset_switches_come_from_ac_where_no_sequence_measured_them():
+    bench = ob.Bench.__new__(ob.Bench)
+    bench.vcc, bench.hold = 2.375, 2.025
+    asked = []
+
+    def admittance(ui, frequency, hold, slices, what):
+        asked.append((ui, frequency, slices))
+        if frequency == ob.AC_FREQUENCY:
+            return {0: complex(1e-3, 2 * np.pi * frequency * 175e-15)}
+        return {k: complex(1 / 151.0, 1e-9) for k in slices}
+
+    bench.admittance = admittance
+    window, capacitance, switches = ob.node_resistance(bench, {0: 1 / 161.0, 1: 1 / 171.0})
+    assert capacitance == pytest.approx(175e-15)
+    assert window == pytest.approx(ob.WINDOW / 175e-15)
+    assert switches[0] == pytest.approx(160.0) and switches[1] == pytest.approx(170.0)
+    assert switches[2] == pytest.approx(150.0) and switches[3] == pytest.approx(150.0)
+    assert [(ui, slices) for ui, frequency, slices in asked if frequency == ob.RESET_FREQUENCY] == [(1, [2, 3])]
+
+
+def test_trim_sequence_without_continuation_sets_the_codes_on_their_own_sources():
+    bench = ob.Bench.__new__(ob.Bench)
+    bench.codes = {"dac": 5, "sense": (0, 0)}
+    bench.codes.update({k: (0, 0) for k in range(4)})
+    bench.continuation = False
+    bench.point = lambda slice_index, light, what: dict(bench.codes)
+    points = bench.trim_sweep("trim sequence")
+    assert [point[2] for point in points] == ob.trim_sequence()
+    assert all(point["sense"] == point[0] and point["dac"] == 5 for point in points)
+    assert bench.codes[3] == (0, 0) and bench.codes["sense"] == (0, 0)
