@@ -31,17 +31,37 @@ LIGHT_EDGE = 20
 SKEW = 65
 
 # run length and start
-# The CMFB integrators start 20 to 90 mV from their working level at tt, ss_cold and ff_cold and settle
-# within 3 ns, but at ss_hot the slices' run leaves them about 190 mV low and they settle at 8.3 ns.
 SETTLE_BUDGET_NS = 9
+# At ss_hot the calibrated trims (8 steps) put the CMFB integrators' working level 110 mV below the
+# model's, which has the trims at code 0, and they came within 10 mV only at 12.4 ns (2026-12-21).
+HOT_SETTLE_BUDGET_NS = 18
 PIPELINE_BUDGET_NS = 5
 SPARE_BITS = 16
-# slices' run before time zero, a whole number of P periods
+
+# Above HOT_C the operating point is a transient from the starting values with the clocks at their
+# time-zero levels (optran), which took 30 to 40 CPU s at ss_hot against about 10 CPU minutes of gmin
+# stepping for the held operating point below. The step and length decide whether it comes through: 40 ns
+# steps over 2 us stopped with 'timestep too small' at ss_hot in every try, so the bench takes 100 ps steps
+# over 20 ns and falls back on 40 ps over 8 ns. The reset drivers' tail mirror needs about 10 ns, and
+# the DAC references and the dc_sense filter, which need about 20 ns, are pinned.
+HOT_C = 60
+SHORT_PINS = ("iref", "xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate", "xlane.xsense.af", "xlane.xsense.bf")
+MID_START = ("optran 0 0 0 100p 20n 0", SHORT_PINS)
+SHORT_START = ("optran 0 0 0 40p 8n 0", SHORT_PINS)
+HOT_STARTS = (MID_START, SHORT_START)
+# Below HOT_C the lane starts as before: helper decks for the operating point without the deserialisers,
+# the deserialisers and 4.8 ns of the slices (PILOT_PS), then the whole lane's operating point with every
+# node held, by gmin stepping. The transient starts were tried there too, and left the DAC references up
+# to 20 mV low (tt) or an open DAC switch node at 1.97 V (ff_cold, -651 mV of SOA margin), while every
+# way of pinning those nodes stopped the operating point (runs of 2026-12-21).
 PILOT_PS = 4800
-# Most nodes are held or set at the start, and Newton iterations from device internal nodes at zero
-# run out of iterations on the whole lane, so the operating point goes to gmin stepping. The transient
-# operating point is only a fall-back, and the log is checked for it.
-OPTRAN = "optran 0 1 0 10p 8n 0"
+HELD_OPTRAN = "optran 0 1 0 10p 8n 0"
+FREE_AT_START = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
+HELD_AT_START = ("xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate")
+# pins of the starting values: 1 mohm at time zero, released over the first 100 ps of the run
+HOLD_SIEMENS = 1e3
+HOLD_FADE_S = 5e-12
+HOLD_END_S = 200e-12
 
 
 SLOW_NODES = [
@@ -54,14 +74,16 @@ SLOW_NODES = [
     ("dc_sense filter n", "xlane.xsense.bf"),
 ]
 
-# nodes that the lane's operating point solves for itself, but for the DAC references, whose 20 ns
-# settling keeps them held
-FREE_AT_START = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
-HELD_AT_START = ("xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate")
-# The CMFB integrators rail in an operating point with the slices held. From there (0.69 V at ss_hot)
-# they were still 190 mV short after the slices' run, so they start it at 1.3 V instead, within 90 mV of
-# their working level at the four corners (1.25 to 1.39 V in the lane runs of 2026-12-20).
+# blocks whose own operating point gives the starting values of the bias, the front end with its DAC
+# references, the dc_sense filter and the word clock that dc_sense runs on
+FRONT_BLOCKS = ("xbias", "xfront", "xsense", "xckword", "xword")
+# nodes that start the operating point at those values; the others start at zero
+STARTED = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
+# CMFB integrators and slice common modes at time zero for a run outside lane_bench, which passes the
+# model's own: at time zero slice 0 is in reset, 1 is entering it, 2 holds and 3 opens its window (ss_hot
+# model of 2026-12-21)
 CMFB_START = 1.3
+SLICE_DROPS = (-0.03, -0.29, -0.30, -0.03)
 
 STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
 
@@ -188,6 +210,25 @@ def stimulus(args, corner, bits):
     return lines
 
 
+def start_levels(vcc, cmfb, slices=None):
+    """Slices at their common mode as the clocks stand at time zero, the CMFB integrators at their working
+    level and the supply charges at zero."""
+    slices = slices or [vcc + drop for drop in SLICE_DROPS]
+    levels = {f"xlane.s{k}{side}": slices[k] for k in range(4) for side in "pn"}
+    levels.update({"xlane.cmfba": cmfb[0], "xlane.cmfbb": cmfb[1], "qcc": 0.0, "qdd": 0.0})
+    return levels
+
+
+def start_holds(levels):
+    """Current sources that pin each node at its level while the operating point is found, and carry no
+    current once the run has started."""
+    lines = []
+    for node in sorted(name for name in levels if kit.settable(name)):
+        pull = f"(v({node}) - {levels[node]:.9g}) * {HOLD_SIEMENS:g} * exp(-time / {HOLD_FADE_S:g})"
+        lines.append(f"bhold_{node.replace('.', '_')} {node} 0 i=(time < {HOLD_END_S:g}) ? {pull} : 0")
+    return lines
+
+
 def slice_conditions(vcc):
     """Slices 0 and 1 in reset, 3 half way through its window and 2 holding, as the clocks stand at time zero."""
     return [
@@ -214,8 +255,10 @@ def run_ngspice(folder, name, lines, result, tolerate=(), optional=False):
     path = os.path.join(folder, result)
     if os.path.exists(path):
         os.remove(path)
+    before = process_cpu()
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    note(f"{name} deck of the starting point: {process_cpu() - before:.1f} CPU s")
     with open(os.path.join(folder, f"{name}.log"), errors="replace") as log:
         text = log.read().lower()
     problem = None
@@ -272,13 +315,26 @@ def lane_part(folder, lane_file, name, keep=None, drop=None, extra=()):
     return path, instances
 
 
+def start_point(args, corner, folder, files, parents, far_end, header, bits, codes):
+    """Node voltages of the bias, the front end, dc_sense and the word clock from their own operating point."""
+    lane_file = [path for path in parents if path.endswith("rx_lane.spice")][0]
+    others = [path for path in parents if path != lane_file]
+    lines = ["* Bias, front end and dc_sense", f".include {header}"]
+    lines += [f".include {path}" for path in files + others + [far_end]]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']} vcc={corner['vcc']}", ""]
+    part, _ = lane_part(folder, lane_file, "front", keep=FRONT_BLOCKS)
+    lines += [f".include {part}"] + stimulus(args, corner, bits) + ["", "* lane"] + lane_instance(codes)
+    lines += [".control", "op", "wrnodev front.ic", ".endc", ".end"]
+    return run_ngspice(folder, "front", lines, "front.ic")
+
+
 def held(conditions, keyword=".ic"):
     names = sorted(name for name in conditions if kit.settable(name))
     return [f"{keyword} " + " ".join(f"v({name})={conditions[name]:.6g}" for name in names[start:start + 6])
             for start in range(0, len(names), 6)]
 
 
-def start_point(args, corner, folder, files, parents, far_end, header, bits, codes):
+def held_start_point(args, corner, folder, files, parents, far_end, header, bits, codes):
     """Node voltages of the running lane at time zero, found in three steps: the operating point of the lane
     without its deserialisers, the deserialisers alone on those levels, and a short run of the bias, clock
     buffers, transconductors and slices with the front end's outputs held, which brings the CMFB
@@ -378,7 +434,7 @@ def is_slice(name):
     return re.fullmatch(r"xlane\.s[0-3][pn]", name) is not None
 
 
-def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save_nodes, conditions, codes):
+def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save_nodes, conditions, codes, start):
     lines = ["* Receive lane PRBS7", f".include {header}"]
     lines += [f".include {path}" for path in files + parents + [far_end]]
     lines += [
@@ -386,6 +442,7 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
         f".param vdd={corner['vdd']} vcc={corner['vcc']}",
         "* itl4=50: with ten Newton iterations a time point, the whole lane stops with 'timestep too small'",
         ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
+        ".options acct",
         "",
     ]
     lines += stimulus(args, corner, bits)
@@ -400,15 +457,33 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
         "rqdd qdd 0 1e15",
         "",
         "* starting point",
-        "* The slices, the CMFB integrators, the dc_sense filter and the CMOS back end are held at their",
-        "* running values while the operating point is solved. The bias and the front end are only set",
-        "* near their own solution: with them held as well, the first time point after a converged",
-        "* operating point stopped on the bias reference at tt and on front-end devices at ss_cold and",
-        "* ss_hot.",
-        ".ic v(qcc)=0 v(qdd)=0",
-    ] + held({name: value for name, value in conditions.items() if not is_free(name)})
-    lines += held({name: value for name, value in conditions.items() if is_free(name)}, ".nodeset")
-    lines += [".control", OPTRAN, ".endc"]
+    ]
+    if start is None:
+        lines += [
+            "* The slices, the CMFB integrators, the dc_sense filter and the CMOS back end are held at their",
+            "* running values while the operating point is solved. The bias and the front end are only set",
+            "* near their own solution: with them held as well, the first time point after a converged",
+            "* operating point stopped on the bias reference at tt and on front-end devices at ss_cold and",
+            "* ss_hot.",
+            ".ic v(qcc)=0 v(qdd)=0",
+        ] + held({name: value for name, value in conditions.items() if not is_free(name)})
+        lines += held({name: value for name, value in conditions.items() if is_free(name)}, ".nodeset")
+        lines += [".control", HELD_OPTRAN, ".endc"]
+    else:
+        lines += [
+            "* The pinned nodes are released in the first picoseconds of the run. KLU refused an .ic on a",
+            "* node without a matrix entry of its own, so only bias and front-end nodes get starting values.",
+            ".options klu",
+        ]
+        optran, pinned = start
+        levels = {name: conditions[name] for name in pinned}
+        levels.update(start_levels(corner["vcc"], args.cmfb, args.slices))
+        lines += start_holds(levels)
+        started = sorted(name for name in conditions
+                         if name.startswith(STARTED) and name not in levels and kit.settable(name))
+        lines += [".ic " + " ".join(f"v({name})={conditions[name]:.6g}" for name in started[i:i + 6])
+                  for i in range(0, len(started), 6)]
+        lines += [".control", optran, ".endc"]
     lines += ["", "* lane"] + lane_instance(codes)
     lines += [
         "",
@@ -675,21 +750,37 @@ def resolve_codes(args):
     return lm.check_codes(codes)
 
 
-def simulate(folder, deck_path, raw_path, log_path):
-    """Runs ngspice in the run folder."""
+def simulate(folder, deck_path, raw_path, log_path, last=True, held_start=False):
+    """Runs ngspice in the run folder. Returns False where the operating point failed and another start is
+    left to try."""
+    before = process_cpu()
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "-r", raw_path, deck_path], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     with open(log_path, errors="replace") as log:
         text = log.read()
+    lowered = text.lower()
+    if "transient op failed" in lowered and not last:
+        failed = log_path.replace(".log", "_failed_start.log")
+        os.replace(log_path, failed)
+        note(f"the operating point failed after {process_cpu() - before:.1f} CPU s, see {failed}; "
+             "trying the next start")
+        return False
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see {log_path}:\n" + text[-2000:])
-    lowered = text.lower()
-    if "transient op started" in lowered:
+    if held_start and "transient op started" in lowered:
         note("the held operating point did not converge and the transient operating point stood in for it")
     for marker in ("timestep too small", "simulation(s) aborted", "doanalyses: ", "fatal error"):
         if marker in lowered:
             fail(f"ngspice reported '{marker}', see {log_path}")
+    try:
+        statistics = lm.run_statistics(text)
+    except lm.MeasureError as problem:
+        fail(f"{problem}, see {log_path}")
+    note(f"operating point {statistics['operating_s']:.1f} CPU s in {statistics['operating_iterations']} iterations, "
+         f"transient {statistics['transient_s']:.1f} CPU s in {statistics['transient_iterations']} iterations and "
+         f"{statistics['timepoints']} time points")
+    return True
 
 
 def main():
@@ -699,7 +790,8 @@ def main():
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--bits", type=int, default=508, help="bits to compare after settling")
-    parser.add_argument("--settle-ns", type=float, default=SETTLE_BUDGET_NS)
+    parser.add_argument("--settle-ns", type=float, default=None,
+                        help=f"settling allowance, ns (default {SETTLE_BUDGET_NS}, {HOT_SETTLE_BUDGET_NS} above {HOT_C} C)")
     parser.add_argument("--skew", type=float, default=SKEW, help="ps by which the light leads the clock grid")
     parser.add_argument("--shift", type=float, default=SHIFT_RISE, help="shift clock rising edge, ps after P0")
     parser.add_argument("--word", type=float, default=WORD_RISE, help="word clock rising edge, ps after P0")
@@ -711,13 +803,19 @@ def main():
     parser.add_argument("--sense", type=int, nargs=2, default=None, metavar=("SIGN", "MAGNITUDE"),
                         help="dc_sense trim")
     parser.add_argument("--step", type=float, default=5, help="output step, ps")
+    parser.add_argument("--cmfb", type=float, nargs=2, default=[CMFB_START, CMFB_START], metavar=("A", "B"),
+                        help="CMFB integrators at time zero, V")
+    parser.add_argument("--slices", type=float, nargs=4, default=None, metavar=("S0", "S1", "S2", "S3"),
+                        help="slice common modes at time zero, V (default: levels below VCC from the ss_hot model)")
     parser.add_argument("--no-soa", action="store_true", help="skip the device list (development only)")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw file already in the run folder")
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop (development only)")
+    parser.add_argument("--start-only", action="store_true",
+                        help="find the operating point, run 300 ps and stop without measuring (development only)")
     args = parser.parse_args()
 
     signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
-    if signoff and (args.standins or args.real or args.no_soa or args.deck_only):
+    if signoff and (args.standins or args.real or args.no_soa or args.deck_only or args.start_only):
         fail("stand-ins and --no-soa are for development runs only")
     corner = corner_settings(args)
     folder = os.environ.get("SIGNOFF_DIR") if signoff else args.dir
@@ -737,6 +835,8 @@ def main():
     if standins:
         note("stand-ins: " + ", ".join(standins))
 
+    if args.settle_ns is None:
+        args.settle_ns = HOT_SETTLE_BUDGET_NS if corner["temp"] > HOT_C else SETTLE_BUDGET_NS
     bits_count = int((args.settle_ns * 1000 + PIPELINE_BUDGET_NS * 1000) / 100) + args.bits + SPARE_BITS
     bits = lm.prbs7(bits_count)
     stop_ps = run_stop(bits_count)
@@ -755,17 +855,29 @@ def main():
     log_path = os.path.join(folder, "lane.log")
     if not args.measure_only:
         header = corner["header"] or write_header(folder, args.corner)
-        conditions = start_point(args, corner, folder, files, parents, far_end, header, bits, codes)
-        deck = build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, save, conditions, codes)
-        with open(deck_path, "w") as handle:
-            handle.write(deck)
-        if os.path.exists(raw_path):
-            os.remove(raw_path)
-        note(f"{corner['name']}: {bits_count} bits, {stop_ps / 1000:.1f} ns, {len(save)} vectors, "
-             f"{len(devices)} devices, deck {deck_path}")
-        if args.deck_only:
+        if corner["temp"] > HOT_C:
+            conditions = start_point(args, corner, folder, files, parents, far_end, header, bits, codes)
+            starts = HOT_STARTS
+        else:
+            conditions = held_start_point(args, corner, folder, files, parents, far_end, header, bits, codes)
+            starts = [None]
+        for attempt, start in enumerate(starts):
+            deck = build_deck(args, corner, files, parents, far_end, header, bits, 300 if args.start_only else stop_ps,
+                              save, conditions, codes, start)
+            with open(deck_path, "w") as handle:
+                handle.write(deck)
+            if os.path.exists(raw_path):
+                os.remove(raw_path)
+            note(f"{corner['name']}: {bits_count} bits, {stop_ps / 1000:.1f} ns, {len(save)} vectors, "
+                 f"{len(devices)} devices, start '{start[0] if start else 'held'}', deck {deck_path}")
+            if args.deck_only:
+                return
+            if simulate(folder, deck_path, raw_path, log_path, last=attempt == len(starts) - 1,
+                        held_start=start is None):
+                break
+        if args.start_only:
+            note(f"start and 300 ps: {process_cpu():.1f} CPU s")
             return
-        simulate(folder, deck_path, raw_path, log_path)
 
     try:
         raw = lm.read_raw(raw_path)

@@ -207,8 +207,21 @@ def run_calibration(folder, params_path, codes_path):
     return read_codes(codes_path)
 
 
-def run_lane(folder, codes_path, skew_ps, corner_name, signoff):
+def start_levels(prepared):
+    """The model's CMFB integrator levels and the slices' common modes at the lane's time zero, where the
+    lane starts its own."""
+    lines = finite_list(prepared.get("cmfb_lines"), 2, "cmfb_lines")
+    slices = finite_list(prepared.get("slice_start"), 4, "slice_start")
+    if not all(0.3 < level < 2.7 for level in lines + slices):
+        raise BenchError(f"the model's CMFB lines {lines} V or slice levels {slices} V are not plausible")
+    return {"cmfb": lines, "slices": slices}
+
+
+def run_lane(folder, codes_path, skew_ps, corner_name, signoff, start=None):
     command = [sys.executable, LANE, "--codes", codes_path, "--skew", f"{skew_ps:g}"]
+    if start is not None:
+        command += ["--cmfb"] + [f"{level:.4f}" for level in start["cmfb"]]
+        command += ["--slices"] + [f"{level:.4f}" for level in start["slices"]]
     environment = dict(os.environ)
     if signoff:
         environment["SIGNOFF_DIR"] = folder
@@ -274,6 +287,7 @@ def main(argv=None):
 
         # Map onto the word-level model
         params = stream_params(prepared)
+        start = start_levels(prepared)
         params_path = os.path.join(folder, "params.json")
         with open(params_path, "w") as handle:
             json.dump(params, handle, indent=1)
@@ -293,7 +307,7 @@ def main(argv=None):
         lane_folder = os.path.join(folder, "lane")
         os.makedirs(lane_folder, exist_ok=True)
         copy_spiceinit(folder, lane_folder)
-        figures = run_lane(lane_folder, codes_path, skew, args.corner, signoff)
+        figures = run_lane(lane_folder, codes_path, skew, args.corner, signoff, start)
         error = eye_error_pct(model_eye, figures["eye_mv"][0])
     except BenchError as problem:
         note(str(problem))

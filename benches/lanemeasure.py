@@ -504,3 +504,34 @@ def stage_errors(stream, sent, first, last, least_bits=32):
     offsets = range(-(PRBS7_PERIOD // 2), PRBS7_PERIOD // 2 + 1)
     offset, errors, compared = find_offset(stream, sent, offsets, first, last, least_bits=least_bits)
     return errors, compared, offset
+
+
+# Run statistics
+ACCOUNTS = {
+    "total_s": "Total analysis time (seconds)",
+    "transient_s": "Transient analysis time",
+    "iterations": "Total iterations",
+    "transient_iterations": "Transient iterations",
+    "timepoints": "Transient timepoints",
+}
+
+
+def run_statistics(text):
+    """CPU seconds and Newton iterations of a transient's operating point and of the transient itself, from
+    the statistics that ngspice prints with '.options acct'."""
+    found = {}
+    for key, label in ACCOUNTS.items():
+        matches = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", text, flags=re.M)
+        if len(matches) != 1:
+            raise MeasureError(f"ngspice log holds {len(matches)} lines '{label}', not one")
+        try:
+            found[key] = float(matches[0])
+        except ValueError:
+            raise MeasureError(f"'{label}' is not a number: {matches[0]!r}")
+    operating_s = found["total_s"] - found["transient_s"]
+    operating_iterations = found["iterations"] - found["transient_iterations"]
+    if operating_s < 0 or operating_iterations < 0 or found["transient_s"] < 0:
+        raise MeasureError("the transient's statistics exceed the run's totals")
+    return {"operating_s": operating_s, "operating_iterations": int(operating_iterations),
+            "transient_s": found["transient_s"], "transient_iterations": int(found["transient_iterations"]),
+            "timepoints": int(found["timepoints"])}

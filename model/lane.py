@@ -1,8 +1,13 @@
 """Model parameters at the lane's own phase"""
 
+import os
+
 import numpy as np
 
 from model import decks, link, pulse, runs
+from model.pulse import lm
+
+START_CYCLES = 4
 
 
 def corner_settings(corner, header):
@@ -32,7 +37,8 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
     Returned keys: eye_mv, slice_eye_mv (per slice), gain_mv_per_ua (per slice, steady input),
     offset_ua (per slice: the slice voltage at the average input, referred to the input through its
     gain), noise_ua (rms, input-referred), noise_mv (rms at the slice), cursors_mv (per slice, j from
-    -3 to 5), skew_ps."""
+    -3 to 5), skew_ps, cmfb_lines (the two CMFB integrators, V, over the last 2 ns of the pulse run) and
+    slice_start (each slice's common mode, V, where the lane's clocks stand at its time zero)."""
     folder = runs.prepare_folder(folder)
     settings = corner_settings(corner, header)
     settings["netlists"] = list(netlists)
@@ -46,6 +52,7 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
         if abs(drifts[k]) > pulse.DRIFT_LIMIT * abs(cursors[k][main]):
             raise pulse.PulseError(f"slice {k}: the baseline moved {drifts[k] * 1000:.1f} mV during the run")
     figures = runs.noise_run(folder, settings, lines, window, report=report)
+    slice_start = cycle_start_levels(os.path.join(folder, "lane_pulse.raw"))
 
     # PRBS7 eye and steady-input gain of each slice
     eyes = [link.prbs7_eye(cursors[k], main) for k in range(4)]
@@ -64,5 +71,27 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
         noise_mv=float(noise_v * 1000),
         cursors_mv=[[float(c * 1000) for c in cursors[k]] for k in range(4)],
         skew_ps=float(skew_ps),
+        cmfb_lines=[float(line) for line in lines],
+        slice_start=slice_start,
     )
+
+
+def cycle_start_levels(raw_path, cycles=START_CYCLES):
+    """Common mode of each slice at the last whole clock cycles of a pulse run, sampled where the cycle
+    starts (a multiple of the P period), which is where the lane's clocks stand at its time zero."""
+    try:
+        raw = lm.read_raw(raw_path)
+        time = lm.vector(raw, "time")
+        period = decks.CYCLE_PS * 1e-12
+        last = int(np.floor(time[-1] / period + 1e-9))
+        if last - cycles < 1:
+            raise pulse.PulseError("the pulse run is too short for the slices' start levels")
+        at = period * np.arange(last - cycles + 1, last + 1)
+        levels = []
+        for k in range(4):
+            mode = (lm.vector(raw, f"xcore.s{k}p") + lm.vector(raw, f"xcore.s{k}n")) / 2
+            levels.append(float(np.mean(lm.sample(time, mode, at))))
+    except lm.MeasureError as problem:
+        raise pulse.PulseError(str(problem))
+    return levels
 

@@ -19,6 +19,8 @@ PREPARED = {
     "noise_ua": 1.5,
     "noise_mv": 9.0,
     "skew_ps": 70.0,
+    "cmfb_lines": [1.3525, 1.2875],
+    "slice_start": [2.47, 2.21, 2.2, 2.468],
 }
 
 
@@ -86,6 +88,24 @@ def test_parameters_refuse_a_bad_model_result():
 
 
 # Lane bench's skew
+def test_start_levels_from_the_model():
+    start = bench.start_levels({"cmfb_lines": [1.41, 1.12], "slice_start": [2.47, 2.21, 2.2, 2.46]})
+    assert start == {"cmfb": [1.41, 1.12], "slices": [2.47, 2.21, 2.2, 2.46]}
+    start = bench.start_levels({"cmfb_lines": [1.12, 1.41], "slice_start": [2.46, 2.2, 2.21, 2.47]})
+    assert start == {"cmfb": [1.12, 1.41], "slices": [2.46, 2.2, 2.21, 2.47]}
+    good = {"cmfb_lines": [1.4, 1.3], "slice_start": [2.47, 2.21, 2.2, 2.46]}
+    for key, value in (("cmfb_lines", None), ("cmfb_lines", [1.4]), ("cmfb_lines", [1.4, float("nan")]),
+                       ("cmfb_lines", [0.0, 1.4]), ("cmfb_lines", ["high", 1.4]), ("slice_start", [2.4] * 3),
+                       ("slice_start", [2.4, 2.4, 2.4, 3.5])):
+        broken = dict(good)
+        if value is None:
+            del broken[key]
+        else:
+            broken[key] = value
+        with pytest.raises(bench.BenchError):
+            bench.start_levels(broken)
+
+
 def test_skew_comes_from_the_lane_parser(tmp_path):
     assert bench.lane_skew(FAKE_LANE) == 70.0
     script = tmp_path / "named.py"
@@ -125,6 +145,8 @@ def test_bench_prints_lane_figures_and_eye_error(fakes, capsys):
     assert argv[argv.index("--skew") + 1] == "70"
     assert argv[argv.index("--dir") + 1] == str(tmp_path / "run" / "lane")
     assert record["codes"] == {"dac": 76, "trim": [[0, 1], [1, 2], [0, 0], [1, 5]], "sense": [1, 3]}
+    assert argv[argv.index("--cmfb") + 1:argv.index("--cmfb") + 3] == ["1.3525", "1.2875"]
+    assert argv[argv.index("--slices") + 1:argv.index("--slices") + 5] == ["2.4700", "2.2100", "2.2000", "2.4680"]
     params = json.loads((tmp_path / "params_record.json").read_text())
     assert params["slice_gain"] == pytest.approx([0.75, 1.25, 1.0, 1.0])
 

@@ -413,18 +413,124 @@ def test_start_holds_the_dac_references_and_sets_the_front_end():
     assert not lane.is_free("xlane.cmfba")
 
 
-def test_start_deck_splits_held_and_set_nodes(tmp_path):
+def lane_deck(start, conditions=None, slices=None):
     import argparse
     import lane
-    conditions = {"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917, "xlane.s0p": 2.5, "xlane.cmfba": 1.39}
-    args = argparse.Namespace(skew=lane.SKEW, shift=lane.SHIFT_RISE, word=lane.WORD_RISE, step=5)
+    conditions = conditions or {"iref": 1.7, "xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917,
+                                "xlane.xfront.xdacdummy.gate": 0.915, "xlane.xsense.af": 1.47,
+                                "xlane.xsense.bf": 1.46, "xlane.xsense.kn": 1.9, "xlane.wclk": 0.0}
+    args = argparse.Namespace(skew=lane.SKEW, shift=lane.SHIFT_RISE, word=lane.WORD_RISE, step=5, cmfb=[1.41, 1.12],
+                              slices=slices)
     corner = dict(name="tt", temp=27, vdd=1.2, vcc=2.5)
     codes = {"dac": 75, "trim": [[0, 0]] * 4, "sense": [0, 0]}
-    deck = lane.build_deck(args, corner, [], [], "far_end.spice", "header.spice", lm.prbs7(40), 4850, ["pad"],
-                           conditions, codes)
-    held = [line for line in deck.splitlines() if line.startswith(".ic ")]
-    set_near = [line for line in deck.splitlines() if line.startswith(".nodeset ")]
-    assert any("v(xlane.xfront.xdac.gate)=0.917" in line for line in held)
-    assert any("v(xlane.s0p)=2.5" in line for line in held)
-    assert any("v(xlane.xbias.line)=0.889" in line for line in set_near)
-    assert not any("xbias" in line for line in held)
+    return lane.build_deck(args, corner, [], [], "far_end.spice", "header.spice", lm.prbs7(40), 4850, ["pad"],
+                           conditions, codes, start).splitlines()
+
+
+def pins(deck):
+    found = {}
+    for line in deck:
+        if line.startswith("bhold_"):
+            node = line.split()[1]
+            found[node] = float(line.split("(v(" + node + ") - ")[1].split(")")[0])
+    return found
+
+
+def test_start_pins_slices_cmfb_and_the_chosen_nodes():
+    import lane
+    deck = lane_deck(lane.SHORT_START, slices=[2.47, 2.21, 2.2, 2.46])
+    pinned = pins(deck)
+    assert pinned["xlane.s0p"] == 2.47 and pinned["xlane.s0n"] == 2.47 and pinned["xlane.s1n"] == 2.21
+    assert pinned["xlane.s2p"] == 2.2 and pinned["xlane.s3n"] == 2.46
+    assert pinned["xlane.cmfba"] == 1.41 and pinned["xlane.cmfbb"] == 1.12
+    assert pinned["qcc"] == 0 and pinned["qdd"] == 0
+    assert pinned["xlane.xfront.xdac.gate"] == 0.917 and pinned["xlane.xsense.af"] == 1.47
+    assert "xlane.xbias.line" not in pinned
+    assert lane.SHORT_START[0] in deck
+    assert not any("xdac.gate" in line for line in deck if line.startswith(".ic"))
+
+    deck = lane_deck(lane.MID_START)
+    pinned = pins(deck)
+    assert pinned["xlane.s0p"] == pytest.approx(2.47) and pinned["xlane.s2n"] == pytest.approx(2.2)
+    assert pinned["iref"] == 1.7 and pinned["xlane.xfront.xdac.gate"] == 0.917 and "xlane.xsense.kn" not in pinned
+    started = " ".join(line for line in deck if line.startswith(".ic"))
+    assert "v(xlane.xbias.line)=0.889" in started and "xdac.gate" not in started
+    assert "xsense" not in started and "wclk" not in started and "v(iref)" not in started
+
+
+def test_start_holds_release_after_time_zero():
+    import lane
+    line = lane.start_holds({"xlane.s0p": 2.5})[0]
+    condition, pull = line.split("i=")[1].split(" ? ")
+    assert condition == f"(time < {lane.HOLD_END_S:g})"
+    assert pull.endswith(" : 0")
+    assert lane.HOLD_SIEMENS * np.exp(-lane.HOLD_END_S / lane.HOLD_FADE_S) < 1e-12
+    assert lane.start_holds({"xlane.xid.untied_substrate": -3e-7}) == []
+
+
+# Run statistics
+def test_run_statistics_split_the_operating_point_from_the_transient():
+    with open(os.path.join(CASES, "lane_bench", "ngspice_acct.log")) as handle:
+        text = handle.read()
+    figures = lm.run_statistics(text)
+    assert figures["operating_s"] == pytest.approx(34.982 - 7.37971)
+    assert figures["operating_iterations"] == 1295 - 278
+    assert figures["transient_s"] == pytest.approx(7.37971)
+    assert figures["transient_iterations"] == 278
+    assert figures["timepoints"] == 70
+
+
+def test_run_statistics_refuse_a_missing_or_garbled_log():
+    with open(os.path.join(CASES, "lane_bench", "ngspice_acct.log")) as handle:
+        text = handle.read()
+    for broken in ("", text.replace("Transient analysis time = 7.37971", ""),
+                   text.replace("Total iterations = 1295", "Total iterations = many"),
+                   text + "Total analysis time (seconds) = 40\n",
+                   text.replace("Total analysis time (seconds) = 34.982", "Total analysis time (seconds) = 5")):
+        with pytest.raises(lm.MeasureError):
+            lm.run_statistics(broken)
+
+
+def test_held_start_below_the_hot_corners():
+    import lane
+    deck = lane_deck(None, conditions={"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917,
+                                       "xlane.s0p": 2.5, "xlane.cmfba": 1.39})
+    assert lane.HELD_OPTRAN in deck and ".options klu" not in deck
+    assert not any(line.startswith("bhold_") for line in deck)
+    assert any("v(xlane.xfront.xdac.gate)=0.917" in line for line in deck if line.startswith(".ic "))
+    assert any("v(xlane.xbias.line)=0.889" in line for line in deck if line.startswith(".nodeset "))
+    assert ".options klu" in lane_deck(lane.MID_START)
+
+
+# Slice levels at the lane's time zero from the model's pulse run
+def test_cycle_start_levels_sample_at_whole_periods(tmp_path):
+    sys.path.insert(0, ROOT)
+    from model import lane as model_lane
+    from model import pulse
+    time = np.arange(0, 3.05e-9, 5e-12)
+    phase = np.sin(np.pi * time / 400e-12) ** 2
+    names = ["time"] + [f"xcore.s{k}{side}" for k in range(4) for side in "pn"]
+    columns = [time]
+    for k in range(4):
+        mode = 2.5 - 0.1 * (k + 1) * phase
+        columns += [mode + 0.05, mode - 0.05]
+    path = tmp_path / "pulse.raw"
+    write_raw(str(path), names, np.column_stack(columns))
+    levels = model_lane.cycle_start_levels(str(path), cycles=4)
+    assert levels == pytest.approx([2.5, 2.5, 2.5, 2.5], abs=1e-9)
+    late = model_lane.cycle_start_levels(str(path), cycles=2)
+    assert late == pytest.approx([2.5] * 4, abs=1e-9)
+
+    shifted = [time] + [column for column in columns[1:]]
+    shifted[1] = np.where(time > 2e-9, 2.3, 2.5) + 0.05
+    shifted[2] = shifted[1] - 0.1
+    write_raw(str(path), names, np.column_stack(shifted))
+    levels = model_lane.cycle_start_levels(str(path), cycles=4)
+    assert levels[0] == pytest.approx((2.5 + 2.5 + 2.3 + 2.3) / 4)
+    assert levels[1] == pytest.approx(2.5, abs=1e-9)
+
+    write_raw(str(path), names, np.column_stack(columns)[:100])
+    with pytest.raises(pulse.PulseError):
+        model_lane.cycle_start_levels(str(path), cycles=4)
+    with pytest.raises(pulse.PulseError):
+        model_lane.cycle_start_levels(str(tmp_path / "missing.raw"))

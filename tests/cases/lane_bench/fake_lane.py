@@ -13,6 +13,8 @@ if mode != "no-codes":
 parser.add_argument("--skew", type=float, default=70, help="ps by which the light leads the clock grid")
 parser.add_argument("--dir", default=None)
 parser.add_argument("--corner", default="tt")
+parser.add_argument("--cmfb", type=float, nargs=2, default=None)
+parser.add_argument("--slices", type=float, nargs=4, default=None)
 args = parser.parse_args()
 
 # Record what the bench passed
