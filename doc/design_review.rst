@@ -273,3 +273,30 @@ Review of the changed plan
      - moderate
      - The ``model`` bench takes 6 CPU minutes a corner for a scan 10 ps apart or closer.
      - ``margin_ui`` and ``cpu_s`` of bench ``model``.
+
+Review of the lane at every corner
+----------------------------------
+
+The lane of 1e854ce, met at every corner on the extracted array, was reviewed from a clean-clone
+sign-off run, its netlists and its operating points. The finding below belongs to the sign-off's
+cost. The clock-buffer, energy and crossed-corner findings come with the four-lane work, and the
+logic findings with the logic's flow, each in ``signoff/pending`` until then.
+
+.. list-table:: Findings on the lane at every corner
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - At ``ss_hot`` the CMFB integrators started about 190 mV from their working level and
+       settled at 8.4 ns, against the 5 ns of the plan, which lengthened every lane run.
+     - minor
+     - Start them at their working level at every corner. Not met yet: the hot start now pins
+       them at the model's level, which has the trims at code 0, 110 mV above the level that the
+       calibrated trims give, and they settled at 12.4 ns (``signoff sim``, ``ss_hot``,
+       2026-12-21). It stands in ``signoff/pending`` as ``lane_settle_ss_hot``.
+     - ``settle_ns`` and the settling print of bench ``lane`` at every corner.

@@ -896,3 +896,147 @@ bench now loads each slice as the lane does, with its trim DAC at code 0 (whose 
 VDD) and its latch with one demultiplexer input on each output. The loads lowered the integrated
 voltage at tt from 196 to 179 mV on the extracted array, and the spread stayed under 0.6% at every
 corner.
+
+## Offset bench: why plain Newton fails at ss_hot
+
+Newton from ngspice's default start (junctions at their critical voltage, every other node at zero)
+fails at 105 C on the npn13G2 devices of the mismatch library. A single diode-connected npn13G2 of
+`hbt_wcs_mismatch` at 105 C, fed by an ideal 100 uA, gave NaN after the first iteration at seed 1,
+stopped at -0.62 V at seed 3, which is no point of the device's curve, and converged to 0.725 V at
+seed 2. The device without mismatch converged at every area tried, and the mismatch device converged
+at 0, 27 and 80 C. A DC sweep of its voltage is monotonic, so the NaN and the false convergence come
+from the Newton iterates, not from the curve. On the whole deck ngspice names `xbias.xqref` only
+because it is the first npn13G2 that it checks. A reference from a voltage source through 10 kohm or
+100 kohm (the same 100.8 uA at the solved node) did not let source stepping converge at ss_hot either
+(NaN on the CMFB mirrors), so the bench keeps its reference. An `itl1` of 30 or 50 left gmin stepping
+at the same 2035 iterations, and spice3 gmin stepping with 20 or 40 steps failed. These runs were made
+by hand on 2026-12-21 (ss_hot, sample 1, schematic array).
+
+Every `op`, `ac`, `tran` and the first point of every `dc` command solves from scratch, and a point of
+the offset deck costs 2000 to 4500 Newton iterations by gmin stepping at ss_hot (about 6 ms each, 4461
+equations), against 2 to 8 for a later point of a DC sweep. So the bench now needs fewer analyses.
+
+## Offset bench: points reached by DC sweeps
+
+At the gmin-stepping corners (above 60 C) the points that share a UI are reached by one DC sweep, whose
+later points ngspice solves by continuation. Lines in the deck follow a table of the swept voltage, so
+one sweep moves several sources: the light and the held p nodes (dark, then lit with the latch probe),
+the held nodes of the reset switches 1 mV apart in UI 1 and UI 3, the 14 codes of the trim steps, the
+DAC codes of the search (first guess and 12 codes either side), the light of each `dc_sense` pass, and
+the first two CMFB line levels of each pair. The reset switches' conductance now comes from those held
+nodes instead of two AC analyses at 1 MHz (at ss_cold sample 1 the two agree within 1e-5, 162.2367
+against 162.2371 ohm on slice 0). The node capacitance still comes from one AC analysis at 1 GHz.
+
+Hand runs on 2026-12-21 (schematic array, machine shared with other runs, old bench at 1e854ce):
+
+| Corner, iavg, sample | `trimmed_ua` old, new | `untrimmed_ua` old, new | CPU s old, new | Newton iterations old, new |
+|---|---|---|---|---|
+| ss_hot, 20 uA, 1 | 1.416, 1.416 | 10, 10 | 718, 356 (side by side) | 130151, 59477 |
+| ss_hot, 20 uA, 6 | 1.565, 1.565 | 3.638, 3.637 | 765, 509 | not counted, 90257 |
+| ss_hot, 200 uA, 1 | 1.929, 1.929 | 10, 10 | 806, 396 | not counted, 61015 |
+| ss_cold, 20 uA, 1 | 1.093, 1.093 | 8.321, 8.321 | 287, 272 | not counted, 42219 |
+| ss_cold, 200 uA, 2 | 2.563, 2.563 | 3.359, 3.358 | 298, 291 | 43300, 43257 |
+
+At ss_hot sample 1 the operating points went from 38 analyses (103261 iterations, 515 CPU s) to 13
+(32808 iterations, 191 CPU s). At ss_cold a DC sweep falls back to source stepping at almost every
+point, even for 0.5 uA of light (also with `itl2=500`, `rshunt=1e8`, `gmin=1e-10`, gmin stepping or
+KLU), so there every point is still its own operating point (288 to 1148 iterations, 1.6 to 9 CPU s)
+and nothing got cheaper. The two ramps (8.2 ns each at a 3 ps maximum step, about 13400 iterations with
+their own operating point) now take half of an ss_hot sample and 60% of an ss_cold one, so the plan's
+1.5 CPU minutes a sample is not reached.
+
+Tried on ss_hot sample 1 and not kept:
+
+| Tried | Result |
+|---|---|
+| One long-step transient (1 ms steps), stopped, sources altered, resumed | equal to `op` within 1e-11 A and 1e-9 V, 28 to 37 iterations a point, for light, held-node and CMFB-line changes |
+| The same for a code line from 0.1 to 1.14 V, light from 0 to 250 uA, or a UI change | "timestep too small" down to 1.25e-15 s, also with a 100 ns ramp, 1 kohm and 1 pF on the code lines, `itl4=300` or `gmin=1e-9` |
+| A DC sweep of a dummy source stopped after each point and resumed | 3 iterations a point, but 0.55 CPU s a point, because ngspice repeats every device's temperature set-up on each resume |
+| KLU for the ramp (ss_cold sample 1) | the same values, 69.1 against 70.3 CPU s, because device loading takes three quarters of the time |
+| Ramps at a 5 ps maximum step instead of 3 ps (the five samples above) | 9 to 15% less CPU a sample, but `trimmed_ua` moved by up to 0.72 uA (ss_hot sample 1 at 200 uA, 1.929 to 1.206 uA; ss_cold sample 1 at 20 uA, 1.093 to 1.657 uA) |
+
+## Overload bench: held start in one session
+
+The overload bench cost 383 to 446 CPU s a corner, and 1060 at ff_cold with its 105 C repeat (hand
+runs of 1e854ce on 2026-12-21). Ten DAC-code operating points from scratch took 7 to 28 s, the start
+and heat runs 37 to 168 s (at ff_cold the start's transient operating point failed at both
+temperatures and gmin stepping from scratch followed), and the 24 ns settling with the measured bits
+300 to 390 s, with the time step at its 2 ps limit at 97% of the points.
+
+Each temperature now runs in one ngspice session whose transient is stopped, altered and resumed:
+1. The DAC code search reaches each code by continuation in a long-step transient. Each code bit
+   reaches its gates through 1 kohm and 1 nF, because with bits switched at once the step to code 192
+   stopped with "timestep too small" at tt and ss_hot however short the step.
+2. The bench deck (KLU, which halved its gmin-stepped operating point) holds both CMFB lines at 1.35 V
+   and all 214 HBT thermal nodes through 1 ohm switches for the operating point and three cycles.
+3. After the lines are released, each thermal hold is moved by rth times the mean power of its device
+   over the warm-up light's two-cycle period, read from 50 ps after each move, until no node would
+   move more than 0.1 K, and then released. A one-cycle mean left the data-dependent devices 1.9 K off,
+   and a read straight after a move saw the hold's charging current as 197 K.
+4. The lines settle until each has moved less than 2 mV in each of two consecutive cycles (at most 60
+   cycles), and a time shift of the light source then brings the lead and the 32 measured bits.
+
+When a stopped transient meets its stop time, ngspice 45 can still print "doAnalyses: Too many
+iterations without convergence" for a Newton failure that a shorter step recovered from. The bench
+leaves such lines alone only after a met stop (never "timestep too small") and checks instead that
+every stop time was reached.
+
+| Corner | CPU s before, after | `soa_margin_mv` before, after | `heating_k` before, after |
+|---|---|---|---|
+| tt | 446, 128 | 93.5, 93.3 | 7.13, 7.47 |
+| ss_cold | 383, 139 | 50.4, 50.3 | 6.81, 7.15 |
+| ss_hot | 424, 106 | 113.7, 114.0 | 6.61, 6.86 |
+| ff_cold, 0 C and 105 C | 1060, 240 | 17.7, 17.6 | 8.91, 8.91 |
+
+These are hand runs on the schematic array on 2026-12-21. Through `signoff sim` on the extracted array
+the bench gave 114.8 mV in 132 CPU s at ss_hot and 17.56 mV in 254 CPU s at ff_cold. The margins hit
+the same devices, and the DAC codes are unchanged. The rise is 0.25 to 0.35 K higher at the `rst_drv`
+cascodes, because the old bench started its settling with the thermal nodes 3 to 4 K short of their
+working values and they had not reached them by the measured bits. A 3 ps step limit cut the ff_cold run
+from 252 to 197 CPU s but moved its margin to 17.2 mV, so the limit stays at 2 ps.
+
+## Lane start at ss_hot without a held operating point
+
+The held operating point of the lane cost far more than the 30 CPU s noted earlier. At tt (run of
+2026-12-21, schematic array) its 93 gmin-stepping iterations took 3.4 CPU s each, almost all in device
+loading, because ngspice holds an `.ic` node by clearing its matrix row and searches the row of every
+held node (about 2600 of them) at every iteration. The start cost 674 CPU s in all at tt: 2.5 s for the
+front-end deck, 214.5 s for the deck without the deserialisers, 16.3 s for the deserialisers, 113 s for
+the 4.8 ns slices' run and 327 s for the held operating point. At ss_hot the deck without the
+deserialisers failed after 647 CPU s, and the held operating point costs about 10 CPU minutes in CI.
+
+Above 60 C the lane now starts from one helper deck (bias, front end with its DAC references,
+`dc_sense` and the word clock that `dc_sense` runs on) and then runs the whole lane's transient
+operating point (`optran`, 100 ps steps over 20 ns, else 40 ps over 8 ns) with the clocks and light at
+their time-zero levels. The slices, the CMFB integrators, `iref`, the DAC reference gates and the
+`dc_sense` filter are pinned by current sources of 1 kS that fade with a 5 ps time constant and are cut
+at 200 ps, so they carry no current once the run has started. The slices and integrators are pinned at
+the levels of the model's pulse run at the same corner, which `lane_bench.py` passes on. Pins instead of
+`.ic` leave the matrix to KLU, which the hot start uses (18% less on the operating point and 25% less on
+300 ps of transient at tt). 10 ps steps over 2 ns also converged, but left the reset drivers' tail
+mirror unsettled, so the reset lines started 0.7 V high and the slices fell to VCC - 1.1 V before their
+first reset.
+
+The same start was tried below 60 C and not kept. At tt the DAC references started 19.4 mV low,
+because the bias line with the clocks frozen sits 6.5 mV below its running level, and only 446 bits
+were compared. At ff_cold the open bit-7 switch node of `dc_dac` started at 1.97 V instead of 0.72 V,
+which gave -651.3 mV of safe-area margin over the whole run. Pinning those nodes made the operating
+point stop with "timestep too small". A supply ramp in a long-step transient stopped in `clk2cmos` at
+29% and 58% of the supplies.
+
+| ss_hot | Before (1e854ce) | After (`signoff sim signoff/lane.toml lane --corner ss_hot`, 2026-12-21) |
+|---|---|---|
+| start, CPU s | about 600 in CI | 57 (helper deck 7.3, operating point 41.2 in 1486 iterations) |
+| `lane.py`, CPU s | 3233 run alone | 1678 with seven other runs on the machine |
+| bench `cpu_s` | 61 minutes in CI | 2063 |
+| errors, bits compared | 0, 560 | 0, 584 |
+| eye, SOA margin, eye error | 169.2 mV, 100.6 mV, 0.43% at most | 167.0 mV, 98.8 mV, 0.88% |
+| CMFB integrators settled | 8.4 ns | 12.4 ns |
+
+Every stage sampled at its own clock held no error in that run (slices and latches 0 of 146 each,
+demultiplexers and converters 0 of 73 each). The CMFB integrators settle later than before, so review
+row D4 is still open. The model's pulse run finds their level with the trims at code 0 (1.329 and 1.341
+V), while the calibrated trims of 8 steps put the working level at 1.225 V, and the integrators also dip
+to 1.17 V in the first 4 ns while the reset drivers' low level settles. The hot corners therefore allow
+18 ns of settling (754 bits run). Starting the integrators at their working level needs that level with
+the calibrated trims, for example from a short pulse run on the lane's codes after the calibration.
