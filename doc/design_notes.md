@@ -955,6 +955,13 @@ Tried on ss_hot sample 1 and not kept:
 | KLU for the ramp (ss_cold sample 1) | the same values, 69.1 against 70.3 CPU s, because device loading takes three quarters of the time |
 | Ramps at a 5 ps maximum step instead of 3 ps (the five samples above) | 9 to 15% less CPU a sample, but `trimmed_ua` moved by up to 0.72 uA (ss_hot sample 1 at 200 uA, 1.929 to 1.206 uA; ss_cold sample 1 at 20 uA, 1.093 to 1.657 uA) |
 
+At ss_cold even a DC sweep of identical points (light steps of 2 pA) fell back to source stepping at
+half of its points (hand runs of the offset deck, sample 1, 2026-12-21). Without the two `cmfb` blocks
+such a sweep needed no fallback. With the light stepped by 0.25 uA, every variant of `cmfb` that was
+tried still fell back at 2 to 4 of 16 points (as drawn, its sense cascode shorted, or 100 kohm or 10
+Mohm from that cascode's emitter to VSS). With the line held, the sense device of the error amplifier
+carries only 0.9 to 3 uA at ss_cold, but no variant showed that this is the cause, which is not found.
+
 ## Overload bench: held start in one session
 
 The overload bench cost 383 to 446 CPU s a corner, and 1060 at ff_cold with its 105 C repeat (hand
