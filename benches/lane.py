@@ -49,13 +49,17 @@ SHORT_PINS = ("iref", "xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate", "
 MID_START = ("optran 0 0 0 100p 20n 0", SHORT_PINS)
 SHORT_START = ("optran 0 0 0 40p 8n 0", SHORT_PINS)
 HOT_STARTS = (MID_START, SHORT_START)
-# Below HOT_C the lane starts as before: helper decks for the operating point without the deserialisers,
-# the deserialisers and 4.8 ns of the slices (PILOT_PS), then the whole lane's operating point with every
-# node held, by gmin stepping. The transient starts were tried there too, and left the DAC references up
-# to 20 mV low (tt) or an open DAC switch node at 1.97 V (ff_cold, -651 mV of SOA margin), while every
-# way of pinning those nodes stopped the operating point (runs of 2026-12-21).
+# Below HOT_C the lane starts from helper decks for the operating point without the deserialisers, the
+# deserialisers and 4.8 ns of the slices (PILOT_PS), then the whole lane's operating point by gmin stepping
+# with every node outside the bias and the front end held at those values. The transient starts were
+# tried there too, and left the DAC references up to 20 mV low (tt) or an open DAC switch node at 1.97 V
+# (ff_cold, -651 mV of SOA margin), while every way of pinning those nodes stopped the operating point
+# (runs of 2026-12-21).
 PILOT_PS = 4800
 HELD_OPTRAN = "optran 0 1 0 10p 8n 0"
+# Corners whose held nodes are pinned by current sources rather than .ic. At ff_cold the pinned start
+# lowered the SOA margin from 9.1 to 4.5 mV in a whole run (2026-12-21), so it keeps the .ic holds.
+PINNED_HELD = ("tt", "ss_cold")
 FREE_AT_START = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
 HELD_AT_START = ("xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate")
 # pins of the starting values: 1 mohm at time zero, released over the first 100 ps of the run
@@ -229,13 +233,12 @@ def start_holds(levels):
     return lines
 
 
-def slice_conditions(vcc):
+def slice_levels(vcc):
     """Slices 0 and 1 in reset, 3 half way through its window and 2 holding, as the clocks stand at time zero."""
-    return [
-        f".ic v(xlane.s0p)={vcc} v(xlane.s0n)={vcc} v(xlane.s1p)={vcc} v(xlane.s1n)={vcc}",
-        f".ic v(xlane.s3p)={vcc - 0.17:.3f} v(xlane.s3n)={vcc - 0.17:.3f} "
-        f"v(xlane.s2p)={vcc - 0.35:.3f} v(xlane.s2n)={vcc - 0.35:.3f}",
-    ]
+    levels = {f"xlane.s{k}{side}": vcc for k in (0, 1) for side in "pn"}
+    levels.update({f"xlane.s3{side}": round(vcc - 0.17, 3) for side in "pn"})
+    levels.update({f"xlane.s2{side}": round(vcc - 0.35, 3) for side in "pn"})
+    return levels
 
 
 def lane_instance(codes):
@@ -360,16 +363,20 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     # ss_hot; the short transient that follows may then stop at its first point, which leaves the
     # operating point written. The bias is left free first, because held bias lines stopped the
     # transient operating point on the reference device at tt. The attempts are ordered by what
-    # converged at the four corners.
+    # converged at the four corners. At the corners in PINNED_HELD current-source pins hold the slices and
+    # the front end, because with .ic holds this deck took 214 CPU s at tt against 30 s.
     part, _ = lane_part(folder, lane_file, "operating", drop=("xdeser",))
     conditions = None
     stuck = ("timestep too small", "simulation(s) aborted")
     front_only = {name: value for name, value in front.items() if not name.startswith(("xlane.xbias", "xlane.ib"))}
+    pinned = corner["name"] in PINNED_HELD
     attempts = ((".ic", stuck, front_only), (".ic", stuck, front), (".nodeset", (), front))
     for attempt, (keyword, tolerate, hold) in enumerate(attempts):
         lines = ["* Lane operating point without deserialisers"] + common + [f".include {part}"]
-        lines += stimulus(args, corner, bits) + ["", "* held slices"] + slice_conditions(vcc)
-        lines += ["", "* bias and front end"] + held(hold, keyword)
+        lines += stimulus(args, corner, bits) + ["", "* held slices"]
+        lines += start_holds(slice_levels(vcc)) if pinned else held(slice_levels(vcc))
+        lines += ["", "* bias and front end"]
+        lines += start_holds(hold) if pinned and keyword == ".ic" else held(hold, keyword)
         lines += ["", "* lane"] + lane_instance(codes)
         lines += ["* A plain operating point would leave the integrating slice low and its steering pair",
                   "* saturated, and the transient would not start from there, so the slices are held through a",
@@ -400,7 +407,7 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     sources = [f"vstart_{node} {node} 0 {conditions[f'xlane.{node}']:.6g}" for node in ("chp", "chn")]
     part, _ = lane_part(folder, lane_file, "slices", keep=keep, extra=sources)
     lines = ["* Slices running"] + common + [f".include {part}"]
-    lines += stimulus(args, corner, bits) + ["", "* held starting point"] + slice_conditions(vcc)
+    lines += stimulus(args, corner, bits) + ["", "* held starting point"] + held(slice_levels(vcc))
     names = [name for name in conditions if name.startswith(keep_prefixes(keep)) and not is_slice(name)]
     start = {name: conditions[name] for name in names}
     start.update({"xlane.cmfba": CMFB_START, "xlane.cmfbb": CMFB_START})
@@ -465,8 +472,18 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
             "* near their own solution: with them held as well, the first time point after a converged",
             "* operating point stopped on the bias reference at tt and on front-end devices at ss_cold and",
             "* ss_hot.",
-            ".ic v(qcc)=0 v(qdd)=0",
-        ] + held({name: value for name, value in conditions.items() if not is_free(name)})
+        ]
+        levels = {name: value for name, value in conditions.items() if not is_free(name)}
+        if corner["name"] in PINNED_HELD:
+            lines += [
+                "* Pins replace .ic because ngspice clears an .ic node's matrix row at every Newton iteration,",
+                "* which made each iteration of this operating point take 3.4 CPU s at tt.",
+                ".options klu",
+            ]
+            levels.update({"qcc": 0.0, "qdd": 0.0})
+            lines += start_holds(levels)
+        else:
+            lines += [".ic v(qcc)=0 v(qdd)=0"] + held(levels)
         lines += held({name: value for name, value in conditions.items() if is_free(name)}, ".nodeset")
         lines += [".control", HELD_OPTRAN, ".endc"]
     else:

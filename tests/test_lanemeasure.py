@@ -413,7 +413,7 @@ def test_start_holds_the_dac_references_and_sets_the_front_end():
     assert not lane.is_free("xlane.cmfba")
 
 
-def lane_deck(start, conditions=None, slices=None):
+def lane_deck(start, conditions=None, slices=None, corner_name="tt"):
     import argparse
     import lane
     conditions = conditions or {"iref": 1.7, "xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917,
@@ -421,7 +421,7 @@ def lane_deck(start, conditions=None, slices=None):
                                 "xlane.xsense.bf": 1.46, "xlane.xsense.kn": 1.9, "xlane.wclk": 0.0}
     args = argparse.Namespace(skew=lane.SKEW, shift=lane.SHIFT_RISE, word=lane.WORD_RISE, step=5, cmfb=[1.41, 1.12],
                               slices=slices)
-    corner = dict(name="tt", temp=27, vdd=1.2, vcc=2.5)
+    corner = dict(name=corner_name, temp=27, vdd=1.2, vcc=2.5)
     codes = {"dac": 75, "trim": [[0, 0]] * 4, "sense": [0, 0]}
     return lane.build_deck(args, corner, [], [], "far_end.spice", "header.spice", lm.prbs7(40), 4850, ["pad"],
                            conditions, codes, start).splitlines()
@@ -494,12 +494,39 @@ def test_run_statistics_refuse_a_missing_or_garbled_log():
 def test_held_start_below_the_hot_corners():
     import lane
     deck = lane_deck(None, conditions={"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917,
-                                       "xlane.s0p": 2.5, "xlane.cmfba": 1.39})
-    assert lane.HELD_OPTRAN in deck and ".options klu" not in deck
-    assert not any(line.startswith("bhold_") for line in deck)
-    assert any("v(xlane.xfront.xdac.gate)=0.917" in line for line in deck if line.startswith(".ic "))
-    assert any("v(xlane.xbias.line)=0.889" in line for line in deck if line.startswith(".nodeset "))
+                                       "xlane.s0p": 2.5, "xlane.cmfba": 1.39, "xlane.xdeser3.q1": 1.2})
+    print("\n".join(line for line in deck if line.startswith(("bhold_", ".ic", ".nodeset", ".options klu"))))
+    assert lane.HELD_OPTRAN in deck and ".options klu" in deck
+    assert not any(line.startswith(".ic") for line in deck)
+    pinned = pins(deck)
+    assert pinned == {"xlane.xfront.xdac.gate": 0.917, "xlane.s0p": 2.5, "xlane.cmfba": 1.39,
+                      "xlane.xdeser3.q1": 1.2, "qcc": 0.0, "qdd": 0.0}
+    set_near = [line for line in deck if line.startswith(".nodeset ")]
+    assert set_near == [".nodeset v(xlane.xbias.line)=0.889"]
     assert ".options klu" in lane_deck(lane.MID_START)
+
+
+def test_held_start_keeps_the_ic_holds_outside_the_pinned_corners():
+    import lane
+    assert "ff_cold" not in lane.PINNED_HELD and "tt" in lane.PINNED_HELD
+    deck = lane_deck(None, conditions={"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917,
+                                       "xlane.s0p": 2.5, "xlane.cmfba": 1.39}, corner_name="ff_cold")
+    print("\n".join(line for line in deck if line.startswith((".ic", ".nodeset"))))
+    assert ".options klu" not in deck and not any(line.startswith("bhold_") for line in deck)
+    held = " ".join(line for line in deck if line.startswith(".ic "))
+    assert "v(qcc)=0" in held and "v(xlane.xfront.xdac.gate)=0.917" in held and "v(xlane.cmfba)=1.39" in held
+    assert "xbias" not in held
+    assert ".nodeset v(xlane.xbias.line)=0.889" in deck
+
+
+def test_slice_levels_as_the_clocks_stand_at_time_zero():
+    import lane
+    levels = lane.slice_levels(2.5)
+    assert levels["xlane.s0p"] == 2.5 and levels["xlane.s1n"] == 2.5
+    assert levels["xlane.s3p"] == pytest.approx(2.33) and levels["xlane.s3n"] == pytest.approx(2.33)
+    assert levels["xlane.s2p"] == pytest.approx(2.15) and levels["xlane.s2n"] == pytest.approx(2.15)
+    assert len(levels) == 8
+    assert lane.slice_levels(2.75)["xlane.s2p"] == pytest.approx(2.4)
 
 
 # Slice levels at the lane's time zero from the model's pulse run
