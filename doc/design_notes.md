@@ -1047,3 +1047,35 @@ V), while the calibrated trims of 8 steps put the working level at 1.225 V, and 
 to 1.17 V in the first 4 ns while the reset drivers' low level settles. The hot corners therefore allow
 18 ns of settling (754 bits run). Starting the integrators at their working level needs that level with
 the calibrated trims, for example from a short pulse run on the lane's codes after the calibration.
+
+## Lane start at tt and ss_cold with pins instead of .ic
+
+At tt and ss_cold the lane keeps its helper decks and their values, but every node that the held start
+set by `.ic` (slices, CMFB integrators, `dc_sense` filter, CMOS back end, DAC references and the supply
+charge nodes) is now held by the same fading current-source pins as the hot start, in the `operating`
+helper deck and in the whole lane's held operating point, which then runs with KLU. The bias and front
+end stay free with their `.nodeset` values. With pins the held operating point needs about 1600
+gmin-stepping iterations instead of 93, but each takes 30 ms instead of 2.2 to 3.4 s.
+
+| Corner, run of 2026-12-21 (extracted array, calibrated codes) | Before | After |
+|---|---|---|
+| tt, `operating` deck, CPU s | 214.5 | 34.2 |
+| tt, held operating point, CPU s | 206.5 in 93 iterations | 52.5 in 1562 iterations |
+| tt, whole start, CPU s | 550 to 670 | 208 |
+| ss_cold, held operating point, CPU s | 263.2 in 98 iterations | 50.3 in 1598 iterations |
+| tt: errors, bits, eye, energy, SOA margin, settled | 0, 623, 292.2 mV, 16.81 pJ/bit, 41.1 mV, 2.1 ns | 0, 605, 292.2 mV, 16.81 pJ/bit, 39.5 mV, 3.9 ns |
+| ss_cold: errors, bits, eye, SOA margin, settled | 0, 616, 262.7 mV, 34.4 mV, 2.8 ns | 0, 605, 264.1 mV, 40.0 mV, 3.9 ns |
+
+"Before" for the whole figures is the sign-off of 3172dad. The whole runs took 2158 and 2306 CPU s in
+`lane.py` with three lanes and other runs on the machine, so the 440 CPU s that the start saves at tt
+hardly show against the load. The 5 ps fade still holds the slices for about 60 ps after time zero,
+where `.ic` releases them at once. At 20 ps the slices differed from the `.ic` start by up to 125 mV,
+demultiplexer 1 started in its other state, and CMFB B settled within 10 mV at 3.9 ns instead of 2.1
+ns, which left 605 bits compared. Pins cut at time zero reproduced the `.ic` start within 0.74 mV at
+every saved node over the first 300 ps at tt, but no whole run was made with them.
+
+ff_cold keeps the `.ic` start. In a whole run with pins its SOA margin over the compared window fell
+from 9.1 to 4.5 mV, at the deserialiser's first latch (`xlane.xdeser00.xq0.xmbn`, drain to source),
+with every other row met. No whole ff_cold run of the `.ic` start was made on today's netlists, so it
+is not shown that the pins caused the drop. Its `slices` helper deck takes 369 CPU s, four times the
+time points of tt, and is now the largest part of that corner's start.
