@@ -8,16 +8,38 @@ run folder.
 
 | Step | What runs | Kept in the run folder |
 |---|---|---|
-| model | `model.lane.prepare`: four pulses at the lane's skew and the noise bench | `model/`, `model/prepared.json` |
+| model | `model.lane.prepare`: four pulses at the lane's skew and the noise bench, and the CMFB and slice levels at the lane's time zero | `model/`, `model/prepared.json` |
 | parameters | the mapping below | `params.json` |
 | calibration | `benches/calibrate.py`, the bring-up of `lane_logic` around `model/stream.py` | `codes.json`, `calibrate/cocotb.log` |
-| lane | `benches/lane.py --codes codes.json --skew S` | `lane/` |
+| lane | `benches/lane.py --codes codes.json --skew S --cmfb A B --slices S0 S1 S2 S3` | `lane/` |
 
 The skew is the default of the lane bench's own `--skew` option, read from its argument parser.
 It is passed to the lane bench explicitly, so the model and the transistors always see the light
 at the same phase. Under signoff the lane bench gets the signoff environment unchanged, with
 `SIGNOFF_DIR` pointing at `lane/`, and the start-up file of the run folder is copied into
 `model/` and `lane/` because ngspice reads it from its working folder.
+
+## Starting point
+
+The lane starts from a state that its own helper decks find, and no whole-lane operating point is
+solved from scratch with its nodes free. Above 60 C (`ss_hot`) one deck solves the bias, the front
+end with its DAC references, `dc_sense` and the word clock, and the whole lane then finds its
+operating point as a transient with the clocks and light frozen at their time-zero levels. Below 60
+C the helper decks also solve the lane without its deserialisers, the deserialisers and 4.8 ns of the
+slices, and the whole lane's operating point is solved with those values held. The slices and the
+CMFB integrators start at the levels of the model's pulse run at the same corner, passed as
+`--cmfb` and `--slices`.
+
+| Corner | Held values | Solver |
+|---|---|---|
+| `tt`, `ss_cold` | current-source pins of 1 kS that fade within the first picoseconds of the run | KLU |
+| `ss_hot` | pins on the slices, CMFB integrators, `iref`, DAC references and `dc_sense` filter | KLU |
+| `ff_cold` | `.ic` on every held node | SPARSE |
+
+Pins rather than `.ic` matter for cost, because ngspice clears the matrix row of every `.ic` node at
+each Newton iteration, and KLU refuses some of those nodes. The settling allowance ahead of the
+compared bits is 9 ns below 60 C and 18 ns above, where the CMFB integrators start about 110 mV from
+the level that the calibrated trims give.
 
 ## Word-level parameters
 
@@ -91,4 +113,4 @@ sign-off run in the README instead.
 The schematics carry no mismatch, so the four slices show the same systematic offset, and the
 calibration trims each of them alike. At ss_hot the CMFB integrators started about 190 mV from
 their working level and set `settle_ns`, so only 497 bits were compared in the 5 ns allowance. The
-bench now allows 9 ns.
+bench now allows 9 ns (18 ns at `ss_hot`).
