@@ -20,24 +20,24 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run of commit 3172dad, made by `.ci/run` in a clean clone
-with an empty HOME on 2026-12-20 (22:18 to 23:11 UTC). `signoff run signoff/id_array.toml` ended
-SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with only the flow's three rows
-open. Every bench that holds the ID array (lane, model, offset and overload) simulates Magic's
-extraction of the drawn array, with the other blocks as schematics with estimated wire loads. The
-front-end, channel and deserialiser benches hold no array. Every row that the run did not meet, and
-every part not built yet, stands in `signoff/pending`.
+The figures below come from the sign-off run of commit cbb72a9, made by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-21 (06:20 to 07:25 UTC). `signoff run signoff/id_array.toml` ended
+SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with the four-lane rows, the two
+crosstalk rows and the flow's three rows open. Every bench that holds the ID array (lane, model,
+offset and overload) simulates Magic's extraction of the drawn array, with the other blocks as
+schematics with estimated wire loads. The front-end, channel and deserialiser benches hold no array.
+Every row that the run did not meet, and every part not built yet, stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, typical (`prbs_errors_typical`) | 0 | 0 |  |  |  | schematic, extracted array | met |
 | PRBS7 errors (`prbs_errors`) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array | met |
-| bits compared (`prbs_bits`) | at least 508 | 623 | 616 | 560 | 623 | schematic, extracted array | met |
-| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 262.7 | 169.2 | 352.6 | schematic, extracted array | met |
+| bits compared (`prbs_bits`) | at least 508 | 605 | 605 | 584 | 623 | schematic, extracted array | met |
+| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 264.1 | 167.0 | 352.6 | schematic, extracted array | met |
 | energy, pJ/bit (`energy`) | at most 18 | 16.81 |  |  |  | schematic, extracted array | met |
-| safe-area margin, mV (`safe_operating_area`) | at least 0 | 41.1 | 34.4 | 100.6 | 9.1 | schematic, extracted array | met |
-| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.16 | 0.43 | 0.17 | model, schematic, extracted array | met |
-| overload safe-area margin, mV (`overload_soa`) | at least 0 | 94.8 | 50.4 | 114.6 | 17.7 | schematic, extracted array | met |
+| safe-area margin, mV (`safe_operating_area`) | at least 0 | 39.5 | 40.0 | 98.8 | 9.1 | schematic, extracted array | met |
+| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.37 | 0.88 | 0.17 | model, schematic, extracted array | met |
+| overload safe-area margin, mV (`overload_soa`) | at least 0 | 94.4 | 50.3 | 114.8 | 17.6 | schematic, extracted array | met |
 | transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3844 | 3308 | 3079 | schematic | met |
 | bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.76 | 5.23 | 5.00 | 6.38 | schematic | met |
 | channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 |  |  |  | bench model | met |
@@ -49,7 +49,7 @@ every part not built yet, stands in `signoff/pending`.
 | logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 21 |  |  |  | RTL | met |
 | reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 |  |  |  | RTL | met |
 | deserialiser errors and bits (project's `deser4_errors`, `deser4_bits`) | 0, at least 64 | 0 of 96 | 0 of 96 | 0 of 96 | 0 of 96 | schematic | met |
-| flow slack and violations | | | | | | | not built |
+| four lanes, crosstalk, flow slack and violations | | | | | | | not built |
 
 The lane ran at each corner on the codes that the calibration logic found on the word-level model
 of that corner (slice trims [0, 0] at tt, [1, 8] and [1, 9] at ss_cold, [1, 8] at ss_hot and
@@ -58,28 +58,56 @@ random jitter and a 2 uA offset at every corner, and front-end noise of 1.10, 1.
 uA rms at tt, ss_cold, ss_hot and ff_cold. The overload bench ran with HBT self-heating on, and its
 largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold the overload figure is
 the smaller of the 0 C and 105 C runs. The lane compared bits once every common mode and slow node
-had settled, at 2.1, 2.8, 8.4 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
-stands in `signoff/pending` against the 5 ns of the plan. In one offset sample (ss_hot, 200 uA,
-sample 1) a window of the confirming ramp sat at slice 2's threshold and was left out of the fit, as
-its log says.
+had settled, at 3.9, 3.9, 12.4 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
+stands in `signoff/pending` against the 5 ns of the plan.
+
+Against the sign-off run of 3172dad, the lane's starting point changed at tt, ss_cold and ss_hot
+(see "Starting point" in the lane bench document), and the overload bench now settles its CMFB lines
+and thermal nodes in one stopped and resumed transient. The figures that moved, and why:
+- Bits compared fell from 623 and 616 to 605 at tt and ss_cold, and the settling time rose from 2.1
+  and 2.8 ns to 3.9 ns, because the starting pins hold the slices for about 60 ps after time zero and
+  CMFB B starts a few millivolts further off. At ss_hot the integrators start at the model's level,
+  110 mV above the level that the calibrated trims give, and settle at 12.4 ns instead of 8.4 ns, so
+  that corner allows 18 ns and compares 584 bits.
+- The safe-area margin moved from 41.1 to 39.5 mV at tt and from 34.4 to 40.0 mV at ss_cold, and the
+  ss_hot eye from 169.2 to 167.0 mV, with the other start.
+- The overload rise at tt, ss_cold and ss_hot is 0.3 K higher (7.4, 7.1 and 6.8 K), because the old
+  bench measured before the thermal nodes had reached their working values. Its margins moved by
+  0.4 mV at most.
+- The worst offsets are those of 3172dad (2.04 and 2.27 uA after trim, 13.82 and 18.58 uA before).
+  Five samples run by hand with the old and the new offset bench gave the same figures after trim
+  and within 0.001 uA before it.
 
 CPU seconds of each bench in that run, with eight runs sharing the eight cores (the lane's figure
 covers its model pulses, the RTL calibration and the transistor lane):
 
-| Bench | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lane (`benches/lane_bench.py`) | 1663 | 2013 | 2344 | 2195 |
-| model | 343 | 336 | 352 | 359 |
-| overload | 232 | 234 | 279 | 544 |
-| offset, one sample | | 136 to 211 | 457 to 688 | |
-| logic (no corner) | 102 | | | |
-| reset (no corner) | 2 | | | |
+| Bench | tt | ss_cold | ss_hot | ff_cold | Plan | Sign-off of 1e854ce |
+|---|---|---|---|---|---|---|
+| lane (`benches/lane_bench.py`) | 2278 | 2375 | 1956 | 3715 | 1500 | 2460 to 3660 |
+| model | 572 | 570 | 644 | 623 | 480 | 480 to 540 |
+| overload | 150 | 146 | 133 | 278 | 300 | 420 to 960 |
+| offset, one sample | | 243 to 322 | 407 to 598 | | 90 | 240 to 300, 660 to 900 |
+| logic (no corner) | 199 | | | | | |
+| reset (no corner) | 2 | | | | | |
 
 The deck benches (`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and
-`reset_release` was not run because no locked row uses it. The command benches took 379 CPU
-minutes in all. A lane corner costs more than the 25 CPU minutes that the plan allows, and an offset
-sample several times its 1.5 minutes, so the sign-off does not fit CI on 2 cores yet. Both stand in
-`signoff/pending`.
+`reset_release` was not run because no locked row uses it. The command benches took 436 CPU
+minutes in all (offset 208.5, lane 172.1, model 40.1, overload 11.8, logic and reset 3.4),
+against 571 in the sign-off of 1e854ce and the 300 that the plan allows. `.ci/run` printed these
+step times:
+
+| Step | Wall time |
+|---|---|
+| Python environment and `pip install` | 6 s and 33 s |
+| `make test` (325 tests passed) | 15 s |
+| `make gds` | 5 s |
+| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 70 s |
+| `signoff run signoff/lane.toml` (SIGNOFF OPEN) | 3741 s |
+| whole run | 3870 s |
+
+The ff_cold lane, which still starts as at 1e854ce, was the longest run and ended last. The whole run took 64.5 minutes against 81 for 1e854ce and the 50 that the plan allows, so the
+sign-off does not fit CI on 2 cores yet. The offset samples, the lane corners and the whole run stand
+in `signoff/pending` with these figures.
 
 The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
 `make bathtub`, `make training-trace`, `make id-array-plot`): the channel's loss at tt, the four
