@@ -351,17 +351,22 @@ class Session:
             if any("error" in line.lower() for line in lines):
                 raise BenchError("ngspice refused an alter: " + " ".join(lines[-3:]))
 
-    def op(self, vectors, what):
-        lines = self.run(["op", COUNTERS])
+    def analyse(self, command, what, kind):
+        """Runs one analysis and returns ngspice's answer, retried once with gmin stepping at the corners
+        that step sources. Source stepping failed at one DAC step of an ss_cold sample."""
+        lines = self.run([command, COUNTERS])
         try:
             check_analysis(lines, what)
         except BenchError:
             if self.retry is None:
                 raise
-            # Retry once with gmin stepping. Source stepping failed at one DAC step of an ss_cold sample.
-            note(f"{what}: the operating point failed, retrying with gmin stepping")
-            lines = self.run(["option gminsteps=1", "op", f"option {self.retry}", COUNTERS])
+            note(f"{what}: the {kind} failed, retrying with gmin stepping")
+            lines = self.run(["option gminsteps=1", command, f"option {self.retry}", COUNTERS])
             check_analysis(lines, what)
+        return lines
+
+    def op(self, vectors, what):
+        self.analyse("op", what, "operating point")
         return self.read(vectors, what)
 
     def sweep(self, changes, vectors, what, points=1, indices=None):
@@ -374,15 +379,7 @@ class Session:
         self.set({name: start for name, start, _ in changes})
         name, start, stop = changes[0]
         command = f"dc {name} {start:.9g} {stop:.9g} {(stop - start) / points:.9g}"
-        lines = self.run([command, COUNTERS])
-        try:
-            check_analysis(lines, what)
-        except BenchError:
-            if self.retry is None:
-                raise
-            note(f"{what}: the sweep failed, retrying with gmin stepping")
-            lines = self.run(["option gminsteps=1", command, f"option {self.retry}", COUNTERS])
-            check_analysis(lines, what)
+        lines = self.analyse(command, what, "sweep")
         rows = re.search(r"no\. of data rows\s*:\s*(\d+)", "\n".join(lines).lower())
         if not rows or int(rows.group(1)) != points + 1:
             raise BenchError(f"{what}: the sweep gave {rows.group(1) if rows else 'no'} points, not {points + 1}")
