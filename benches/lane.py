@@ -62,7 +62,7 @@ HELD_OPTRAN = "optran 0 1 0 10p 8n 0"
 PINNED_HELD = ("tt", "ss_cold")
 FREE_AT_START = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
 HELD_AT_START = ("xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate")
-# pins of the starting values: 1 mohm at time zero, released over the first 100 ps of the run
+# pins of the starting values: 1 kS at time zero, fading with a 5 ps time constant, cut at 200 ps
 HOLD_SIEMENS = 1e3
 HOLD_FADE_S = 5e-12
 HOLD_END_S = 200e-12
@@ -364,7 +364,7 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     # operating point written. The bias is left free first, because held bias lines stopped the
     # transient operating point on the reference device at tt. The attempts are ordered by what
     # converged at the four corners. At the corners in PINNED_HELD current-source pins hold the slices and
-    # the front end, because with .ic holds this deck took 214 CPU s at tt against 30 s.
+    # the front end, because with .ic holds this deck took 214 CPU s at tt against 34 s.
     part, _ = lane_part(folder, lane_file, "operating", drop=("xdeser",))
     conditions = None
     stuck = ("timestep too small", "simulation(s) aborted")
