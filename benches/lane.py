@@ -32,9 +32,6 @@ SKEW = 65
 
 # run length and start
 SETTLE_BUDGET_NS = 9
-# At ss_hot the calibrated trims (8 steps) put the CMFB integrators' working level 110 mV below the
-# model's, which has the trims at code 0, and they came within 10 mV only at 12.4 ns (2026-12-21).
-HOT_SETTLE_BUDGET_NS = 18
 PIPELINE_BUDGET_NS = 5
 SPARE_BITS = 16
 
@@ -43,9 +40,12 @@ SPARE_BITS = 16
 # stepping for the held operating point below. The step and length decide whether it comes through: 40 ns
 # steps over 2 us stopped with 'timestep too small' at ss_hot in every try, so the bench takes 100 ps steps
 # over 20 ns and falls back on 40 ps over 8 ns. The reset drivers' tail mirror needs about 10 ns, and
-# the DAC references and the dc_sense filter, which need about 20 ns, are pinned.
+# the DAC references and the dc_sense filter, which need about 20 ns, are pinned. The bias line is pinned
+# rather than iref: iref pinned at the front deck's level left the line 18 mV low at ss_hot, the reset
+# lines' low level 96 mV high and the CMFB integrators 60 mV below their working level at 4 ns.
 HOT_C = 60
-SHORT_PINS = ("iref", "xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate", "xlane.xsense.af", "xlane.xsense.bf")
+SHORT_PINS = ("xlane.xbias.line", "xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate", "xlane.xsense.af",
+              "xlane.xsense.bf")
 MID_START = ("optran 0 0 0 100p 20n 0", SHORT_PINS)
 SHORT_START = ("optran 0 0 0 40p 8n 0", SHORT_PINS)
 HOT_STARTS = (MID_START, SHORT_START)
@@ -57,12 +57,10 @@ HOT_STARTS = (MID_START, SHORT_START)
 # (runs of 2026-12-21).
 PILOT_PS = 4800
 HELD_OPTRAN = "optran 0 1 0 10p 8n 0"
-# Corners whose held nodes are pinned by current sources rather than .ic. At ff_cold the pinned start
-# lowered the SOA margin from 9.1 to 4.5 mV in a whole run (2026-12-21), so it keeps the .ic holds.
-PINNED_HELD = ("tt", "ss_cold")
 FREE_AT_START = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
 HELD_AT_START = ("xlane.xfront.xdac.gate", "xlane.xfront.xdacdummy.gate")
-# pins of the starting values: 1 kS at time zero, fading with a 5 ps time constant, cut at 200 ps
+# pins of the starting values: 1 kS at time zero, fading with a 5 ps time constant and cut at 200 ps in
+# the hot start, let go at time zero in the held start
 HOLD_SIEMENS = 1e3
 HOLD_FADE_S = 5e-12
 HOLD_END_S = 200e-12
@@ -180,7 +178,9 @@ def light_points(bits, skew, low, high):
     return points
 
 
-def stimulus(args, corner, bits):
+def stimulus(args, corner, bits, light=True):
+    """Supplies, reference current, light and clocks. Without light the far ends are left out, for a deck
+    that has no front end on the pads."""
     vcc = corner["vcc"]
     high = f"{vcc + 0.1:.4f}"
     low = f"{vcc - 0.7:.4f}"
@@ -192,14 +192,15 @@ def stimulus(args, corner, bits):
         "rref vcc_supply iref 1meg",
         "cref vcc_supply iref 0.2p",
         "",
-        "* light and the dark dummy",
-    ] + sources.light_lines(light_points(bits, args.skew, 0.1, 0.2)) + [
-        "xfar light pad vcc_supply 0 far_end",
-        "vdark dark 0 0",
-        "xfardummy dark dummy vcc_supply 0 far_end",
-        "",
-        "* clocks",
     ]
+    if light:
+        lines += ["* light and the dark dummy"] + sources.light_lines(light_points(bits, args.skew, 0.1, 0.2)) + [
+            "xfar light pad vcc_supply 0 far_end",
+            "vdark dark 0 0",
+            "xfardummy dark dummy vcc_supply 0 far_end",
+            "",
+        ]
+    lines += ["* clocks"]
     stop = run_stop(len(bits))
 
     def clock(name, period, rise):
@@ -223,13 +224,17 @@ def start_levels(vcc, cmfb, slices=None):
     return levels
 
 
-def start_holds(levels):
+def start_holds(levels, at_zero=False):
     """Current sources that pin each node at its level while the operating point is found, and carry no
-    current once the run has started."""
+    current once the run has started. With at_zero they let go at the first time point after zero."""
     lines = []
     for node in sorted(name for name in levels if kit.settable(name)):
-        pull = f"(v({node}) - {levels[node]:.9g}) * {HOLD_SIEMENS:g} * exp(-time / {HOLD_FADE_S:g})"
-        lines.append(f"bhold_{node.replace('.', '_')} {node} 0 i=(time < {HOLD_END_S:g}) ? {pull} : 0")
+        if at_zero:
+            condition, pull = "(time <= 0)", f"(v({node}) - {levels[node]:.9g}) * {HOLD_SIEMENS:g}"
+        else:
+            condition = f"(time < {HOLD_END_S:g})"
+            pull = f"(v({node}) - {levels[node]:.9g}) * {HOLD_SIEMENS:g} * exp(-time / {HOLD_FADE_S:g})"
+        lines.append(f"bhold_{node.replace('.', '_')} {node} 0 i={condition} ? {pull} : 0")
     return lines
 
 
@@ -363,20 +368,19 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     # ss_hot; the short transient that follows may then stop at its first point, which leaves the
     # operating point written. The bias is left free first, because held bias lines stopped the
     # transient operating point on the reference device at tt. The attempts are ordered by what
-    # converged at the four corners. At the corners in PINNED_HELD current-source pins hold the slices and
-    # the front end, because with .ic holds this deck took 214 CPU s at tt against 34 s.
+    # converged at the four corners. Current-source pins hold the slices and the front end, because with
+    # .ic holds this deck took 214 CPU s at tt against 34 s.
     part, _ = lane_part(folder, lane_file, "operating", drop=("xdeser",))
     conditions = None
     stuck = ("timestep too small", "simulation(s) aborted")
     front_only = {name: value for name, value in front.items() if not name.startswith(("xlane.xbias", "xlane.ib"))}
-    pinned = corner["name"] in PINNED_HELD
     attempts = ((".ic", stuck, front_only), (".ic", stuck, front), (".nodeset", (), front))
     for attempt, (keyword, tolerate, hold) in enumerate(attempts):
         lines = ["* Lane operating point without deserialisers"] + common + [f".include {part}"]
         lines += stimulus(args, corner, bits) + ["", "* held slices"]
-        lines += start_holds(slice_levels(vcc)) if pinned else held(slice_levels(vcc))
+        lines += start_holds(slice_levels(vcc))
         lines += ["", "* bias and front end"]
-        lines += start_holds(hold) if pinned and keyword == ".ic" else held(hold, keyword)
+        lines += start_holds(hold) if keyword == ".ic" else held(hold, keyword)
         lines += ["", "* lane"] + lane_instance(codes)
         lines += ["* A plain operating point would leave the integrating slice low and its steering pair",
                   "* saturated, and the transient would not start from there, so the slices are held through a",
@@ -406,8 +410,10 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     keep = ("xbias", "xck0", "xck90", "xck180", "xck270", "xgm", "xcmfb", "xid", "xrst", "xtrim", "xlatch")
     sources = [f"vstart_{node} {node} 0 {conditions[f'xlane.{node}']:.6g}" for node in ("chp", "chn")]
     part, _ = lane_part(folder, lane_file, "slices", keep=keep, extra=sources)
+    # The far ends stay out: with no front end on the pad, the photodiode current charged the open bond
+    # wire to -4.4e8 V through gmin, and its ringing held the run to 1 ps steps at tt.
     lines = ["* Slices running"] + common + [f".include {part}"]
-    lines += stimulus(args, corner, bits) + ["", "* held starting point"] + held(slice_levels(vcc))
+    lines += stimulus(args, corner, bits, light=False) + ["", "* held starting point"] + held(slice_levels(vcc))
     names = [name for name in conditions if name.startswith(keep_prefixes(keep)) and not is_slice(name)]
     start = {name: conditions[name] for name in names}
     start.update({"xlane.cmfba": CMFB_START, "xlane.cmfbb": CMFB_START})
@@ -473,17 +479,16 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
             "* operating point stopped on the bias reference at tt and on front-end devices at ss_cold and",
             "* ss_hot.",
         ]
+        lines += [
+            "* Pins replace .ic because ngspice clears an .ic node's matrix row at every Newton iteration,",
+            "* which made each iteration of this operating point take 3.4 CPU s at tt. They let go at time",
+            "* zero, as .ic did: pins that faded over 5 ps held the slices for about 60 ps, which delayed the",
+            "* CMFB settling from 2.1 to 3.9 ns at tt.",
+            ".options klu",
+        ]
         levels = {name: value for name, value in conditions.items() if not is_free(name)}
-        if corner["name"] in PINNED_HELD:
-            lines += [
-                "* Pins replace .ic because ngspice clears an .ic node's matrix row at every Newton iteration,",
-                "* which made each iteration of this operating point take 3.4 CPU s at tt.",
-                ".options klu",
-            ]
-            levels.update({"qcc": 0.0, "qdd": 0.0})
-            lines += start_holds(levels)
-        else:
-            lines += [".ic v(qcc)=0 v(qdd)=0"] + held(levels)
+        levels.update({"qcc": 0.0, "qdd": 0.0})
+        lines += start_holds(levels, at_zero=True)
         lines += held({name: value for name, value in conditions.items() if is_free(name)}, ".nodeset")
         lines += [".control", HELD_OPTRAN, ".endc"]
     else:
@@ -807,8 +812,7 @@ def main():
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--bits", type=int, default=508, help="bits to compare after settling")
-    parser.add_argument("--settle-ns", type=float, default=None,
-                        help=f"settling allowance, ns (default {SETTLE_BUDGET_NS}, {HOT_SETTLE_BUDGET_NS} above {HOT_C} C)")
+    parser.add_argument("--settle-ns", type=float, default=SETTLE_BUDGET_NS, help="settling allowance, ns")
     parser.add_argument("--skew", type=float, default=SKEW, help="ps by which the light leads the clock grid")
     parser.add_argument("--shift", type=float, default=SHIFT_RISE, help="shift clock rising edge, ps after P0")
     parser.add_argument("--word", type=float, default=WORD_RISE, help="word clock rising edge, ps after P0")
@@ -852,8 +856,6 @@ def main():
     if standins:
         note("stand-ins: " + ", ".join(standins))
 
-    if args.settle_ns is None:
-        args.settle_ns = HOT_SETTLE_BUDGET_NS if corner["temp"] > HOT_C else SETTLE_BUDGET_NS
     bits_count = int((args.settle_ns * 1000 + PIPELINE_BUDGET_NS * 1000) / 100) + args.bits + SPARE_BITS
     bits = lm.prbs7(bits_count)
     stop_ps = run_stop(bits_count)

@@ -217,6 +217,17 @@ def start_levels(prepared):
     return {"cmfb": lines, "slices": slices}
 
 
+def trimmed_levels(folder, header, netlists, corner, codes, lines):
+    """CMFB integrator levels and slice common modes on the lane's own codes, from the model's core."""
+    from model import decks, pulse, runs
+    settings = dict(corner, header=header, netlists=list(netlists))
+    try:
+        found = runs.trimmed_start(folder, settings, codes, lines, report=note)
+    except (decks.BenchError, pulse.PulseError) as error:
+        raise BenchError(f"start levels on the lane's codes: {error}")
+    return start_levels({"cmfb_lines": found["cmfb"], "slice_start": found["slices"]})
+
+
 def run_lane(folder, codes_path, skew_ps, corner_name, signoff, start=None):
     command = [sys.executable, LANE, "--codes", codes_path, "--skew", f"{skew_ps:g}"]
     if start is not None:
@@ -302,6 +313,17 @@ def main(argv=None):
         if args.codes_only:
             note(f"stopped after the calibration, {cpu_seconds():.1f} CPU s")
             return 0
+
+        # Find the hot start's levels on those codes
+        # The model's lines have every trim at code 0, which at ss_hot put the CMFB integrators 110 mV
+        # above the lane's working level and set its settling time.
+        if corner["temp"] > transistor_lane.HOT_C:
+            trimmed_folder = os.path.join(folder, "trimmed")
+            os.makedirs(trimmed_folder, exist_ok=True)
+            copy_spiceinit(folder, trimmed_folder)
+            start = trimmed_levels(trimmed_folder, header, netlists, corner, codes, start["cmfb"])
+            note("start on the lane's codes: CMFB " + ", ".join(f"{level:.4f}" for level in start["cmfb"])
+                 + " V, slices " + ", ".join(f"{level:.4f}" for level in start["slices"]) + " V")
 
         # Run the transistor lane on those codes
         lane_folder = os.path.join(folder, "lane")

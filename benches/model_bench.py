@@ -23,6 +23,18 @@ BUDGET_SHIFT_UI = 0.15
 # The pulse response must have died away at both ends of the measured span.
 TAIL_LIMIT = 0.01
 
+# The four pulses of a skew follow each other by exactly their cursor span (13 UI), so each pulse's first
+# precursor window is the last pulse's tenth postcursor. Each skew's group starts 17 UI after the last,
+# which leaves one quiet window on every slice for the baseline.
+PULSE_SPACING = 13
+GROUP_SPACING = 17
+
+# Both CMFB integrators start near their working level, 1.33 to 1.39 V at the four corners, because the
+# operating point with the clocks standing still leaves them 0.35 to 0.65 V away. The first pulse can then
+# come at bit 40, after 16 bits for the early baseline, and the baseline still drifts less than 1 mV.
+CMFB_START = 1.35
+FIRST_PULSE_BIT = 40
+
 
 def note(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
@@ -41,11 +53,15 @@ def cpu_seconds():
 
 def measure(folder, corner):
     # pulse train and baseline
-    samples, pulses, lines, window = runs.pulse_run(folder, corner, SKEWS, report=note)
-    levels, drifts = pulse.baselines(samples, pulses)
+    begin = cpu_seconds()
+    samples, pulses, lines, window = runs.pulse_run(folder, corner, SKEWS, report=note, spacing=PULSE_SPACING,
+                                                    group_spacing=GROUP_SPACING, klu=True, prelude=False,
+                                                    first=FIRST_PULSE_BIT, cmfb_start=CMFB_START)
+    note(f"pulse run took {cpu_seconds() - begin:.0f} CPU s")
+    levels, drifts = pulse.baselines(samples, pulses, first=FIRST_PULSE_BIT - decks.BASELINE_BITS)
     points = pulse.response_points(samples, pulses, levels)
     response = pulse.PulseResponse(points)
-    start = decks.FIRST_PULSE_BIT
+    start = FIRST_PULSE_BIT
     note("baseline " + ", ".join(f"{levels(k, start) * 1000:.1f}" for k in range(4)) + " mV, drift "
          + ", ".join(f"{d * 1000:+.2f}" for d in drifts) + f" mV; CMFB lines {lines[0]:.3f}, {lines[1]:.3f} V; "
          f"window {window * 1e12:.1f} ps")
@@ -69,7 +85,9 @@ def measure(folder, corner):
             raise pulse.PulseError(f"slice {k}: the baseline moved {drifts[k] * 1000:.1f} mV during the run")
 
     # noise at the slice
+    begin = cpu_seconds()
     figures = runs.noise_run(folder, corner, lines, window, report=note)
+    note(f"noise run took {cpu_seconds() - begin:.0f} CPU s")
     note(f"node capacitance {figures['capacitance_f'] * 1e15:.1f} fF, current gain "
          f"{figures['current_gain_0']:.2f} and {figures['current_gain_1']:.2f} A/A, input density "
          f"{figures['front_density_0'] * 1e12:.2f} pA/rtHz at 1 MHz")

@@ -295,8 +295,10 @@ logic findings with the logic's flow, each in ``signoff/pending`` until then.
      - At ``ss_hot`` the CMFB integrators started about 190 mV from their working level and
        settled at 8.4 ns, against the 5 ns of the plan, which lengthened every lane run.
      - minor
-     - Start them at their working level at every corner. Not met yet: the hot start now pins
-       them at the model's level, which has the trims at code 0, 110 mV above the level that the
-       calibrated trims give, and they settled at 12.4 ns (``signoff sim``, ``ss_hot``,
-       2026-12-21). It stands in ``signoff/pending`` as ``lane_settle_ss_hot``.
+     - Start them at their working level at every corner. Above 60 C the lane bench now finds
+       that level on the calibrated codes (a run of the model's core with both integrators held at
+       three levels), and the hot start pins the bias line instead of ``iref``, which removed a
+       4 ns dip of the reset drivers. Not met yet: the core's level is 22 mV below the lane's, and
+       the integrators settled at 6.1 ns (``signoff sim``, ``ss_hot``, 2026-12-21). It stands in
+       ``signoff/pending`` as ``lane_settle_ss_hot``.
      - ``settle_ns`` and the settling print of bench ``lane`` at every corner.

@@ -40,6 +40,9 @@ NODE_BELOW_VCC = 0.35
 
 CORNERS = kit.CORNERS
 
+# photodiode and bond wire of the signal and dummy inputs
+FAR_ENDS = ["xfar light pad vcc_supply 0 far_end", "vdark dark 0 0", "xfardummy dark dummy vcc_supply 0 far_end"]
+
 # steer phase of each slice, whose falling difference closes the window
 STEER = {0: ("k270p", "k270n"), 1: ("k180n", "k180p"), 2: ("k270n", "k270p"), 3: ("k180p", "k180n")}
 
@@ -169,14 +172,21 @@ def pulse_light_points(pulses):
     return points
 
 
-def pulse_plan(skews, spacing=PULSE_SPACING, first=FIRST_PULSE_BIT):
-    """Four pulses for each skew, on bits of all four residues mod 4, spacing UI apart."""
+def pulse_plan(skews, spacing=PULSE_SPACING, first=FIRST_PULSE_BIT, group_spacing=None):
+    """Four pulses for each skew, on bits of all four residues mod 4, spacing UI apart. The first pulse
+    of each skew follows the last of the skew before by group_spacing UI (spacing if not given)."""
+    group_spacing = spacing if group_spacing is None else group_spacing
+    if spacing % 2 == 0:
+        raise BenchError(f"pulses {spacing} UI apart do not reach all four slices")
+    if min(spacing, group_spacing) < PRECURSORS + POSTCURSORS + 1:
+        raise BenchError("pulses closer than their cursor span")
     pulses = []
     bit = first
     for skew in skews:
         for _ in range(4):
             pulses.append((bit, float(skew)))
             bit += spacing
+        bit += group_spacing - spacing
     return pulses
 
 
@@ -222,9 +232,7 @@ def prelude_deck(corner, files, light):
     lines += [f".include {path}" for path in files]
     lines += supply_lines(corner) + [
         f"vlight light 0 {light}",
-        "xfar light pad vcc_supply 0 far_end",
-        "vdark dark 0 0",
-        "xfardummy dark dummy vcc_supply 0 far_end",
+    ] + FAR_ENDS + [
         "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
         f"xfront pad dummy chp chn {' '.join(dac_nodes())} vcc_supply vdd_supply 0 ib0 frontend",
         ".control", "op", "wrnodev prelude.ic", ".endc", ".end"]
@@ -261,34 +269,41 @@ def prelude_conditions(folder, corner, files, light):
     return conditions
 
 
-def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions):
-    vcc = corner["vcc"]
-    high = f"{vcc + 0.1:.4f}"
-    low = f"{vcc - 0.7:.4f}"
-    lines = ["* Model bench pulse response", f".include {corner['header']}"]
-    lines += [f".include {path}" for path in files]
-    lines += ["", core_text, ""]
-    lines += supply_lines(corner) + [
-        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
-        "",
-        "* light and the dark dummy",
-    ] + sources.light_lines(pulse_light_points(pulses)) + [
-        "xfar light pad vcc_supply 0 far_end",
-        "vdark dark 0 0",
-        "xfardummy dark dummy vcc_supply 0 far_end",
-        "",
-        "* clocks",
-    ]
-    for theta in (0, 90, 180, 270):
-        lines += sources.clock_pair(f"p{theta}", f"p{theta}", CYCLE_PS, FIRST_EDGE + UI_PS * theta // 90,
-                                    CLOCK_EDGE, low, high, stop_ps)
-    lines += [
-        "",
+def slice_start(vcc):
+    """Slices 0 and 1 in reset, 3 half way through its window and 2 holding."""
+    return [
         "* start from slices 0 and 1 in reset, 3 half way through its window and 2 holding",
         f".ic v(xcore.s0p)={vcc} v(xcore.s0n)={vcc} v(xcore.s1p)={vcc} v(xcore.s1n)={vcc}",
         f".ic v(xcore.s3p)={vcc - 0.17:.3f} v(xcore.s3n)={vcc - 0.17:.3f} "
         f"v(xcore.s2p)={vcc - 0.35:.3f} v(xcore.s2n)={vcc - 0.35:.3f}",
-    ] + conditions + [
+    ]
+
+
+def clock_lines(vcc, stop_ps):
+    """The four clock pairs at the pins, swinging from VCC - 0.7 V to VCC + 0.1 V."""
+    lines = []
+    for theta in (0, 90, 180, 270):
+        lines += sources.clock_pair(f"p{theta}", f"p{theta}", CYCLE_PS, FIRST_EDGE + UI_PS * theta // 90,
+                                    CLOCK_EDGE, f"{vcc - 0.7:.4f}", f"{vcc + 0.1:.4f}", stop_ps)
+    return lines
+
+
+def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions, klu=False):
+    vcc = corner["vcc"]
+    lines = ["* Model bench pulse response", f".include {corner['header']}"]
+    lines += [f".include {path}" for path in files]
+    lines += ["", core_text, ""]
+    solver = " klu" if klu else ""
+    lines += supply_lines(corner) + [
+        f".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp acct{solver}",
+        "",
+        "* light and the dark dummy",
+    ] + sources.light_lines(pulse_light_points(pulses)) + FAR_ENDS + [
+        "",
+        "* clocks",
+    ]
+    lines += clock_lines(vcc, stop_ps)
+    lines += [""] + slice_start(vcc) + conditions + [
         "",
         "xcore " + " ".join(core_connections(core_ports)) + " model_core",
         "",
@@ -417,9 +432,7 @@ def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
         "",
         "* light at the average, ac 1 mW for the gain",
         f"vlight light 0 dc {light} ac 1",
-        "xfar light pad vcc_supply 0 far_end",
-        "vdark dark 0 0",
-        "xfardummy dark dummy vcc_supply 0 far_end",
+    ] + FAR_ENDS + [
         "",
         "* static phases: gm A into slice 0, gm B into slice 1",
     ] + clocks + [
@@ -455,8 +468,6 @@ def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
-        "wrdata operating.txt v(chp) v(chn) v(s2p) i(vam0p) i(vam0n) i(vam1p) i(vam1n)",
         "noise v(out0,out0neg) vlight dec 20 1meg 100g",
         "setplot noise1",
         "wrdata noise_slice0.txt onoise_spectrum",
@@ -470,6 +481,83 @@ def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
         "wrdata gain.txt vr(out0) vi(out0) vr(out0neg) vi(out0neg) vr(out1) vi(out1) vr(out1neg) vi(out1neg) "
         "vr(s2p) vi(s2p) vr(lsp) vi(lsp) vr(lsn) vi(lsn)",
         ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Start levels on the lane's codes
+# Both CMFB integrators are held at their untrimmed line plus each step in turn, for the cycles given, and
+# the lane's levels are found where the current into the held node passes through zero. The first level
+# is held for 6 ns because the gm stages' dump threshold (mid, about 2.5 ns) starts up to 10 mV from its
+# running value, which moved the held currents by several uA.
+TRIM_STEPS = (0.0, -0.1, -0.2)
+TRIM_FIRST_CYCLES = 15
+TRIM_STEP_CYCLES = 3
+TRIM_RAMP_PS = 40
+
+
+def code_pins(codes):
+    """Top-level node of every code pin of rx_lane for the codes (dac, trim, sense)."""
+    bits = {f"dac{i}": (codes["dac"] >> i) & 1 for i in range(8)}
+    for k, (sign, magnitude) in enumerate(codes["trim"]):
+        bits.update({f"trim{k}_{i}": (magnitude >> i) & 1 for i in range(6)})
+        bits[f"trim{k}_sign"] = sign
+    sign, magnitude = codes["sense"]
+    bits.update({f"sense{i}": (magnitude >> i) & 1 for i in range(6)})
+    bits["sense_sign"] = sign
+    return {name: "vdd_supply" if bit else "0" for name, bit in bits.items()}
+
+
+def trim_stretches():
+    """(start, end) of each held level in ps, on whole P periods."""
+    stretches, start = [], 0
+    for index in range(len(TRIM_STEPS)):
+        cycles = TRIM_FIRST_CYCLES if index == 0 else TRIM_STEP_CYCLES
+        stretches.append((start, start + cycles * CYCLE_PS))
+        start += cycles * CYCLE_PS
+    return stretches
+
+
+def trimmed_deck(corner, files, core_text, core_ports, codes, cmfb_lines, conditions):
+    """The pulse bench's core on the lane's codes at the average light, with both CMFB integrators held
+    by sources that step through TRIM_STEPS below their untrimmed lines."""
+    vcc = corner["vcc"]
+    stretches = trim_stretches()
+    stop_ps = stretches[-1][1]
+    pins = code_pins(codes)
+    named = {"vcc": "vcc_supply", "vdd": "vdd_supply", "vss": "0"}
+    connections = [named.get(port, pins.get(port, port)) for port in core_ports]
+
+    lines = ["* Model bench CMFB levels on the lane's codes", f".include {corner['header']}"]
+    lines += [f".include {path}" for path in files]
+    lines += ["", core_text, ""]
+    lines += supply_lines(corner) + [
+        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
+        ".options klu",
+        "",
+        "* light at the average and the dark dummy",
+        f"vlight light 0 {(LIGHT_ZERO + LIGHT_ONE) / 2}",
+    ] + FAR_ENDS + [
+        "",
+        "* clocks",
+    ]
+    lines += clock_lines(vcc, stop_ps)
+    lines += ["", "* CMFB integrators held at each level in turn"]
+    for side, line in zip("ab", cmfb_lines):
+        points = []
+        for (start, end), step in zip(stretches, TRIM_STEPS):
+            level = f"{line + step:.5f}"
+            begin = start + (TRIM_RAMP_PS if start else 0)
+            points += [f"{begin * 1e-12:.4g} {level}", f"{end * 1e-12:.4g} {level}"]
+        lines.append(f"vheld{side} xcore.cmfb{side} 0 pwl(" + " ".join(points) + ")")
+    lines += [""] + slice_start(vcc) + conditions + [
+        "",
+        "xcore " + " ".join(connections) + " model_core",
+        "",
+        f".tran 5p {stop_ps:.0f}p",
+        ".save " + " ".join(f"v({node})" for node in pulse_vectors() + ["xcore.xgma.mid", "xcore.xgmb.mid"])
+        + " i(vhelda) i(vheldb)",
         ".end",
     ]
     return "\n".join(lines) + "\n"

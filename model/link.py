@@ -1,6 +1,7 @@
 """Eye, noise and bit-error rate"""
 
 import functools
+import math
 import os
 import sys
 
@@ -131,6 +132,7 @@ class LinkBudget:
         self.jitter_ps = float(jitter_ps)
         self.main = response.main_index()
         self.gain = {k: self.dc_gain(k, skews) for k in response.slices}
+        self.unit_levels = {}
 
     def dc_gain(self, k, skews):
         """V/uA of a steady input: the sum of all cursors of a 50 uA pulse, averaged over the skews."""
@@ -138,11 +140,18 @@ class LinkBudget:
 
     def slice_levels(self, k, skew, current_ua):
         scale = current_ua / PULSE_UA
-        cursors = scale * self.response.cursor_values(k, skew)
-        slopes = scale * self.response.cursor_values(k, skew, derivative=1)
-        # Jitter moves both window edges together, which moves the sample by (i(t_close) - i(t_open)) x dt / C,
-        # the slope of the worst pattern's sample against the skew.
-        return prbs7_levels(cursors, self.main, slopes)
+        if scale <= 0:
+            raise LinkError(f"no eye at {current_ua:g} uApp")
+
+        # The worst levels scale with the current, so each skew's are found once for the 50 uA pulse.
+        key = (k, float(skew))
+        if key not in self.unit_levels:
+            cursors = self.response.cursor_values(k, skew)
+            slopes = self.response.cursor_values(k, skew, derivative=1)
+            # Jitter moves both window edges together, which moves the sample by (i(t_close) - i(t_open)) x dt / C,
+            # the slope of the worst pattern's sample against the skew.
+            self.unit_levels[key] = np.array(prbs7_levels(cursors, self.main, slopes))
+        return tuple(scale * self.unit_levels[key])
 
     def slice_ber(self, k, skew, current_ua, log=False):
         one, zero, slope_one, slope_zero = self.slice_levels(k, skew, current_ua)
@@ -220,5 +229,8 @@ class LinkBudget:
 
 
 def log_tail_e(q):
-    """Natural log of the Gaussian tail."""
-    return float(log10_gaussian_tail(q) * np.log(10))
+    """Natural log of the Gaussian tail of one q, as log10_gaussian_tail without its array handling."""
+    x = float(q) / math.sqrt(2)
+    if x > 0:
+        return math.log(0.5 * float(erfcx(x))) - x * x
+    return math.log(max(0.5 * math.erfc(x), 1e-300))

@@ -185,3 +185,41 @@ def test_bench_fails_when_the_lane_does(fakes, capsys, monkeypatch, mode):
     code, out = run(tmp_path, capsys)
     assert code != 0
     assert out == ""
+
+
+# Hot start on the lane's codes
+def run_hot(fakes, capsys, monkeypatch, found):
+    tmp_path, _ = fakes
+    calls = []
+
+    def trimmed(folder, corner, codes, lines, report):
+        calls.append((os.path.basename(folder), corner["temp"], codes["trim"], list(lines)))
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    from model import runs
+    monkeypatch.setattr(runs, "trimmed_start", trimmed)
+    code = bench.main(["--dir", str(tmp_path / "run"), "--corner", "ss_hot"])
+    return code, capsys.readouterr().out, calls
+
+
+def test_lane_bench_starts_the_hot_lane_on_the_trimmed_levels(fakes, capsys, monkeypatch):
+    tmp_path, _ = fakes
+    found = {"cmfb": [1.2006, 1.2249], "slices": [2.346, 2.095, 2.083, 2.336], "currents_ua": []}
+    code, out, calls = run_hot(fakes, capsys, monkeypatch, found)
+    assert code == 0 and "eye_error_pct = 10" in out
+    assert calls == [("trimmed", 105, [[0, 1], [1, 2], [0, 0], [1, 5]], [1.3525, 1.2875])]
+    argv = json.loads((tmp_path / "lane_record.json").read_text())["argv"]
+    assert argv[argv.index("--cmfb") + 1:argv.index("--cmfb") + 3] == ["1.2006", "1.2249"]
+    assert argv[argv.index("--slices") + 1:argv.index("--slices") + 5] == ["2.3460", "2.0950", "2.0830", "2.3360"]
+
+
+def test_lane_bench_fails_when_the_trimmed_levels_do(fakes, capsys, monkeypatch):
+    from model import pulse
+    tmp_path, _ = fakes
+    code, out, _ = run_hot(fakes, capsys, monkeypatch, pulse.PulseError("the held current never passes through zero"))
+    assert code != 0 and out == ""
+    assert not (tmp_path / "lane_record.json").exists()
+    code, out, _ = run_hot(fakes, capsys, monkeypatch, {"cmfb": [1.2, 3.5], "slices": [2.3] * 4})
+    assert code != 0 and out == ""

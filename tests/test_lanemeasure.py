@@ -445,16 +445,17 @@ def test_start_pins_slices_cmfb_and_the_chosen_nodes():
     assert pinned["xlane.cmfba"] == 1.41 and pinned["xlane.cmfbb"] == 1.12
     assert pinned["qcc"] == 0 and pinned["qdd"] == 0
     assert pinned["xlane.xfront.xdac.gate"] == 0.917 and pinned["xlane.xsense.af"] == 1.47
-    assert "xlane.xbias.line" not in pinned
+    assert pinned["xlane.xbias.line"] == 0.889
     assert lane.SHORT_START[0] in deck
     assert not any("xdac.gate" in line for line in deck if line.startswith(".ic"))
 
     deck = lane_deck(lane.MID_START)
     pinned = pins(deck)
     assert pinned["xlane.s0p"] == pytest.approx(2.47) and pinned["xlane.s2n"] == pytest.approx(2.2)
-    assert pinned["iref"] == 1.7 and pinned["xlane.xfront.xdac.gate"] == 0.917 and "xlane.xsense.kn" not in pinned
+    assert pinned["xlane.xbias.line"] == 0.889 and pinned["xlane.xfront.xdac.gate"] == 0.917
+    assert "iref" not in pinned and "xlane.xsense.kn" not in pinned
     started = " ".join(line for line in deck if line.startswith(".ic"))
-    assert "v(xlane.xbias.line)=0.889" in started and "xdac.gate" not in started
+    assert "xbias.line" not in started and "xdac.gate" not in started
     assert "xsense" not in started and "wclk" not in started and "v(iref)" not in started
 
 
@@ -506,17 +507,40 @@ def test_held_start_below_the_hot_corners():
     assert ".options klu" in lane_deck(lane.MID_START)
 
 
-def test_held_start_keeps_the_ic_holds_outside_the_pinned_corners():
+def test_held_start_lets_the_pins_go_at_time_zero():
     import lane
-    assert "ff_cold" not in lane.PINNED_HELD and "tt" in lane.PINNED_HELD
-    deck = lane_deck(None, conditions={"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917,
-                                       "xlane.s0p": 2.5, "xlane.cmfba": 1.39}, corner_name="ff_cold")
-    print("\n".join(line for line in deck if line.startswith((".ic", ".nodeset"))))
-    assert ".options klu" not in deck and not any(line.startswith("bhold_") for line in deck)
-    held = " ".join(line for line in deck if line.startswith(".ic "))
-    assert "v(qcc)=0" in held and "v(xlane.xfront.xdac.gate)=0.917" in held and "v(xlane.cmfba)=1.39" in held
-    assert "xbias" not in held
-    assert ".nodeset v(xlane.xbias.line)=0.889" in deck
+    conditions = {"xlane.xbias.line": 0.889, "xlane.xfront.xdac.gate": 0.917, "xlane.s0p": 2.5, "xlane.cmfba": 1.39}
+    for corner_name in ("tt", "ss_cold", "ff_cold"):
+        deck = lane_deck(None, conditions=conditions, corner_name=corner_name)
+        print("\n".join(line for line in deck if line.startswith(("bhold_", ".ic", ".nodeset"))))
+        assert ".options klu" in deck and not any(line.startswith(".ic") for line in deck)
+        pinned = [line for line in deck if line.startswith("bhold_")]
+        assert len(pinned) == 5 and all(" i=(time <= 0) ? " in line and "exp(" not in line for line in pinned)
+        assert pins(deck)["xlane.cmfba"] == 1.39
+        assert ".nodeset v(xlane.xbias.line)=0.889" in deck
+    hot = [line for line in lane_deck(lane.MID_START) if line.startswith("bhold_")]
+    assert hot and all("exp(-time / 5e-12)" in line for line in hot)
+
+
+def test_pins_cut_at_time_zero():
+    import lane
+    line = lane.start_holds({"xlane.s0p": 2.5}, at_zero=True)[0]
+    assert line == "bhold_xlane_s0p xlane.s0p 0 i=(time <= 0) ? (v(xlane.s0p) - 2.5) * 1000 : 0"
+    assert lane.start_holds({"xlane.xid.untied_substrate": -3e-7}, at_zero=True) == []
+
+
+def test_stimulus_without_light_leaves_the_far_ends_out():
+    import argparse
+    import lane
+    args = argparse.Namespace(skew=lane.SKEW, shift=lane.SHIFT_RISE, word=lane.WORD_RISE)
+    corner = dict(name="tt", temp=27, vdd=1.2, vcc=2.5)
+    whole = lane.stimulus(args, corner, lm.prbs7(40))
+    dark = lane.stimulus(args, corner, lm.prbs7(40), light=False)
+    assert any(line.startswith("xfar ") for line in whole) and any(line.startswith("blight") for line in whole)
+    assert not any("far_end" in line or "light" in line.split()[0] for line in dark if line.strip())
+    clocks = [line for line in whole if line.startswith(("bp0", "bword", "rp0"))]
+    assert clocks and all(line in dark for line in clocks)
+    assert "iref vcc_supply iref 100u" in dark
 
 
 def test_slice_levels_as_the_clocks_stand_at_time_zero():

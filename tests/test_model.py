@@ -109,6 +109,30 @@ def test_ideal_window_eye_falls_linearly_with_offset():
     assert early == pytest.approx(60.0, rel=1e-6)
 
 
+def test_slice_levels_scale_with_the_current_in_either_order():
+    """The worst levels found once for the 50 uA pulse must equal those of the scaled cursors, whichever
+    current is asked first, and a current of zero must fail."""
+    g = first_order_response(40.0)
+    response = response_from(g, np.arange(-300.0, 1101.0, 10.0), scales={0: 1.0, 1: 0.7, 2: 1.0, 3: 1.0})
+    for currents in ((10.0, 200.0), (200.0, 10.0)):
+        budget = link.LinkBudget(response, 1e-3, 1.0, 1.0, [0.0])
+        for current in currents:
+            for k in (0, 1):
+                scale = current / link.PULSE_UA
+                direct = link.prbs7_levels(scale * response.cursor_values(k, 30.0), budget.main,
+                                           scale * response.cursor_values(k, 30.0, derivative=1))
+                assert budget.slice_levels(k, 30.0, current) == pytest.approx(direct, rel=1e-12, abs=1e-15)
+        assert budget.slice_levels(1, 30.0, 200.0)[0] == pytest.approx(0.7 * budget.slice_levels(0, 30.0, 200.0)[0])
+    with pytest.raises(link.LinkError):
+        budget.slice_levels(0, 30.0, 0.0)
+
+
+def test_log_tail_matches_the_array_form():
+    for q in (-6.0, -1.0, 0.0, 0.3, 2.0, 7.0, 20.0, 60.0):
+        assert link.log_tail_e(q) == pytest.approx(float(link.log10_gaussian_tail(q)) * np.log(10), rel=1e-12)
+    assert link.log_tail_e(7.0) < link.log_tail_e(6.0) < link.log_tail_e(-6.0) < 0
+
+
 def test_first_order_eye_against_window_offset():
     """A 4 GHz first-order front end keeps most of its eye 0.15 UI off the best phase."""
     tau = 1e12 / (2 * np.pi * 4e9)
@@ -177,6 +201,42 @@ def test_drifting_baseline_is_followed():
     for k in range(4):
         deltas, values = points[k]
         assert np.allclose(values, 1e-3 * g(deltas), atol=1e-6)
+
+
+def test_packed_pulses_give_back_the_response_of_each_skew():
+    """Pulses of one skew 13 UI apart and skew groups 17 UI apart, on a drifting baseline: every slice
+    must get every cursor of every skew once, and the response must come back unchanged."""
+    g = first_order_response(40.0)
+    skews = [35.0, 45.0, 55.0]
+    pulses = decks.pulse_plan(skews, spacing=13, group_spacing=17)
+    print("plan", pulses)
+    assert [bit for bit, _ in pulses[:6]] == [60, 73, 86, 99, 116, 129]
+    for group in range(len(skews)):
+        assert sorted(bit % 4 for bit, _ in pulses[4 * group:4 * group + 4]) == [0, 1, 2, 3]
+    bits = max(b for b, _ in pulses) + 40
+    samples = {}
+    for k in range(4):
+        numbers = np.arange(k, bits, 4)
+        values = -0.2 + 3e-5 * numbers * (k - 1.5)
+        for bit, skew in pulses:
+            values = values + 1e-3 * g(decks.UI_PS * (numbers - bit + 1) + skew)
+        samples[k] = (numbers, values)
+    levels, drifts = pulse.baselines(samples, pulses)
+    points = pulse.response_points(samples, pulses, levels)
+    for k in range(4):
+        deltas, values = points[k]
+        assert len(deltas) == len(skews) * (decks.PRECURSORS + decks.POSTCURSORS + 1)
+        assert np.allclose(values, 1e-3 * g(deltas), atol=1e-6)
+    assert drifts[0] < 0 < drifts[3]
+
+
+def test_pulse_plan_refuses_spacings_that_miss_slices_or_overlap():
+    with pytest.raises(decks.BenchError, match="four slices"):
+        decks.pulse_plan([35.0], spacing=14)
+    with pytest.raises(decks.BenchError, match="cursor span"):
+        decks.pulse_plan([35.0, 45.0], spacing=11)
+    with pytest.raises(decks.BenchError, match="cursor span"):
+        decks.pulse_plan([35.0, 45.0], spacing=13, group_spacing=12)
 
 
 def test_light_pulse_edges_sit_at_bit_less_skew():
@@ -328,6 +388,58 @@ def test_too_few_baseline_windows_fail():
         pulse.baselines(samples, [(20, 50.0)])
 
 
+def test_pulse_run_repeats_a_failed_klu_run_on_sparse_and_then_fails(tmp_path, monkeypatch):
+    """A pulse run that fails under KLU is made again on SPARSE 1.3, and a second failure stops the bench."""
+    decks_seen = []
+
+    def failing_ngspice(folder, deck, log_path, raw_path=None):
+        with open(deck) as handle:
+            text = handle.read()
+        decks_seen.append(" klu" in text.split(".options", 1)[1].splitlines()[0])
+        with open(log_path, "w") as log:
+            log.write("Error: Transient op failed, timestep too small\n")
+        raise decks.BenchError(f"ngspice reported 'timestep too small', see {log_path}")
+
+    monkeypatch.setattr(decks, "prelude_conditions", lambda *args: [".ic v(xcore.chp)=1.5"] * 10)
+    monkeypatch.setattr(decks, "run_ngspice", failing_ngspice)
+    corner = dict(name="tt", temp=27.0, vdd=1.2, vcc=2.5, header=str(tmp_path / "header.spice"), netlists=[])
+    messages = []
+    with pytest.raises(decks.BenchError, match="timestep too small"):
+        runs.pulse_run(str(tmp_path), corner, [55.0], report=messages.append, spacing=13, group_spacing=17,
+                       klu=True)
+    print(messages)
+    assert decks_seen == [True, False]
+    assert os.path.exists(tmp_path / "pulse_klu.log") and os.path.exists(tmp_path / "pulse.log")
+    assert any("repeating it on SPARSE" in message for message in messages)
+    decks_seen.clear()
+    with pytest.raises(decks.BenchError):
+        runs.pulse_run(str(tmp_path), corner, [55.0], report=messages.append)
+    assert decks_seen == [False]
+
+
+def test_pulse_run_without_prelude_starts_the_cmfb_lines_where_asked(tmp_path, monkeypatch):
+    texts = []
+
+    def no_prelude(*args):
+        raise AssertionError("the prelude ran")
+
+    def failing_ngspice(folder, deck, log_path, raw_path=None):
+        with open(deck) as handle:
+            texts.append(handle.read())
+        raise decks.BenchError("ngspice exited with 1")
+
+    monkeypatch.setattr(decks, "prelude_conditions", no_prelude)
+    monkeypatch.setattr(decks, "run_ngspice", failing_ngspice)
+    corner = dict(name="tt", temp=27.0, vdd=1.2, vcc=2.5, header=str(tmp_path / "header.spice"), netlists=[])
+    with pytest.raises(decks.BenchError):
+        runs.pulse_run(str(tmp_path), corner, [55.0], report=print, prelude=False, first=40, cmfb_start=1.35)
+    assert len(texts) == 1
+    assert ".ic v(xcore.cmfba)=1.3500 v(xcore.cmfbb)=1.3500" in texts[0]
+    assert ".ic v(xcore.xbias" not in texts[0]
+    # the first pulse's light rises at bit 40 less the skew
+    assert f"{(decks.FIRST_EDGE + 100 * 40 - 55.0 - decks.LIGHT_EDGE / 2) * 1e-12:.6e}, 0.1" in texts[0]
+
+
 def test_bench_fails_without_simulation_results(tmp_path):
     """With an ngspice that writes nothing, the bench must stop with a message and no figure."""
     fake = tmp_path / "bin"
@@ -343,5 +455,106 @@ def test_bench_fails_without_simulation_results(tmp_path):
                             env=environment, timeout=120)
     print(result.stderr[-400:])
     assert result.returncode != 0
-    assert "operating point failed" in result.stderr
+    assert "pulse.raw is missing" in result.stderr
     assert " = " not in result.stdout
+
+
+# Start levels on the lane's codes
+def held_raw(roots, lines, slope_ua_per_v=(110.0, -80.0), curve=0.0, stop_ps=None):
+    """Raw file of the trimmed run: each held current is linear (plus curve times its square) in the level
+    about its root, with a ripple at the P period, and each slice's common mode falls 0.3 V a volt of its
+    integrator's level."""
+    stretches = decks.trim_stretches()
+    stop_ps = stop_ps or stretches[-1][1]
+    time = np.arange(0, stop_ps + 1, 5) * 1e-12
+    steps = np.zeros_like(time)
+    for (start, end), step in zip(stretches, decks.TRIM_STEPS):
+        steps[time > start * 1e-12] = step
+    ripple = 20e-6 * np.sin(2 * np.pi * time / (decks.CYCLE_PS * 1e-12))
+    raw = {"time": time}
+    levels = {}
+    for side, root, line, slope in zip("ab", roots, lines, slope_ua_per_v):
+        levels[side] = line + steps
+        error = levels[side] - root
+        raw[f"i(vheld{side})"] = (slope * error + curve * error ** 2) * 1e-6 + ripple
+    for k in range(4):
+        mode = 2.2 - 0.3 * (levels["a" if k % 2 == 0 else "b"] - 1.2) + 0.01 * k
+        raw[f"xcore.s{k}p"] = mode + 0.05
+        raw[f"xcore.s{k}n"] = mode - 0.05
+    return raw
+
+
+def test_lane_start_held_levels_find_each_integrators_zero_current():
+    lines = [1.33, 1.34]
+    found = runs.held_levels(held_raw([1.2, 1.26], lines), lines)
+    print(found)
+    assert found["cmfb"] == pytest.approx([1.2, 1.26], abs=1e-4)
+    assert found["slices"] == pytest.approx([2.2, 2.192, 2.22, 2.212], abs=1e-4)
+    found = runs.held_levels(held_raw([1.26, 1.2], lines[::-1], slope_ua_per_v=(-80.0, 110.0)), lines[::-1])
+    assert found["cmfb"] == pytest.approx([1.26, 1.2], abs=1e-4)
+    assert found["slices"] == pytest.approx([2.182, 2.21, 2.202, 2.23], abs=1e-4)
+
+
+def test_lane_start_held_levels_follow_a_curved_current():
+    lines = [1.33, 1.34]
+    found = runs.held_levels(held_raw([1.21, 1.23], lines, curve=400.0), lines)
+    assert found["cmfb"] == pytest.approx([1.21, 1.23], abs=1e-4)
+
+
+def test_lane_start_held_levels_refuse_a_short_run_or_a_missing_current():
+    lines = [1.33, 1.34]
+    with pytest.raises(lm.MeasureError, match="ended"):
+        runs.held_levels(held_raw([1.2, 1.26], lines, stop_ps=decks.trim_stretches()[-1][1] - 800), lines)
+    raw = held_raw([1.2, 1.26], lines)
+    del raw["i(vheldb)"]
+    with pytest.raises(lm.MeasureError, match="not in the raw file"):
+        runs.held_levels(raw, lines)
+
+
+def test_lane_start_held_levels_refuse_a_zero_far_outside_the_held_levels():
+    lines = [1.33, 1.34]
+    with pytest.raises(lm.MeasureError, match="outside"):
+        runs.held_levels(held_raw([0.8, 1.26], lines), lines)
+    raw = held_raw([1.2, 1.26], lines)
+    raw["i(vhelda)"] = np.full_like(raw["time"], 3e-6)
+    with pytest.raises(lm.MeasureError):
+        runs.held_levels(raw, lines)
+
+
+def test_lane_start_zero_crossing_of_three_points():
+    levels = np.array([0.0, -0.1, -0.2])
+    assert runs.zero_crossing(levels, 100 * (levels + 0.13)) == pytest.approx(-0.13)
+    assert runs.zero_crossing(levels, -(levels + 0.05) * (levels - 1.0)) == pytest.approx(-0.05)
+    for currents in ([1.0, 2.0], [1.0, np.nan, 2.0], [1.0, 1.0, 1.0], [1.0, 2.0, 4.0]):
+        with pytest.raises(lm.MeasureError):
+            runs.zero_crossing(levels, np.array(currents))
+
+
+def test_lane_start_code_pins_follow_the_lane_port_order():
+    pins = decks.code_pins({"dac": 75, "trim": [[1, 8], [0, 0], [0, 63], [1, 1]], "sense": [0, 10]})
+    assert [pins[f"dac{i}"] for i in range(7, -1, -1)] == lm.code_levels(
+        {"dac": 75, "trim": [[0, 0]] * 4, "sense": [0, 0]})[:8]
+    assert pins["trim0_3"] == "vdd_supply" and pins["trim0_2"] == "0" and pins["trim0_sign"] == "vdd_supply"
+    assert all(pins[f"trim1_{i}"] == "0" for i in range(6)) and pins["trim1_sign"] == "0"
+    assert all(pins[f"trim2_{i}"] == "vdd_supply" for i in range(6)) and pins["trim2_sign"] == "0"
+    assert pins["trim3_0"] == "vdd_supply" and pins["trim3_1"] == "0"
+    assert pins["sense3"] == "vdd_supply" and pins["sense1"] == "vdd_supply" and pins["sense0"] == "0"
+    assert len(pins) == 8 + 4 * 7 + 7
+
+
+def test_lane_start_trimmed_deck_steps_the_held_integrators_on_the_codes():
+    corner = dict(name="ss_hot", temp=105, vdd=1.14, vcc=2.375, header="header.spice")
+    ports = ["p0p", "iref", "dac7", "dac0", "trim0_3", "trim0_2", "trim0_sign", "trim1_sign", "sense1", "vcc", "vdd",
+             "vss"]
+    codes = {"dac": 129, "trim": [[1, 8], [0, 3], [0, 0], [0, 0]], "sense": [0, 2]}
+    deck = decks.trimmed_deck(corner, ["cells.spice"], ".subckt model_core\n.ends", ports, codes, [1.33, 1.34],
+                              [".ic v(xcore.xbias.line)=0.83"]).splitlines()
+    core = [line for line in deck if line.startswith("xcore ")][0].split()
+    assert core[1:-1] == ["p0p", "iref", "vdd_supply", "vdd_supply", "vdd_supply", "0", "vdd_supply", "0",
+                          "vdd_supply", "vcc_supply", "vdd_supply", "0"]
+    held = [line for line in deck if line.startswith("vheldb ")][0]
+    print(held)
+    assert held == ("vheldb xcore.cmfbb 0 pwl(0 1.34000 6e-09 1.34000 6.04e-09 1.24000 7.2e-09 1.24000 "
+                    "7.24e-09 1.14000 8.4e-09 1.14000)")
+    assert ".tran 5p 8400p" in deck and ".options klu" in deck and ".ic v(xcore.xbias.line)=0.83" in deck
+    assert "i(vhelda) i(vheldb)" in [line for line in deck if line.startswith(".save")][0]

@@ -11,6 +11,7 @@ run folder.
 | model | `model.lane.prepare`: four pulses at the lane's skew and the noise bench, and the CMFB and slice levels at the lane's time zero | `model/`, `model/prepared.json` |
 | parameters | the mapping below | `params.json` |
 | calibration | `benches/calibrate.py`, the bring-up of `lane_logic` around `model/stream.py` | `codes.json`, `calibrate/cocotb.log` |
+| start levels, above 60 C only | `model.runs.trimmed_start`: the model's core on the calibrated codes, the CMFB and slice levels at the lane's time zero | `trimmed/` |
 | lane | `benches/lane.py --codes codes.json --skew S --cmfb A B --slices S0 S1 S2 S3` | `lane/` |
 
 The skew is the default of the lane bench's own `--skew` option, read from its argument parser.
@@ -22,24 +23,32 @@ at the same phase. Under signoff the lane bench gets the signoff environment unc
 ## Starting point
 
 The lane starts from a state that its own helper decks find, and no whole-lane operating point is
-solved from scratch with its nodes free. Above 60 C (`ss_hot`) one deck solves the bias, the front
-end with its DAC references, `dc_sense` and the word clock, and the whole lane then finds its
-operating point as a transient with the clocks and light frozen at their time-zero levels. Below 60
-C the helper decks also solve the lane without its deserialisers, the deserialisers and 4.8 ns of the
-slices, and the whole lane's operating point is solved with those values held. The slices and the
-CMFB integrators start at the levels of the model's pulse run at the same corner, passed as
-`--cmfb` and `--slices`.
+solved from scratch with its nodes free. Below 60 C the helper decks solve the bias and front end,
+the lane without its deserialisers, the deserialisers and 4.8 ns of the slices on the running
+clocks, and the whole lane's operating point is then solved with every node outside the bias and
+the front end pinned at those values. Above 60 C (`ss_hot`) one deck solves the bias, the front end
+with its DAC references, `dc_sense` and the word clock, and the whole lane then finds its operating
+point as a transient with the clocks and light frozen at their time-zero levels.
 
-| Corner | Held values | Solver |
-|---|---|---|
-| `tt`, `ss_cold` | current-source pins of 1 kS that fade within the first picoseconds of the run | KLU |
-| `ss_hot` | pins on the slices, CMFB integrators, `iref`, DAC references and `dc_sense` filter | KLU |
-| `ff_cold` | `.ic` on every held node | SPARSE |
+The pins are current sources of 1 kS on each held node, not `.ic`, because ngspice clears the
+matrix row of every `.ic` node at each Newton iteration and KLU refuses some of those nodes. Below
+60 C they let go at time zero, as `.ic` did. Above 60 C they fade with a 5 ps time constant and are
+cut at 200 ps.
 
-Pins rather than `.ic` matter for cost, because ngspice clears the matrix row of every `.ic` node at
-each Newton iteration, and KLU refuses some of those nodes. The settling allowance ahead of the
-compared bits is 9 ns below 60 C and 18 ns above, where the CMFB integrators start about 110 mV from
-the level that the calibrated trims give.
+| Corner | Pinned nodes | Pins let go | Solver |
+|---|---|---|---|
+| `tt`, `ss_cold`, `ff_cold` | every node outside the bias and the front end: slices, CMFB integrators, `dc_sense` filter, CMOS back end, DAC references, supply charge nodes | at time zero | KLU |
+| `ss_hot` | slices, CMFB integrators, bias line, DAC references, `dc_sense` filter, supply charge nodes | 5 ps fade, cut at 200 ps | KLU |
+
+Above 60 C the CMFB integrators and the slices start at levels found on the lane's own codes. The
+model's pulse run has every trim at code 0, and at `ss_hot` the calibrated trims put the
+integrators' working level about 110 mV lower. After the calibration, the bench therefore runs the
+model's core on the calibrated codes at the average light, with both integrators held first at the
+model's lines for 6 ns and then 100 and 200 mV below for 1.2 ns each. Each integrator starts where
+a quadratic through the current into its held node passes through zero, and each slice at its common
+mode there. The bench fails when that level lies more than 100 mV outside the held levels.
+
+The settling allowance ahead of the compared bits is 9 ns at every corner.
 
 ## Word-level parameters
 
@@ -113,4 +122,4 @@ sign-off run in the README instead.
 The schematics carry no mismatch, so the four slices show the same systematic offset, and the
 calibration trims each of them alike. At ss_hot the CMFB integrators started about 190 mV from
 their working level and set `settle_ns`, so only 497 bits were compared in the 5 ns allowance. The
-bench now allows 9 ns (18 ns at `ss_hot`).
+bench now allows 9 ns at every corner and starts the integrators at ss_hot on the calibrated codes.

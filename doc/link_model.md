@@ -18,8 +18,12 @@ specification.
 The light sits at the lane's zero level (50 uA) with the DAC at code 75, and carries isolated 100 ps
 pulses of 50 uA up to the one level. Each pulse has its own delay against the clock grid (skew, the
 lead of the light as in the lane bench). Ten skews 10 ps apart cover one UI, four pulses a skew, so
-every slice sees every skew. Pulses are 17 UI apart, and the windows between them and before and
-after the train give the no-pulse baseline, which is followed through the run.
+every slice sees every skew. The four pulses of a skew are 13 UI apart, exactly their cursor span, and
+each skew's group starts 17 UI after the one before. The quiet windows between the groups and before
+and after the train give the no-pulse baseline, which is followed through the run. The run starts from
+the operating point of the whole deck, with both CMFB integrators set to 1.35 V near their working
+level, and the first pulse comes at bit 40. The pulse run uses KLU and is repeated on the sparse
+solver if it fails there.
 
 The end-of-window differential voltage less the baseline gives g_k(delta) for slice k, where delta is
 the window end less the pulse edge. Cursor j of slice k at skew s is g_k(100 (j + 1) + s), from j = -3
