@@ -1,6 +1,7 @@
 """Kit corners and ngspice start-up for benches run outside signoff"""
 
 import os
+import subprocess
 
 # locked corners, and the fast process at the hot end with the low supplies
 CORNERS = {
@@ -105,3 +106,60 @@ def settable(node):
     node to ground through 1 mohm, and an .ic there fights the tie: with it, the slices' start run of the
     lane stopped at its transient operating point at ss_hot."""
     return node.rsplit(".", 1)[-1] != "untied_substrate"
+
+
+class Pipe:
+    """One ngspice process in pipe mode, its whole dialogue written to a log. Each answer ends where
+    ngspice echoes a numbered mark."""
+
+    def __init__(self, deck, folder, log_path, mark):
+        self.log_path = log_path
+        self.mark = mark
+        self.count = 0
+        self.log = open(log_path, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                            bufsize=1, errors="replace")
+        except OSError as problem:
+            self.log.close()
+            raise KitError(f"ngspice could not be started: {problem}")
+
+    def run(self, commands):
+        """Sends the commands and returns ngspice's answer as lines."""
+        self.count += 1
+        marker = f"{self.mark}-{self.count}"
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise KitError(f"ngspice stopped, see {self.log_path}")
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return lines
+            lines.append(line.rstrip("\n"))
+        self.log.flush()
+        raise KitError(f"ngspice stopped before it answered, see {self.log_path}")
+
+    def cpu(self):
+        """CPU seconds that the process has used so far."""
+        try:
+            with open(f"/proc/{self.process.pid}/stat") as handle:
+                fields = handle.read().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, ValueError, IndexError) as problem:
+            raise KitError(f"the CPU time of ngspice could not be read: {problem}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()

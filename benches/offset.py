@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -36,7 +35,6 @@ CMFB_CEILING = 0.5
 LATCH_PROBE = 2e-3
 LIGHT_STEP = 2 * UA
 AC_FREQUENCY = 1e9
-RESET_FREQUENCY = 1e6
 RESET_DROP = 0.02
 # differential step on the held nodes that gives the reset switches' conductance
 RESET_PROBE = 1e-3
@@ -44,6 +42,17 @@ RESET_PROBE = 1e-3
 SLICE_SUBSTEPS = 8
 HOLD_RESISTANCE = 1.0
 HOT = 60
+# The operating points are the points of one DC sweep of vcount, paused after each and resumed once the
+# sources are altered, so that each continues from the one before. A sequence line rides on the count
+# with the gain of its substeps, and a line parked below its table, moving down, stands at its first entry.
+# Lines parked at -1e6 V made gmin stepping fail at ss_hot.
+SWEEP_LIMIT = 100000
+PARKED = -100.0
+MAXORD = 2
+# ngspice's DC sweep allocates its state vectors afresh and starts the points after its first from a state
+# vector that no point has written yet, up to the integration order's number of points. The npn13G2 devices
+# do not converge from that state at 0 C, so the sweep runs at order 1, which leaves one such point.
+CONTINUATION_ORDER = 1
 
 # The effective window is the overlap of open reset and steer less the edges; each ramp prints the node
 # difference per photocurrent that it saw beside the figure that this window gives.
@@ -81,22 +90,51 @@ DAC_LSB = 1 * UA
 # codes either side of the first guess that one DAC sweep covers, and sweep steps from code to code
 DAC_REACH = 12
 DAC_SUBSTEPS = 4
+# A DC loop code or a dc_sense trim changed in one step made ngspice solve the point from scratch at
+# ss_cold. A change of a few code lines within a UI moves them over this many points, and a larger DAC
+# change runs through the codes.
+APPROACH_POINTS = 4
+APPROACH_LINES = 3
+# sequence lines of the paused sweep and the move of each a point
+SEQUENCES = {"slseq": 1 / SLICE_SUBSTEPS, "seq": 1 / TRIM_SUBSTEPS, "dacseq": 1 / DAC_SUBSTEPS}
 
-# ramp, all within 10 ns
-RAMP_WARM = 1.0 * NS
-RAMP_LEG = 3.6 * NS
+# ramp
+# The light rises from the bottom of its reach at a fixed rate, turns once every slice's decision has
+# changed and been repeated, and falls at the same rate until every slice has changed back. The
+# transient pauses every RAMP_CHECK to read the decisions, so the legs cover only what the slices need
+# and the reach costs nothing until it is used.
+RAMP_WARM = 0.5 * NS
+RAMP_CHECK = 200 * PS
+# decided windows that must follow a slice's change before its leg may end
+RAMP_AFTER = 1
+# The falling leg's windows repeat the rising leg's node differences, and so the same bracket of the
+# latch's sampling offset, where the turn plus the light's delay to the slice nodes falls on a window
+# close (windows close 60 ps past every 100 ps, one slice after the other). The turn is placed half a
+# slice spacing from there, so that the legs' windows of every slice fall a quarter of a window apart.
+SLICE_SPACING = 100 * PS
+WINDOW_CLOSE = 60 * PS
+LIGHT_DELAY = 155 * PS
 # The ramp reaches 9 uA either side of the operating-point prediction, because the trims' weight in the
 # running slice is known only to about a third (see TRIM_LAG), a latch's offset while it samples differs
-# from its tracking offset by up to 9 mV, and the replay misses the running slice by up to 4.5 uA.
+# from its tracking offset by up to 9 mV, and the replay misses the running slice by up to 4.7 uA. It
+# starts 4.5 uA below the lowest prediction, and again from 9 uA below where a slice sits lower (the
+# lowest slice of the sign-off of cbb72a9 sat 3.4 uA below its prediction). Both ramps move 1.2 uA from
+# one window of a slice to the next.
+RAMP_START = 4.5 * UA
 RAMP_BELOW = 9 * UA
 RAMP_ABOVE = 9 * UA
+RAMP_RATE = 3 * UA / NS
 # The confirming ramp starts from the running slice, and only the trims' weight over the codes moved
-# is uncertain.
+# is uncertain (up to 1.5 uA in the sign-off of cbb72a9).
+CONFIRM_START = 2.5 * UA
 CONFIRM_REACH = 5 * UA
+CONFIRM_RATE = 3 * UA / NS
 RAMP_GUARD = 0.25 * NS
 RAMP_STEP = 3 * PS
 DECISION_DELAY = 100 * PS
 LATCH_LEVEL = 0.1
+RAMP_VECTORS = ["light", "cmfba", "cmfbb", "k0p", "k0n", "k90p", "k90n", "k180p", "k180n", "k270p", "k270n"] + \
+    [f"s{k}{side}" for k in range(4) for side in "pn"] + [f"l{k}{side}" for k in range(4) for side in "pn"]
 
 # A latch load stands for the two track pairs of the demux that the bench leaves out.
 DEMUX_INPUT = 20e-15
@@ -178,9 +216,32 @@ def worst_offset(offsets, dac_step):
 
 
 # Ramp
-def ramp_points(low, high, warm=RAMP_WARM, leg=RAMP_LEG):
-    """Light ramp as (time, photocurrent) corners: flat at low, up to high, back down to low."""
-    return [(0.0, low), (warm, low), (warm + leg, high), (warm + 2 * leg, low)]
+def ramp_points(low, high, rate, turn=None):
+    """Light ramp as (time, photocurrent) corners: flat at low through the warm-up, then rising at rate,
+    past high where turn is not given, or else up to turn and from there back down to low at the same
+    rate."""
+    if turn is None:
+        end = RAMP_WARM + 2 * (high - low) / rate
+        return [(0.0, low), (RAMP_WARM, low), (end, low + 2 * (high - low))]
+    peak = low + (turn - RAMP_WARM) * rate
+    return [(0.0, low), (RAMP_WARM, low), (turn, peak), (turn + (peak - low) / rate, low)]
+
+
+def turn_time(earliest):
+    """First time from earliest at which the legs' windows of every slice fall a quarter of a window
+    apart."""
+    return earliest + (WINDOW_CLOSE + SLICE_SPACING / 2 - LIGHT_DELAY - earliest) % SLICE_SPACING
+
+
+def leg_complete(outputs, rising):
+    """Whether a leg's latch outputs so far (in time order) hold the change of decision followed by
+    RAMP_AFTER decided windows."""
+    outputs = np.asarray(outputs, dtype=float)
+    if len(outputs) <= RAMP_AFTER:
+        return False
+    tail, before = outputs[-RAMP_AFTER:], outputs[:-RAMP_AFTER]
+    settled = np.all(np.abs(tail) >= LATCH_LEVEL) and np.all((tail > 0) == rising)
+    return bool(settled and np.any((before > 0) != rising))
 
 
 def light_at(points, times):
@@ -224,31 +285,43 @@ def leg_threshold(light, difference, decisions, latch_offset, rising):
     return float(min(max(estimate, min(a, b)), max(a, b))), abs(b - a)
 
 
-def sampling_offset(difference, changes, turn, latch_offset):
-    """Node difference at which the clocked latch decides, from the node differences between which each
-    leg's decisions change (changes holds the index of the last window before each change). The tracking
-    offset stands where it lies in both ranges or where they do not overlap."""
+def sampling_range(difference, changes, turn, known=None):
+    """Node differences between which the clocked latch decides, where both legs' decisions change
+    (changes holds the index of the last window before each change), narrowed to the range known from
+    an earlier ramp where the two overlap. The range is empty (low above high) where the legs disagree."""
     difference = np.asarray(difference, dtype=float)
     ranges = []
     for start, n in ((0, changes[0]), (turn, changes[1])):
         pair = difference[start + n:start + n + 2]
         ranges.append((min(pair), max(pair)))
     low, high = max(ranges[0][0], ranges[1][0]), min(ranges[0][1], ranges[1][1])
+    if known is not None and high >= low and min(high, known[1]) >= max(low, known[0]):
+        low, high = max(low, known[0]), min(high, known[1])
+    return low, high
+
+
+def sampling_offset(difference, changes, turn, latch_offset, known=None):
+    """Node difference at which the clocked latch decides. The tracking offset stands where it lies in
+    the range or where the legs disagree."""
+    low, high = sampling_range(difference, changes, turn, known)
     if high < low or low <= latch_offset <= high:
         return latch_offset
     return (low + high) / 2
 
 
-def ramp_threshold(light, difference, decisions, latch_offset, turn):
+def ramp_threshold(light, difference, decisions, latch_offset, turn, known=None):
     """Mean of the rising and falling crossings. light holds the ramp's photocurrent at each window's close,
     turn the index of the first window of the falling leg. The crossings are placed at the latch's
-    sampling offset, which differs from its tracking offset by up to 9 mV."""
+    sampling offset, which differs from its tracking offset by up to 9 mV. known is the range of the
+    sampling offset from an earlier ramp of the same sample, or None. Returns the threshold, half the
+    distance of the crossings, the wider leg's bracket, the sampling offset and its range."""
     changes = (leg_change(light[:turn], difference[:turn], decisions[:turn], True),
                leg_change(light[turn:], difference[turn:], decisions[turn:], False))
-    offset = sampling_offset(difference, changes, turn, latch_offset)
+    offset = sampling_offset(difference, changes, turn, latch_offset, known)
     up, up_bracket = leg_threshold(light[:turn], difference[:turn], decisions[:turn], offset, True)
     down, down_bracket = leg_threshold(light[turn:], difference[turn:], decisions[turn:], offset, False)
-    return (up + down) / 2, (up - down) / 2, max(up_bracket, down_bracket), offset
+    return (up + down) / 2, (up - down) / 2, max(up_bracket, down_bracket), offset, \
+        sampling_range(difference, changes, turn, known)
 
 
 # ngspice output
@@ -289,6 +362,23 @@ def check_analysis(lines, what):
         raise BenchError(f"{what}: ngspice gave no result")
 
 
+PAUSE_MESSAGES = ("doanalyses: too many iterations without convergence", "doanalyses: pause requested")
+
+
+def check_stop(lines, what):
+    """A paused sweep or transient must have met its stop without a failure on the way. After a point
+    that ngspice solved again, from scratch or with a shorter step, it still names the failed Newton
+    iteration when it stops, so that message is left alone once the stop was met."""
+    lowered = [line.lower() for line in lines]
+    stopped = any("condition met: stop" in line for line in lowered)
+    text = "\n".join(line for line in lowered if not (stopped and line.startswith(PAUSE_MESSAGES)))
+    for marker in FAILURES:
+        if marker in text:
+            raise BenchError(f"{what}: ngspice reported '{marker}'")
+    if not stopped:
+        raise BenchError(f"{what}: ngspice did not stop where asked")
+
+
 # Each analysis leaves ngspice's running totals in offset.log, so that its cost can be read there.
 COUNTERS = "rusage totiter totanalysis"
 
@@ -297,47 +387,28 @@ class Session:
     """One ngspice process in pipe mode, so that the sample's mismatch holds for every analysis."""
 
     def __init__(self, deck, folder, log_path):
-        self.log = open(log_path, "w")
         try:
-            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        except OSError as problem:
-            raise BenchError(f"ngspice could not be started: {problem}")
-        self.count = 0
+            self.pipe = kit.Pipe(deck, folder, log_path, "offset-bench-mark")
+        except kit.KitError as problem:
+            raise BenchError(str(problem))
         self.sources = {}
         self.retry = None
+        self.paused = False
+        self.reached = 0
+        self.total = 0
+        self.restarts = 0
         lines = self.run([])
         if any("error" in line.lower() for line in lines):
             raise BenchError("ngspice could not read the deck: " + " ".join(line for line in lines if "rror" in line)[:400])
 
     def run(self, commands):
-        self.count += 1
-        marker = f"offset-bench-mark-{self.count}"
         try:
-            for command in commands:
-                self.process.stdin.write(command + "\n")
-            self.process.stdin.write(f"echo {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError("ngspice stopped")
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                if COUNTERS in commands:
-                    self.log.write(f"ngspice cpu seconds = {self.cpu():.3f}\n")
-                return lines
-            lines.append(line.rstrip("\n"))
-        raise BenchError("ngspice stopped before it answered, see offset.log")
-
-    def cpu(self):
-        """CPU seconds that the running ngspice has used, where /proc gives them."""
-        try:
-            with open(f"/proc/{self.process.pid}/stat") as handle:
-                fields = handle.read().rsplit(")", 1)[1].split()
-            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-        except (OSError, ValueError, IndexError):
-            return float("nan")
+            lines = self.pipe.run(commands)
+            if COUNTERS in commands:
+                self.pipe.log.write(f"ngspice cpu seconds = {self.pipe.cpu():.3f}\n")
+        except kit.KitError as problem:
+            raise BenchError(str(problem))
+        return lines
 
     def set(self, values):
         """Alters the DC value of each named source that differs from what it holds."""
@@ -351,51 +422,67 @@ class Session:
             if any("error" in line.lower() for line in lines):
                 raise BenchError("ngspice refused an alter: " + " ".join(lines[-3:]))
 
-    def analyse(self, command, what, kind):
-        """Runs one analysis and returns ngspice's answer, retried once with gmin stepping at the corners
-        that step sources. Source stepping failed at one DAC step of an ss_cold sample."""
-        lines = self.run([command, COUNTERS])
+    def advance(self, points, what, sequence=None, start=0.0, way=1):
+        """Runs the paused sweep on by the given number of points and returns the index of the first. A
+        sequence line, if given, stands at start at the first point and moves one substep a point up (way
+        1) or down (way -1); every other line stays parked. The first point of a sweep is solved from
+        scratch, retried once with gmin stepping at the corners that step sources."""
+        first = self.reached if self.paused else 0
+        drive = {f"v{name}": PARKED for name in SEQUENCES}
+        drive.update({f"v{name}way": -1.0 for name in SEQUENCES})
+        if sequence is not None:
+            drive[f"v{sequence}"] = start - way * SEQUENCES[sequence] * first
+            drive[f"v{sequence}way"] = float(way)
+        self.set(drive)
+        commands = ["delete all", f"stop after {first + points}"]
+        if self.paused:
+            commands.append("resume")
+        else:
+            commands += [f"option maxord={CONTINUATION_ORDER}", f"dc vcount 0 {SWEEP_LIMIT} 1"]
+        lines = self.run(commands + [COUNTERS])
         try:
-            check_analysis(lines, what)
-        except BenchError:
+            check_stop(lines, what)
+        except BenchError as problem:
+            if self.paused:
+                note(f"{what}: the continuation failed ({problem}), starting a new sweep")
+                self.paused = False
+                return self.advance(points, what, sequence, start, way)
             if self.retry is None:
                 raise
-            note(f"{what}: the {kind} failed, retrying with gmin stepping")
-            lines = self.run(["option gminsteps=1", command, f"option {self.retry}", COUNTERS])
-            check_analysis(lines, what)
-        return lines
-
-    def op(self, vectors, what):
-        self.analyse("op", what, "operating point")
-        return self.read(vectors, what)
-
-    def sweep(self, changes, vectors, what, points=1, indices=None):
-        """Operating points along a DC sweep of one source, given as (name, start, stop) in changes, in the
-        given number of steps. ngspice solves the first point from scratch and every later one by
-        continuation from the one before. Returns the values at the last point, or a list of the values at
-        each of the given indices."""
-        if len(changes) != 1:
-            raise BenchError(f"{what}: a sweep takes one source, not {len(changes)}")
-        self.set({name: start for name, start, _ in changes})
-        name, start, stop = changes[0]
-        command = f"dc {name} {start:.9g} {stop:.9g} {(stop - start) / points:.9g}"
-        lines = self.analyse(command, what, "sweep")
-        rows = re.search(r"no\. of data rows\s*:\s*(\d+)", "\n".join(lines).lower())
-        if not rows or int(rows.group(1)) != points + 1:
-            raise BenchError(f"{what}: the sweep gave {rows.group(1) if rows else 'no'} points, not {points + 1}")
+            note(f"{what}: the first point failed, retrying with gmin stepping")
+            lines = self.run(["option gminsteps=1"] + commands + [f"option {self.retry}", COUNTERS])
+            check_stop(lines, what)
+        self.paused = True
+        self.reached = first + points
+        self.total += points
         restarts = sum("starting dynamic gmin" in line.lower() or "starting source stepping" in line.lower()
                        for line in lines)
-        if restarts > 1:
-            note(f"{what}: the sweep stepped from scratch {restarts - 1} more times")
+        self.restarts += restarts
+        if restarts:
+            note(f"{what}: {restarts} of {points} points solved from scratch")
+        return first
 
-        # Alter the swept source again before the next point, whatever ngspice left it at
-        self.sources.pop(name, None)
-        if indices is None:
-            return self.read(vectors, what, index=points)
-        return [self.read(vectors, what, index=index) for index in indices]
+    def leave(self):
+        """Lets the next point start a new sweep."""
+        if self.paused:
+            self.run(["delete all"])
+        self.paused = False
+
+    def finish(self):
+        """Leaves the paused sweep with every line parked, so that the analyses that follow run on the
+        deck's own settings."""
+        self.set({f"v{name}": PARKED for name in SEQUENCES})
+        self.set({f"v{name}way": -1.0 for name in SEQUENCES})
+        lines = self.run(["delete all", f"option maxord={MAXORD}"])
+        if any("error" in line.lower() for line in lines):
+            raise BenchError("ngspice refused to leave the operating points: " + " ".join(lines[-3:]))
+        self.paused = False
 
     def read(self, vectors, what, index=None):
         if index is None:
+            values = parse_values(self.run(["print " + " ".join(vectors)]))
+        elif index == 0 and self.paused and self.reached == 1:
+            # ngspice holds a sweep of one point as scalars, which refuse an index
             values = parse_values(self.run(["print " + " ".join(vectors)]))
         else:
             suffix = f"[{index}]"
@@ -407,13 +494,7 @@ class Session:
         return {name: values[name.lower()] for name in vectors}
 
     def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        self.process.wait()
-        self.log.close()
+        self.pipe.close()
 
 
 # Deck
@@ -519,9 +600,9 @@ def sequence_table(line):
     return "pwl(v(seq)," + ",".join(f"{x},{y}" for x, y in corners) + ")"
 
 
-def dac_bit_expression(bit, sweep="v(dacseq)"):
-    """Expression of DAC bit `bit` against the swept code: the bit of the code below, moving linearly to
-    the bit of the code above."""
+def dac_bit_expression(bit, sweep="max(v(dacseq),0)"):
+    """Expression of DAC bit `bit` against the sequence's code: the bit of the code below, moving linearly
+    to the bit of the code above, and code 0 while the sequence is parked below zero."""
     low = f"floor({sweep})"
     fraction = f"({sweep}-{low})"
 
@@ -529,6 +610,18 @@ def dac_bit_expression(bit, sweep="v(dacseq)"):
         return f"(floor(({code})/{1 << bit})-2*floor(({code})/{2 << bit}))"
 
     return f"((1-{fraction})*{bit_of(low)}+{fraction}*{bit_of(low + '+1')})"
+
+
+def sequence_drive(name):
+    """Sequence line: its parking source plus the point count of the paused sweep times its gain, up or
+    down as its way source says."""
+    return [f"v{name} {name}base 0 dc {PARKED:g}", f"v{name}way {name}way 0 dc -1",
+            f"b{name} {name} 0 v=v({name}base)+v({name}way)*v(count)*{SEQUENCES[name]:.9g}"]
+
+
+def dac_code(sources, vdd):
+    """DAC code that the eight DAC code sources stand for."""
+    return sum(1 << b for b in range(8) if sources[f"vdac{b}"] > vdd / 2)
 
 
 def gmin_stepping(corner):
@@ -546,7 +639,8 @@ def build_deck(corner, frontend, far_end):
         "* Operating points skip plain Newton, which never converges on this deck. Source stepping takes a",
         "* quarter of the time of gmin stepping but fails on the bias reference when hot, so hot corners use",
         "* gmin stepping. rshunt gives the emitters behind open code switches a path.",
-        f".options noopiter {stepping} rshunt=1e9 reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50",
+        f".options noopiter {stepping} rshunt=1e9 reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear "
+        f"maxord={MAXORD} itl4=50",
         "",
         "* supplies and reference",
         "vvcc vcc_supply 0 {vcc}",
@@ -600,17 +694,21 @@ def build_deck(corner, frontend, far_end):
         f"xsense chp chn senseck {senses} sense_sign dcout vcc_supply vdd_supply 0 ib7 dc_sense",
         "cdcout dcout 0 3f",
         "",
+        "* point count of the paused sweep that carries the operating points",
+        "vcount count 0 dc 0",
+        "rcount count 0 1",
+        "",
         "* codes",
     ]
-    lines += ["* The DAC code lines stand on lines that follow a code sweep, linear from code to code and zero",
-              "* except in that sweep."]
-    lines.append("vdacseq dacseq 0 dc 0")
+    lines += ["* The DAC code lines stand on lines that follow a code sequence, linear from code to code and zero",
+              "* while the sequence is parked."]
+    lines += sequence_drive("dacseq")
     for b in range(8):
         lines.append(f"bdacseq{b} dacseq{b} 0 v={{vdd}}*{dac_bit_expression(b)}")
         lines.append(f"vdac{b} dac{b} dacseq{b} dc 0")
-    lines += ["* Every trim code line stands on a sequence line, which is zero except in the sweep of the trim",
-              "* sequence. That sweep steps all five trims through the same codes by continuation."]
-    lines.append("vseq seq 0 dc 0")
+    lines += ["* Every trim code line stands on a sequence line, which is zero while the trim sequence is parked.",
+              "* The sequence steps all five trims through the same codes by continuation."]
+    lines += sequence_drive("seq")
     for b in range(TRIM_BITS):
         lines.append(f"bseq{b} seq{b} 0 v={{vdd}}*{sequence_table(b)}")
     lines.append(f"bseqsign seqsign 0 v={{vdd}}*{sequence_table('sign')}")
@@ -625,8 +723,8 @@ def build_deck(corner, frontend, far_end):
             lines.append(f"vhold{k}{side} hold{k}{side} hold{side} dc {hold:.6g} ac 1 {phase}")
             lines.append(f"rhold{k}{side} hold{k}{side} s{k}{side} {HOLD_RESISTANCE:g}")
     lines += ["* The light and the held nodes stand on lines that follow the slice sequence (see slice_sequence),",
-              "* zero except in its sweep."]
-    lines.append("vslseq slseq 0 dc 0")
+              "* zero while it is parked."]
+    lines += sequence_drive("slseq")
     for node, column in (("lightseq", 0), ("holdp", 1), ("holdn", 2)):
         lines.append(f"b{node} {node} 0 v={slice_table(vcc, column)}")
     lines += ["* The CMFB lines are held through the ramp's transient operating point and let go 1 ps later."]
@@ -660,18 +758,19 @@ def build_deck(corner, frontend, far_end):
 # its reset is open and its latch tracks, and it holds every slice node at the end-of-window common
 # mode through 1 ohm. The holding sources give Ip and In. The tracking latch's output, with equal nodes
 # and with the p node raised, gives Vos. An AC analysis of the held nodes gives C, and the current of
-# held nodes moved apart by 1 mV with the reset closed gives Ron (an AC analysis at 1 MHz where the
-# sweeps do not continue). The trims and the DAC only add to Ip
+# held nodes moved apart by 1 mV with the reset closed gives Ron. The trims and the DAC only add to Ip
 # and In, so each of their codes is one operating point, and a second light level refers every figure to
 # the photocurrent.
 #
 # Every analysis command solves its first operating point from scratch, which takes gmin stepping at
 # ss_hot (2000 to 6000 Newton iterations) because Newton from ngspice's default start runs the
-# npn13G2 devices into NaN there. The points that share a UI and differ only in light, held levels, CMFB
-# line or codes are therefore reached by one DC sweep, which continues from point to point: the sweep
-# drives lines that follow a table of the swept voltage (slice sequence, trim sequence, DAC codes). At the
-# source-stepping corners a DC sweep steps again at almost every point, so there each point stays an
-# operating point of its own.
+# npn13G2 devices into NaN there, and source stepping at ss_cold (600 to 900 iterations once a
+# continuation has failed). So the operating points after the AC analysis are points of a DC sweep of a
+# dummy source, paused after each point, altered and resumed, and each continues from the one before.
+# Lines that follow a table of a sequence voltage (slice sequence, trim sequence, DAC codes) ride on the
+# sweep's point count, so that one resume runs a whole sequence in substeps. A change of UI still takes a
+# solve from scratch, because the latches meet a fork there, and so do larger code changes. At ss_cold one
+# sweep carries every point; at ss_hot each sequence and each step starts a new sweep (see Bench).
 #
 # dc_sense is judged on the difference of its filter nodes, which is linear in its trim and its input,
 # less the offset of its preamplifiers, read near the code found. The StrongARM behind them is left
@@ -687,12 +786,17 @@ def build_deck(corner, frontend, far_end):
 class Bench:
     def __init__(self, session, corner):
         self.session = session
-        self.continuation = gmin_stepping(corner)
+        # At the gmin-stepping corners a continuation that fails costs as much as a new sweep, and the trim
+        # sequence failed more often when continued, so each sequence and each step starts a new sweep
+        # there, as before, and only the points within a step and the CMFB secant continue.
+        self.renew = gmin_stepping(corner)
         self.vcc = corner["vcc"]
         self.vdd = corner["vdd"]
         self.hold = self.vcc - HOLD_BELOW_VCC
         self.codes = {"dac": 0, "sense": (0, 0)}
         self.codes.update({k: (0, 0) for k in range(4)})
+        # sources that reproduce the last point with every sequence parked
+        self.stood = None
         self.vectors = ["v(xsense.bp)", "v(xsense.bn)", "v(xsense.af)", "v(xsense.bf)", "v(chp)", "v(chn)"]
         self.vectors += [f"v(xcmfb{pair}.{node})" for pair in "ab" for node in ("ref", "sum")]
         for k in range(4):
@@ -724,36 +828,63 @@ class Bench:
             values[f"vhold{k}n"] = self.hold
         return values
 
-    def point(self, slice_index, light, what, line=CMFB_LINE):
-        """Operating point in UI slice_index, with every slice node held."""
-        self.session.set(self.settings(slice_index, light, line))
-        return self.figures(slice_index, self.session.op(self.vectors, what))
+    def point(self, slice_index, light, what, line=CMFB_LINE, renew=False):
+        """Operating point in UI slice_index, with every slice node held, reached from the one before
+        unless renew is given at a corner that renews its sweeps."""
+        target = self.settings(slice_index, light, line)
+        if renew and self.renew:
+            self.session.leave()
+        self.approach(target, what)
+        self.session.set(target)
+        index = self.session.advance(1, what)
+        self.stood = target
+        return self.figures(slice_index, self.session.read(self.vectors, what, index=index))
 
-    def along(self, name, start, stop, points, indices, vectors, what):
-        """Values at the given indices of a sweep of one source in the given number of steps. Where
-        continuation holds (the gmin-stepping corners), one DC sweep reaches every point from the one
-        before. At the source-stepping corners, where a DC sweep steps again at almost every point, each
-        point read is an operating point of its own."""
-        if self.continuation:
-            return self.session.sweep([(name, start, stop)], vectors, what, points=points, indices=indices)
-        values = []
-        for index in indices:
-            self.session.set({name: start + (stop - start) * index / points})
-            values.append(self.session.op(vectors, what))
-        return values
+    def approach(self, target, what):
+        """Leads the lines from where the last point stood toward the target. A DAC code change alone runs
+        through the codes on the DAC sequence. A change of at most APPROACH_LINES code lines, or of the
+        light by more than the light step, moves every source linearly over APPROACH_POINTS points. Larger
+        code changes and a change of UI take a solve from scratch whichever way, so they are left alone."""
+        stood = self.stood
+        if self.renew or not self.session.paused or stood is None:
+            return
+        if any(stood[name] != target[name] for name in clock_levels(0, self.vcc)):
+            return
+        codes = [name for name in target
+                 if name.startswith(("vdac", "vtrim", "vsense")) and stood[name] != target[name]]
+        if len(codes) > APPROACH_LINES and all(name.startswith("vdac") for name in codes):
+            values = dict(target)
+            values.update({f"vdac{b}": 0.0 for b in range(8)})
+            self.session.set(values)
+            self.sequence("dacseq", dac_code(stood, self.vdd), dac_code(target, self.vdd), DAC_SUBSTEPS, [],
+                          f"{what}, through the DAC codes")
+            return
+        if len(codes) > APPROACH_LINES:
+            return
+        if not codes and abs(target["vlight"] - stood["vlight"]) <= LIGHT_STEP / RESPONSIVITY:
+            return
+        for j in range(1, APPROACH_POINTS):
+            self.session.set({name: stood[name] + (target[name] - stood[name]) * j / APPROACH_POINTS
+                              for name in target})
+            self.session.advance(1, f"{what}, on the way {j}")
+
+    def sequence(self, name, start, stop, substeps, vectors, what):
+        """Values at every whole step of a sequence line from start to stop, up or down, with substeps
+        points between steps, as a list."""
+        steps = int(round(stop - start))
+        way = 1 if steps >= 0 else -1
+        if self.renew:
+            self.session.leave()
+        first = self.session.advance(abs(steps) * substeps + 1, what, sequence=name, start=start, way=way)
+        if not vectors:
+            return []
+        return [self.session.read(vectors, what, index=first + n * substeps) for n in range(abs(steps) + 1)]
 
     def step(self, slice_index, start, stop, what):
         """Two operating points in UI slice_index with the codes unchanged, start and stop each given as
-        (light, line), where the second differs from the first in one source."""
-        first = self.settings(slice_index, *start)
-        last = self.settings(slice_index, *stop)
-        changes = [(name, first[name], last[name]) for name in first if first[name] != last[name]]
-        if len(changes) != 1:
-            raise BenchError(f"{what}: a step moves exactly one source, not {len(changes)}")
-        name, begin, end = changes[0]
-        self.session.set(first)
-        raw = self.along(name, begin, end, 1, [0, 1], self.vectors, what)
-        return self.figures(slice_index, raw[0]), self.figures(slice_index, raw[1])
+        (light, line)."""
+        first = self.point(slice_index, start[0], what, line=start[1], renew=True)
+        return first, self.point(slice_index, stop[0], what, line=stop[1])
 
     def slice_points(self, slice_index, count, what):
         """The first count points of the slice sequence in UI slice_index, codes at zero. Returns the
@@ -765,9 +896,12 @@ class Bench:
         wanted = slice_sequence(self.vcc)[:count]
         reads = self.vectors + ["v(lightseq)", "v(holdp)", "v(holdn)"]
         reads += [name for name in (f"i(vhold{k}{side})" for k in range(4) for side in "pn") if name not in reads]
-        raw = self.along("vslseq", 0.0, float(count - 1), (count - 1) * SLICE_SUBSTEPS,
-                         [n * SLICE_SUBSTEPS for n in range(count)], reads, what)
-        self.session.set({"vslseq": 0.0})
+        raw = self.sequence("slseq", 0.0, float(count - 1), SLICE_SUBSTEPS, reads, what)
+        light, rise_p, rise_n = wanted[-1]
+        self.stood = self.settings(slice_index, light * RESPONSIVITY, CMFB_LINE)
+        for k in range(4):
+            self.stood[f"vhold{k}p"] = self.hold + rise_p
+            self.stood[f"vhold{k}n"] = self.hold + rise_n
         for n, (values, point) in enumerate(zip(raw, wanted)):
             stood = (values["v(lightseq)"], values["v(holdp)"], values["v(holdn)"])
             if any(abs(a - b) > 1e-9 for a, b in zip(stood, point)):
@@ -777,39 +911,31 @@ class Bench:
         return [self.figures(slice_index, values) for values in raw], raw
 
     def trim_sweep(self, what):
-        """Operating points in UI 0, dark, at every code of the trim sequence, set on all five trims at once,
-        through the sequence lines where the sweeps continue. Returns a list in the order of
-        trim_sequence()."""
-        targets = (0, 1, 2, 3, "sense")
-        if not self.continuation:
-            # Set the codes on their own sources, because source stepping would scale the sequence voltage
-            # and pass through other codes, which costs source stepping half as much again.
-            points = []
-            for code in trim_sequence():
-                self.codes.update({target: code for target in targets})
-                points.append(self.point(0, 0.0, what))
-            self.codes.update({target: (0, 0) for target in targets})
-            return points
-        for target in targets:
+        """Operating points in UI 0, dark, at every code of the trim sequence, set on all five trims at once
+        through the sequence lines. Returns a list in the order of trim_sequence()."""
+        for target in (0, 1, 2, 3, "sense"):
             self.codes[target] = (0, 0)
         self.session.set(self.settings(0, 0.0, CMFB_LINE))
         count = len(trim_sequence())
-        raw = self.along("vseq", 0.0, float(count - 1), (count - 1) * TRIM_SUBSTEPS,
-                         [n * TRIM_SUBSTEPS for n in range(count)], self.vectors, what)
-        self.session.set({"vseq": 0.0})
+        raw = self.sequence("seq", 0.0, float(count - 1), TRIM_SUBSTEPS, self.vectors, what)
+        codes = {target: self.codes[target] for target in (0, 1, 2, 3, "sense")}
+        self.codes.update({target: trim_sequence()[-1] for target in codes})
+        self.stood = self.settings(0, 0.0, CMFB_LINE)
+        self.codes.update(codes)
         return [self.figures(0, values) for values in raw]
 
     def dac_sweep(self, light, low, high, what):
         """Operating points in UI 0 at the given light for every DAC code from low to high, with the other
-        codes as they stand, reached by one sweep of the code lines. Returns a dict by code."""
+        codes as they stand, reached through the DAC sequence lines. Returns a dict by code."""
         dac = self.codes["dac"]
+        self.codes["dac"] = low
+        self.approach(self.settings(0, light, CMFB_LINE), what)
         self.codes["dac"] = 0
         self.session.set(self.settings(0, light, CMFB_LINE))
+        raw = self.sequence("dacseq", float(low), float(high), DAC_SUBSTEPS, self.vectors, what)
+        self.codes["dac"] = high
+        self.stood = self.settings(0, light, CMFB_LINE)
         self.codes["dac"] = dac
-        points = (high - low) * DAC_SUBSTEPS
-        raw = self.along("vdacseq", float(low), float(high), points,
-                         [n * DAC_SUBSTEPS for n in range(high - low + 1)], self.vectors, what)
-        self.session.set({"vdacseq": 0.0})
         return {low + n: self.figures(0, values) for n, values in enumerate(raw)}
 
     def figures(self, slice_index, raw):
@@ -827,7 +953,10 @@ class Bench:
         )
 
     def admittance(self, ui, frequency, hold, slices, what):
-        """Differential-mode current into the nodes of the given slices for 1 V on each node, in UI ui."""
+        """Differential-mode current into the nodes of the given slices for 1 V on each node, in UI ui. An AC
+        analysis solves its own operating point from scratch and ends the paused sweep."""
+        if self.session.paused:
+            self.session.finish()
         values = clock_levels(ui, self.vcc)
         values["vlight"] = LIGHT_STEP / RESPONSIVITY
         for k in range(4):
@@ -850,22 +979,23 @@ def reset_conductance(base, probed, slice_index, step):
     return (differential(probed) - differential(base)) / step
 
 
-def node_resistance(bench, conductances):
-    """Window over capacitance, and the reset switches' resistance, in ohms, from the AC analysis of
-    slice 0 and the switch conductances that the slice sequences gave, or else from AC analyses at low
-    frequency with the reset closed, which give the same within 1e-5."""
+def node_capacitance(bench):
+    """Capacitance of a slice node, from the AC analysis of slice 0. It runs ahead of the paused sweep,
+    because an AC analysis would end it."""
     admittance = bench.admittance(0, AC_FREQUENCY, bench.hold, [0], "AC of slice 0")
     capacitance = admittance[0].imag / (2 * np.pi * AC_FREQUENCY)
     if capacitance <= 0:
         raise BenchError(f"the AC analysis gave a node capacitance of {capacitance * 1e15:.1f} fF")
-    conductances = dict(conductances)
-    for ui, slices in RESETTING.items():
-        if not all(k in conductances for k in slices):
-            measured = bench.admittance(ui, RESET_FREQUENCY, bench.vcc - RESET_DROP, list(slices),
-                                        f"AC of the reset switches in UI {ui}")
-            conductances.update({k: measured[k].real for k in slices})
+    return capacitance
+
+
+def node_resistance(capacitance, conductances):
+    """Window over capacitance, and the reset switches' resistance, in ohms, from the switch conductances
+    that the slice sequences gave. AC analyses at 1 MHz with the reset closed give the same within 1e-5."""
     switches = {}
     for k in range(4):
+        if k not in conductances:
+            raise BenchError(f"slice {k}: no slice sequence measured its reset switch")
         if conductances[k] <= 0:
             raise BenchError(f"slice {k}: the reset switch shows a conductance of {conductances[k]:.3g} S")
         switches[k] = 1 / conductances[k] - HOLD_RESISTANCE
@@ -905,6 +1035,11 @@ def cmfb_lines(bench, light, window_resistance, switches, trim_currents):
         lines[pair] = tried[-1][0]
         note(f"CMFB line {pair}: average drop {drop * 1e3:.0f} mV wanted, {wanted * 1e3:.3f} mA a node untrimmed, "
              f"line {lines[pair]:.3f} V ({tried[-1][1] * 1e6:+.1f} uA left)")
+
+    # Leave the operating points for the ramps
+    bench.session.finish()
+    note(f"operating points: {bench.session.total} points of the paused sweep, "
+         f"{bench.session.restarts} solved from scratch")
     return lines
 
 
@@ -929,12 +1064,16 @@ def measure_sample(session, corner, folder):
     iavg = corner["iavg"]
     figures = {}
 
+    # Measure the node capacitance first
+    capacitance = node_capacitance(bench)
+
     # Measure each slice in its own UI
-    # Where the sweeps continue, the sequences in UI 1 and UI 3 go on to the reset switches of the slices
-    # that are in reset there. Elsewhere those two points would cost more than an AC analysis.
+    # The sequences in UI 1 and UI 3 go on to the reset switches of the slices that are in reset there.
+    # Slice 0 goes last, so that the trim steps that follow in UI 0 need no change of UI, which the paused
+    # sweep can only take by a solve from scratch.
     latch_offset, slopes, dark, conductances = {}, {}, {}, {}
-    for k in range(4):
-        resetting = RESETTING.get(k, ()) if bench.continuation else ()
+    for k in (1, 2, 3, 0):
+        resetting = RESETTING.get(k, ())
         points, raw = bench.slice_points(k, 4 if resetting else 2, f"slice {k} sequence")
         dark[k], lit = points[0], points[1]
         for j in resetting:
@@ -954,7 +1093,7 @@ def measure_sample(session, corner, folder):
     for k in range(4):
         if slopes[k] <= 0:
             raise BenchError(f"slice {k}: more light draws less current from its n node ({slopes[k]:.3g} A/A)")
-    window, capacitance, switches = node_resistance(bench, conductances)
+    window, capacitance, switches = node_resistance(capacitance, conductances)
 
     def slice_variable(point, k):
         return point["current"] * window - latch_offset[k]
@@ -1024,12 +1163,9 @@ def measure_sample(session, corner, folder):
     sense_at = {}
 
     def loop_decides(code):
-        if code not in sense_at and bench.continuation:
+        if code not in sense_at:
             low, high = max(code - DAC_REACH, 0), min(code + DAC_REACH, DAC_CODES - 1)
             sense_at.update(bench.dac_sweep(iavg, low, high, f"dc_sense at DAC codes {low} to {high}"))
-        if code not in sense_at:
-            bench.codes["dac"] = code
-            sense_at[code] = bench.point(0, iavg, f"dc_sense at DAC code {code}")
         return sense_at[code]["sense"] > 0
 
     code = min(max(int(round(iavg / DAC_LSB)), 0), DAC_CODES - 1)
@@ -1067,8 +1203,9 @@ def measure_sample(session, corner, folder):
 
     # Find where each running slice stands with one ramp at the replayed codes
     centres = [iavg + predicted[k] for k in range(4)]
-    low, high = min(centres) - RAMP_BELOW, max(centres) + RAMP_ABOVE
-    thresholds = ramp(bench, folder, low, high, latch_offset, slopes, window)
+    starts = (min(centres) - RAMP_START, min(centres) - RAMP_BELOW)
+    thresholds, ranges, settled = ramp(bench, folder, starts, max(centres) + RAMP_ABOVE, RAMP_RATE, latch_offset,
+                                       slopes, window)
     offsets = [thresholds[k] - iavg for k in range(4)]
     for k in range(4):
         shift = offsets[k] - predicted[k]
@@ -1094,10 +1231,21 @@ def measure_sample(session, corner, folder):
         bench.codes[k] = (sign, magnitude)
 
     # Confirm with a second ramp where a code moved
+    # Start its CMFB lines where the first ramp left them, nearer to where the loop settles than the
+    # estimate from the held nodes (about 0.3 V high), so that they drift less during the legs. Each
+    # latch keeps the range of its sampling offset from the first ramp, widened by the trim current that
+    # flows after its window, which moves that offset where the code moved.
     if any(bench.codes[k] != replayed[k] for k in range(4)):
         centres = [iavg + expected[k] for k in range(4)]
-        low, high = min(centres) - CONFIRM_REACH, max(centres) + CONFIRM_REACH
-        thresholds = ramp(bench, folder, low, high, latch_offset, slopes, window)
+        starts = (min(centres) - CONFIRM_START, min(centres) - CONFIRM_REACH)
+        bench.lines = settled
+        lag = TRIM_LAG / capacitance
+        known = {}
+        for k in range(4):
+            moved = abs(models[k].value(*bench.codes[k]) - models[k].value(*replayed[k]))
+            known[k] = widened(ranges[k], moved * lag / (window + lag + switches[k]))
+        thresholds, ranges, settled = ramp(bench, folder, starts, max(centres) + CONFIRM_REACH, CONFIRM_RATE,
+                                           latch_offset, slopes, window, known)
         offsets = [thresholds[k] - iavg for k in range(4)]
     for k in range(4):
         note(f"slice {k}: threshold {offsets[k] / UA:+.3f} uA at DAC code {low_code} "
@@ -1108,37 +1256,126 @@ def measure_sample(session, corner, folder):
     return figures
 
 
-def ramp(bench, folder, low, high, latch_offset, slopes, window):
-    session = bench.session
+def widened(span, margin):
+    """A range of the sampling offset widened by margin on both sides, or None where it is empty."""
+    low, high = span
+    return None if high < low else (low - margin, high + margin)
 
-    # Apply the codes and the light, and let go of the holds
-    points = ramp_points(low, high)
-    stop = points[-1][0]
-    pwl = " ".join(f"{t / PS:.1f}p {i / RESPONSIVITY:.6g}" for t, i in points)
+
+def ramp(bench, folder, starts, high, rate, latch_offset, slopes, window, known=None):
+    """Each slice's threshold and the range of its latch's sampling offset from one ramp of light, and the
+    CMFB lines where the ramp left them. The ramp starts from the first of starts and again from the
+    second where a slice already decided one at the first, rises at most to high and falls back at most
+    to where it started. known holds ranges of an earlier ramp by slice, or None."""
+    session = bench.session
     values = bench.code_sources()
     values.update(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"])
     session.set(values)
-    commands = [f"alter @vlight[pwl] = [ {pwl} ]"]
-    commands += [f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"]
-    lines = session.run(commands)
+    lines = session.run([f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"])
     if any("error" in line.lower() for line in lines):
-        raise BenchError("ngspice refused the ramp settings: " + " ".join(lines[-3:]))
-    note(f"ramp {low / UA:.2f} to {high / UA:.2f} uA and back, {stop / NS:.1f} ns")
-
-    # Run it and read the windows back
-    lines = session.run([f"tran {RAMP_STEP / PS:g}p {stop / PS:.0f}p", COUNTERS])
-    check_analysis(lines, "ramp")
+        raise BenchError("ngspice refused to let go of the held nodes: " + " ".join(lines[-3:]))
     raw_path = os.path.join(folder, "ramp.raw")
-    if os.path.exists(raw_path):
-        os.remove(raw_path)
-    saved = ["light", "cmfba", "cmfbb", "k0p", "k0n", "k90p", "k90n", "k180p", "k180n", "k270p", "k270n"]
-    saved += [f"s{k}{side}" for k in range(4) for side in "pn"] + [f"l{k}{side}" for k in range(4) for side in "pn"]
-    session.run([f"write {raw_path} " + " ".join(f"v({name})" for name in saved)])
+    for attempt, low in enumerate(starts):
+        raw, points, stop = ramp_run(session, raw_path, low, high, rate, attempt + 1 < len(starts))
+        if raw is not None:
+            break
+        note(f"ramp: a slice decided one at {low / UA:.2f} uA, starting again from {starts[attempt + 1] / UA:.2f} uA")
+    note(f"ramp from {points[0][1] / UA:.2f} uA at {rate / UA * NS:.1f} uA/ns turned at {points[2][0] / NS:.2f} ns "
+         f"and {points[2][1] / UA:.2f} uA, stopped at {stop / NS:.2f} ns and {light_at(points, [stop])[0] / UA:.2f} uA")
+
+    # Read the windows back
+    thresholds, ranges = ramp_thresholds(raw, points, latch_offset, slopes, window, known)
     try:
-        raw = lm.read_raw(raw_path)
+        settled = {pair: float(lm.vector(raw, f"cmfb{pair}")[-1]) for pair in "ab"}
     except lm.MeasureError as problem:
         raise BenchError(str(problem))
-    return ramp_thresholds(raw, points, latch_offset, slopes, window)
+    return thresholds, ranges, settled
+
+
+def ramp_run(session, raw_path, low, high, rate, may_restart):
+    """Runs one ramp from low in parts of RAMP_CHECK. It turns once every slice's rising leg is complete
+    or the light reaches high, and stops once every falling leg is complete or the light is back at low.
+    Returns the raw file, the light's corners and the stop time, or no raw file where may_restart is set
+    and a slice decided one at the first window counted."""
+    points = ramp_points(low, high, rate)
+    lines = session.run([light_program(points)])
+    if any("error" in line.lower() for line in lines):
+        raise BenchError("ngspice refused the ramp's light: " + " ".join(lines[-3:]))
+    longest = RAMP_WARM + 2 * (high - low) / rate + 4 * RAMP_CHECK
+    # Pause between clock edges, which fall 30 to 70 ps past every 100 ps
+    now = np.ceil((RAMP_WARM + RAMP_GUARD + RAMP_CHECK) / SLICE_SPACING - 1e-6) * SLICE_SPACING
+    lines = session.run(["delete all", f"stop when time = {now / PS:.1f}p",
+                         f"tran {RAMP_STEP / PS:g}p {longest / PS:.0f}p", COUNTERS])
+    turn = None
+    while True:
+        check_stop(lines, f"ramp before {now / NS:.2f} ns")
+        raw = write_ramp(session, raw_path)
+        if turn is None:
+            outputs = [leg_outputs(raw, k, RAMP_WARM + RAMP_GUARD, now) for k in range(4)]
+            if may_restart and any(len(out) and out[0] >= LATCH_LEVEL for _, out in outputs):
+                return None, points, now
+            if all(leg_complete(out, True) for _, out in outputs) or light_at(points, [now])[0] >= high:
+                last = max([ends[-1] for ends, _ in outputs if len(ends)], default=now)
+                turn = turn_time(max(now, last + RAMP_GUARD))
+                points = ramp_points(low, high, rate, turn)
+                lines = session.run([light_program(points)])
+                if any("error" in line.lower() for line in lines):
+                    raise BenchError("ngspice refused the turn of the ramp: " + " ".join(lines[-3:]))
+
+                # Skip the pauses before the light falls below the lowest light at which a slice decided
+                # one, because no slice can decide zero again before that
+                lowest = min(first_one(points, ends, out) for ends, out in outputs)
+                ready = turn + (points[2][1] - lowest) / rate + DECISION_DELAY if np.isfinite(lowest) else turn
+        else:
+            outputs = [leg_outputs(raw, k, turn + RAMP_GUARD, now) for k in range(4)]
+            if all(leg_complete(out, False) for _, out in outputs) or now >= points[3][0]:
+                return raw, points, now
+        now += RAMP_CHECK
+        while turn is not None and now < ready:
+            now += RAMP_CHECK
+        if now > longest:
+            raise BenchError(f"the ramp ran past {longest / NS:.2f} ns without its decisions changing back")
+        lines = session.run(["delete all", f"stop when time = {now / PS:.1f}p", "resume", COUNTERS])
+
+
+def first_one(points, ends, outputs):
+    """Light at the close of the first window of a rising leg that decided one after a window that decided
+    zero, or minus infinity where there is none."""
+    zero = np.flatnonzero(np.asarray(outputs) <= -LATCH_LEVEL)
+    if len(zero) == 0:
+        return -np.inf
+    ones = [i for i in range(zero[0] + 1, len(outputs)) if outputs[i] >= LATCH_LEVEL]
+    return light_at(points, [ends[ones[0]]])[0] if ones else -np.inf
+
+
+def light_program(points):
+    pwl = " ".join(f"{t / PS:.1f}p {i / RESPONSIVITY:.6g}" for t, i in points)
+    return f"alter @vlight[pwl] = [ {pwl} ]"
+
+
+def write_ramp(session, raw_path):
+    if os.path.exists(raw_path):
+        os.remove(raw_path)
+    session.run([f"write {raw_path} " + " ".join(f"v({name})" for name in RAMP_VECTORS)])
+    try:
+        return lm.read_raw(raw_path)
+    except lm.MeasureError as problem:
+        raise BenchError(str(problem))
+
+
+def leg_outputs(raw, slice_index, start, until):
+    """Close times and latch outputs of one slice's windows that closed after start and whose decisions
+    were read by until."""
+    plus, minus = STEER[slice_index]
+    try:
+        time = lm.vector(raw, "time")
+        ends = lm.crossings(time, lm.vector(raw, plus) - lm.vector(raw, minus), 0.0, rising=False)
+        ends = ends[(ends > start) & (ends + DECISION_DELAY < min(until, time[-1]))]
+        outputs = lm.sample(time, lm.vector(raw, f"l{slice_index}p") - lm.vector(raw, f"l{slice_index}n"),
+                            ends + DECISION_DELAY)
+    except lm.MeasureError as problem:
+        raise BenchError(str(problem))
+    return ends, outputs
 
 
 def decided_windows(outputs, turn, slice_index):
@@ -1157,20 +1394,21 @@ def decided_windows(outputs, turn, slice_index):
     return decided
 
 
-def ramp_thresholds(raw, points, latch_offset, slopes, window):
-    """Each slice's threshold from the ramp's raw file."""
+def ramp_thresholds(raw, points, latch_offset, slopes, window, known=None):
+    """Each slice's threshold and the range of its latch's sampling offset from the ramp's raw file, with
+    the ranges known from an earlier ramp of the sample, if any."""
     try:
         time = lm.vector(raw, "time")
         turn_time = points[2][0]
         note(f"CMFB lines at the end of the ramp {lm.vector(raw, 'cmfba')[-1]:.3f} and {lm.vector(raw, 'cmfbb')[-1]:.3f} V")
-        thresholds = {}
+        thresholds, ranges = {}, {}
         for k in range(4):
             plus, minus = STEER[k]
             steer = lm.vector(raw, plus) - lm.vector(raw, minus)
             ends = lm.crossings(time, steer, 0.0, rising=False)
             ends = ends[(ends > points[1][0] + RAMP_GUARD) & (ends + DECISION_DELAY < time[-1])]
             ends = ends[np.abs(ends - turn_time) > RAMP_GUARD]
-            if len(ends) < 6:
+            if len(ends) < 2 * (RAMP_AFTER + 1):
                 raise BenchError(f"slice {k}: only {len(ends)} windows closed within the ramp")
             difference = lm.sample(time, lm.vector(raw, f"s{k}p") - lm.vector(raw, f"s{k}n"), ends)
             outputs = lm.sample(time, lm.vector(raw, f"l{k}p") - lm.vector(raw, f"l{k}n"), ends + DECISION_DELAY)
@@ -1181,19 +1419,21 @@ def ramp_thresholds(raw, points, latch_offset, slopes, window):
             decisions = (outputs > 0).astype(int)
             light = light_at(points, ends)
             try:
-                threshold, skew, bracket, sampling = ramp_threshold(light, difference, decisions,
-                                                                    latch_offset[k], turn)
+                threshold, skew, bracket, sampling, (least, most) = ramp_threshold(
+                    light, difference, decisions, latch_offset[k], turn, known.get(k) if known else None)
             except BenchError as problem:
                 raise BenchError(f"slice {k}: {problem}")
             fit = np.polyfit(light[turn:], difference[turn:], 1)[0]
             note(f"slice {k}: crossings {skew / UA:.3f} uA either side of {threshold / UA:.3f} uA, decisions "
                  f"{bracket / UA:.2f} uA apart, latch deciding at {sampling * 1e3:+.2f} mV (tracking "
-                 f"{latch_offset[k] * 1e3:+.2f} mV), node difference {fit * UA * 1e3:.2f} mV/uA on the falling leg "
+                 f"{latch_offset[k] * 1e3:+.2f} mV, range {least * 1e3:+.2f} to {most * 1e3:+.2f} mV), "
+                 f"node difference {fit * UA * 1e3:.2f} mV/uA on the falling leg "
                  f"({fit / slopes[k]:.0f} ohm against {window:.0f} from the operating points)")
             thresholds[k] = threshold
+            ranges[k] = (least, most)
     except lm.MeasureError as problem:
         raise BenchError(str(problem))
-    return thresholds
+    return thresholds, ranges
 
 
 def main():

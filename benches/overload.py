@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import tomllib
 
@@ -231,53 +230,29 @@ class Session:
     """One ngspice process in pipe mode, so that a transient can be stopped, altered and resumed."""
 
     def __init__(self, deck, folder, log_path):
-        self.log_path = log_path
-        self.log = open(log_path, "w")
         try:
-            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                            bufsize=1, errors="replace")
-        except OSError as problem:
-            raise BenchError(f"ngspice could not be started: {problem}")
-        self.count = 0
+            self.pipe = kit.Pipe(deck, folder, log_path, "overload-bench-mark")
+        except kit.KitError as problem:
+            raise BenchError(str(problem))
         self.run([], "reading the deck")
 
     def run(self, commands, what):
         """Sends commands; returns ngspice's answer, and fails on any error that it reports."""
-        self.count += 1
-        marker = f"overload-bench-mark-{self.count}"
         try:
-            for command in commands:
-                self.process.stdin.write(command + "\n")
-            self.process.stdin.write(f"echo {marker}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"{what}: ngspice stopped, see {self.log_path}")
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                check_answer(lines, what, self.log_path)
-                return lines
-            lines.append(line.rstrip("\n"))
-        self.log.flush()
-        raise BenchError(f"{what}: ngspice stopped before it answered, see {self.log_path}")
+            lines = self.pipe.run(commands)
+        except kit.KitError as problem:
+            raise BenchError(f"{what}: {problem}")
+        check_answer(lines, what, self.pipe.log_path)
+        return lines
 
     def cpu(self):
-        """CPU seconds that the process has used so far."""
-        with open(f"/proc/{self.process.pid}/stat") as handle:
-            fields = handle.read().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        try:
+            return self.pipe.cpu()
+        except kit.KitError as problem:
+            raise BenchError(str(problem))
 
     def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        self.log.write(self.process.stdout.read())
-        self.process.wait()
-        self.log.close()
+        self.pipe.close()
 
 
 def check_answer(lines, what, log_path):

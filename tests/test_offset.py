@@ -75,11 +75,13 @@ def test_worst_offset_refuses_a_missing_value():
 
 
 # Ramp threshold
-def synthetic_ramp(threshold, latch_offset, gain, delay, low=17 * UA, high=23 * UA):
-    """Windows of a slice every 400 ps on the bench's ramp; the slice sees the light delay late."""
-    points = ob.ramp_points(low, high)
-    ends = np.arange(ob.RAMP_WARM + 0.45e-9, points[-1][0] - 0.2e-9, 400e-12)
-    ends = ends[np.abs(ends - points[2][0]) > ob.RAMP_GUARD]
+def synthetic_ramp(threshold, latch_offset, gain, delay, low=14 * UA, high=26 * UA, close=160e-12, rate=None):
+    """Windows of a slice every 400 ps from close on, on a ramp of the bench that turns at high; the slice
+    sees the light delay late."""
+    rate = rate or ob.RAMP_RATE
+    points = ob.ramp_points(low, high, rate, ob.turn_time(ob.RAMP_WARM + (high - low) / rate))
+    ends = np.arange(close, points[-1][0] - ob.DECISION_DELAY, 400e-12)
+    ends = ends[(ends > points[1][0] + ob.RAMP_GUARD) & (np.abs(ends - points[2][0]) > ob.RAMP_GUARD)]
     seen = ob.light_at(points, ends - delay)
     difference = gain * (seen - threshold)
     decisions = (difference > latch_offset).astype(int)
@@ -88,17 +90,82 @@ def synthetic_ramp(threshold, latch_offset, gain, delay, low=17 * UA, high=23 * 
     return light, difference, decisions, turn
 
 
+def test_ramp_rises_and_falls_at_one_rate():
+    rising = ob.ramp_points(10 * UA, 20 * UA, 5 * UA / 1e-9)
+    assert rising[1] == (ob.RAMP_WARM, 10 * UA)
+    assert ob.light_at(rising, [ob.RAMP_WARM + 2e-9])[0] == pytest.approx(20 * UA)
+    assert ob.light_at(rising, [ob.RAMP_WARM + 3e-9])[0] == pytest.approx(25 * UA)
+    turned = ob.ramp_points(10 * UA, 20 * UA, 5 * UA / 1e-9, 2.955e-9)
+    peak = 10 * UA + (2.955e-9 - ob.RAMP_WARM) * 5 * UA / 1e-9
+    assert turned[2] == pytest.approx((2.955e-9, peak))
+    assert turned[3] == pytest.approx((2.955e-9 + (peak - 10 * UA) / (5 * UA / 1e-9), 10 * UA))
+
+
+def test_ramp_turns_half_a_slice_spacing_from_a_repeated_window():
+    for earliest in (1e-9, 2.3456e-9, 3.099e-9):
+        turn = ob.turn_time(earliest)
+        print(f"earliest {earliest * 1e12:.1f} ps: turn at {turn * 1e12:.1f} ps")
+        assert earliest <= turn < earliest + ob.SLICE_SPACING
+        phase = (turn + ob.LIGHT_DELAY - ob.WINDOW_CLOSE) % ob.SLICE_SPACING
+        assert phase == pytest.approx(ob.SLICE_SPACING / 2, abs=1e-15)
+
+
+@pytest.mark.parametrize("outputs, rising, complete", [
+    ([-0.3, -0.3, 0.3, 0.3], True, True),
+    ([-0.3, -0.3, -0.3, 0.3], True, True),
+    ([-0.3, 0.3, 0.05], True, False),
+    ([-0.3, -0.3, -0.3], True, False),
+    ([0.3, 0.3, 0.3], True, False),
+    ([0.3], True, False),
+    ([0.3, -0.3], False, True),
+    ([0.3, -0.3, -0.3], True, False),
+    ([-0.3, -0.3], False, False),
+])
+def test_a_leg_is_complete_after_its_change_and_one_decided_window(outputs, rising, complete):
+    assert ob.leg_complete(outputs, rising) == complete
+
+
+@pytest.mark.parametrize("delay", [130e-12, 155e-12, 180e-12])
+def test_the_legs_bracket_the_sampling_offset_apart(delay):
+    # The falling leg's windows fall between the rising leg's, so that the range of the sampling offset
+    # is narrower than one leg's bracket at every slice.
+    gain = 9e3
+    widths = []
+    for close in (60e-12, 160e-12, 260e-12, 360e-12):
+        for threshold in np.linspace(19 * UA, 21 * UA, 7):
+            light, difference, decisions, turn = synthetic_ramp(threshold, 2e-3, gain, delay, 15 * UA, 25 * UA,
+                                                                close)
+            *_, bracket, _, (low, high) = ob.ramp_threshold(light, difference, decisions, 2e-3, turn)
+            widths.append((high - low) / (gain * bracket))
+    print(f"delay {delay * 1e12:.0f} ps: range over bracket {min(widths):.2f} to {max(widths):.2f}, "
+          f"mean {np.mean(widths):.2f}")
+    assert max(widths) < 0.9
+    assert np.mean(widths) < 0.7
+
+
+def test_sampling_range_is_narrowed_by_an_earlier_ramp():
+    difference = np.array([-3.0, -1.0, 1.0, 3.0, 2.0, 0.5, -0.5]) * 1e-3
+    # both legs give +0.5 to +1 mV
+    assert ob.sampling_range(difference, (1, 0), 4) == pytest.approx((0.5e-3, 1e-3))
+    assert ob.sampling_range(difference, (1, 0), 4, (0.8e-3, 5e-3)) == pytest.approx((0.8e-3, 1e-3))
+    assert ob.sampling_range(difference, (1, 0), 4, (-5e-3, 0.6e-3)) == pytest.approx((0.5e-3, 0.6e-3))
+    # an earlier range that misses this one is left out
+    assert ob.sampling_range(difference, (1, 0), 4, (2e-3, 5e-3)) == pytest.approx((0.5e-3, 1e-3))
+    assert ob.sampling_offset(difference, (1, 0), 4, 9e-3, (0.8e-3, 5e-3)) == pytest.approx(0.9e-3)
+    assert ob.sampling_offset(difference, (1, 0), 4, 0.9e-3, (0.8e-3, 5e-3)) == pytest.approx(0.9e-3)
+
+
 @pytest.mark.parametrize("delay", [0.0, 150e-12])
 def test_ramp_threshold_finds_a_known_crossing(delay):
     gain = 5e3
     latch_offset = 3e-3
     crossing = 19.7 * UA + latch_offset / gain
     light, difference, decisions, turn = synthetic_ramp(19.7 * UA, latch_offset, gain, delay)
-    threshold, skew, bracket, _ = ob.ramp_threshold(light, difference, decisions, latch_offset, turn)
+    threshold, skew, bracket, _, _ = ob.ramp_threshold(light, difference, decisions, latch_offset, turn)
     print(f"delay {delay * 1e12:.0f} ps: threshold {threshold / UA:.4f} uA, skew {skew / UA:.3f} uA, "
           f"bracket {bracket / UA:.3f} uA")
     assert threshold == pytest.approx(crossing, abs=0.02 * UA)
-    assert bracket == pytest.approx(6 * UA / ob.RAMP_LEG * 400e-12, rel=0.05)
+    assert bracket == pytest.approx(ob.RAMP_RATE * 400e-12, rel=0.05)
     if delay:
         assert skew > 0.05 * UA
 
@@ -106,20 +173,20 @@ def test_ramp_threshold_finds_a_known_crossing(delay):
 def test_ramp_threshold_stays_with_the_latch_decisions():
     # A latch offset far from the one in the decisions is held to the bracket of the decisions.
     light, difference, decisions, turn = synthetic_ramp(19.7 * UA, 0.0, 5e3, 0.0)
-    threshold, _, bracket, _ = ob.ramp_threshold(light, difference, decisions, 0.5, turn)
+    threshold, _, bracket, _, _ = ob.ramp_threshold(light, difference, decisions, 0.5, turn)
     assert abs(threshold - 19.7 * UA) <= bracket
 
 
 @pytest.mark.parametrize("sampling, tracking", [(8e-3, 0.0), (-6e-3, 2e-3)])
 def test_ramp_threshold_places_the_crossing_at_the_sampling_offset(sampling, tracking):
     gain = 5e3
-    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, sampling, gain, 0.0)
-    threshold, _, bracket, found = ob.ramp_threshold(light, difference, decisions, tracking, turn)
+    light, difference, decisions, turn = synthetic_ramp(19.7 * UA, sampling, gain, ob.LIGHT_DELAY)
+    threshold, _, bracket, found, _ = ob.ramp_threshold(light, difference, decisions, tracking, turn)
     crossing = 19.7 * UA + sampling / gain
     print(f"latch at {sampling * 1e3:+.1f} mV, tracking {tracking * 1e3:+.1f} mV: threshold {threshold / UA:.3f} uA "
           f"against {crossing / UA:.3f} uA, sampling offset {found * 1e3:+.2f} mV, bracket {bracket / UA:.2f} uA")
     assert abs(found - sampling) < gain * bracket / 2
-    assert threshold == pytest.approx(crossing, abs=0.2 * UA)
+    assert threshold == pytest.approx(crossing, abs=0.4 * UA)
 
 
 def test_sampling_offset_keeps_the_tracking_offset_where_the_legs_disagree():
@@ -150,7 +217,7 @@ def test_ramp_threshold_refuses_unequal_lengths():
 
 
 def test_ramp_thresholds_refuse_a_missing_vector():
-    points = ob.ramp_points(17 * UA, 23 * UA)
+    points = ob.ramp_points(14 * UA, 26 * UA, ob.RAMP_RATE, ob.turn_time(ob.RAMP_WARM + 12 * UA / ob.RAMP_RATE))
     time = np.linspace(0, points[-1][0], 2000)
     raw = {"time": time, "cmfba": np.ones_like(time), "cmfbb": np.ones_like(time)}
     with pytest.raises(ob.BenchError, match="not in the raw file"):
@@ -207,7 +274,7 @@ def test_bench_exits_non_zero_on_a_garbled_netlist(tmp_path):
 
 
 def test_ramp_thresholds_refuse_a_latch_that_did_not_decide():
-    points = ob.ramp_points(17 * UA, 23 * UA)
+    points = ob.ramp_points(14 * UA, 26 * UA, ob.RAMP_RATE, ob.turn_time(ob.RAMP_WARM + 12 * UA / ob.RAMP_RATE))
     time = np.arange(0, points[-1][0], 1e-12)
     light = ob.light_at(points, time)
     raw = {"time": time, "cmfba": np.ones_like(time), "cmfbb": np.ones_like(time)}
@@ -256,21 +323,84 @@ def fake_session(answers, retry):
     return session, calls
 
 
-def test_failed_operating_point_is_retried_once_with_gmin_stepping():
-    answers = [["Error: Transient op failed, timestep too small"], ["No. of Data Rows : 1"], ["v(x) = 1.25"]]
-    session, calls = fake_session(answers, "gminsteps=0")
-    assert session.op(["v(x)"], "test") == {"v(x)": 1.25}
-    assert calls[1] == ["option gminsteps=1", "op", "option gminsteps=0", ob.COUNTERS]
+def fake_paused_session(answers, retry):
+    session, calls = fake_session(answers, retry)
+    session.sources, session.paused, session.reached, session.total, session.restarts = {}, False, 0, 0, 0
+    return session, calls
 
 
-def test_operating_point_that_fails_twice_or_without_retry_fails():
-    session, _ = fake_session([["Error: no convergence"], ["Error: no convergence"]], "gminsteps=0")
+def test_first_point_of_the_sweep_is_retried_once_with_gmin_stepping():
+    answers = [[], ["Error: Transient op failed, timestep too small"], ["1 : condition met: stop  after 1"]]
+    session, calls = fake_paused_session(answers, "gminsteps=0")
+    assert session.advance(1, "test") == 0
+    assert calls[2][0] == "option gminsteps=1" and calls[2][-2:] == ["option gminsteps=0", ob.COUNTERS]
+    assert f"dc vcount 0 {ob.SWEEP_LIMIT} 1" in calls[2]
+    assert session.paused and session.reached == 1
+
+
+def test_first_point_that_fails_twice_or_without_retry_fails():
+    session, _ = fake_paused_session([[], ["Error: no convergence"], ["Error: no convergence"]], "gminsteps=0")
     with pytest.raises(ob.BenchError):
-        session.op(["v(x)"], "test")
-    session, calls = fake_session([["Error: no convergence"]], None)
+        session.advance(1, "test")
+    session, calls = fake_paused_session([[], ["Error: no convergence"]], None)
     with pytest.raises(ob.BenchError):
-        session.op(["v(x)"], "test")
-    assert len(calls) == 1
+        session.advance(1, "test")
+    assert len(calls) == 2
+
+
+def test_paused_sweep_resumes_from_its_last_point_with_the_sequence_moved_along():
+    answers = [[], ["1 : condition met: stop  after 9"], [], ["2 : condition met: stop  after 34"], [],
+               ["3 : condition met: stop  after 46"]]
+    session, calls = fake_paused_session(answers, None)
+    assert session.advance(9, "first") == 0
+    assert session.advance(25, "second", sequence="slseq", start=0.0) == 9
+    alters = dict(line.split(" dc = ") for line in calls[2])
+    assert float(alters["alter vslseq"]) == pytest.approx(-9 * ob.SEQUENCES["slseq"])
+    assert sorted(alters) == ["alter vslseq", "alter vslseqway"] and float(alters["alter vslseqway"]) == 1.0
+    assert session.sources["vseq"] == ob.PARKED and session.sources["vdacseq"] == ob.PARKED
+    assert session.advance(12, "third", sequence="dacseq", start=32.0, way=-1) == 34
+    alters = dict(line.split(" dc = ") for line in calls[4])
+    assert float(alters["alter vdacseq"]) == pytest.approx(32.0 + 34 * ob.SEQUENCES["dacseq"])
+    assert float(alters["alter vslseq"]) == ob.PARKED and session.sources["vdacseqway"] == -1.0
+    assert calls[3][:3] == ["delete all", "stop after 34", "resume"]
+    assert session.reached == 46 and session.total == 46
+
+
+def test_continuation_that_fails_starts_a_new_sweep():
+    answers = [[], ["1 : condition met: stop  after 3"], ["dc simulation(s) aborted", "Error: no convergence"],
+               ["2 : condition met: stop  after 1"]]
+    session, calls = fake_paused_session(answers, None)
+    session.advance(3, "first")
+    assert session.advance(1, "second") == 0
+    assert f"dc vcount 0 {ob.SWEEP_LIMIT} 1" in calls[-1] and "stop after 1" in calls[-1]
+    assert session.reached == 1
+
+
+def test_a_point_solved_again_from_scratch_meets_its_stop(capsys):
+    with open(os.path.join(CASES, "offset", "paused_restarted.txt")) as handle:
+        output = handle.read().splitlines()
+    session, _ = fake_paused_session([[], output], None)
+    session.paused, session.reached = True, 173
+    assert session.advance(1, "dc_sense trim") == 173
+    assert session.restarts == 1
+    assert "1 of 1 points solved from scratch" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "dc simulation(s) aborted\n3 : condition met: stop  after 3",
+                                  "doAnalyses: Too many iterations without convergence\n",
+                                  "Error: no such vector\n3 : condition met: stop  after 3"])
+def test_paused_sweep_that_did_not_stop_cleanly_fails(text):
+    with pytest.raises(ob.BenchError):
+        ob.check_stop(text.splitlines(), "test")
+
+
+def test_single_point_sweep_is_read_without_an_index():
+    session, calls = fake_paused_session([["v(x) = 1.25"], ["v(x)[4] = 2.5"]], None)
+    session.paused, session.reached = True, 1
+    assert session.read(["v(x)"], "test", index=0) == {"v(x)": 1.25}
+    session.reached = 5
+    assert session.read(["v(x)"], "test", index=4) == {"v(x)": 2.5}
+    assert calls == [["print v(x)"], ["print v(x)[4]"]]
 
 
 # Windows read at the threshold
@@ -353,68 +483,44 @@ def test_dac_bits_follow_the_swept_code(code):
         assert evaluate(bit, code) == (code >> bit & 1)
         halfway = ((code >> bit & 1) + ((code + 1) >> bit & 1)) / 2
         assert evaluate(bit, code + 0.5) == pytest.approx(halfway)
+        assert evaluate(bit, ob.PARKED - code) == 0
 
 
-def test_sweep_reads_the_points_asked_for():
-    answers = [["No. of Data Rows : 3"], ["v(x)[0] = 1.5"], ["v(x)[2] = 2.5"]]
-    session, calls = fake_session(answers, None)
-    session.sources = {}
-    session.set = lambda values: None
-    values = session.sweep([("vx", 0.0, 1.0)], ["v(x)"], "test", points=2, indices=[0, 2])
-    assert values == [{"v(x)": 1.5}, {"v(x)": 2.5}]
-    assert calls[0] == ["dc vx 0 1 0.5", ob.COUNTERS]
-    assert calls[2] == ["print v(x)[2]"]
-
-
-def test_sweep_with_missing_points_fails():
-    session, _ = fake_session([["No. of Data Rows : 2"]], None)
-    session.sources = {}
-    session.set = lambda values: None
-    with pytest.raises(ob.BenchError, match="points"):
-        session.sweep([("vx", 0.0, 1.0)], ["v(x)"], "test", points=4)
-
-
-def test_sweep_that_stepped_again_says_so(capsys):
-    with open(os.path.join(CASES, "offset", "sweep_restarted.txt")) as handle:
-        output = handle.read().splitlines()
-    session, _ = fake_session([output, ["v(x)[104] = 1.0"]], None)
-    session.sources = {}
-    session.set = lambda values: None
-    assert session.sweep([("vseq", 0.0, 13.0)], ["v(x)"], "trim sequence", points=104) == {"v(x)": 1.0}
-    assert "stepped from scratch 1 more times" in capsys.readouterr().err
-
-
-def test_sweep_of_two_sources_is_refused():
-    session, _ = fake_session([], None)
-    with pytest.raises(ob.BenchError, match="one source"):
-        session.sweep([("va", 0.0, 1.0), ("vb", 0.0, 1.0)], ["v(x)"], "test")
-
-
-def fake_bench(readings, continuation=True):
-    """A bench whose sweeps return the given raw values, one dict a point read."""
+def fake_bench(readings, renew=False):
+    """A bench whose paused sweep returns the given raw values, one dict a point read."""
     bench = ob.Bench.__new__(ob.Bench)
     bench.vcc, bench.vdd, bench.hold = 2.375, 1.14, 2.025
     bench.codes = {"dac": 0, "sense": (0, 0)}
     bench.codes.update({k: (0, 0) for k in range(4)})
     bench.vectors = ["v(l0p)"]
-    bench.continuation = continuation
-    calls = []
+    bench.stood = None
+    bench.renew = renew
+    calls, sources = [], []
+    answers = iter(readings)
 
     class Recorder:
-        def run(self, lines):
-            calls.extend(lines)
-            return []
+        paused = True
 
         def set(self, values):
-            pass
+            sources.append(dict(values))
 
-        def sweep(self, changes, vectors, what, points=1, indices=None):
-            calls.append((changes, points, indices))
-            return [{name: reading.get(name, 0.0) for name in vectors} for reading in readings]
+        def advance(self, points, what, sequence=None, start=0.0, way=1):
+            calls.append((points, sequence, start))
+            self.paused = True
+            return 7
+
+        def leave(self):
+            calls.append("leave")
+            self.paused = False
+
+        def read(self, vectors, what, index=None):
+            calls.append(index)
+            reading = next(answers)
+            return {name: reading.get(name, 0.0) for name in vectors}
 
     bench.session = Recorder()
     bench.figures = lambda slice_index, raw: raw
-    return bench, calls
+    return bench, calls, sources
 
 
 def test_slice_sequence_stands_dark_lit_and_near_vcc():
@@ -438,18 +544,16 @@ def sequence_readings(vcc, count, spoil=None):
     return readings
 
 
-def test_slice_points_sweep_the_sequence_in_substeps():
-    bench, calls = fake_bench(sequence_readings(2.375, 4))
+def test_slice_points_run_the_sequence_in_substeps():
+    bench, calls, _ = fake_bench(sequence_readings(2.375, 4))
     points, raw = bench.slice_points(1, 4, "slice 1 sequence")
     assert len(points) == 4
-    changes, count, indices = calls[0]
-    assert changes == [("vslseq", 0.0, 3.0)]
-    assert count == 3 * ob.SLICE_SUBSTEPS
-    assert indices == [0, ob.SLICE_SUBSTEPS, 2 * ob.SLICE_SUBSTEPS, 3 * ob.SLICE_SUBSTEPS]
+    assert calls[0] == (3 * ob.SLICE_SUBSTEPS + 1, "slseq", 0.0)
+    assert calls[1:] == [7 + n * ob.SLICE_SUBSTEPS for n in range(4)]
 
 
 def test_slice_points_that_did_not_stand_where_asked_fail():
-    bench, _ = fake_bench(sequence_readings(2.375, 4, spoil=3))
+    bench, _, _ = fake_bench(sequence_readings(2.375, 4, spoil=3))
     with pytest.raises(ob.BenchError, match="point 3 of the slice sequence"):
         bench.slice_points(3, 4, "slice 3 sequence")
 
@@ -464,50 +568,130 @@ def test_reset_conductance_of_a_known_switch():
     assert ob.reset_conductance(base, swapped, 2, 1e-3) < 0
 
 
-def test_step_that_moves_two_sources_is_refused():
-    bench, _ = fake_bench([])
-    with pytest.raises(ob.BenchError, match="one source"):
-        bench.step(0, (0.0, 1.1), (2e-6, 0.8), "slice 0")
-
-
-def test_step_without_continuation_takes_an_operating_point_at_each_end():
-    bench, calls = fake_bench([], continuation=False)
-    answers = iter([{"v(l0p)": 1.0}, {"v(l0p)": 2.0}])
-    sources = []
-    bench.session.set = lambda values: sources.append(dict(values))
-    bench.session.op = lambda vectors, what: next(answers)
+def test_step_takes_a_point_at_each_end_from_the_one_before():
+    bench, calls, sources = fake_bench([{"v(l0p)": 1.0}, {"v(l0p)": 2.0}])
     first, last = bench.step(0, (0.0, 1.1), (2e-6, 1.1), "slice 0")
     assert (first["v(l0p)"], last["v(l0p)"]) == (1.0, 2.0)
-    assert sources[-1] == {"vlight": 2e-6 / ob.RESPONSIVITY}
+    assert calls == [(1, None, 0.0), 7, (1, None, 0.0), 7]
+    assert sources[0]["vlight"] == 0.0 and sources[1]["vlight"] == pytest.approx(2e-6 / ob.RESPONSIVITY)
 
 
-def test_reset_switches_come_from_ac_where_no_sequence_measured_them():
-    bench = ob.Bench.__new__(ob.Bench)
-    bench.vcc, bench.hold = 2.375, 2.025
-    asked = []
-
-    def admittance(ui, frequency, hold, slices, what):
-        asked.append((ui, frequency, slices))
-        if frequency == ob.AC_FREQUENCY:
-            return {0: complex(1e-3, 2 * np.pi * frequency * 175e-15)}
-        return {k: complex(1 / 151.0, 1e-9) for k in slices}
-
-    bench.admittance = admittance
-    window, capacitance, switches = ob.node_resistance(bench, {0: 1 / 161.0, 1: 1 / 171.0})
-    assert capacitance == pytest.approx(175e-15)
+def test_reset_switches_and_window_from_the_sequences():
+    conductances = {0: 1 / 161.0, 1: 1 / 171.0, 2: 1 / 151.0, 3: 1 / 141.0}
+    window, capacitance, switches = ob.node_resistance(175e-15, conductances)
     assert window == pytest.approx(ob.WINDOW / 175e-15)
-    assert switches[0] == pytest.approx(160.0) and switches[1] == pytest.approx(170.0)
-    assert switches[2] == pytest.approx(150.0) and switches[3] == pytest.approx(150.0)
-    assert [(ui, slices) for ui, frequency, slices in asked if frequency == ob.RESET_FREQUENCY] == [(1, [2, 3])]
+    assert [switches[k] for k in range(4)] == pytest.approx([160.0, 170.0, 150.0, 140.0])
 
 
-def test_trim_sequence_without_continuation_sets_the_codes_on_their_own_sources():
-    bench = ob.Bench.__new__(ob.Bench)
-    bench.codes = {"dac": 5, "sense": (0, 0)}
-    bench.codes.update({k: (0, 0) for k in range(4)})
-    bench.continuation = False
-    bench.point = lambda slice_index, light, what: dict(bench.codes)
+def test_reset_switch_missing_or_negative_fails():
+    with pytest.raises(ob.BenchError, match="slice 3"):
+        ob.node_resistance(175e-15, {0: 0.006, 1: 0.006, 2: 0.006})
+    with pytest.raises(ob.BenchError, match="slice 1"):
+        ob.node_resistance(175e-15, {0: 0.006, 1: -0.006, 2: 0.006, 3: 0.006})
+
+
+def test_trim_sequence_runs_on_the_sequence_lines_with_the_codes_at_zero():
+    count = len(ob.trim_sequence())
+    bench, calls, sources = fake_bench([{}] * count)
+    bench.codes.update({0: (1, 5), "sense": (0, 9), "dac": 5})
     points = bench.trim_sweep("trim sequence")
-    assert [point[2] for point in points] == ob.trim_sequence()
-    assert all(point["sense"] == point[0] and point["dac"] == 5 for point in points)
-    assert bench.codes[3] == (0, 0) and bench.codes["sense"] == (0, 0)
+    assert len(points) == count
+    assert calls[0] == ((count - 1) * ob.TRIM_SUBSTEPS + 1, "seq", 0.0)
+    assert calls[1:] == [7 + n * ob.TRIM_SUBSTEPS for n in range(count)]
+    assert sources[0]["vtrim0_0"] == 0.0 and sources[0]["vsense0"] == 0.0 and sources[0]["vdac0"] == 1.14
+
+
+def test_dac_codes_run_on_the_dac_sequence_from_the_low_code():
+    bench, calls, sources = fake_bench([{}] * 5)
+    bench.codes["dac"] = 9
+    at = bench.dac_sweep(2e-5, 10, 14, "dac")
+    assert sorted(at) == [10, 11, 12, 13, 14]
+    assert calls[0] == (4 * ob.DAC_SUBSTEPS + 1, "dacseq", 10.0)
+    assert sources[0]["vdac0"] == 0.0 and bench.codes["dac"] == 9
+    assert bench.stood["vdac1"] == 1.14 and bench.stood["vdac2"] == 1.14 and bench.stood["vdac0"] == 0.0
+
+
+def test_a_code_change_within_a_ui_is_approached_in_steps():
+    bench, calls, sources = fake_bench([{}, {}])
+    bench.point(0, 0.0, "first")
+    bench.codes["sense"] = (0, 4)
+    bench.point(0, 0.0, "second")
+    steps = [values["vsense2"] for values in sources[1:]]
+    wanted = [1.14 * j / ob.APPROACH_POINTS for j in range(1, ob.APPROACH_POINTS + 1)]
+    assert steps == pytest.approx(wanted)
+    assert len(calls) == 2 + ob.APPROACH_POINTS + 1
+
+
+def test_a_large_dac_change_runs_through_the_codes_downward():
+    bench, calls, sources = fake_bench([{}, {}])
+    bench.codes["dac"] = 32
+    bench.point(0, 2e-5, "first")
+    bench.codes["dac"] = 21
+    bench.point(0, 2e-5, "second")
+    assert calls[2] == (11 * ob.DAC_SUBSTEPS + 1, "dacseq", 32.0)
+    assert all(sources[1][f"vdac{b}"] == 0.0 for b in range(8))
+    assert ob.dac_code(sources[-1], 1.14) == 21
+
+
+def test_a_change_of_ui_is_not_approached():
+    bench, calls, sources = fake_bench([{}, {}])
+    bench.point(0, 0.0, "first")
+    bench.codes["sense"] = (0, 44)
+    bench.point(1, 0.0, "second")
+    assert len(sources) == 2 and len(calls) == 4
+
+
+def test_deck_parks_every_sequence_on_the_point_count():
+    corner = {"name": "ss_cold", "seed": 1, "vcc": 2.375, "vdd": 1.14, "temp": 0, "header": "h.spice",
+              "netlist": []}
+    deck = ob.build_deck(corner, "frontend.spice", "far_end.spice")
+    for name, gain in ob.SEQUENCES.items():
+        assert f"v{name} {name}base 0 dc {ob.PARKED:g}" in deck
+        assert f"b{name} {name} 0 v=v({name}base)+v({name}way)*v(count)*{gain:.9g}" in deck
+    assert "vcount count 0 dc 0" in deck
+
+
+
+
+def test_renewing_corner_starts_each_sequence_and_step_afresh_and_continues_within_a_step():
+    bench, calls, sources = fake_bench([{}] * 5, renew=True)
+    bench.step(0, (0.0, 1.1), (2e-6, 1.1), "step")
+    assert calls == ["leave", (1, None, 0.0), 7, (1, None, 0.0), 7]
+    bench.codes["sense"] = (0, 4)
+    bench.point(0, 0.0, "third")
+    assert calls[5:] == [(1, None, 0.0), 7] and len(sources) == 3
+    bench.dac_sweep(2e-5, 10, 11, "dac")
+    assert calls[7] == "leave" and calls[8] == (ob.DAC_SUBSTEPS + 1, "dacseq", 10.0)
+
+
+# Ramp in parts
+def test_a_paused_part_of_the_ramp_passes_whatever_newton_failure_ngspice_names():
+    ob.check_stop(["1 : condition met: stop  when time = 9.5e-10",
+                   "doAnalyses: Too many iterations without convergence", "", "tran simulation interrupted"], "ramp")
+
+
+@pytest.mark.parametrize("lines", [
+    ["doAnalyses: Too many iterations without convergence", "tran simulation interrupted"],
+    ["1 : condition met: stop  when time = 9.5e-10", "Error: timestep too small", "tran simulation interrupted"],
+    ["No. of Data Rows : 2000"],
+    [],
+])
+def test_a_part_of_the_ramp_that_failed_or_did_not_pause_fails(lines):
+    with pytest.raises(ob.BenchError):
+        ob.check_stop(lines, "ramp")
+
+
+def test_a_known_range_is_widened_on_both_sides_or_dropped_where_empty():
+    assert ob.widened((1e-3, 4e-3), 0.5e-3) == pytest.approx((0.5e-3, 4.5e-3))
+    assert ob.widened((-4e-3, -1e-3), 0.0) == pytest.approx((-4e-3, -1e-3))
+    assert ob.widened((4e-3, 1e-3), 0.5e-3) is None
+
+
+def test_the_falling_leg_waits_for_the_lowest_light_that_decided_one():
+    points = ob.ramp_points(10 * UA, 20 * UA, 3 * UA / 1e-9, 3e-9)
+    ends = np.array([0.8e-9, 1.2e-9, 1.6e-9, 2.0e-9])
+    assert ob.first_one(points, ends, [-0.3, -0.3, 0.3, 0.3]) == pytest.approx(ob.light_at(points, [1.6e-9])[0])
+    # an undecided window after the change is passed over
+    assert ob.first_one(points, ends, [-0.3, 0.05, 0.3, 0.3]) == pytest.approx(ob.light_at(points, [1.6e-9])[0])
+    assert ob.first_one(points, ends, [0.3, 0.3, 0.3, 0.3]) == -np.inf
+    assert ob.first_one(points, ends, [-0.3, -0.3, -0.3, -0.3]) == -np.inf
