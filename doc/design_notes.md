@@ -1079,3 +1079,530 @@ from 9.1 to 4.5 mV, at the deserialiser's first latch (`xlane.xdeser00.xq0.xmbn`
 with every other row met. No whole ff_cold run of the `.ic` start was made on today's netlists, so it
 is not shown that the pins caused the drop. Its `slices` helper deck takes 369 CPU s, four times the
 time points of tt, and is now the largest part of that corner's start.
+
+## Model bench run time
+
+The model bench cost 570 to 644 CPU s a corner in the sign-off of cbb72a9, against 480 s (8 CPU minutes)
+in the plan. A hand run of the unchanged bench at tt (`signoff sim`, 2026-12-21 08:54, two to six other
+runs on the machine) took 575.9 CPU s, with the same figures as the sign-off. Of these, the pulse run
+took 516 s, the noise run 67 s, the front-end prelude 1 s and the Python model 5.5 s.
+
+Inside the pulse run, the transient's operating point took 66 s. It went through dynamic gmin stepping,
+which failed, and then true gmin stepping. The transient took 450 s for 76 ns. A 12 ns stretch of the same
+deck, timed with `rusage all`, showed why. The step stays at its 5 ps maximum (2410 time points in
+12 ns, one rejected), each point needs 4.1 Newton iterations, and device loading takes 80% of the
+time (the factor and solve take the rest). In the noise run, the `op` and each of the three `.noise` and
+the `.ac` analysis solve their own operating point from scratch by the same stepping, about 1960
+iterations and 13 s each at tt.
+
+The bench now runs as follows:
+- The four pulses of a skew follow each other by their cursor span (13 UI), and each skew's group starts
+  17 UI after the last one, which leaves one quiet window a slice between groups for the baseline. The
+  pulse train is 55.6 ns long instead of 67.6 ns, and the run 62.0 ns instead of 76.0 ns.
+- The pulse run solves its operating point on the whole deck, without the front-end prelude and its `.ic`
+  lines. The prelude's values held the bias and the front end away from their loaded solution while the
+  rest was solved, and the stepping took three times as long that way (63 s against 20 s at tt on KLU,
+  each run beside another). The two starting points differ by at most 5.5 mV, on a CMFB line. The lane
+  bench's own pulse run (`model/lane.py`) keeps the prelude, KLU off and its 17 UI spacing.
+- Both CMFB integrators start at 1.35 V, near their working level of 1.33 to 1.39 V at the four
+  corners. The operating point with the clocks standing still had left them at 0.95 and 1.74 V (tt) and
+  0.69 and 1.68 V (ss_hot), and at ss_hot they took about 20 ns to settle. The first pulse now comes at bit
+  40 instead of 60, and the baseline drifts less (at most 0.8 mV over the run at ss_hot, against 1.6 mV).
+- The pulse run uses KLU. On the 12 ns stretch this made no change to the time points or iterations and
+  cut the transient by 9% and the operating point by a quarter. A run that fails under KLU is repeated
+  on SPARSE 1.3, and the failed log is kept as `pulse_klu.log`. The noise deck stays on SPARSE 1.3,
+  because KLU breaks `.noise`.
+- The noise deck no longer runs a separate `op`, whose `operating.txt` nothing read.
+- The model's BER search finds each slice's worst PRBS7 levels once a skew at 50 uA and scales them with
+  the current, which gives the same levels. This took the Python model from 5.5 to about 1 CPU s.
+- The bench prints the CPU seconds of its pulse run and noise run, and the pulse deck prints ngspice's
+  iteration and time-point counts (`acct`).
+
+| Corner | CPU s, sign-off of cbb72a9 | CPU s, now | Pulse run, now | Noise run, now |
+|---|---|---|---|---|
+| tt | 572.4 | 401.1 | 346 | 54 |
+| ss_cold | 569.6 | 435.8 | 379 | 56 |
+| ss_hot | 643.9 | 399.5 | 339 | 60 |
+| ff_cold | 622.8 | 420.0 | 376 | 43 |
+
+In these runs the pulse deck's operating point took 1190 to 2800 Newton iterations (10 to 24 s of
+ngspice's time) and its transient 12415 to 12459 time points at 4.0 to 4.7 iterations each.
+
+The runs "now" are `signoff sim signoff/lane.toml model --corner C` on the tree of 8784e72 with these
+changes, made on 2026-12-21 between 09:46 and 10:05 UTC while seven to eight other runs shared the 8
+cores (load average 7 to 8), so they are comparable to the sign-off's eight runs on eight cores.
+
+| Figure | tt before / now | ss_cold before / now | ss_hot before / now | ff_cold before / now |
+|---|---|---|---|---|
+| ber_log10 | -76.67 / -76.69 | -68.92 / -69.08 | -48.13 / -48.13 | -99.77 / -99.75 |
+| margin_ui | 0.5935 / 0.5934 | 0.5738 / 0.5739 | 0.5085 / 0.5085 | 0.6229 / 0.6237 |
+| sensitivity_dbm | -12.67 / -12.67 | -12.43 / -12.43 | -11.77 / -11.77 | -13.16 / -13.16 |
+| eye_mv | 293.0 / 293.0 | 270.5 / 270.8 | 187.6 / 187.6 | 360.3 / 360.2 |
+| best_skew_ps | 66 / 66 | 72 / 72 | 79 / 79 | 59 / 59 |
+| noise_ua | 1.105 / 1.105 | 1.050 / 1.049 | 1.225 / 1.224 | 1.030 / 1.029 |
+| noise_mv | 9.062 / 9.062 | 8.750 / 8.750 | 7.283 / 7.283 | 9.796 / 9.796 |
+
+The 520 points of each pulse response (4 slices, 130 delays) agree with the sign-off's within
+0.6 mV, 0.03 to 0.07 mV rms. The largest changes are 0.3 mV on the main cursors at ss_cold (of about
+340 mV) and 0.5 mV at the 105 to 125 ps skews at ff_cold (of 316 mV), well inside the 5 ps step's own
+error below. At ss_cold this moves the eye by 0.3 mV and ber_log10 by 0.16. The printed cursors at
+the best skew agree within 0.3 mV at every corner, and the DC gains within 0.01 mV/uA.
+
+### Time step of the pulse run
+
+The pulse run's step is held at 5 ps by the `.tran 5p` step, which ngspice also takes as the maximum
+step. The window-end samples are sensitive to it. On the 12 ns stretch at tt, a 2.5 ps maximum step moved
+the main cursor at the 35 ps skew by 5.9 mV (2% of 288 mV) and the other cursors by under 1 mV, and
+shifted every window's level by 2.5 mV, which the baseline takes out. On the steep side of the pulse
+response, 5.9 mV is about 1 ps of skew. The bench keeps the 5 ps step, so its figures stay as they were
+signed off, and every later change to the step must be judged against this error.
+
+### What did not help
+
+These were tried at tt on the pulse and noise decks by hand (2026-12-21), and kept out of the bench:
+- A 10 ps maximum step: 269 of 1724 steps were rejected, and the 12 ns stretch took 27% more Newton
+  iterations (12609 against 9903). A 2.5 ps step took 4807 points at 3.5 iterations each, 68% more.
+- Looser `vntol` (1e-5) and `abstol` (1e-11): 2% fewer iterations, and the samples moved by 1 uV.
+- Plain Newton on the noise deck: `iref` went to NaN, and ngspice fell back to its transient operating
+  point, which took 258 s. True gmin stepping alone (`gminsteps=10`) and source stepping failed.
+  `noopiter`, `gminfactor` of 3 or 30 and nodesets on the bias and front end from the prelude all still
+  ended in true gmin stepping, with 1870 to 2060 iterations.
+- Nodesets instead of `.ic` for the prelude's values in the pulse deck: 43 s for the operating point,
+  against 63 s with `.ic`. The bench now uses neither (20 s).
+- `noopiter` on the pulse deck's operating point: no saving.
+- `rshunt` of 1e12 or 1e10 ohm on the noise deck: gmin stepping still ran, with 1860 to 2770 iterations.
+- `bypass=1` on the pulse deck: the transient stopped with "timestep too small" at 65 ps on an HBT of
+  the TIA.
+- A `.ac` or `.noise` analysis cannot reuse an earlier operating point in ngspice (`noopac` applies to
+  linear circuits only), so the noise deck keeps one gmin-stepping solution for each of its four
+  analyses, 43 to 60 CPU s a corner.
+
+## Offset bench: why a DC sweep steps again at ss_cold
+
+The runs named below are hand runs of 2026-12-21 under `build/offops/` on the schematic array (`n*`,
+`old_*` for the bench before this change, `e*` for small decks), or `signoff sim signoff/lane.toml offset
+-j 1 --corner C --at iavg=20e-6 --samples 2` on the extracted array (`sim2_*`), with six to eight
+other runs on the machine. "Before" is the sign-off of cbb72a9.
+
+ngspice's DC sweep starts its second point, and every point up to the integration order plus one,
+from a state vector that no point has written yet. The sweep rotates `maxord + 2` state vectors and
+copies the first point's state into only one of them, and the state vectors are allocated afresh for
+every analysis, so the same points suffer in every `dc` command. Through the npn13G2 (VBIC) devices,
+Newton from such a state needs many iterations, and at 0 C on the offset deck it does not converge, so
+ngspice solves the point from scratch by source stepping. The later points continue in about 3
+iterations. So the cause lies in ngspice and the VBIC devices, not in the identity of the points, the
+`cmfb` blocks or the line hold. No circuit fault was found.
+
+The evidence comes from DC sweeps of a dummy source whose points are all identical, in fresh ngspice
+runs at ss_cold sample 1 (`build/offops/e1`, `build/offops/e2`, 2026-12-21):
+
+| Deck | Newton iterations at sweep points 1, 2, 3, 4, 5 |
+|---|---|
+| offset deck, maxord 2 | points 1 to 3 from scratch by source stepping, then about 3 a point |
+| bias block alone, maxord 1 / 2 / 3 | 4, 321 (from scratch), 2, 2 / 4, 321, 66, 2 / 4, 321, 66, 25, 2 |
+| two plain VBIC devices (`level=9 is=1e-17 bf=300`) as a beta-helper reference, maxord 2 | 4, 11, 11, 2, 2 |
+| the same with Gummel-Poon devices | 9, 2, 2, 2, 2 |
+| one VBIC emitter follower, base at 1.8 V / at 0.9 V | 3, 9, 9, 2 / 6, 2, 2, 2 |
+
+The number of slow points follows `maxord`, a point is slow whatever the step (1e-10 to 1 V on the
+dummy source), and the effect needs a VBIC device whose terminals sit well above ground. It stayed with
+`itl2=400` (the slow points then used all 400 iterations), `bypass=0`, `gmin=1e-10`, `reltol=1e-4`,
+`vntol=1e-5`, `abstol=1e-10`, `sw_nqs=1` on the devices, and a resistor or a voltage source in place of
+the line hold `bholdcm*`. Without the `cmfb` blocks, or with their tail fed from an ideal bias line, the
+slow points still occur but converge within the iteration limit, which is why a sweep seemed to continue
+there. At 105 C they converge in 2 to 8 iterations, which is why the hot sweeps continued.
+
+## Offset bench: operating points by a paused DC sweep
+
+A DC sweep can be stopped (`stop after N`), its sources altered, and resumed (`resume`), and the resumed
+point starts from the last solution with the state vectors it already has. The bench therefore reaches
+the operating points after the AC analysis as points of a DC sweep of a dummy source (`vcount`). The
+sweep runs at `maxord=1`, which leaves one slow point at its start, and the deck's `maxord=2` is set
+again before the ramps. The sequence lines (slice sequence, trim sequence, DAC codes) are B-sources of
+the sweep's point count, `v = base + way * count * gain`, so that one resume runs a whole sequence in
+substeps, up or down. A parked line runs downward from 0 V, where its table stands at its first entry.
+Lines parked at -1e6 V made the AC analysis at ss_hot fail after 40178 iterations (`n1_hot_s1_20`).
+Each resume costs about 0.65 CPU s, because ngspice repeats the devices' temperature set-up.
+
+At ss_cold one sweep carries every point. A change of UI and a change of more than a few code lines
+still take a solve from scratch there (600 to 900 iterations, the failed continuation and then source
+stepping), so the bench takes the slices in the order 1, 2, 3, 0, and the trim sequence then follows in
+UI 0 without a change of UI. A change of at most three code lines moves linearly over four points, and
+a larger DAC change (the CMFB points after the DAC search) runs back through the codes on the DAC
+sequence. At ss_hot a failed continuation costs as much as a new sweep, and the trim sequence failed
+two to four times when continued from the slices, so each sequence and each step starts a new sweep
+there, as before, and only the second point of each step and the CMFB secant point continue. That saves
+the two CMFB operating points that were solved from scratch.
+
+The reset switches now come from the slice sequences at both corners, as they did at ss_hot, so an
+ss_cold sample runs one AC analysis instead of three (the two agree within 1e-5). The AC analysis runs
+first, because an AC analysis ends the paused sweep.
+
+| Run (2026-12-21) | Solves from scratch in the operating points | Newton iterations | CPU s |
+|---|---|---|---|
+| ss_cold sample 1, schematic, HEAD (`old_cold_s1_20`) | 38 | 17050 | 127.9 |
+| ss_cold sample 1, schematic, new (`n3_cold_s1_20`) | 11 | 8033 | 80.1 |
+| ss_cold sample 1, extracted, cbb72a9 sign-off | 38 | 11880 | 94.7 |
+| ss_cold sample 1, extracted, new (`sim2_cold`) | 12 | 7252 | 78.8 |
+| ss_cold sample 2, extracted, cbb72a9 sign-off | 38 | 13359 | 102.7 |
+| ss_cold sample 2, extracted, new (`sim2_cold`) | 9 | 5381 | 51.8 |
+| ss_hot sample 1, extracted, cbb72a9 sign-off | 15 | 49891 | 268.5 |
+| ss_hot sample 1, extracted, new (`sim2_hot`) | 13 | 28569 | 223.0 |
+| ss_hot sample 2, extracted, cbb72a9 sign-off | 13 | 37350 | 203.5 |
+| ss_hot sample 2, extracted, new (`sim2_hot`) | 11 | 26337 | 216.4 |
+
+A solve from scratch is counted where ngspice starts source or gmin stepping, up to the first ramp, the
+AC analysis included. At ss_cold the solves from scratch are nearly all of the cost, and the continued
+points (3 to 50 iterations) hardly count. In the runs through signoff the ramps took 8.0 to 10.9 ms an
+iteration against 7.3 to 8.5 ms in the sign-off, so the seconds of the new runs are 10 to 25% high
+against those of the sign-off, and hot sample 2, with 29% fewer iterations, shows 6% more seconds.
+
+## Offset bench: figures of the paused sweep
+
+| Corner, sample (extracted array) | `trimmed_ua` before, after | `untrimmed_ua` before, after | `sense_step_ua` before, after | `cpu_s` before, after |
+|---|---|---|---|---|
+| ss_cold, 1 | 1.866, 1.866 | 8.379, 8.379 | 0.2192, 0.2192 | 285.1, 283.3 |
+| ss_cold, 2 | 1.402, 1.402 | 3.807, 3.807 | 0.1948, 0.1948 | 295.1, 256.5 |
+| ss_hot, 1 | 2.095, 2.095 | 10.19, 10.19 | 0.3045, 0.3045 | 509, 507.7 |
+| ss_hot, 2 | 1.047, 1.047 | 4.736, 4.736 | 0.2704, 0.2704 | 407, 463.1 |
+
+The per-slice trim codes, the dc_sense code, the DAC code and the CMFB lines printed in the logs are
+the same in every run, and the printed residuals and thresholds differ by at most 0.002 uA. On the
+schematic array at ss_cold sample 1, 20 uA, the bench gave 1.092, 8.32 and 0.2111 against 1.093, 8.321
+and 0.2111 at HEAD (`n3_cold_s1_20`, `old_cold_s1_20`).
+
+## Offset bench: paused sweep, tried and not kept
+
+| Tried | Result |
+|---|---|
+| One continued sweep for every point at ss_hot as well | 12 solves from scratch against 14, but 38440 iterations and 319 CPU s against 33168 and 231 for HEAD beside it (`n4_hot_s1_20`, `old_hot_s1_20`, schematic, sample 1), because the trim sequence stepped again four times |
+| One step more at the end of the trim sequence, back to code 0 | the first dc_sense point still stepped from scratch at ss_cold, and the hot trim sequence stepped again twice more |
+| Long-step transient continuation at ss_cold (`tran 2u`, stop, alter, resume) | the clock sources run their pulses in a transient, so the deck's clock and hold-gate sources would need other waveforms for it, and the first segment did not finish in 8 CPU minutes |
+| Linear move of every changed code line over four points for any code change | the first dc_sense point after the trim sequence (12 lines) and the DAC change from code 32 to 21 (4 lines) still stepped from scratch at the first of the four points |
+| Sequence lines parked at -1e6 V | the AC analysis at ss_hot failed after 40178 iterations |
+
+## Offset bench: paused sweep, still open
+
+- A change of UI takes a solve from scratch at both corners, four or five a sample.
+- The first dc_sense point after the trim sequence and the first DAC point still step from scratch in
+  most samples.
+- Gmin stepping from scratch at ss_hot took anywhere from 2387 to 5840 iterations on the same sample
+  for small deck changes (the DC sources of the sequence lines as V sources, E-sources or B-sources),
+  so single hot runs compare solves rather than seconds.
+
+## Offset ramp: a ramp in parts
+
+Every run of this note is a hand run of 2026-12-21 on the schematic array under `build/offramp/`
+(`python3 benches/offset.py --dir ... --corner C --seed S --iavg I`), `base_*` for the old ramps and
+`t4_*`, `t5_*` for the new, with six to eight other runs on the machine, so Newton iterations stand
+beside the CPU seconds.
+
+Each ramp is one transient that ngspice pauses every 200 ps (`stop when time = ...`, then
+`resume`), and at each pause the bench reads the latch decisions so far. The light rises at 3 uA/ns
+from 4.5 uA below the lowest prediction (2.5 uA for the confirming ramp). Once every slice's
+decision has changed and one more window has decided the same way, the light turns, and it falls at
+the same rate until every slice has changed back and one more window has decided. The legs
+therefore cover the thresholds and little more, and the reach of 9 uA above the predictions (5 uA
+when confirming) costs nothing until a slice needs it. Where a slice already decides one at the
+first window counted, the ramp starts again from 9 uA (5 uA) below, so the reach below is that of
+the old ramp. None of the runs below started again.
+
+Both ramps move 1.2 uA from one window of a slice to the next. The old first ramp moved 2 uA, and
+the old confirming ramp 1.16 uA. The warm-up is 0.5 ns instead of 1 ns, because with the light held
+the node difference at the window close settled to 0.3 mV within the second window (0.56 ns).
+
+The pauses fall on the 100 ps grid, between the clock edges. A pause at 950 ps, inside a clock edge,
+came back with "doAnalyses: Too many iterations without convergence" as its reason. ngspice names
+the last Newton failure, which it would retry with a shorter step, as the reason of a pause, so the
+bench accepts such a reason only together with "condition met". A part of 200 ps takes about 305
+Newton iterations, as in one piece, but 3.0 to 4.4 CPU s instead of about 2.2 s, so each pause with
+its `write` and `resume` costs 1 to 1.5 CPU s (ngspice prints "Doing analysis at TEMP" on every
+`resume`). The falling leg is therefore not paused before its light is below the lowest light at
+which a slice decided one on the rising leg, because no slice can decide zero again above it. That
+left out 8 of the 31 pauses at ss_cold sample 1 (20 uA) and 9 of the 35 at ss_hot sample 1 (200 uA),
+with the same turns and stops and the same thresholds within 0.001 uA (`t5_cold_s1_20`,
+`t5_hot_s1_200` against `t4_*`).
+
+The turn is placed so that the falling leg's windows fall a quarter of a window from the mirror
+images of the rising leg's. Windows close 60 ps past every 100 ps (slices 3, 0, 1 and 2 in turn),
+and the light reaches the slice nodes about 155 ps late (half the distance of the crossings over the
+rate, 136 to 170 ps at ss_cold and ss_hot). The old turn at 4.6 ns gave slices 0 and 2 the same node
+differences on both legs.
+
+The range of each latch's sampling offset that the first ramp found is carried into the confirming
+ramp and intersected with the confirming ramp's own where the two overlap. Where the trim code moved,
+the range is first widened by the code's current step times `TRIM_LAG` over C, the part of the step
+that acts after the window closes. In a trial run that left such ranges out, slice 1 at codes 13 and
+10 gave ranges that missed each other by 0.33 mV, as that shift would.
+
+The confirming ramp starts its CMFB lines where the first ramp left them (1.46 and 1.14 V at ss_cold
+sample 1, against 1.62 and 1.23 V from `cmfb_lines`). Replays of the old confirming ramp of
+`base_cold_s1_20` from both starts gave thresholds within 0.06 uA, so the 0.3 V drift of the lines
+during a ramp does not move the figure.
+
+## Offset ramp: accuracy against a slow ramp
+
+A ramp of the new bench at 1 uA/ns (0.4 uA from window to window, sampling-offset ranges of 0.1 to
+3.4 mV) gives each slice's threshold at a fixed set of codes to about 0.2 uA. It was run on the
+recorded codes of four ramps (`build/offramp/fine.py`, folders `ref_*`).
+
+| Codes of | Slow ramp, uA from iavg, slices 0 to 3 | Old bench minus slow ramp | New bench minus slow ramp |
+|---|---|---|---|
+| ss_cold 200 uA sample 1, first ramp | +0.339 -0.061 -0.257 -0.662 | -0.49 -0.61 -0.62 +0.15 | -0.09 +0.32 -0.09 +0.18 |
+| ss_cold 200 uA sample 2, first ramp | -0.606 -0.606 +0.193 -0.449 | -0.22 -0.31 +0.90 +0.02 | -0.19 -0.09 -0.50 +0.01 |
+| ss_hot 200 uA sample 1, first ramp | -1.033 -1.432 -1.426 -2.236 | +0.01 +0.41 +0.41 +0.20 | +0.31 -0.22 +0.11 +0.32 |
+| ss_cold 200 uA sample 2, old final codes | -0.462 -0.658 -2.260 -0.858 | -0.36 +0.22 -0.30 -0.14 | |
+| ss_cold 200 uA sample 2, new final codes | -0.491 -1.288 -0.290 -1.002 | | -0.09 +0.11 -0.65 +0.01 |
+| ss_hot 200 uA sample 1, old final codes | -1.063 -1.466 -1.470 -0.469 | -0.24 +0.14 -0.46 -0.27 | |
+| ss_hot 200 uA sample 1, new final codes | -1.131 -0.532 -0.527 -1.337 | | +0.26 -0.32 +0.11 +0.32 |
+
+The first ramp, which chooses the codes on the running slice, now misses by 0.24 uA RMS against 0.45
+uA, and the old first ramp's worst miss (+0.90 uA) moved slice 2 of ss_cold sample 2 from code 4 to
+code 0. The confirming ramps of both benches miss by about 0.3 uA RMS (up to 0.46 uA old and 0.65 uA
+new). Both place a crossing at the latch's tracking offset wherever it lies in the range of the
+sampling offset, and the slow ramps of the first ramps' codes found the sampling offset 1.5 to 5.9 mV
+above the tracking offset at 9 of the 12 slices, equal at one and 1.1 and 6.1 mV below at two. The ranges themselves are narrower than
+before in every run (mean over the slices: first ramp 5.4 to 7.3 mV against 6.6 to 15.1 mV,
+confirming ramp 2.3 to 5.3 mV against 3.9 to 7.6 mV).
+
+Each confirming ramp now lands within 0.57 uA of the replay's expectation at every slice, and within
+0.25 uA at 26 of the 32 slices. The old bench's confirming ramps landed up to 1.35 uA from it, also
+at slices whose code had not moved (slice 2 of ss_hot sample 1, 0.92 uA).
+
+## Offset bench: ramps in the running figures
+
+The CPU seconds of this table were taken at load averages of 5 to 8 (the new runs mostly at the
+higher load), so the iterations compare the benches better.
+
+| Corner, iavg, sample | `trimmed_ua` old, new | `untrimmed_ua` old, new | Ramp iterations old, new | Ramp CPU s old, new | `cpu_s` old, new |
+|---|---|---|---|---|---|
+| ss_cold, 20 uA, 1 | 1.093, 1.252 | 8.321, 8.321 | 25169, 12723 | 177.0, 137.4 | 281.1, 265.5 |
+| ss_cold, 20 uA, 2 | 2.104, 0.728 | 3.358, 3.358 | 25487, 14495 | 194.4, 140.2 | 321.9, 267.2 |
+| ss_cold, 200 uA, 1 | 1.553, 0.743 | 8.321, 8.321 | 25346, 12809 | 199.2, 129.8 | 333.2, 255.6 |
+| ss_cold, 200 uA, 2 | 2.563, 1.179 | 3.358, 3.358 | 25443, 14352 | 206.1, 136.4 | 329.9, 263.6 |
+| ss_hot, 20 uA, 1 | 1.416, 1.087 | 10, 10 | 26669, 16696 | 215.3, 164.6 | 441.4, 394.6 |
+| ss_hot, 20 uA, 2 | 0.852, 1.340 | 4, 4 | 26535, 17097 | 211.7, 172.8 | 548.8, 481.9 |
+| ss_hot, 200 uA, 1 | 1.929, 1.021 | 10, 10 | 26831, 16965 | 208.6, 179.4 | 410.7, 420.6 |
+| ss_hot, 200 uA, 2 | 0.752, 1.243 | 4, 4 | 26876, 16979 | 245.7, 171.1 | 528.1, 436.8 |
+
+Runs started together, so that both benches saw the same load, gave the same figures as the runs
+above and these CPU seconds:
+
+| Runs (old, new) | Load average | Ramps, CPU s old, new | Ramps, iterations old, new | `cpu_s` old, new |
+|---|---|---|---|---|
+| `sbs_base_cold_s1_20`, `sbs_t4_cold_s1_20` | 6 | 182.8, 131.7 | 25169, 12723 | 299.1, 247.9 |
+| `sbs_base_hot_s2_20`, `sbs_t4_hot_s2_20` | 5 | 213.8, 163.7 | 26535, 17097 | 538.8, 482.6 |
+| `sbs2_base_cold_s1_20`, `sbs2_t5_cold_s1_20` | 2 to 3 | 177.9, 114.5 | 25169, 12659 | 289.6, 233.4 |
+| `sbs2_base_hot_s1_200`, `sbs2_t5_hot_s1_200` | 2 to 3 | 202.3, 147.5 | 26831, 16436 | 431.6, 378.0 |
+
+The ramps now take 7.8 to 9.0 ns of transient in all (two operating points and 23 to 28 parts)
+against 16.4 ns, and 51 to 57% of the old ramps' Newton iterations at ss_cold and 63 to 64% at
+ss_hot, where each ramp's own operating point by gmin stepping (about 3000 iterations) is left. The
+plan's 90 CPU s a sample is still not met (see "Still open").
+
+`trimmed_ua` moved by more than a trim step (0.5 uA at ss_cold, 0.8 uA at ss_hot) in four runs:
+ss_cold 20 uA sample 2 and 200 uA samples 1 and 2, and ss_hot 200 uA sample 1. In each of them the
+old bench's own confirming ramp landed 0.74 to 1.35 uA from its replay. Where slow ramps were run
+on the final codes, they put the old figure 0.30 and 0.46 uA above the worst threshold at the old
+codes and the new figure 0.11 and 0.32 uA below it at the new codes. At ss_cold sample 2 the old first
+ramp chose code 0 for slice 2, where the slow ramp gives 2.26 uA, against 1.29 uA at the codes the
+new bench chose (1.179 measured). At ss_hot 200 uA sample 1 the slow ramps give 1.47 uA at the old
+codes and 1.34 uA at the new ones, measured as 1.929 and 1.021. The samples at 20 uA and 200 uA of
+one seed behave alike, because the DAC takes up the average light, so these are two seeds at each
+corner, not four.
+
+## Offset ramp: tried and not kept
+
+| Tried | Result |
+|---|---|
+| Legs of 2.4 ns over the old span, 3.3 uA from window to window in the first ramp (`t1_cold_s1_20`) | ramps 115.4 CPU s against 177, but slice 1 of ss_cold sample 1 read +0.54 uA instead of about -1.2 uA, its code moved by 3, and `trimmed_ua` became 3.087 against 1.093 |
+| Parts at 5 uA/ns in the first ramp (`t2_cold_s1_20`) | 13346 iterations, but the first ramp moved slices 0 and 2 by 2 and 1 codes, and `trimmed_ua` became 2.535 |
+| Two decided windows after each change instead of one (replay of the confirming ramp of `base_cold_s1_20` at 3 uA/ns) | 5.75 ns and 78 CPU s against 3.6 to 4 ns |
+| A 5 ps maximum step (replay of the same ramp with 2.4 ns legs) | 20% less CPU, but the node difference at every window close 0.7 to 1.6 mV lower than at 3 ps (0.1 to 0.18 uA), growing with the light |
+| The old check of at least six windows a slice | failed a confirming ramp with 5 windows (`t3_cold_s1_20`), so a ramp now needs two windows a leg, which the turn and the stop give |
+
+## Offset ramp: still open
+
+- The crossing is placed at the tracking offset wherever that lies in the range of the sampling
+  offset, and that choice, not the ramp's resolution, now sets the error of a threshold (0.3 uA RMS,
+  0.65 uA at most in the runs above). The middle of the range, now 2 to 7 mV wide, would be the
+  next thing to try.
+- The 23 to 28 pauses of a sample still cost about 30 CPU s. Pausing every 400 ps would halve them
+  but move each turn and stop by up to 200 ps, and a `resume` without the temperature set-up would
+  remove most of the cost.
+- Each ramp still solves its own operating point, by gmin stepping at ss_hot (about 3000
+  iterations, 15 to 20 CPU s with the machine loaded). A pause, `alter` of the light's corners and
+  `resume` worked on the offset deck, so the confirming ramp could continue the first ramp's
+  transient with the new codes set at a pause. A code step at a pause was not tried.
+
+## Lane start below 60 C with pins released at time zero
+
+Below 60 C the whole lane's held operating point now pins every node outside the bias and the front
+end with current sources of 1 kS that let go at the first time point after zero
+(`i=(time <= 0) ? (v - L) * 1000 : 0`), with `.options klu`. This replaces the `.ic` holds at ff_cold
+and the 5 ps fade at tt and ss_cold, so `PINNED_HELD` is gone and every corner below 60 C starts the
+same way. The `operating` helper deck keeps its fading pins, because its 1 ps transient after the
+operating point must still see the slices held. The hot start keeps the 5 ps fade.
+
+At ff_cold the held operating point then took 18.6 s in 417 iterations of dynamic gmin stepping,
+against 755.4 s in 307 iterations with `.ic`. From 8.5 ns to 10.4 ns every saved node of the new run
+agreed with the sign-off run of the `.ic` start within 3.1 mV, and over the rest of the run within
+29 mV, the largest on single edges (reset line 1 at 53.6 ns). Before 8.5 ns the converters and the
+deserialiser words differ, because the helper decks' values differ (see the next section) and the
+back end starts in other states. Those bits fall before the compared window. The word-latch peaks
+that set the SOA margin came out within 0.6 mV of the sign-off run (`xdeser00.qb0` 1.3064 against
+1.3070 V at 14.3 ns).
+
+The 4.5 mV SOA margin of the fading-pin trial at ff_cold (`build/lanecold/full_ff_cold`) was not a
+change of state. Around the word clock edges its waveforms matched the `.ic` run within about 1 mV
+except on the peaks of the word-latch feedback nodes (`xdeser*.xq*.b`), which ring 45 to 55 mV above VDD for a few picoseconds
+at each word clock edge. Those peaks came out 5 to 9 mV higher in that run at every edge over the
+whole 67 ns, which is the time-step placement on a feature a few picoseconds wide. With the release at
+time zero the margin is 9.2 mV again (`xdeser10.xw1.xmgn`, d-g, as in the sign-off), so treat about
+5 mV of this row at ff_cold as numerical.
+
+## Lane start: slices deck without the far ends
+
+The `slices` helper deck has no front end, yet it carried the light source and both far ends. Their
+photodiode current charged the open bond wire through gmin: the pad sat at -4.4e8 V at tt and -2.1e9 V
+at ff_cold, and the wire's 200 GHz ringing held the run to steps of 1 ps at tt and 0.23 ps at ff_cold
+(4835 and 20,333 time points for 4.8 ns). The deck now leaves the light and the far ends out
+(`stimulus(..., light=False)`).
+
+| Slices deck, 4.8 ns, extracted array, 2026-12-21 | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| time points (accepted, rejected) | 4835, 2520 | 1007, 15 | 20,333, 11,605 | 1071, 40 |
+| ngspice analysis time, s | 112 | 34 | 426 | 47 |
+| CMFB A, B at its end, V | 1.3446, 1.3957 | 1.3498, 1.4044 | 1.2425, 1.2359 | 1.2491, 1.2429 |
+| working level in the lane, V | 1.363, 1.364 | | 1.262, 1.263 | |
+
+Runs `build/lanestart/sl_tt`, `sl_tt_nf`, `sl_ff_cold` and `sl_ff_nf` (the sign-off decks of cbb72a9 with
+and without the far ends). Every other node agreed within 1 mV (median 0.001 mV) except the reset
+line caught on an edge at 4.8 ns. The deck now runs at the 5 ps largest step throughout, as the lane
+does, and its integrators end 5 to 9 mV nearer their working level. A shorter run does not give the
+same values: at ff_cold the integrators still moved 15 mV between 3.2 and 4.8 ns, so `PILOT_PS` stays
+4800.
+
+## Lane start at ss_hot: bias line pinned and integrators started on the lane's codes
+
+The CMFB integrators dipped to 1.17 V in the first 4 ns at ss_hot because the hot start pinned `iref`
+at the level of its front-end deck (1.5784 V), while the whole lane's bias needs 1.5993 V. The bias
+line therefore started 18 mV low (0.812 against 0.830 V), the reset drivers' tail mirror (`ngate`)
+14 mV low and the reset lines' low level 96 mV high, and `ngate` took about 8 ns to recover. The hot
+start now pins the bias line at the front-end deck's value (0.8306 V, 0.6 mV from its running value)
+instead of `iref`. In a 13 ns trial on the schematic array (`build/lanestart/hot_b` against `hot_a`,
+both with the integrators started at 1.225 V) the reset lines' low level then started at 1.343 V
+against 1.340 V working, and the integrators stayed within 30 mV of their working level instead of
+falling 85 mV.
+
+The integrators' own working level depends on the trims, which the model's pulse run leaves at code 0.
+After the calibration, `lane_bench.py` now runs the model's core on the calibrated codes above 60 C
+(`model.runs.trimmed_start`, folder `trimmed/`). The light is steady at its average, and both
+integrators are held by voltage sources at the model's lines for 6 ns, then 100 and 200 mV below for
+1.2 ns each. The current into each held node is averaged over the last two P periods of each level,
+and the integrator starts where a quadratic through the three currents passes through zero. Each slice
+starts at its common mode interpolated to that level. The first level lasts 6 ns because the gm
+stages' dump threshold (`mid`, which starts up to 10 mV off) moved the held current of integrator B
+from +36 to -6 uA in the first 2 ns, and a 2 ns first level left B 25 mV above A.
+
+On the calibrated codes of ss_hot the deck gives 1.202 and 1.204 V (1.202 and 1.202 V with an
+alternating light pattern instead of the steady light). The lane's own working level was 1.224 and
+1.225 V, so the core runs 22 mV low. It is not the slices: at its second level (1.229 V) the core's
+slices sat within 1 mV of the lane's common mode. Nor is it mainly the bias: the core's bias line runs
+0.4 mV above the lane's (0.8304 against 0.8300 V), which through the gm stages' tail currents is
+worth about 2 mV of integrator level by estimate. The CMFB
+amplifier balances differently, though: in the core its summing node sits at its reference (1.3251
+against 1.3253 V) with 3 uA still flowing into the integrator, while the lane's summing node sits
+1.9 mV above its reference (1.3278 against 1.3259 V) with none (`build/lanestart/trim_diag` against
+`hot1`). Why was not found.
+
+The settling allowance is now 9 ns at every corner (`HOT_SETTLE_BUDGET_NS` removed), so the ss_hot
+run is 664 bits (67.2 ns) instead of 754 (76.2 ns).
+
+| ss_hot | Sign-off of cbb72a9 (CI) | `signoff sim signoff/lane.toml lane --corner ss_hot --out build/lanestart/hot1`, 2026-12-21 |
+|---|---|---|
+| errors, bits compared | 0, 584 | 0, 583 |
+| eye, energy | 167.0 mV, 15.3 pJ/bit | 168.7 mV, 15.3 pJ/bit |
+| SOA margin, eye error | 98.8 mV, 0.88% | 98.9 mV, 0.14% |
+| settled (CMFB A, B) | 12.4 ns (12.4, 11.4) | 6.1 ns (6.1, 4.5) |
+| stages at their own clocks | 0 errors | 0 errors (slices and latches 0 of 146, demultiplexers and converters 0 of 73) |
+| CMFB A, B at time zero | 1.329, 1.341 V | 1.202, 1.204 V (working 1.225 V) |
+| bias line at time zero | 0.812 V (working 0.831) | 0.831 V |
+| start in `lane.py` | front 7.8 s, operating point 43.4 s in 1486 iterations | front 7.7 s, operating point 51.9 s in 1500 iterations |
+| `trimmed` deck | none | 153.6 s (ngspice analysis time, about 80 s of it gmin stepping) |
+| transient | 76.2 ns, 63,787 iterations, 15,258 time points, 1554 s | 67.2 ns, 56,274 iterations, 13,458 time points, 1824 s |
+| `lane.py` cpu_s, bench cpu_s | 1609, 1956 | 1641, 2134 |
+
+D4 is not met yet: the integrators settle at 6.1 ns against the 5 ns of the row. The run was made with
+five to seven other simulations on the machine, so its seconds per iteration were a third higher than
+in CI. At CI's rate the 12% fewer transient iterations save about 180 CPU s, and the `trimmed` deck costs
+about 100 to 150 CPU s, so the corner's CPU is roughly unchanged.
+
+## Lane start at ff_cold: figures
+
+| ff_cold | Sign-off of cbb72a9 (CI, `.ic` start) | `signoff sim signoff/lane.toml lane --corner ff_cold --out build/lanestart/ffc1`, 2026-12-21 |
+|---|---|---|
+| errors, bits compared | 0, 623 | 0, 623 |
+| eye, energy | 352.6 mV, 18.63 pJ/bit | 352.5 mV, 18.63 pJ/bit |
+| SOA margin | 9.1 mV (`xdeser20.xw1.xmgn`, d-g) | 9.2 mV (`xdeser10.xw1.xmgn`, d-g) |
+| settled, eye error | 2.06 ns, 0.17% | 2.06 ns, 0.20% |
+| stages at their own clocks | 0 errors | 0 errors (slices and latches 0 of 155 or 156, demultiplexers and converters 0 of 77 or 78) |
+| helper decks: front, operating, deserialisers, slices, CPU s | 2.1, 228.8, 12.1, 373.3 | 2.1, 32.7, 14.5, 49.3 |
+| held operating point | 755.4 s in 307 iterations | 18.6 s in 417 iterations |
+| start | 1372 s | 117 s |
+| transient | 2069 s, 64,373 iterations, 13,503 time points | 2466 s, 63,419 iterations, 13,459 time points |
+| `lane.py` cpu_s, bench cpu_s | 3436, 3715 | 2101, 2378 |
+
+The transient's seconds are ngspice's own and grew with the machine's load; `cpu_s` is the bench's
+own rusage.
+
+## Lane start at tt and ss_cold: release at time zero
+
+| Corner | Run | Errors | Bits | Eye, mV | Energy, pJ/bit | SOA margin, mV | Settled, ns | Eye error, % |
+|---|---|---|---|---|---|---|---|---|
+| tt | sign-off of 3172dad, `.ic` | 0 | 623 | 292.2 | 16.81 | 41.1 | 2.1 | |
+| tt | sign-off of cbb72a9, 5 ps fade | 0 | 605 | 292.2 | 16.81 | 39.5 | 3.9 | 0.16 |
+| tt | `build/lanestart/tt1`, release at time zero | 0 | 623 | 292.2 | 16.81 | 41.1 | 2.06 | 0.16 |
+| ss_cold | sign-off of 3172dad, `.ic` | 0 | 616 | 262.7 | | 34.4 | 2.8 | |
+| ss_cold | sign-off of cbb72a9, 5 ps fade | 0 | 605 | 264.1 | 14.76 | 40.0 | 3.9 | 0.37 |
+| ss_cold | `build/lanestart/sc1`, release at time zero | 0 | 614 | 263.5 | 14.76 | 40.3 | 3.0 | 0.14 |
+
+Both runs are `signoff sim signoff/lane.toml lane --corner <corner> --out build/lanestart/<run>` of
+2026-12-21 on the same calibrated codes as the sign-off, with every stage at its own clock free of
+errors. At ss_cold the CMFB B integrator still starts 104 mV from its working level, because the slices
+deck ends before it settles, and it set `settled` at 3.0 ns.
+
+| Start CPU s | tt, cbb72a9 | tt, `tt1` | ss_cold, cbb72a9 | ss_cold, `sc1` |
+|---|---|---|---|---|
+| front, operating, deserialisers, slices | 3.1, 36.0, 15.1, 116.9 | 2.6, 38.4, 15.5, 34.7 | 0.4, 76.5, 15.3, 132.3 | 0.7, 83.4, 16.0, 62.7 |
+| held operating point | 49.3 in 1562 iterations | 8.6 in 256 iterations | 47.0 in 1598 iterations | 18.7 in 530 iterations |
+| start in all | 220 | 100 | 272 | 182 |
+| transient iterations, time points | 66,066, 13,723 | 57,970, 13,459 | 69,296, 13,469 | 66,527, 13,481 |
+| `lane.py` cpu_s, bench cpu_s | 2030, 2278 | 1930, 2183 | 2163, 2375 | 2257, 2472 |
+
+The whole-corner seconds depend on the machine's load more than on the start. The transient
+iterations fell by 12% at tt and 4% at ss_cold, with the same bits run.
+
+## Lane start: tried and not kept
+
+- A transient operating point (`optran 0 0 0 100p 20n 0`) in the `trimmed` deck, to replace its 80 s of
+  gmin stepping. Without pins the held current of integrator A averaged -67 uA over its first level
+  against -14 uA from the gmin-stepped point, and the deck gave 1.171 and 1.203 V
+  (`build/lanestart/trim_opt`, 2 ns first level). With the bias line pinned the current started at
+  -101 uA and took 6 ns to come back to -14 uA, and the deck cost 108 s against 105 s and gave 1.200 and
+  1.216 V (`trim_opt2`).
+- A first level of 2 ns in the `trimmed` deck (`trim_hot`): integrator B's held current had not settled
+  (see above).
+- KLU in the `trimmed` deck changed nothing in its figures (identical to 0.1 nV) and cut the 4.4 ns
+  deck from 174 to 105 CPU s, so it is kept (`trim_hot` against `trim_klu`).
+
+## Lane start: still open
+
+- D4 at ss_hot: 6.1 ns against 5 ns. The model's core puts the trimmed CMFB level 22 mV below the lane's,
+  and its CMFB summing node balances 1.9 mV lower against its reference than the lane's. Finding why
+  would let the integrators start within a few millivolts. With both started at 1.225 V (`hot_b`, 13 ns
+  on the schematic array, too short for the bench's own settling figure) A stayed within 12 mV and B
+  within 30 mV of the working level.
+- The `trimmed` deck's operating point (about 80 s of gmin stepping with 240 `.ic` holds from the
+  prelude) might become cheaper with current-source pins in place of those holds, as in the lane. Not
+  tried.
