@@ -20,8 +20,8 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run of commit cbb72a9, made by `.ci/run` in a clean clone
-with an empty HOME on 2026-12-21 (06:20 to 07:25 UTC). `signoff run signoff/id_array.toml` ended
+The figures below come from the sign-off run of commit ae4e821, made by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-21 (11:21 to 12:05 UTC). `signoff run signoff/id_array.toml` ended
 SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with the four-lane rows, the two
 crosstalk rows and the flow's three rows open. Every bench that holds the ID array (lane, model,
 offset and overload) simulates Magic's extraction of the drawn array, with the other blocks as
@@ -32,19 +32,19 @@ Every row that the run did not meet, and every part not built yet, stands in `si
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, typical (`prbs_errors_typical`) | 0 | 0 |  |  |  | schematic, extracted array | met |
 | PRBS7 errors (`prbs_errors`) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array | met |
-| bits compared (`prbs_bits`) | at least 508 | 605 | 605 | 584 | 623 | schematic, extracted array | met |
-| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 264.1 | 167.0 | 352.6 | schematic, extracted array | met |
+| bits compared (`prbs_bits`) | at least 508 | 623 | 614 | 583 | 623 | schematic, extracted array | met |
+| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 263.5 | 168.7 | 352.5 | schematic, extracted array | met |
 | energy, pJ/bit (`energy`) | at most 18 | 16.81 |  |  |  | schematic, extracted array | met |
-| safe-area margin, mV (`safe_operating_area`) | at least 0 | 39.5 | 40.0 | 98.8 | 9.1 | schematic, extracted array | met |
-| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.37 | 0.88 | 0.17 | model, schematic, extracted array | met |
+| safe-area margin, mV (`safe_operating_area`) | at least 0 | 41.1 | 40.3 | 98.9 | 9.2 | schematic, extracted array | met |
+| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.14 | 0.14 | 0.20 | model, schematic, extracted array | met |
 | overload safe-area margin, mV (`overload_soa`) | at least 0 | 94.4 | 50.3 | 114.8 | 17.6 | schematic, extracted array | met |
 | transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3844 | 3308 | 3079 | schematic | met |
 | bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.76 | 5.23 | 5.00 | 6.38 | schematic | met |
 | channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 |  |  |  | bench model | met |
-| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 2.04 | 2.27 |  | schematic, extracted array, 8 samples at 20 and 200 uA | met |
-| offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.82 | 18.58 |  | schematic, extracted array, 8 samples | reported |
-| log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.7 | -68.9 | -48.1 | -99.8 | model of the extracted array | met |
-| phase margin, UI (`phase_margin`) | at least 0.3 | 0.594 | 0.574 | 0.508 | 0.623 | model of the extracted array | met |
+| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 1.82 | 2.18 |  | schematic, extracted array, 8 samples at 20 and 200 uA | met |
+| offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.81 | 18.58 |  | schematic, extracted array, 8 samples | reported |
+| log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.7 | -69.1 | -48.1 | -99.8 | model of the extracted array | met |
+| phase margin, UI (`phase_margin`) | at least 0.3 | 0.593 | 0.574 | 0.508 | 0.624 | model of the extracted array | met |
 | sensitivity, dBm (`sensitivity`) | stretch -11 | -12.67 | -12.43 | -11.77 | -13.16 | model of the extracted array | reported |
 | logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 21 |  |  |  | RTL | met |
 | reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 |  |  |  | RTL | met |
@@ -58,56 +58,61 @@ random jitter and a 2 uA offset at every corner, and front-end noise of 1.10, 1.
 uA rms at tt, ss_cold, ss_hot and ff_cold. The overload bench ran with HBT self-heating on, and its
 largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold the overload figure is
 the smaller of the 0 C and 105 C runs. The lane compared bits once every common mode and slow node
-had settled, at 3.9, 3.9, 12.4 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
+had settled, at 2.1, 3.0, 6.1 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
 stands in `signoff/pending` against the 5 ns of the plan.
 
-Against the sign-off run of 3172dad, the lane's starting point changed at tt, ss_cold and ss_hot
-(see "Starting point" in the lane bench document), and the overload bench now settles its CMFB lines
-and thermal nodes in one stopped and resumed transient. The figures that moved, and why:
-- Bits compared fell from 623 and 616 to 605 at tt and ss_cold, and the settling time rose from 2.1
-  and 2.8 ns to 3.9 ns, because the starting pins hold the slices for about 60 ps after time zero and
-  CMFB B starts a few millivolts further off. At ss_hot the integrators start at the model's level,
-  110 mV above the level that the calibrated trims give, and settle at 12.4 ns instead of 8.4 ns, so
-  that corner allows 18 ns and compares 584 bits.
-- The safe-area margin moved from 41.1 to 39.5 mV at tt and from 34.4 to 40.0 mV at ss_cold, and the
-  ss_hot eye from 169.2 to 167.0 mV, with the other start.
-- The overload rise at tt, ss_cold and ss_hot is 0.3 K higher (7.4, 7.1 and 6.8 K), because the old
-  bench measured before the thermal nodes had reached their working values. Its margins moved by
-  0.4 mV at most.
-- The worst offsets are those of 3172dad (2.04 and 2.27 uA after trim, 13.82 and 18.58 uA before).
-  Five samples run by hand with the old and the new offset bench gave the same figures after trim
-  and within 0.001 uA before it.
+Against the sign-off run of cbb72a9, the lane starts differently (see "Starting point" in the lane
+bench document), the model bench packs its pulses closer, and the offset bench reaches its
+operating points by a paused DC sweep and runs its ramps in parts (see the design notes). The
+figures that moved, and why:
+- Below 60 C the lane's starting pins now let go at time zero, as `.ic` did. At tt and ss_cold the
+  bits compared went back from 605 to 623 and 614, and the settling time from 3.9 ns to 2.1 and
+  3.0 ns. At ss_hot the CMFB integrators start at the level found on the calibrated codes, and they
+  settle at 6.1 ns instead of 12.4 ns, so that corner now allows 9 ns like the others and compares
+  583 bits. The safe-area margins and eyes moved by 1.6 mV at most.
+- The model's agreement at ss_cold and ss_hot improved from 0.37% and 0.88% to 0.14%, because the
+  lane's slices and integrators start nearer their working levels.
+- The model figures moved by at most 0.16 in log10 BER (ss_cold) and 0.001 UI, the pulse responses by
+  0.6 mV at most, which is inside the error of the pulse run's 5 ps step.
+- The offset after trim fell from 2.04 to 1.82 uA at ss_cold and from 2.27 to 2.18 uA at ss_hot. The
+  first ramp now steps 1.2 uA a window instead of 2 uA, and against slow reference ramps it misses by
+  0.24 uA rms instead of 0.45 uA, so it chooses codes nearer the running slice's. Of eight samples
+  compared one by one with cbb72a9, two moved by more than a trim step (ss_cold 20 uA sample 1 from
+  1.87 to 0.94 uA, ss_hot 200 uA sample 1 from 1.92 to 1.09 uA) and six by less. The other 24 runs
+  were not compared one by one, because the figures of each run of cbb72a9 were not kept. The offset
+  before trim is unchanged within 0.01 uA.
 
 CPU seconds of each bench in that run, with eight runs sharing the eight cores (the lane's figure
 covers its model pulses, the RTL calibration and the transistor lane):
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | Plan | Sign-off of 1e854ce |
+| Bench | tt | ss_cold | ss_hot | ff_cold | Plan | Sign-off of cbb72a9 |
 |---|---|---|---|---|---|---|
-| lane (`benches/lane_bench.py`) | 2278 | 2375 | 1956 | 3715 | 1500 | 2460 to 3660 |
-| model | 572 | 570 | 644 | 623 | 480 | 480 to 540 |
-| overload | 150 | 146 | 133 | 278 | 300 | 420 to 960 |
-| offset, one sample | | 243 to 322 | 407 to 598 | | 90 | 240 to 300, 660 to 900 |
-| logic (no corner) | 199 | | | | | |
-| reset (no corner) | 2 | | | | | |
+| lane (`benches/lane_bench.py`) | 1719 | 1979 | 1606 | 1853 | 1500 | 1956 to 3715 |
+| model | 291 | 317 | 280 | 316 | 480 | 570 to 644 |
+| overload | 120 | 131 | 103 | 218 | 300 | 133 to 278 |
+| offset, one sample | | 148 to 231 | 305 to 530 | | 90 | 243 to 322, 407 to 598 |
+| logic (no corner) | 229 | | | | | |
+| reset (no corner) | 3 | | | | | |
 
 The deck benches (`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and
-`reset_release` was not run because no locked row uses it. The command benches took 436 CPU
-minutes in all (offset 208.5, lane 172.1, model 40.1, overload 11.8, logic and reset 3.4),
-against 571 in the sign-off of 1e854ce and the 300 that the plan allows. `.ci/run` printed these
-step times:
+`reset_release` was not run because no locked row uses it. The command benches took 307 CPU
+minutes in all (offset 154.5, lane 119.3, model 20.1, overload 9.5, logic and reset 3.8),
+against 436 in the sign-off of cbb72a9, 571 in that of 1e854ce and the 300 that the plan allows.
+The lane's transient alone took 1242 to 1706 CPU s a corner. `.ci/run` printed these step times:
 
 | Step | Wall time |
 |---|---|
-| Python environment and `pip install` | 6 s and 33 s |
-| `make test` (325 tests passed) | 15 s |
-| `make gds` | 5 s |
-| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 70 s |
-| `signoff run signoff/lane.toml` (SIGNOFF OPEN) | 3741 s |
-| whole run | 3870 s |
+| Python environment and `pip install` | 4 s and 21 s |
+| `make test` (376 tests passed) | 13 s |
+| `make gds` | 4 s |
+| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 39 s |
+| `signoff run signoff/lane.toml` (SIGNOFF OPEN) | 2554 s |
+| whole run | 2635 s |
 
-The ff_cold lane, which still starts as at 1e854ce, was the longest run and ended last. The whole run took 64.5 minutes against 81 for 1e854ce and the 50 that the plan allows, so the
-sign-off does not fit CI on 2 cores yet. The offset samples, the lane corners and the whole run stand
-in `signoff/pending` with these figures.
+The whole run took 43.9 minutes, within the plan's 50, against 64.5 for cbb72a9 and 81 for
+1e854ce. The lanes ended 28 to 35 minutes after the start, and the last offset sample set the end. The offset
+samples, the lane corners, the ss_hot settling and the total CPU stand in `signoff/pending` with these
+figures.
 
 The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
 `make bathtub`, `make training-trace`, `make id-array-plot`): the channel's loss at tt, the four
