@@ -1606,3 +1606,18 @@ iterations fell by 12% at tt and 4% at ss_cold, with the same bits run.
 - The `trimmed` deck's operating point (about 80 s of gmin stepping with 240 `.ic` holds from the
   prelude) might become cheaper with current-source pins in place of those holds, as in the lane. Not
   tried.
+
+## Offset bench in the sign-off of ae4e821
+
+With the paused sweep and the ramps in parts together, the 32 samples of the sign-off run of ae4e821
+cost 148 to 231 CPU s at ss_cold and 305 to 530 CPU s at ss_hot (243 to 322 and 407 to 598 in that of
+cbb72a9), 154.5 CPU minutes in all. The worst offsets after trim are 1.82 uA at ss_cold and 2.18 uA at
+ss_hot, against 2.04 and 2.27 uA before. Eight samples can be compared one by one with cbb72a9 (20 and
+200 uA, samples 1 and 2 at each corner). Six moved by less than a trim step, and two by more: ss_cold
+20 uA sample 1 from 1.87 to 0.94 uA and ss_hot 200 uA sample 1 from 1.92 to 1.09 uA. In both the old
+first ramp had chosen codes that slow reference ramps put further from the running threshold. The
+confirming ramp of either bench misses the reference by about 0.3 uA rms, because a crossing is placed
+at the latch's tracking offset wherever that lies in the range of its sampling offset, while the
+reference ramps found the sampling offset 1.5 to 5.9 mV above it at 9 of 12 slices. So the figure
+after trim can read up to about 0.7 uA low. It stays 1.8 uA under its limit at the worst sample. The
+middle of the range would be the next thing to try.
