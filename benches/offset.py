@@ -1403,15 +1403,12 @@ def ramp_thresholds(raw, points, latch_offset, slopes, window, known=None):
         note(f"CMFB lines at the end of the ramp {lm.vector(raw, 'cmfba')[-1]:.3f} and {lm.vector(raw, 'cmfbb')[-1]:.3f} V")
         thresholds, ranges = {}, {}
         for k in range(4):
-            plus, minus = STEER[k]
-            steer = lm.vector(raw, plus) - lm.vector(raw, minus)
-            ends = lm.crossings(time, steer, 0.0, rising=False)
-            ends = ends[(ends > points[1][0] + RAMP_GUARD) & (ends + DECISION_DELAY < time[-1])]
-            ends = ends[np.abs(ends - turn_time) > RAMP_GUARD]
+            ends, outputs = leg_outputs(raw, k, points[1][0] + RAMP_GUARD, time[-1])
+            away = np.abs(ends - turn_time) > RAMP_GUARD
+            ends, outputs = ends[away], outputs[away]
             if len(ends) < 2 * (RAMP_AFTER + 1):
                 raise BenchError(f"slice {k}: only {len(ends)} windows closed within the ramp")
             difference = lm.sample(time, lm.vector(raw, f"s{k}p") - lm.vector(raw, f"s{k}n"), ends)
-            outputs = lm.sample(time, lm.vector(raw, f"l{k}p") - lm.vector(raw, f"l{k}n"), ends + DECISION_DELAY)
             turn = int(np.searchsorted(ends, turn_time))
             decided = decided_windows(outputs, turn, k)
             ends, difference, outputs = ends[decided], difference[decided], outputs[decided]
