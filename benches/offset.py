@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 
 import numpy as np
@@ -101,10 +100,25 @@ SEQUENCES = {"slseq": 1 / SLICE_SUBSTEPS, "seq": 1 / TRIM_SUBSTEPS, "dacseq": 1 
 # ramp
 # The light rises from the bottom of its reach at a fixed rate, turns once every slice's decision has
 # changed and been repeated, and falls at the same rate until every slice has changed back. The
-# transient pauses every RAMP_CHECK to read the decisions, so the legs cover only what the slices need
-# and the reach costs nothing until it is used.
+# transient pauses to read the decisions, so the legs cover only what the slices need and the reach
+# costs nothing until it is used. Every resume costs about 0.8 CPU s, because ngspice repeats the
+# temperature set-up of the ~220 HBT models whose tf depends on temper, so a pause is placed only
+# where the windows of every slice could have completed its leg. The turn sets the light that each
+# window meets, and with it where a threshold lands between two windows, so it stays where a pause
+# every RAMP_CHECK would have placed it.
 RAMP_WARM = 0.5 * NS
 RAMP_CHECK = 200 * PS
+# room past a leg's reach before a ramp counts as stuck
+RAMP_MARGIN = 0.8 * NS
+# A confirming ramp, or a ramp that starts again lower, continues the paused transient of the ramp before
+# it, because a new transient solves its operating point from scratch (gmin stepping at ss_hot, about
+# 3000 Newton iterations). The codes are altered at the pause, the light moves to its new start over
+# at least RAMP_SETTLE, and the first ramp's transient runs long enough to leave room for it. After a
+# code step of two LSBs the node difference at the window close was within 0.4 mV (0.06 uA) of its
+# final value 1.1 ns later, and the confirming ramp starts 2.5 uA (0.8 ns) below its lowest expected
+# threshold.
+RAMP_SETTLE = 0.5 * NS
+RAMP_SPARE = 12 * NS
 # decided windows that must follow a slice's change before its leg may end
 RAMP_AFTER = 1
 # The falling leg's windows repeat the rising leg's node differences, and so the same bracket of the
@@ -112,8 +126,11 @@ RAMP_AFTER = 1
 # close (windows close 60 ps past every 100 ps, one slice after the other). The turn is placed half a
 # slice spacing from there, so that the legs' windows of every slice fall a quarter of a window apart.
 SLICE_SPACING = 100 * PS
+CLOCK_PERIOD = 4 * SLICE_SPACING
 WINDOW_CLOSE = 60 * PS
 LIGHT_DELAY = 155 * PS
+# least delay of the light to the slice nodes, below the 136 to 170 ps that the ramps' crossings show
+LEAST_DELAY = 120 * PS
 # The ramp reaches 9 uA either side of the operating-point prediction, because the trims' weight in the
 # running slice is known only to about a third (see TRIM_LAG), a latch's offset while it samples differs
 # from its tracking offset by up to 9 mV, and the replay misses the running slice by up to 4.7 uA. It
@@ -146,12 +163,6 @@ class BenchError(Exception):
 
 def note(message):
     print(f"offset: {message}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Calibration replay
@@ -216,15 +227,17 @@ def worst_offset(offsets, dac_step):
 
 
 # Ramp
-def ramp_points(low, high, rate, turn=None):
-    """Light ramp as (time, photocurrent) corners: flat at low through the warm-up, then rising at rate,
-    past high where turn is not given, or else up to turn and from there back down to low at the same
-    rate."""
+def ramp_points(low, high, rate, turn=None, start=0.0, warm=RAMP_WARM, present=None):
+    """Light ramp as (time, photocurrent) corners: at low through the warm-up from start, then rising at
+    rate, past high where turn is not given, or else up to turn and from there back down to low at the
+    same rate. A ramp that continues a transient moves from the present light to low over its warm-up."""
+    first = (start, low if present is None else present)
+    rise = start + warm
     if turn is None:
-        end = RAMP_WARM + 2 * (high - low) / rate
-        return [(0.0, low), (RAMP_WARM, low), (end, low + 2 * (high - low))]
-    peak = low + (turn - RAMP_WARM) * rate
-    return [(0.0, low), (RAMP_WARM, low), (turn, peak), (turn + (peak - low) / rate, low)]
+        end = rise + 2 * (high - low) / rate
+        return [first, (rise, low), (end, low + 2 * (high - low))]
+    peak = low + (turn - rise) * rate
+    return [first, (rise, low), (turn, peak), (turn + (peak - low) / rate, low)]
 
 
 def turn_time(earliest):
@@ -242,6 +255,78 @@ def leg_complete(outputs, rising):
     tail, before = outputs[-RAMP_AFTER:], outputs[:-RAMP_AFTER]
     settled = np.all(np.abs(tail) >= LATCH_LEVEL) and np.all((tail > 0) == rising)
     return bool(settled and np.any((before > 0) != rising))
+
+
+def windows_to_complete(outputs, rising):
+    """Fewest further windows after which a leg's latch outputs so far could be complete: none, RAMP_AFTER
+    where the leg has changed or can change at its next window, or one more where it has yet to decide
+    its starting side."""
+    target = 1.0 if rising else -1.0
+    for more in range(RAMP_AFTER + 1):
+        if leg_complete(list(outputs) + [target] * more, rising):
+            return more
+    return RAMP_AFTER + 1
+
+
+def next_check(legs, rising, now, limit, bounds=None):
+    """Time of the next pause: the first point of the pause grid at which every slice's leg could be
+    complete, given each slice's window closes and latch outputs read so far and the earliest window close
+    at which it could complete (bounds, by slice), and no later than limit. Windows of a slice close one
+    clock period apart."""
+    earliest = now + SLICE_SPACING
+    for k, (ends, outputs) in enumerate(legs):
+        more = windows_to_complete(outputs, rising)
+        if more:
+            close = ends[-1] + more * CLOCK_PERIOD if len(ends) else -np.inf
+            if bounds is not None:
+                close = max(close, bounds[k])
+            earliest = max(earliest, close + DECISION_DELAY)
+    return grid_time(min(earliest, max(limit, now + SLICE_SPACING)))
+
+
+def on_check_grid(rise, time, strict):
+    """First check of a pause every RAMP_CHECK from the first after the rise at rise that falls at time or,
+    where strict, after it."""
+    first = grid_time(rise + RAMP_GUARD + RAMP_CHECK)
+    count = max(np.ceil((time - first) / RAMP_CHECK - 1e-6), 0.0)
+    if strict and first + count * RAMP_CHECK <= time + 1e-15:
+        count += 1
+    return first + count * RAMP_CHECK
+
+
+def checked_turn(legs, rise, reach):
+    """Turn of a ramp whose rising legs hold the given window closes and latch outputs, placed where a pause
+    every RAMP_CHECK would have placed it: after the first such pause that had read every slice's
+    completing window, or at which the light had reached its top at reach, and a guard after the last
+    window read there."""
+    readable = -np.inf
+    for ends, outputs in legs:
+        done = [n for n in range(len(outputs)) if leg_complete(outputs[:n + 1], True)]
+        readable = max(readable, ends[done[0]] + DECISION_DELAY if done else np.inf)
+    check = on_check_grid(rise, reach, False)
+    if np.isfinite(readable):
+        check = min(check, on_check_grid(rise, readable, True))
+    last = -np.inf
+    for ends, _ in legs:
+        if len(ends):
+            periods = np.ceil((check - DECISION_DELAY - ends[-1]) / CLOCK_PERIOD - 1e-6) - 1
+            last = max(last, ends[-1] + max(periods, 0) * CLOCK_PERIOD)
+    return turn_time(max(check, last + RAMP_GUARD))
+
+
+def settling(start):
+    """Time from the pause at start until a continued ramp rises: at least RAMP_SETTLE, and so much more that
+    the rise starts a whole number of clock periods after a fresh ramp's, so that the windows meet the same
+    light."""
+    rise = start + RAMP_SETTLE
+    extra = round(((RAMP_WARM - rise) % CLOCK_PERIOD) / PS) * PS
+    return RAMP_SETTLE + (0.0 if extra >= CLOCK_PERIOD - PS / 2 else extra)
+
+
+def grid_time(time):
+    """First point of the pause grid from time on. Pauses fall between the clock edges, which fall 30 to 70
+    ps past every 100 ps."""
+    return float(np.ceil(time / SLICE_SPACING - 1e-6) * SLICE_SPACING)
 
 
 def light_at(points, times):
@@ -770,7 +855,8 @@ def build_deck(corner, frontend, far_end):
 # Lines that follow a table of a sequence voltage (slice sequence, trim sequence, DAC codes) ride on the
 # sweep's point count, so that one resume runs a whole sequence in substeps. A change of UI still takes a
 # solve from scratch, because the latches meet a fork there, and so do larger code changes. At ss_cold one
-# sweep carries every point; at ss_hot each sequence and each step starts a new sweep (see Bench).
+# sweep carries every point. At ss_hot each sequence starts a new sweep, and so does each step that the
+# sweep cannot lead to (see Bench).
 #
 # dc_sense is judged on the difference of its filter nodes, which is linear in its trim and its input,
 # less the offset of its preamplifiers, read near the code found. The StrongARM behind them is left
@@ -787,8 +873,8 @@ class Bench:
     def __init__(self, session, corner):
         self.session = session
         # At the gmin-stepping corners a continuation that fails costs as much as a new sweep, and the trim
-        # sequence failed more often when continued, so each sequence and each step starts a new sweep
-        # there, as before, and only the points within a step and the CMFB secant continue.
+        # sequence failed more often when continued. So each sequence starts a new sweep there, and so does
+        # each step in another UI or with more code lines moved than an approach takes.
         self.renew = gmin_stepping(corner)
         self.vcc = corner["vcc"]
         self.vdd = corner["vdd"]
@@ -797,6 +883,9 @@ class Bench:
         self.codes.update({k: (0, 0) for k in range(4)})
         # sources that reproduce the last point with every sequence parked
         self.stood = None
+        # paused transient of the last ramp as (time, end), and its light's corners
+        self.transient = None
+        self.light = None
         self.vectors = ["v(xsense.bp)", "v(xsense.bn)", "v(xsense.af)", "v(xsense.bf)", "v(chp)", "v(chn)"]
         self.vectors += [f"v(xcmfb{pair}.{node})" for pair in "ab" for node in ("ref", "sum")]
         for k in range(4):
@@ -832,7 +921,7 @@ class Bench:
         """Operating point in UI slice_index, with every slice node held, reached from the one before
         unless renew is given at a corner that renews its sweeps."""
         target = self.settings(slice_index, light, line)
-        if renew and self.renew:
+        if renew and self.renew and not self.continues(target):
             self.session.leave()
         self.approach(target, what)
         self.session.set(target)
@@ -840,24 +929,38 @@ class Bench:
         self.stood = target
         return self.figures(slice_index, self.session.read(self.vectors, what, index=index))
 
+    def moved_codes(self, target):
+        """Code lines that differ between the last point and target, or None where the sweep is not
+        paused, no point stands or the UI differs."""
+        stood = self.stood
+        if not self.session.paused or stood is None:
+            return None
+        if any(stood[name] != target[name] for name in clock_levels(0, self.vcc)):
+            return None
+        return [name for name in target
+                if name.startswith(("vdac", "vtrim", "vsense")) and stood[name] != target[name]]
+
+    def continues(self, target):
+        """Whether the paused sweep can lead to target: the same UI, and at most APPROACH_LINES code lines
+        moved or a DAC code change alone."""
+        codes = self.moved_codes(target)
+        return codes is not None and (len(codes) <= APPROACH_LINES or all(name.startswith("vdac") for name in codes))
+
     def approach(self, target, what):
         """Leads the lines from where the last point stood toward the target. A DAC code change alone runs
         through the codes on the DAC sequence. A change of at most APPROACH_LINES code lines, or of the
         light by more than the light step, moves every source linearly over APPROACH_POINTS points. Larger
         code changes and a change of UI take a solve from scratch whichever way, so they are left alone."""
         stood = self.stood
-        if self.renew or not self.session.paused or stood is None:
+        codes = self.moved_codes(target)
+        if codes is None:
             return
-        if any(stood[name] != target[name] for name in clock_levels(0, self.vcc)):
-            return
-        codes = [name for name in target
-                 if name.startswith(("vdac", "vtrim", "vsense")) and stood[name] != target[name]]
         if len(codes) > APPROACH_LINES and all(name.startswith("vdac") for name in codes):
             values = dict(target)
             values.update({f"vdac{b}": 0.0 for b in range(8)})
             self.session.set(values)
             self.sequence("dacseq", dac_code(stood, self.vdd), dac_code(target, self.vdd), DAC_SUBSTEPS, [],
-                          f"{what}, through the DAC codes")
+                          f"{what}, through the DAC codes", fresh=False)
             return
         if len(codes) > APPROACH_LINES:
             return
@@ -868,12 +971,13 @@ class Bench:
                               for name in target})
             self.session.advance(1, f"{what}, on the way {j}")
 
-    def sequence(self, name, start, stop, substeps, vectors, what):
+    def sequence(self, name, start, stop, substeps, vectors, what, fresh=True):
         """Values at every whole step of a sequence line from start to stop, up or down, with substeps
-        points between steps, as a list."""
+        points between steps, as a list. Where fresh is cleared, the sequence continues the paused sweep
+        at every corner."""
         steps = int(round(stop - start))
         way = 1 if steps >= 0 else -1
-        if self.renew:
+        if self.renew and fresh:
             self.session.leave()
         first = self.session.advance(abs(steps) * substeps + 1, what, sequence=name, start=start, way=way)
         if not vectors:
@@ -1231,8 +1335,8 @@ def measure_sample(session, corner, folder):
         bench.codes[k] = (sign, magnitude)
 
     # Confirm with a second ramp where a code moved
-    # Start its CMFB lines where the first ramp left them, nearer to where the loop settles than the
-    # estimate from the held nodes (about 0.3 V high), so that they drift less during the legs. Each
+    # It continues the first ramp's transient, so its CMFB lines start where the first ramp left them,
+    # nearer to where the loop settles than the estimate from the held nodes (about 0.3 V high). Each
     # latch keeps the range of its sampling offset from the first ramp, widened by the trim current that
     # flows after its window, which moves that offset where the code moved.
     if any(bench.codes[k] != replayed[k] for k in range(4)):
@@ -1266,22 +1370,26 @@ def ramp(bench, folder, starts, high, rate, latch_offset, slopes, window, known=
     """Each slice's threshold and the range of its latch's sampling offset from one ramp of light, and the
     CMFB lines where the ramp left them. The ramp starts from the first of starts and again from the
     second where a slice already decided one at the first, rises at most to high and falls back at most
-    to where it started. known holds ranges of an earlier ramp by slice, or None."""
+    to where it started. known holds ranges of an earlier ramp by slice, or None. Where the transient of
+    an earlier ramp is paused with room left, the ramp continues it."""
     session = bench.session
     values = bench.code_sources()
-    values.update(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"])
+    if bench.transient is None:
+        values.update(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"])
     session.set(values)
-    lines = session.run([f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"])
-    if any("error" in line.lower() for line in lines):
-        raise BenchError("ngspice refused to let go of the held nodes: " + " ".join(lines[-3:]))
+    if bench.transient is None:
+        lines = session.run([f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"])
+        if any("error" in line.lower() for line in lines):
+            raise BenchError("ngspice refused to let go of the held nodes: " + " ".join(lines[-3:]))
     raw_path = os.path.join(folder, "ramp.raw")
     for attempt, low in enumerate(starts):
-        raw, points, stop = ramp_run(session, raw_path, low, high, rate, attempt + 1 < len(starts))
+        raw, points, stop = ramp_run(bench, raw_path, low, high, rate, attempt + 1 < len(starts))
         if raw is not None:
             break
         note(f"ramp: a slice decided one at {low / UA:.2f} uA, starting again from {starts[attempt + 1] / UA:.2f} uA")
-    note(f"ramp from {points[0][1] / UA:.2f} uA at {rate / UA * NS:.1f} uA/ns turned at {points[2][0] / NS:.2f} ns "
-         f"and {points[2][1] / UA:.2f} uA, stopped at {stop / NS:.2f} ns and {light_at(points, [stop])[0] / UA:.2f} uA")
+    note(f"ramp from {points[1][1] / UA:.2f} uA at {rate / UA * NS:.1f} uA/ns from {points[0][0] / NS:.2f} ns turned "
+         f"at {points[2][0] / NS:.2f} ns and {points[2][1] / UA:.2f} uA, stopped at {stop / NS:.2f} ns and "
+         f"{light_at(points, [stop])[0] / UA:.2f} uA")
 
     # Read the windows back
     thresholds, ranges = ramp_thresholds(raw, points, latch_offset, slopes, window, known)
@@ -1292,50 +1400,92 @@ def ramp(bench, folder, starts, high, rate, latch_offset, slopes, window, known=
     return thresholds, ranges, settled
 
 
-def ramp_run(session, raw_path, low, high, rate, may_restart):
-    """Runs one ramp from low in parts of RAMP_CHECK. It turns once every slice's rising leg is complete
-    or the light reaches high, and stops once every falling leg is complete or the light is back at low.
-    Returns the raw file, the light's corners and the stop time, or no raw file where may_restart is set
-    and a slice decided one at the first window counted."""
-    points = ramp_points(low, high, rate)
+def ramp_run(bench, raw_path, low, high, rate, may_restart):
+    """Runs one ramp from low, paused wherever every slice's leg could have become complete. It turns once
+    every rising leg is complete or the light reaches high, and stops once every falling leg is complete
+    or the light is back at low. The ramp continues the paused transient in bench.transient, as (time,
+    end), where it has room, and leaves its own there. Returns the raw file, the light's corners and the
+    stop time, or no raw file where may_restart is set and a slice decided one at the first window
+    counted."""
+    session = bench.session
+    span = 2 * (high - low) / rate + RAMP_MARGIN
+    if bench.transient is not None:
+        start, end = bench.transient
+        warm, present = settling(start), light_at(bench.light, [start])[0]
+        if start + warm + span > end:
+            note(f"ramp: {(warm + span) / NS:.2f} ns needed, {(end - start) / NS:.2f} ns left in the transient, "
+                 "starting a new one")
+            bench.transient = None
+            session.set(dict(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"]))
+    if bench.transient is None:
+        start, warm, present = 0.0, RAMP_WARM, None
+        end = RAMP_WARM + span + RAMP_SPARE
+    longest = start + warm + span
+    counted = start + warm + RAMP_GUARD
+    points = ramp_points(low, high, rate, start=start, warm=warm, present=present)
     lines = session.run([light_program(points)])
     if any("error" in line.lower() for line in lines):
         raise BenchError("ngspice refused the ramp's light: " + " ".join(lines[-3:]))
-    longest = RAMP_WARM + 2 * (high - low) / rate + 4 * RAMP_CHECK
-    # Pause between clock edges, which fall 30 to 70 ps past every 100 ps
-    now = np.ceil((RAMP_WARM + RAMP_GUARD + RAMP_CHECK) / SLICE_SPACING - 1e-6) * SLICE_SPACING
-    lines = session.run(["delete all", f"stop when time = {now / PS:.1f}p",
-                         f"tran {RAMP_STEP / PS:g}p {longest / PS:.0f}p", COUNTERS])
+
+    # The first pause comes where every slice has closed the windows that a complete leg needs
+    now = grid_time(counted + (RAMP_AFTER + 1) * CLOCK_PERIOD + DECISION_DELAY)
+    command = "resume" if bench.transient is not None else f"tran {RAMP_STEP / PS:g}p {end / PS:.0f}p"
+    lines = session.run(["delete all", f"stop when time = {now / PS:.1f}p", command, COUNTERS])
+    bench.transient = None
     turn = None
     while True:
         check_stop(lines, f"ramp before {now / NS:.2f} ns")
         raw = write_ramp(session, raw_path)
+        bench.transient, bench.light = (now, end), points
         if turn is None:
-            outputs = [leg_outputs(raw, k, RAMP_WARM + RAMP_GUARD, now) for k in range(4)]
+            outputs = [leg_outputs(raw, k, counted, now) for k in range(4)]
             if may_restart and any(len(out) and out[0] >= LATCH_LEVEL for _, out in outputs):
                 return None, points, now
-            if all(leg_complete(out, True) for _, out in outputs) or light_at(points, [now])[0] >= high:
-                last = max([ends[-1] for ends, _ in outputs if len(ends)], default=now)
-                turn = turn_time(max(now, last + RAMP_GUARD))
-                points = ramp_points(low, high, rate, turn)
+            reach = points[1][0] + (high - low) / rate
+            if all(leg_complete(out, True) for _, out in outputs) or now >= reach:
+                turn = max(checked_turn(outputs, points[1][0], reach), turn_time(now))
+                points = ramp_points(low, high, rate, turn, start=start, warm=warm, present=present)
+                bench.light = points
                 lines = session.run([light_program(points)])
                 if any("error" in line.lower() for line in lines):
                     raise BenchError("ngspice refused the turn of the ramp: " + " ".join(lines[-3:]))
 
-                # Skip the pauses before the light falls below the lowest light at which a slice decided
-                # one, because no slice can decide zero again before that
-                lowest = min(first_one(points, ends, out) for ends, out in outputs)
-                ready = turn + (points[2][1] - lowest) / rate + DECISION_DELAY if np.isfinite(lowest) else turn
+                # Skip the falling leg's pauses before every slice can have changed back
+                bounds = falling_bounds(points, outputs, turn, rate)
+                now = grid_time(min(max(bounds) + DECISION_DELAY, points[3][0]))
+            else:
+                now = next_check(outputs, True, now, reach)
         else:
             outputs = [leg_outputs(raw, k, turn + RAMP_GUARD, now) for k in range(4)]
             if all(leg_complete(out, False) for _, out in outputs) or now >= points[3][0]:
                 return raw, points, now
-        now += RAMP_CHECK
-        while turn is not None and now < ready:
-            now += RAMP_CHECK
+            now = next_check(outputs, False, now, points[3][0], bounds)
         if now > longest:
             raise BenchError(f"the ramp ran past {longest / NS:.2f} ns without its decisions changing back")
         lines = session.run(["delete all", f"stop when time = {now / PS:.1f}p", "resume", COUNTERS])
+
+
+def falling_bounds(points, legs, turn, rate):
+    """Close of the earliest window at which each slice's falling leg could be complete, from the window
+    closes and latch outputs of its rising leg. A falling leg needs RAMP_AFTER + 1 windows after the guard,
+    and a slice cannot decide zero again at a window whose light is above the lowest light at which it
+    decided one on the rising leg, less the light that the delay to the slice nodes puts between the two
+    legs."""
+    bounds = []
+    for ends, outputs in legs:
+        if len(ends) == 0:
+            bounds.append(turn + RAMP_GUARD + (RAMP_AFTER + 1) * CLOCK_PERIOD)
+            continue
+        count = int((points[3][0] - ends[-1]) / CLOCK_PERIOD) + RAMP_AFTER + 2
+        closes = ends[-1] + CLOCK_PERIOD * np.arange(1, count + 1)
+        closes = closes[closes > turn + RAMP_GUARD]
+        bound = closes[RAMP_AFTER]
+        lowest = first_one(points, ends, outputs)
+        if np.isfinite(lowest):
+            below = closes[(light_at(points, closes) < lowest - 2 * rate * LEAST_DELAY) & (closes < points[3][0])]
+            bound = max(bound, below[0]) if len(below) else points[3][0]
+        bounds.append(bound)
+    return bounds
 
 
 def first_one(points, ends, outputs):
@@ -1441,7 +1591,7 @@ def main():
     parser.add_argument("--iavg", type=float, default=20e-6, help="average photocurrent, A")
     args = parser.parse_args()
 
-    start = cpu_seconds()
+    start = kit.cpu_seconds()
     signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
     try:
         corner = corner_settings(args)
@@ -1473,7 +1623,7 @@ def main():
         note(f"failed: {problem}")
         sys.exit(2)
 
-    figures["cpu_s"] = cpu_seconds() - start
+    figures["cpu_s"] = kit.cpu_seconds() - start
     for name in ("trimmed_ua", "untrimmed_ua", "sense_step_ua", "cpu_s"):
         print(f"{name} = {figures[name]:.4g}")
 

@@ -653,15 +653,44 @@ def test_deck_parks_every_sequence_on_the_point_count():
 
 
 
-def test_renewing_corner_starts_each_sequence_and_step_afresh_and_continues_within_a_step():
-    bench, calls, sources = fake_bench([{}] * 5, renew=True)
+def test_renewing_corner_starts_each_sequence_and_a_step_in_another_ui_afresh():
+    bench, calls, sources = fake_bench([{}] * 6, renew=True)
     bench.step(0, (0.0, 1.1), (2e-6, 1.1), "step")
     assert calls == ["leave", (1, None, 0.0), 7, (1, None, 0.0), 7]
-    bench.codes["sense"] = (0, 4)
-    bench.point(0, 0.0, "third")
-    assert calls[5:] == [(1, None, 0.0), 7] and len(sources) == 3
+    bench.step(1, (0.0, 1.1), (2e-6, 1.1), "other UI")
+    assert calls[5:] == ["leave", (1, None, 0.0), 7, (1, None, 0.0), 7]
     bench.dac_sweep(2e-5, 10, 11, "dac")
-    assert calls[7] == "leave" and calls[8] == (ob.DAC_SUBSTEPS + 1, "dacseq", 10.0)
+    assert calls[10] == "leave" and calls[11] == (ob.DAC_SUBSTEPS + 1, "dacseq", 10.0)
+
+
+def test_renewing_corner_continues_a_step_that_the_sweep_can_reach():
+    bench, calls, sources = fake_bench([{}] * 4, renew=True)
+    bench.step(0, (0.0, 1.1), (0.0, 1.1), "step")
+    bench.codes["sense"] = (0, 4)
+    bench.step(0, (0.0, 1.1), (0.0, 1.1), "one line moved")
+    assert "leave" not in calls[5:]
+    assert len(calls) == 5 + (ob.APPROACH_POINTS - 1) + 4
+    assert [values["vsense2"] for values in sources[2:2 + ob.APPROACH_POINTS]] == pytest.approx(
+        [1.14 * j / ob.APPROACH_POINTS for j in range(1, ob.APPROACH_POINTS + 1)])
+
+
+def test_renewing_corner_starts_a_step_afresh_where_many_code_lines_move():
+    bench, calls, sources = fake_bench([{}] * 4, renew=True)
+    bench.step(0, (0.0, 1.1), (0.0, 1.1), "step")
+    bench.codes["sense"] = (1, 63)
+    bench.step(0, (0.0, 1.1), (0.0, 1.1), "many lines moved")
+    assert calls[5:] == ["leave", (1, None, 0.0), 7, (1, None, 0.0), 7]
+
+
+def test_renewing_corner_runs_a_dac_change_through_the_codes_without_a_new_sweep():
+    bench, calls, sources = fake_bench([{}] * 2, renew=True)
+    bench.codes["dac"] = 32
+    bench.point(0, 2e-5, "first", renew=True)
+    bench.codes["dac"] = 21
+    bench.point(0, 2e-5, "second", renew=True)
+    assert calls[:3] == ["leave", (1, None, 0.0), 7]
+    assert calls[3] == (11 * ob.DAC_SUBSTEPS + 1, "dacseq", 32.0)
+    assert "leave" not in calls[3:]
 
 
 # Ramp in parts
@@ -695,3 +724,176 @@ def test_the_falling_leg_waits_for_the_lowest_light_that_decided_one():
     assert ob.first_one(points, ends, [-0.3, 0.05, 0.3, 0.3]) == pytest.approx(ob.light_at(points, [1.6e-9])[0])
     assert ob.first_one(points, ends, [0.3, 0.3, 0.3, 0.3]) == -np.inf
     assert ob.first_one(points, ends, [-0.3, -0.3, -0.3, -0.3]) == -np.inf
+
+
+# Pause placement
+@pytest.mark.parametrize("outputs, rising, more", [
+    ([-0.3, -0.3, 0.3], True, 0),
+    ([-0.3, -0.3], True, 1),
+    ([0.3, 0.3], False, 1),
+    ([0.3], True, 2),
+    ([], True, 2),
+    ([-0.3, 0.3], False, 1),
+    ([-0.3, -0.3], False, 2),
+    ([0.3, -0.3], False, 0),
+])
+def test_windows_to_complete_counts_the_change_and_its_starting_side(outputs, rising, more):
+    assert ob.windows_to_complete(outputs, rising) == more
+
+
+def test_next_pause_waits_for_the_slowest_slice_and_falls_on_the_grid():
+    legs = [(np.array([1.06e-9, 1.46e-9]), [-0.3, -0.3]),
+            (np.array([1.16e-9, 1.56e-9]), [-0.3, 0.3]),
+            (np.array([1.26e-9]), [0.3])]
+    # slice 2 has yet to decide zero and then one: two more windows from 1.26 ns, read 100 ps later
+    assert ob.next_check(legs, True, 1.7e-9, 9e-9) == pytest.approx(2.2e-9)
+    assert ob.next_check(legs[:2], True, 1.7e-9, 9e-9) == pytest.approx(2.0e-9)
+    assert ob.next_check(legs[1:2], True, 1.7e-9, 9e-9) == pytest.approx(1.8e-9)
+    assert ob.next_check(legs, True, 1.7e-9, 1.93e-9) == pytest.approx(2.0e-9)
+    assert ob.next_check([(np.array([]), [])], True, 1.7e-9, 9e-9) == pytest.approx(1.8e-9)
+    assert ob.grid_time(2.0e-9) == pytest.approx(2.0e-9)
+    assert ob.grid_time(2.0001e-9) == pytest.approx(2.1e-9)
+
+
+def test_a_continued_ramp_moves_from_the_present_light_over_its_settling():
+    points = ob.ramp_points(10 * UA, 20 * UA, 3 * UA / 1e-9, 9e-9, start=5e-9, warm=ob.RAMP_SETTLE, present=12 * UA)
+    assert points[0] == pytest.approx((5e-9, 12 * UA))
+    assert points[1] == pytest.approx((5e-9 + ob.RAMP_SETTLE, 10 * UA))
+    peak = 10 * UA + (9e-9 - 5e-9 - ob.RAMP_SETTLE) * 3 * UA / 1e-9
+    assert points[2] == pytest.approx((9e-9, peak))
+    assert points[3] == pytest.approx((9e-9 + (peak - 10 * UA) / (3 * UA / 1e-9), 10 * UA))
+
+
+def scripted_ramp(monkeypatch, thresholds, transient=None, light=None, stopping=True, restarts=()):
+    """Runs ramp_run against slices whose latches decide one while the light that reaches them, LIGHT_DELAY
+    late, exceeds their thresholds. Slice k's windows close WINDOW_CLOSE past every 400 ps, one slice
+    after the other. Returns the ramp's result, the bench and ngspice's commands."""
+    bench = ob.Bench.__new__(ob.Bench)
+    bench.transient, bench.light, bench.lines = transient, light, {"a": 1.4, "b": 1.1}
+    session = ob.Session.__new__(ob.Session)
+    session.sources = {}
+    commands, stops = [], []
+
+    def run(sent):
+        commands.extend(sent)
+        stops.extend(float(line.split("=")[1].rstrip("p")) * 1e-12 for line in sent if line.startswith("stop when"))
+        paused = stopping and any(line.startswith("stop when") for line in sent)
+        return ["1 : condition met: stop  when time = 1"] if paused else []
+
+    def outputs(raw, k, start, until):
+        return windows_of(k, until, start, bench.light, thresholds)
+
+    session.run = run
+    bench.session = session
+    monkeypatch.setattr(ob, "write_ramp", lambda session, path: None)
+    monkeypatch.setattr(ob, "leg_outputs", outputs)
+    for low in restarts:
+        assert ob.ramp_run(bench, "ramp.raw", low, 25 * UA, 3 * UA / 1e-9, True)[0] is None
+    result = ob.ramp_run(bench, "ramp.raw", 10 * UA, 25 * UA, 3 * UA / 1e-9, False)
+    return result, bench, commands, stops
+
+
+def windows_of(k, until, start, light, thresholds):
+    ends = np.arange(ob.WINDOW_CLOSE + ob.SLICE_SPACING * ((k + 1) % 4), until, ob.CLOCK_PERIOD)
+    ends = ends[(ends > start) & (ends + ob.DECISION_DELAY < until)]
+    return ends, np.where(ob.light_at(light, ends - ob.LIGHT_DELAY) > thresholds[k], 0.3, -0.3)
+
+
+@pytest.mark.parametrize("thresholds", [
+    [14.1 * UA, 15.3 * UA, 13.2 * UA, 16.0 * UA],
+    [14.0 * UA, 14.0 * UA, 14.0 * UA, 14.0 * UA],
+    [13.5 * UA, 17.7 * UA, 15.05 * UA, 16.35 * UA],
+    [30 * UA, 14 * UA, 14 * UA, 14 * UA],
+])
+def test_a_ramp_pauses_where_the_legs_can_complete_and_turns_where_a_pause_every_200_ps_would(
+        monkeypatch, thresholds):
+    (_, points, stop), bench, commands, stops = scripted_ramp(monkeypatch, thresholds)
+    print(f"pauses at {', '.join(f'{t * 1e9:.1f}' for t in stops)} ns, turn at {points[2][0] * 1e9:.3f} ns")
+    assert sum(command.startswith("tran ") for command in commands) == 1
+    assert commands.count("resume") == len(stops) - 1
+    assert all(abs(t / ob.SLICE_SPACING - round(t / ob.SLICE_SPACING)) < 1e-6 for t in stops)
+
+    # The same ramp with a pause every 200 ps from 1 ns
+    unturned = ob.ramp_points(10 * UA, 25 * UA, 3 * UA / 1e-9)
+    reach = ob.RAMP_WARM + 15 * UA / (3 * UA / 1e-9)
+    for check in np.arange(1.0e-9, 12e-9, ob.RAMP_CHECK):
+        legs = [windows_of(k, check, ob.RAMP_WARM + ob.RAMP_GUARD, unturned, thresholds) for k in range(4)]
+        if all(ob.leg_complete(outputs, True) for _, outputs in legs) or check >= reach - 1e-15:
+            last = max(ends[-1] for ends, _ in legs)
+            break
+    assert points[2][0] == pytest.approx(ob.turn_time(max(check, last + ob.RAMP_GUARD)), abs=1e-15)
+    assert [t for t in stops if t < points[2][0]][-1] <= check + 1e-15
+    assert len(stops) < (stop - 1e-9) / ob.RAMP_CHECK / 2
+    assert bench.transient[0] == pytest.approx(stop)
+
+
+def test_a_continued_ramp_resumes_the_paused_transient_from_the_present_light(monkeypatch):
+    before = ob.ramp_points(10 * UA, 25 * UA, 3 * UA / 1e-9, 4e-9)
+    transient = (6e-9, 30e-9)
+    thresholds = [14.1 * UA, 15.3 * UA, 13.2 * UA, 16.0 * UA]
+
+    (_, points, stop), bench, commands, stops = scripted_ramp(monkeypatch, thresholds, transient, before)
+    assert not any(command.startswith("tran ") for command in commands)
+    assert commands.count("resume") == len(stops)
+    assert points[0] == pytest.approx((6e-9, ob.light_at(before, [6e-9])[0]))
+    assert points[1][0] == pytest.approx(6e-9 + ob.settling(6e-9))
+    assert stops[0] > 6e-9 + ob.RAMP_SETTLE + ob.RAMP_GUARD and stop <= transient[1]
+    assert bench.transient == (stop, transient[1])
+
+
+@pytest.mark.parametrize("start", [4.2e-9, 4.4e-9, 4.5e-9, 6.7e-9, 7.1e-9])
+def test_a_continued_ramp_rises_a_whole_number_of_clock_periods_after_a_fresh_one(start):
+    warm = ob.settling(start)
+    periods = (start + warm - ob.RAMP_WARM) / ob.CLOCK_PERIOD
+    print(f"pause at {start * 1e9:.1f} ns: settling {warm * 1e12:.0f} ps")
+    assert ob.RAMP_SETTLE <= warm < ob.RAMP_SETTLE + ob.CLOCK_PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
+def test_a_continued_ramp_that_does_not_pause_fails(monkeypatch):
+    before = ob.ramp_points(10 * UA, 25 * UA, 3 * UA / 1e-9, 4e-9)
+    with pytest.raises(ob.BenchError, match="did not stop"):
+        scripted_ramp(monkeypatch, [14 * UA] * 4, (6e-9, 30e-9), before, stopping=False)
+
+
+def test_a_ramp_without_room_in_the_paused_transient_starts_a_new_one_with_the_lines_held(monkeypatch):
+    before = ob.ramp_points(10 * UA, 25 * UA, 3 * UA / 1e-9, 4e-9)
+    (_, points, stop), bench, commands, stops = scripted_ramp(monkeypatch, [14 * UA] * 4, (6e-9, 9e-9), before)
+    assert sum(command.startswith("tran ") for command in commands) == 1
+    assert "alter vholdcma dc = 1.4" in commands
+    assert points[0] == (0.0, 10 * UA) and points[1][0] == ob.RAMP_WARM
+
+
+def test_the_falling_leg_pauses_where_every_slice_can_have_changed_back():
+    rate = 3 * UA / 1e-9
+    points = ob.ramp_points(10 * UA, 25 * UA, rate, 3.155e-9)
+    rising = np.arange(0.86e-9, 2.9e-9, ob.CLOCK_PERIOD)
+    changed = (rising, np.where(rising > 2.3e-9, 0.3, -0.3))
+    # decided one at 2.46 ns, so zero again only below that light less the delay of both legs
+    below = ob.light_at(points, [2.46e-9])[0] - 2 * rate * ob.LEAST_DELAY
+    assert ob.light_at(points, [4.46e-9])[0] < below < ob.light_at(points, [4.06e-9])[0]
+    assert ob.falling_bounds(points, [changed], 3.155e-9, rate) == pytest.approx([4.46e-9])
+
+    # a slice that never decided one needs only its windows after the guard
+    later = (rising + 300e-12, -0.3 * np.ones(len(rising)))
+    assert ob.falling_bounds(points, [later, changed], 3.155e-9, rate) == pytest.approx([3.96e-9, 4.46e-9])
+
+    # a slice that decided one low on the rising leg waits for the light to come back down there
+    low = (rising, np.where(rising > 0.9e-9, 0.3, -0.3))
+    assert ob.falling_bounds(points, [low], 3.155e-9, rate) == pytest.approx([5.66e-9])
+    early = (rising - 400e-12, np.where(rising > 0.9e-9, 0.3, -0.3))
+    assert ob.falling_bounds(points, [early], 3.155e-9, rate) == pytest.approx([points[3][0]])
+
+    # later pauses keep to the bounds
+    legs = [(np.array([3.66e-9]), [0.3]), (np.array([3.56e-9]), [0.3])]
+    assert ob.next_check(legs, False, 3.7e-9, 9e-9) == pytest.approx(4.2e-9)
+    assert ob.next_check(legs, False, 3.7e-9, 9e-9, [4.46e-9, 3.96e-9]) == pytest.approx(4.6e-9)
+    assert ob.next_check(legs, False, 3.7e-9, 9e-9, [3.96e-9, 4.46e-9]) == pytest.approx(4.6e-9)
+
+
+def test_a_ramp_that_starts_again_lower_continues_its_transient(monkeypatch):
+    (_, points, stop), bench, commands, stops = scripted_ramp(monkeypatch, [14.1 * UA] * 4, restarts=[13 * UA])
+    print(f"pauses at {', '.join(f'{t * 1e9:.1f}' for t in stops)} ns, restarted at {points[0][0] * 1e9:.1f} ns")
+    assert sum(command.startswith("tran ") for command in commands) == 1
+    assert points[0][0] == pytest.approx(stops[0])
+    assert points[0][1] > 13 * UA and points[1][1] == 10 * UA
