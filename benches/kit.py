@@ -1,6 +1,7 @@
 """Kit corners and ngspice start-up for benches run outside signoff"""
 
 import os
+import resource
 import subprocess
 
 # locked corners, and the fast process at the hot end with the low supplies
@@ -18,6 +19,15 @@ OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 class KitError(Exception):
     pass
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def pdk_path():

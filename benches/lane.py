@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -17,7 +16,7 @@ import lanemeasure as lm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import sources  # noqa: E402
+from model import decks, sources  # noqa: E402
 PS = 1e-12
 
 # bench timing in ps from the first P0 rising edge at the pins; time zero falls in the middle of UI 3
@@ -194,12 +193,8 @@ def stimulus(args, corner, bits, light=True):
         "",
     ]
     if light:
-        lines += ["* light and the dark dummy"] + sources.light_lines(light_points(bits, args.skew, 0.1, 0.2)) + [
-            "xfar light pad vcc_supply 0 far_end",
-            "vdark dark 0 0",
-            "xfardummy dark dummy vcc_supply 0 far_end",
-            "",
-        ]
+        lines += ["* light and the dark dummy"] + sources.light_lines(light_points(bits, args.skew, 0.1, 0.2))
+        lines += decks.FAR_ENDS + [""]
     lines += ["* clocks"]
     stop = run_stop(len(bits))
 
@@ -263,10 +258,10 @@ def run_ngspice(folder, name, lines, result, tolerate=(), optional=False):
     path = os.path.join(folder, result)
     if os.path.exists(path):
         os.remove(path)
-    before = process_cpu()
+    before = kit.cpu_seconds()
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    note(f"{name} deck of the starting point: {process_cpu() - before:.1f} CPU s")
+    note(f"{name} deck of the starting point: {kit.cpu_seconds() - before:.1f} CPU s")
     with open(os.path.join(folder, f"{name}.log"), errors="replace") as log:
         text = log.read().lower()
     problem = None
@@ -749,15 +744,6 @@ def timing_report(raw, time, vdd):
             note(f"demux {k} input: setup {margins[:, 0].min() / PS:.0f} ps, hold {margins[:, 1].min() / PS:.0f} ps")
 
 
-def process_cpu():
-    """CPU seconds of this bench and of every ngspice run it waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def resolve_codes(args):
     """Defaults, then the codes file, then single codes given as arguments."""
     codes = lm.read_codes(args.codes) if args.codes else lm.check_codes(lm.DEFAULT_CODES)
@@ -775,7 +761,7 @@ def resolve_codes(args):
 def simulate(folder, deck_path, raw_path, log_path, last=True, held_start=False):
     """Runs ngspice in the run folder. Returns False where the operating point failed and another start is
     left to try."""
-    before = process_cpu()
+    before = kit.cpu_seconds()
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "-r", raw_path, deck_path], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -785,7 +771,7 @@ def simulate(folder, deck_path, raw_path, log_path, last=True, held_start=False)
     if "transient op failed" in lowered and not last:
         failed = log_path.replace(".log", "_failed_start.log")
         os.replace(log_path, failed)
-        note(f"the operating point failed after {process_cpu() - before:.1f} CPU s, see {failed}; "
+        note(f"the operating point failed after {kit.cpu_seconds() - before:.1f} CPU s, see {failed}; "
              "trying the next start")
         return False
     if result.returncode != 0:
@@ -895,7 +881,7 @@ def main():
                         held_start=start is None):
                 break
         if args.start_only:
-            note(f"start and 300 ps: {process_cpu():.1f} CPU s")
+            note(f"start and 300 ps: {kit.cpu_seconds():.1f} CPU s")
             return
 
     try:
@@ -904,7 +890,7 @@ def main():
     except lm.MeasureError as problem:
         fail(str(problem))
     if not args.measure_only:
-        figures["cpu_s"] = process_cpu()
+        figures["cpu_s"] = kit.cpu_seconds()
 
     for name in ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns", "cpu_s"):
         if name in figures:

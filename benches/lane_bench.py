@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -37,14 +36,6 @@ class BenchError(Exception):
 
 def note(message):
     print(f"lane_bench: {message}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 # Lane bench's own skew
@@ -311,7 +302,7 @@ def main(argv=None):
         codes = run_calibration(folder, params_path, codes_path)
         note("codes from the RTL around the model: " + lm.describe_codes(codes))
         if args.codes_only:
-            note(f"stopped after the calibration, {cpu_seconds():.1f} CPU s")
+            note(f"stopped after the calibration, {kit.cpu_seconds():.1f} CPU s")
             return 0
 
         # Find the hot start's levels on those codes
@@ -338,7 +329,7 @@ def main(argv=None):
     for name in LANE_FIGURES:
         print(figures[name][1])
     print(f"eye_error_pct = {error:.4g}")
-    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    print(f"cpu_s = {kit.cpu_seconds():.1f}", flush=True)
     return 0
 
 

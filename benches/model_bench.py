@@ -4,7 +4,6 @@
 import argparse
 import csv
 import os
-import resource
 import sys
 
 import numpy as np
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import decks, link, noise, pulse, runs  # noqa: E402
+import kit  # noqa: E402
 
 SKEWS = np.arange(35.0, 126.0, 10.0)
 JITTER_PS = 1.0
@@ -45,19 +45,13 @@ def fail(message):
     sys.exit(2)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-
-
 def measure(folder, corner):
     # pulse train and baseline
-    begin = cpu_seconds()
+    begin = kit.cpu_seconds()
     samples, pulses, lines, window = runs.pulse_run(folder, corner, SKEWS, report=note, spacing=PULSE_SPACING,
                                                     group_spacing=GROUP_SPACING, klu=True, prelude=False,
                                                     first=FIRST_PULSE_BIT, cmfb_start=CMFB_START)
-    note(f"pulse run took {cpu_seconds() - begin:.0f} CPU s")
+    note(f"pulse run took {kit.cpu_seconds() - begin:.0f} CPU s")
     levels, drifts = pulse.baselines(samples, pulses, first=FIRST_PULSE_BIT - decks.BASELINE_BITS)
     points = pulse.response_points(samples, pulses, levels)
     response = pulse.PulseResponse(points)
@@ -85,9 +79,9 @@ def measure(folder, corner):
             raise pulse.PulseError(f"slice {k}: the baseline moved {drifts[k] * 1000:.1f} mV during the run")
 
     # noise at the slice
-    begin = cpu_seconds()
+    begin = kit.cpu_seconds()
     figures = runs.noise_run(folder, corner, lines, window, report=note)
-    note(f"noise run took {cpu_seconds() - begin:.0f} CPU s")
+    note(f"noise run took {kit.cpu_seconds() - begin:.0f} CPU s")
     note(f"node capacitance {figures['capacitance_f'] * 1e15:.1f} fF, current gain "
          f"{figures['current_gain_0']:.2f} and {figures['current_gain_1']:.2f} A/A, input density "
          f"{figures['front_density_0'] * 1e12:.2f} pA/rtHz at 1 MHz")
@@ -146,7 +140,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(decks.CORNERS))
     args = parser.parse_args()
 
-    start = cpu_seconds()
+    start = kit.cpu_seconds()
     try:
         environment = decks.corner_from_environment()
         folder = os.environ.get("SIGNOFF_DIR") if environment else args.dir
@@ -159,7 +153,7 @@ def main():
         result = evaluate(response, figures, folder)
     except (decks.BenchError, pulse.PulseError, noise.NoiseError, link.LinkError) as problem:
         fail(str(problem))
-    result["cpu_s"] = cpu_seconds() - start
+    result["cpu_s"] = kit.cpu_seconds() - start
 
     for name in ("ber_log10", "margin_ui", "sensitivity_dbm", "eye_mv", "best_skew_ps", "noise_ua", "noise_mv",
                  "jitter_ps", "offset_ua", "cpu_s"):

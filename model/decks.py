@@ -519,7 +519,7 @@ def trim_stretches():
     return stretches
 
 
-def trimmed_deck(corner, files, core_text, core_ports, codes, cmfb_lines, conditions):
+def trimmed_deck(corner, files, core_text, core_ports, codes, cmfb_lines):
     """The pulse bench's core on the lane's codes at the average light, with both CMFB integrators held
     by sources that step through TRIM_STEPS below their untrimmed lines."""
     vcc = corner["vcc"]
@@ -551,7 +551,10 @@ def trimmed_deck(corner, files, core_text, core_ports, codes, cmfb_lines, condit
             begin = start + (TRIM_RAMP_PS if start else 0)
             points += [f"{begin * 1e-12:.4g} {level}", f"{end * 1e-12:.4g} {level}"]
         lines.append(f"vheld{side} xcore.cmfb{side} 0 pwl(" + " ".join(points) + ")")
-    lines += [""] + slice_start(vcc) + conditions + [
+
+    # Only the slices get starting values. With the front-end prelude's values as well, gmin stepping
+    # took five times as long at ss_hot, and with no starting values at all the operating point failed.
+    lines += [""] + slice_start(vcc) + [
         "",
         "xcore " + " ".join(connections) + " model_core",
         "",

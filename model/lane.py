@@ -6,8 +6,15 @@ import numpy as np
 
 from model import decks, link, pulse, runs
 from model.pulse import lm
+import kit  # noqa: E402
 
 START_CYCLES = 4
+
+# The pulse run starts as the model bench's does: no front-end prelude, KLU, both CMFB integrators at
+# 1.35 V and the first pulse at bit 40. The pulses stay 17 UI apart, because the model bench's 13 UI
+# moved slice 3's offset at ss_cold by 0.005 uA, across a trim step of the calibration.
+FIRST_PULSE_BIT = 40
+CMFB_START = 1.35
 
 
 def corner_settings(corner, header):
@@ -43,15 +50,20 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
     settings = corner_settings(corner, header)
     settings["netlists"] = list(netlists)
 
+    begin = kit.cpu_seconds()
     samples, pulses, lines, window = runs.pulse_run(folder, settings, [float(skew_ps)], name="lane_pulse",
-                                                    report=report)
-    levels, drifts = pulse.baselines(samples, pulses)
+                                                    report=report, klu=True, prelude=False, first=FIRST_PULSE_BIT,
+                                                    cmfb_start=CMFB_START)
+    report(f"pulse run took {kit.cpu_seconds() - begin:.0f} CPU s")
+    levels, drifts = pulse.baselines(samples, pulses, first=FIRST_PULSE_BIT - decks.BASELINE_BITS)
     cursor_index, cursors = pulse.fixed_cursors(samples, pulses, levels)
     main = int(np.nonzero(cursor_index == 0)[0][0])
     for k in range(4):
         if abs(drifts[k]) > pulse.DRIFT_LIMIT * abs(cursors[k][main]):
             raise pulse.PulseError(f"slice {k}: the baseline moved {drifts[k] * 1000:.1f} mV during the run")
+    begin = kit.cpu_seconds()
     figures = runs.noise_run(folder, settings, lines, window, report=report)
+    report(f"noise run took {kit.cpu_seconds() - begin:.0f} CPU s")
     slice_start = cycle_start_levels(os.path.join(folder, "lane_pulse.raw"))
 
     # PRBS7 eye and steady-input gain of each slice

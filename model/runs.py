@@ -43,26 +43,9 @@ def pulse_run(folder, corner, skews, name="pulse", report=print, spacing=decks.P
     conditions = decks.prelude_conditions(folder, corner, files, decks.LIGHT_ZERO) if prelude else []
     if cmfb_start is not None:
         conditions.append(f".ic v(xcore.cmfba)={cmfb_start:.4f} v(xcore.cmfbb)={cmfb_start:.4f}")
-    deck = os.path.join(folder, f"{name}.sp")
-    raw_path = os.path.join(folder, f"{name}.raw")
-    log_path = os.path.join(folder, f"{name}.log")
-    solvers = [True, False] if klu else [False]
-    for attempt, solver in enumerate(solvers):
-        with open(deck, "w") as handle:
-            handle.write(decks.pulse_deck(corner, files, core, ports, pulses, stop_ps, conditions, klu=solver))
-        if os.path.exists(raw_path):
-            os.remove(raw_path)
-        try:
-            decks.run_ngspice(folder, deck, log_path, raw_path)
-            break
-        except decks.BenchError as problem:
-            if attempt == len(solvers) - 1:
-                raise
-
-            # keep the failed KLU log and repeat on SPARSE 1.3
-            os.replace(log_path, os.path.join(folder, f"{name}_klu.log"))
-            report(f"{name}: the run under KLU failed ({str(problem).splitlines()[0]}), repeating it on SPARSE 1.3")
-
+    texts = [decks.pulse_deck(corner, files, core, ports, pulses, stop_ps, conditions, klu=solver)
+             for solver in ([True, False] if klu else [False])]
+    raw_path = run_deck(folder, name, texts, report)
     try:
         raw = lm.read_raw(raw_path)
         samples = pulse.window_ends(raw, bits)
@@ -73,6 +56,29 @@ def pulse_run(folder, corner, skews, name="pulse", report=print, spacing=decks.P
     except lm.MeasureError as problem:
         raise pulse.PulseError(str(problem))
     return samples, pulses, lines, window
+
+
+def run_deck(folder, name, texts, report=print):
+    """Writes folder/name.sp and runs it, and returns the path of its raw file. Each text after the first
+    is the same deck on SPARSE 1.3 in place of KLU, run only if the one before failed."""
+    deck = os.path.join(folder, f"{name}.sp")
+    raw_path = os.path.join(folder, f"{name}.raw")
+    log_path = os.path.join(folder, f"{name}.log")
+    for attempt, text in enumerate(texts):
+        with open(deck, "w") as handle:
+            handle.write(text)
+        if os.path.exists(raw_path):
+            os.remove(raw_path)
+        try:
+            decks.run_ngspice(folder, deck, log_path, raw_path)
+            return raw_path
+        except decks.BenchError as problem:
+            if attempt == len(texts) - 1:
+                raise
+
+            # keep the failed KLU log and repeat on SPARSE 1.3
+            os.replace(log_path, os.path.join(folder, f"{name}_klu.log"))
+            report(f"{name}: the run under KLU failed ({str(problem).splitlines()[0]}), repeating it on SPARSE 1.3")
 
 
 def window_length(raw, vcc, release_drop=0.5):
@@ -121,15 +127,8 @@ def trimmed_start(folder, corner, codes, cmfb_lines, report=print):
     stretches = decks.trim_stretches()
     report(f"trimmed: CMFB integrators held at {len(stretches)} levels, {stretches[-1][1] / 1000:.1f} ns")
 
-    light = (decks.LIGHT_ZERO + decks.LIGHT_ONE) / 2
-    conditions = decks.prelude_conditions(folder, corner, files, light)
-    deck = os.path.join(folder, "trimmed.sp")
-    raw_path = os.path.join(folder, "trimmed.raw")
-    with open(deck, "w") as handle:
-        handle.write(decks.trimmed_deck(corner, files, core, ports, codes, cmfb_lines, conditions))
-    if os.path.exists(raw_path):
-        os.remove(raw_path)
-    decks.run_ngspice(folder, deck, os.path.join(folder, "trimmed.log"), raw_path)
+    text = decks.trimmed_deck(corner, files, core, ports, codes, cmfb_lines)
+    raw_path = run_deck(folder, "trimmed", [text], report)
     try:
         raw = lm.read_raw(raw_path)
         return held_levels(raw, cmfb_lines)

@@ -537,6 +537,8 @@ def test_stimulus_without_light_leaves_the_far_ends_out():
     whole = lane.stimulus(args, corner, lm.prbs7(40))
     dark = lane.stimulus(args, corner, lm.prbs7(40), light=False)
     assert any(line.startswith("xfar ") for line in whole) and any(line.startswith("blight") for line in whole)
+    assert [line for line in whole if line.startswith(("xfar", "vdark"))] == [
+        "xfar light pad vcc_supply 0 far_end", "vdark dark 0 0", "xfardummy dark dummy vcc_supply 0 far_end"]
     assert not any("far_end" in line or "light" in line.split()[0] for line in dark if line.strip())
     clocks = [line for line in whole if line.startswith(("bp0", "bword", "rp0"))]
     assert clocks and all(line in dark for line in clocks)

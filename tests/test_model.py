@@ -440,6 +440,29 @@ def test_pulse_run_without_prelude_starts_the_cmfb_lines_where_asked(tmp_path, m
     assert f"{(decks.FIRST_EDGE + 100 * 40 - 55.0 - decks.LIGHT_EDGE / 2) * 1e-12:.6e}, 0.1" in texts[0]
 
 
+def test_trimmed_start_runs_once_under_klu_without_the_prelude_and_fails_without_a_raw_file(tmp_path, monkeypatch):
+    runs_seen = []
+
+    def silent_ngspice(folder, deck, log_path, raw_path=None):
+        with open(deck) as handle:
+            runs_seen.append(".options klu" in handle.read())
+        with open(log_path, "w") as log:
+            log.write("no output\n")
+
+    def no_prelude(*args):
+        raise AssertionError("the prelude ran")
+
+    monkeypatch.setattr(decks, "prelude_conditions", no_prelude)
+    monkeypatch.setattr(decks, "run_ngspice", silent_ngspice)
+    corner = dict(name="ss_hot", temp=105.0, vdd=1.14, vcc=2.375, header=str(tmp_path / "header.spice"),
+                  netlists=[])
+    codes = {"dac": 75, "trim": [[1, 8]] * 4, "sense": [0, 10]}
+    with pytest.raises(pulse.PulseError, match="missing"):
+        runs.trimmed_start(str(tmp_path), corner, codes, [1.33, 1.34], report=print)
+    assert runs_seen == [True]
+    assert os.path.exists(tmp_path / "trimmed.sp") and not os.path.exists(tmp_path / "trimmed_klu.log")
+
+
 def test_bench_fails_without_simulation_results(tmp_path):
     """With an ngspice that writes nothing, the bench must stop with a message and no figure."""
     fake = tmp_path / "bin"
@@ -547,8 +570,8 @@ def test_lane_start_trimmed_deck_steps_the_held_integrators_on_the_codes():
     ports = ["p0p", "iref", "dac7", "dac0", "trim0_3", "trim0_2", "trim0_sign", "trim1_sign", "sense1", "vcc", "vdd",
              "vss"]
     codes = {"dac": 129, "trim": [[1, 8], [0, 3], [0, 0], [0, 0]], "sense": [0, 2]}
-    deck = decks.trimmed_deck(corner, ["cells.spice"], ".subckt model_core\n.ends", ports, codes, [1.33, 1.34],
-                              [".ic v(xcore.xbias.line)=0.83"]).splitlines()
+    deck = decks.trimmed_deck(corner, ["cells.spice"], ".subckt model_core\n.ends", ports, codes,
+                              [1.33, 1.34]).splitlines()
     core = [line for line in deck if line.startswith("xcore ")][0].split()
     assert core[1:-1] == ["p0p", "iref", "vdd_supply", "vdd_supply", "vdd_supply", "0", "vdd_supply", "0",
                           "vdd_supply", "vcc_supply", "vdd_supply", "0"]
@@ -556,5 +579,74 @@ def test_lane_start_trimmed_deck_steps_the_held_integrators_on_the_codes():
     print(held)
     assert held == ("vheldb xcore.cmfbb 0 pwl(0 1.34000 6e-09 1.34000 6.04e-09 1.24000 7.2e-09 1.24000 "
                     "7.24e-09 1.14000 8.4e-09 1.14000)")
-    assert ".tran 5p 8400p" in deck and ".options klu" in deck and ".ic v(xcore.xbias.line)=0.83" in deck
+    assert ".tran 5p 8400p" in deck and ".options klu" in deck
+    starts = [line for line in deck if line.startswith(".ic")]
+    assert len(starts) == 2 and all("xcore.s" in line and "xbias" not in line for line in starts)
     assert "i(vhelda) i(vheldb)" in [line for line in deck if line.startswith(".save")][0]
+
+
+# Model at the lane's phase
+def lane_samples(pulses, cursors, scales, base_mv, slope_mv_per_bit, bits):
+    """Window ends of the four slices: a baseline base + slope x bit and each pulse's cursors (j = -3 to 9)
+    scaled for each slice."""
+    samples = {}
+    for k in range(4):
+        numbers = np.arange(k, bits, 4)
+        values = (base_mv[k] + slope_mv_per_bit * numbers) * 1e-3
+        for bit, _ in pulses:
+            j = numbers - bit
+            inside = (j >= -decks.PRECURSORS) & (j <= decks.POSTCURSORS)
+            values[inside] += scales[k] * cursors[j[inside] + decks.PRECURSORS]
+        samples[k] = (numbers, values)
+    return samples
+
+
+def fake_lane_runs(monkeypatch, slope_mv_per_bit):
+    from model import lane as model_lane
+    cursors = np.array([0.0, 0.001, 0.004, 0.2, 0.06, 0.01, -0.002, -0.003, 0.0, 0.0, 0.0, 0.0, 0.0])
+    scales = [1.0, 0.9, 1.1, 1.0]
+    base_mv = [-100.0, -80.0, -120.0, -90.0]
+    seen = {}
+
+    def pulse_run(folder, corner, skews, **kwargs):
+        seen.update(kwargs)
+        pulses = decks.pulse_plan(skews, spacing=kwargs.get("spacing", decks.PULSE_SPACING), first=kwargs["first"])
+        bits = max(bit for bit, _ in pulses) + decks.POSTCURSORS + 2 + decks.TAIL_BITS
+        return lane_samples(pulses, cursors, scales, base_mv, slope_mv_per_bit, bits), pulses, [1.33, 1.34], 80e-12
+
+    monkeypatch.setattr(runs, "pulse_run", pulse_run)
+    monkeypatch.setattr(runs, "noise_run", lambda *args, **kwargs: {"total_v": 0.008})
+    monkeypatch.setattr(model_lane, "cycle_start_levels", lambda path: [2.3, 2.1, 2.1, 2.3])
+    return model_lane, cursors, scales, base_mv, seen
+
+
+def test_lane_model_packs_its_pulses_and_reads_cursors_gain_and_offset(tmp_path, monkeypatch):
+    model_lane, cursors, scales, base_mv, seen = fake_lane_runs(monkeypatch, slope_mv_per_bit=0.002)
+    messages = []
+    prepared = model_lane.prepare(str(tmp_path), "header.spice", [], "tt", 65.0, report=messages.append)
+    print(messages)
+    assert seen.get("spacing", decks.PULSE_SPACING) == 17 and seen["first"] == 40
+    assert seen["klu"] and not seen["prelude"]
+    assert seen["cmfb_start"] == pytest.approx(1.35)
+    assert any(message.startswith("pulse run took") for message in messages)
+    assert any(message.startswith("noise run took") for message in messages)
+
+    # a 0.27 V cursor sum for 50 uA is 5.4 mV/uA, and the offset is the baseline at the middle pulse
+    middle = np.mean([40, 57, 74, 91])
+    for k in range(4):
+        assert prepared["cursors_mv"][k] == pytest.approx(list(1000 * scales[k] * cursors), abs=1e-9)
+        gain = 5.4 * scales[k]
+        assert prepared["gain_mv_per_ua"][k] == pytest.approx(gain)
+        level = base_mv[k] + 0.002 * middle
+        assert prepared["offset_ua"][k] == pytest.approx((level + 0.5 * 270 * scales[k]) / gain)
+    assert prepared["eye_mv"] == pytest.approx(min(prepared["slice_eye_mv"]))
+    assert prepared["slice_eye_mv"][1] < prepared["slice_eye_mv"][0] < prepared["slice_eye_mv"][2]
+    assert prepared["noise_mv"] == pytest.approx(8.0)
+    assert prepared["noise_ua"] == pytest.approx(8.0 / (5.4 * 0.9))
+
+
+def test_lane_model_refuses_a_drifting_baseline(tmp_path, monkeypatch):
+    for slope in (0.1, -0.1):
+        model_lane, *_ = fake_lane_runs(monkeypatch, slope_mv_per_bit=slope)
+        with pytest.raises(pulse.PulseError, match="baseline moved"):
+            model_lane.prepare(str(tmp_path), "header.spice", [], "tt", 65.0, report=print)
