@@ -1621,3 +1621,146 @@ at the latch's tracking offset wherever that lies in the range of its sampling o
 reference ramps found the sampling offset 1.5 to 5.9 mV above it at 9 of 12 slices. So the figure
 after trim can read up to about 0.7 uA low. It stays 1.8 uA under its limit at the worst sample. The
 middle of the range would be the next thing to try.
+
+## Offset bench: the cost of a job start
+
+Every job start of ngspice costs the offset deck about 0.6 CPU s on an idle machine and 0.8 to 1 s under
+load, and a `resume` of a paused `tran` or `dc` counts as one. The kit's HBT mismatch cards give `tf` as
+an expression of `temper`, so each of the deck's 220 per-instance HBT models stands in ngspice's list of
+temperature expressions. ngspice evaluates that list again at every job start, with an `altermod` for
+each model, and each runs the whole circuit's temperature set-up. It shows as 220 repeats of the note
+"dc value used for op instead of transient time=0 value" after every `resume` once a clock source's DC
+value has been altered. On the ss_cold deck, 20 resumes of 3 ps each cost 13 CPU s more than one run over
+the same span (hand runs in `/tmp/rt/cold`, 2026-12-21). The kit's files stay as they are, so the bench
+starts fewer jobs.
+
+## Offset ramp: one transient a sample
+
+The confirming ramp continues the first ramp's transient. At the first ramp's stop the bench alters the
+trim code sources that moved, gives the light a program that starts at the present time, and resumes.
+The first `tran` runs 12 ns past its own reach (`RAMP_SPARE`), which costs nothing until it is used, and a
+new transient is started as before where the room runs out. A ramp that starts again from lower, because
+a slice decided one at its first window, continues in the same way.
+
+The light moves from where the first ramp left it to the confirming ramp's start over at least
+`RAMP_SETTLE` (0.5 ns), lengthened to a whole number of clock periods after the first ramp's rise, so that
+every window of the continued ramp meets the light that it would meet in a fresh ramp. With the light
+held after a code step, the node difference at the window close came within 0.73 mV of its final value
+after 0.66 ns and within 0.38 mV after 1.06 ns (ss_hot sample 1 at 200 uA, slice 3 from trim 10 to 12,
+`build/offramp3/dev_hot_s1`). The first window that counts closes at least 0.75 ns after the change, and
+no threshold is expected before 1.3 ns, because the ramp starts 2.5 uA below the lowest one expected.
+
+Continued and fresh confirming ramps on the same codes differ by 0.00 to 0.15 uA at the window closes
+(the mean over a slice's windows, five samples). The difference does not shrink when the light is held
+for 2.5 ns before the ramp, so it is not the code step. It comes from the CMFB lines. A fresh ramp holds
+them at the first ramp's end values through its operating point, and once let go they rise 0.02 to
+0.06 V and stay 0.05 to 0.11 V above the lines of the continued ramp, which keep falling toward the level
+where the loop settles, as in the first ramp. The continued ramp is therefore the more faithful one.
+
+## Offset ramp: pauses where a leg can complete
+
+A pause is placed only where every slice could have completed its leg from what was read so far. A slice
+whose decision has changed needs `RAMP_AFTER` more windows, a slice still on its starting side at least
+two, and a slice's windows close 400 ps apart, so the pauses come 300 to 800 ps apart instead of every
+200 ps. On the falling leg a slice cannot decide zero again at a window whose light is above the lowest
+light at which it decided one on the rising leg, less 0.72 uA (the light's delay to the slice nodes, at
+least 120 ps on each leg). The turn is still placed where a pause every 200 ps would have placed it. A
+first version turned at the pause that found the legs complete, 100 ps earlier in two samples, and
+`trimmed_ua` of ss_cold sample 1 at 20 uA went from 0.9405 to 1.479 uA with six of eight codes moved,
+because the turn sets the light that each window of the falling leg meets. The two ramps of a sample now
+take 9 to 12 job starts instead of 23 to 28.
+
+## Offset bench: steps continued at ss_hot
+
+At ss_hot each step of two points (the dc_sense passes and the CMFB lines) started a new sweep, so
+each took gmin stepping from scratch (about 2000 Newton iterations, 16 CPU s). Now only a step in
+another UI, or with more code lines moved than an approach takes, starts a new sweep there. The others
+are reached from the last point as at ss_cold, a DAC change through the DAC codes and a change of up to
+three code lines over four points. The sequences still start a new sweep each. On ss_hot samples 1 and 2
+at 20 uA, the second and third dc_sense passes and CMFB line a now continue, and the solves from scratch
+fell from 12 and 10 to 10 and 8 (`signoff sim`, `build/lead/offsel_hot` against
+`build/offramp3/base_hot`, 2026-12-21). The operating points took 24649 and 22193 Newton iterations
+instead of 28569 and 26337, and 178 and 141 CPU s instead of 200 and 190. The codes, the printed figures
+and the three results are the same to the last digit.
+
+## Offset bench: ramps and steps, figures
+
+Side-by-side runs of 2026-12-21 (`signoff sim signoff/lane.toml offset --corner C --at iavg=I --samples
+2 -j 2`, the bench before these changes from a clone, started together, four ngspice runs and four to
+six other simulations on the machine, `build/offramp3/`). The 200 uA run is a hand run of sample 1. Job
+starts count `resume`, `dc`, `ac` and `tran` commands in `offset.log`. These runs have the continued
+ramp and the new pauses, not yet the continued steps at ss_hot.
+
+| Corner, iavg, sample | `trimmed_ua` before, after | `untrimmed_ua` | `cpu_s` before, after | Job starts before, after | Newton iterations before, after |
+|---|---|---|---|---|---|
+| ss_cold, 20 uA, 1 | 0.9405, 0.9747 | 8.379 | 187.9, 173.2 | 45, 28 | 21549, 21422 |
+| ss_cold, 20 uA, 2 | 1.209, 1.213 | 3.807 | 188.8, 173.9 | 49, 32 | 20253, 19448 |
+| ss_hot, 20 uA, 1 | 1.739, 1.738 | 10.19 | 351.1, 322.4 | 42, 28 | 46755, 43904 |
+| ss_hot, 20 uA, 2 | 1.043, 1.051 | 4.736 | 327.7, 282.2 | 44, 28 | 43118, 40728 |
+| ss_hot, 200 uA, 1 | 1.021, 1.078 | 10 | 314.4, 270.8 | 43, 26 | 54927, 52423 |
+
+`untrimmed_ua`, `sense_step_ua` and the final codes are the same in every pair, and the first ramps'
+thresholds agree within 0.002 uA. The final thresholds agree within 0.075 uA at 18 of the 20 slices. At
+the other two (0.21 and 0.46 uA) one window sat at the latch's sampling offset, where a tenth of a
+millivolt or a slowly resolving latch decides it: at ss_cold sample 2 slice 3 a window at 4.64 mV
+(before) and 4.78 mV (after) decided zero and one. Over four repeats of these pairs a sample saved 19 to
+52 CPU s at ss_hot (about 40 s on average) and 6 to 17 s at ss_cold (about 12 s), with the seconds of one
+iteration varying by 15% with the load.
+
+## Offset bench: ramps and steps, tried and not kept
+
+| Tried | Result |
+|---|---|
+| Turn at the pause that found the rising legs complete | turn 100 ps earlier in both ss_cold samples, `trimmed_ua` 1.479 against 0.9405 uA at sample 1, six of eight codes moved |
+| Continued ramp rising 0.5 ns after the pause whatever the clock phase | thresholds within 0.11 uA of a fresh ramp, but every window met light 0.6 uA away from a fresh ramp's, so the two could not be compared window by window |
+| Pauses placed from the operating-point predictions | no gain over the window rule, and a prediction 3 uA off would move the turn |
+
+## Lane bench: the model part
+
+The lane bench's own pulse run at the lane's 65 ps skew now starts as the model bench's does: without
+the front-end prelude and its `.ic` lines, under KLU (repeated on SPARSE 1.3 if it fails, with the
+failed log kept as `lane_pulse_klu.log`), with both CMFB integrators at 1.35 V and the first pulse at bit
+40. The pulses stay 17 UI apart. The bench prints the CPU seconds of its pulse run and noise run. Every
+calibrated code came out as before at the four corners (DAC 75 and `dc_sense` trim [0, 10] everywhere,
+slice trims [0, 0] at tt, [1, 8] [1, 9] [1, 8] [1, 9] at ss_cold, [1, 8] at ss_hot and [0, 7] at
+ff_cold), so the transistor lane below 60 C runs on the same inputs as before.
+
+| Corner | Pulse run, CPU s before, after | Noise run | Up to the codes, before, after |
+|---|---|---|---|
+| tt | 143.0, 75.8 | 41.1, 48.2 | 224.9, 162.9 |
+| ss_cold | 104.9, 80.2 | 39.7, 44.2 | 180.7, 161.5 |
+| ss_hot | 215.0, 69.9 | 49.4, 45.5 | 303.6, 151.0 |
+| ff_cold | 173.7, 79.4 | 39.5, 39.0 | 246.7, 157.2 |
+
+The runs are the bench's own steps up to the codes in the setting that `signoff sim` gives them, with the
+sign-off runs' netlist of the extracted array (`build/lanepulse/base_<corner>` and `vb_<corner>`,
+2026-12-21, three at a time). The pulse deck's operating point fell from 63, 17, 131 and 78 s to 12, 16,
+11 and 7 s. The noise deck did not change, so its spread is the machine's load. The model eye moved by
+0.3 mV at most and the cursors by 0.9 mV at most (ss_hot).
+
+Two codes sit near a trim step of the calibration, so a change of the pulse run must be checked at all
+four corners. The model bench's 13 UI spacing moved slice 3's offset at ss_cold from 4.4831 to 4.4783
+uA and its trim from 9 to 8, for a saving of 2 CPU s, and the first pulse at bit 60 with the other
+settings moved slice 1's offset at ss_hot from 4.3275 to 4.4154 uA and its trim from 8 to 9. Both were
+left out.
+
+## Lane start at ss_hot: the trimmed deck without the prelude
+
+The `trimmed` deck that finds the integrators' start on the lane's codes at ss_hot now solves its
+operating point on the whole deck with only the slices' `.ic` values. With the prelude's 242 held values
+gmin stepping took 55.4 s in 2084 iterations, without them 11.4 s in 1750, and the deck 50.9 CPU s
+instead of 98.4 (`build/lanepulse/trim_a`, `trim_b`). With no starting values at all, every stepping
+failed and the transient operating point stopped on `xbias.xqref`. The start of both integrators moved
+1.3 to 1.4 mV lower (1.2009 and 1.2024 V), because the whole-deck point leaves the gm stages' dump
+threshold 3.5 mV higher than the prelude did, and it decays with about 2.7 ns.
+
+| ss_hot lane (`signoff sim`, 2026-12-21) | before (`build/lanestart/hot1`) | after (`build/lanepulse/hot`) |
+|---|---|---|
+| errors, bits compared | 0, 583 | 0, 583 |
+| eye, energy | 168.7 mV, 15.3 pJ/bit | 168.7 mV, 15.3 pJ/bit |
+| SOA margin, eye error | 98.86 mV, 0.14% | 98.86 mV, 0.09% |
+| settled (CMFB A, B) | 6.1 ns (6.10, 4.50) | 6.1 ns (6.10, 4.40) |
+| bench outside `lane.py`, CPU s | 492.6 | 219.7 |
+
+Every stage read at its own clock held no error. The before run shared the machine with more
+simulations, so its seconds are about a quarter high. D4 is still 6.1 ns.
