@@ -20,8 +20,8 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run of commit ae4e821, made by `.ci/run` in a clean clone
-with an empty HOME on 2026-12-21 (11:21 to 12:05 UTC). `signoff run signoff/id_array.toml` ended
+The figures below come from the sign-off run of commit 05424ad, made by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-21 (15:13 to 15:56 UTC). `signoff run signoff/id_array.toml` ended
 SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with the four-lane rows, the two
 crosstalk rows and the flow's three rows open. Every bench that holds the ID array (lane, model,
 offset and overload) simulates Magic's extraction of the drawn array, with the other blocks as
@@ -36,12 +36,12 @@ Every row that the run did not meet, and every part not built yet, stands in `si
 | worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 263.5 | 168.7 | 352.5 | schematic, extracted array | met |
 | energy, pJ/bit (`energy`) | at most 18 | 16.81 |  |  |  | schematic, extracted array | met |
 | safe-area margin, mV (`safe_operating_area`) | at least 0 | 41.1 | 40.3 | 98.9 | 9.2 | schematic, extracted array | met |
-| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.14 | 0.14 | 0.20 | model, schematic, extracted array | met |
+| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.02 | 0.09 | 0.18 | model, schematic, extracted array | met |
 | overload safe-area margin, mV (`overload_soa`) | at least 0 | 94.4 | 50.3 | 114.8 | 17.6 | schematic, extracted array | met |
 | transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3844 | 3308 | 3079 | schematic | met |
 | bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.76 | 5.23 | 5.00 | 6.38 | schematic | met |
 | channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 |  |  |  | bench model | met |
-| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 1.82 | 2.18 |  | schematic, extracted array, 8 samples at 20 and 200 uA | met |
+| offset after trim, uA (`offset_trimmed`) | at most 4 |  | 2.17 | 1.88 |  | schematic, extracted array, 8 samples at 20 and 200 uA | met |
 | offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.81 | 18.58 |  | schematic, extracted array, 8 samples | reported |
 | log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.7 | -69.1 | -48.1 | -99.8 | model of the extracted array | met |
 | phase margin, UI (`phase_margin`) | at least 0.3 | 0.593 | 0.574 | 0.508 | 0.624 | model of the extracted array | met |
@@ -61,58 +61,56 @@ the smaller of the 0 C and 105 C runs. The lane compared bits once every common 
 had settled, at 2.1, 3.0, 6.1 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
 stands in `signoff/pending` against the 5 ns of the plan.
 
-Against the sign-off run of cbb72a9, the lane starts differently (see "Starting point" in the lane
-bench document), the model bench packs its pulses closer, and the offset bench reaches its
-operating points by a paused DC sweep and runs its ramps in parts (see the design notes). The
-figures that moved, and why:
-- Below 60 C the lane's starting pins now let go at time zero, as `.ic` did. At tt and ss_cold the
-  bits compared went back from 605 to 623 and 614, and the settling time from 3.9 ns to 2.1 and
-  3.0 ns. At ss_hot the CMFB integrators start at the level found on the calibrated codes, and they
-  settle at 6.1 ns instead of 12.4 ns, so that corner now allows 9 ns like the others and compares
-  583 bits. The safe-area margins and eyes moved by 1.6 mV at most.
-- The model's agreement at ss_cold and ss_hot improved from 0.37% and 0.88% to 0.14%, because the
-  lane's slices and integrators start nearer their working levels.
-- The model figures moved by at most 0.16 in log10 BER (ss_cold) and 0.001 UI, the pulse responses by
-  0.6 mV at most, which is inside the error of the pulse run's 5 ps step.
-- The offset after trim fell from 2.04 to 1.82 uA at ss_cold and from 2.27 to 2.18 uA at ss_hot. The
-  first ramp now steps 1.2 uA a window instead of 2 uA, and against slow reference ramps it misses by
-  0.24 uA rms instead of 0.45 uA, so it chooses codes nearer the running slice's. Of eight samples
-  compared one by one with cbb72a9, two moved by more than a trim step (ss_cold 20 uA sample 1 from
-  1.87 to 0.94 uA, ss_hot 200 uA sample 1 from 1.92 to 1.09 uA) and six by less. The other 24 runs
-  were not compared one by one, because the figures of each run of cbb72a9 were not kept. The offset
-  before trim is unchanged within 0.01 uA.
+Against the sign-off run of ae4e821, the offset bench continues its confirming ramp in the first
+ramp's transient, pauses its ramps only where a slice can have decided, and continues more of its
+operating points at ss_hot, and the lane bench's own pulse run starts as the model bench's does (see
+the design notes). The figures that moved, and why:
+- The lane's transistor figures at every corner and every model, overload and front-end figure are
+  the same as in ae4e821. The lane ran on the same calibrated codes at every corner.
+- The model's agreement with the transistors at ss_cold, ss_hot and ff_cold went from 0.14, 0.14 and
+  0.20% to 0.02, 0.09 and 0.18%, because the lane bench's own pulse run now starts without the front
+  end's prelude, which moved its model eye by 0.3 mV at most.
+- The worst offset after trim rose from 1.82 to 2.17 uA at ss_cold and fell from 2.18 to 1.88 uA at
+  ss_hot. The 32 samples were compared one by one with the bench of ae4e821 run on the same day, which
+  gave that run's figures again. Thirty moved by less than a trim step, 20 of them by 0.1 uA or less,
+  and `untrimmed_ua` is the same in all 32. The two that moved by more (ss_cold 20 uA sample 8 from
+  1.61 to 2.17 uA, ss_hot 200 uA sample 8 from 2.18 to 1.15 uA) both moved toward slow reference ramps
+  on the same codes. Four ss_hot samples, the only ones whose first ramp had to start again from lower,
+  ended one trim code apart on one slice, because that restart now continues the transient.
 
 CPU seconds of each bench in that run, with eight runs sharing the eight cores (the lane's figure
 covers its model pulses, the RTL calibration and the transistor lane):
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | Plan | Sign-off of cbb72a9 |
+| Bench | tt | ss_cold | ss_hot | ff_cold | Plan | Sign-off of ae4e821 |
 |---|---|---|---|---|---|---|
-| lane (`benches/lane_bench.py`) | 1719 | 1979 | 1606 | 1853 | 1500 | 1956 to 3715 |
-| model | 291 | 317 | 280 | 316 | 480 | 570 to 644 |
-| overload | 120 | 131 | 103 | 218 | 300 | 133 to 278 |
-| offset, one sample | | 148 to 231 | 305 to 530 | | 90 | 243 to 322, 407 to 598 |
-| logic (no corner) | 229 | | | | | |
-| reset (no corner) | 3 | | | | | |
+| lane (`benches/lane_bench.py`) | 1662 | 2003 | 1500 | 1811 | 1500 | 1606 to 1979 |
+| model | 335 | 357 | 320 | 328 | 480 | 280 to 317 |
+| overload | 104 | 130 | 109 | 216 | 300 | 103 to 218 |
+| offset, one sample | | 121 to 202 | 237 to 506 | | 90 | 148 to 231, 305 to 530 |
+| logic (no corner) | 230 | | | | | 229 |
+| reset (no corner) | 3 | | | | | 3 |
 
 The deck benches (`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and
-`reset_release` was not run because no locked row uses it. The command benches took 307 CPU
-minutes in all (offset 154.5, lane 119.3, model 20.1, overload 9.5, logic and reset 3.8),
-against 436 in the sign-off of cbb72a9, 571 in that of 1e854ce and the 300 that the plan allows.
-The lane's transient alone took 1242 to 1706 CPU s a corner. `.ci/run` printed these step times:
+`reset_release` was not run because no locked row uses it. The command benches took 287 CPU
+minutes in all (offset 135.6, lane 116.3, model 22.3, overload 9.3, logic and reset 3.9), within the
+300 that the plan allows, against 307 in the sign-off of ae4e821, 436 in that of cbb72a9 and 571 in
+that of 1e854ce. The lane's transient alone took 1250 to 1712 CPU s a corner. `.ci/run` printed
+these step times:
 
 | Step | Wall time |
 |---|---|
-| Python environment and `pip install` | 4 s and 21 s |
-| `make test` (376 tests passed) | 13 s |
-| `make gds` | 4 s |
-| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 39 s |
-| `signoff run signoff/lane.toml` (SIGNOFF OPEN) | 2554 s |
-| whole run | 2635 s |
+| Python environment and `pip install` | 5 s and 30 s |
+| `make test` (406 tests passed) | 16 s |
+| `make gds` | 5 s |
+| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 56 s |
+| `signoff run signoff/lane.toml` (SIGNOFF OPEN) | 2449 s |
+| whole run | 2561 s |
 
-The whole run took 43.9 minutes, within the plan's 50, against 64.5 for cbb72a9 and 81 for
-1e854ce. The lanes ended 28 to 35 minutes after the start, and the last offset sample set the end. The offset
-samples, the lane corners, the ss_hot settling and the total CPU stand in `signoff/pending` with these
-figures.
+The whole run took 42.7 minutes, within the plan's 50, against 43.9 for ae4e821, 64.5 for cbb72a9
+and 81 for 1e854ce. The lanes ended 27 to 35 minutes after the start, and the last offset sample
+set the end at 42 minutes. The offset samples and the lane corners still cost more than their plan
+budgets, and the ss_hot settling is still longer than the plan's 5 ns. These stand in
+`signoff/pending` with these figures.
 
 The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
 `make bathtub`, `make training-trace`, `make id-array-plot`): the channel's loss at tt, the four

@@ -1764,3 +1764,67 @@ threshold 3.5 mV higher than the prelude did, and it decays with about 2.7 ns.
 
 Every stage read at its own clock held no error. The before run shared the machine with more
 simulations, so its seconds are about a quarter high. D4 is still 6.1 ns.
+
+## Offset bench in the sign-off of 05424ad
+
+The 32 samples of the sign-off run of 05424ad cost 121 to 202 CPU s at ss_cold and 237 to 506 CPU s at
+ss_hot, 135.6 CPU minutes in all. To compare them one by one, the bench of 38cb7cb (the ramps and steps
+as in ae4e821) was run on the same 32 samples on the same day (`signoff sim signoff/lane.toml offset
+--corner C --at iavg=20e-6,200e-6 --samples 8`, `build/lead/old32_cold` and `old32_hot`, eight runs at
+a time). It gave the worst figures of the sign-off of ae4e821 again (1.819 and 2.178 uA) and took 172.9
+CPU minutes, against 154.5 in that sign-off, so its seconds are about 12% high against a sign-off's.
+`untrimmed_ua` and `sense_step_ua` are the same in all 32 runs, and 28 of them end on the same codes.
+
+| Corner | iavg, uA | Sample | `trimmed_ua` before | after | change | `cpu_s` before (`old32`) | after (sign-off) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 20 | 1 | 0.9405 | 0.9747 | +0.034 | 194 | 142 |
+| ss_cold | 20 | 2 | 1.209 | 1.213 | +0.004 | 193 | 152 |
+| ss_cold | 20 | 3 | 0.9001 | 0.9331 | +0.033 | 234 | 174 |
+| ss_cold | 20 | 4 | 1.358 | 1.349 | -0.009 | 216 | 135 |
+| ss_cold | 20 | 5 | 1.212 | 1.34 | +0.128 | 218 | 144 |
+| ss_cold | 20 | 6 | 1.442 | 1.445 | +0.003 | 209 | 121 |
+| ss_cold | 20 | 7 | 0.7986 | 0.7993 | +0.001 | 207 | 125 |
+| ss_cold | 20 | 8 | 1.606 | 2.174 | +0.568 | 263 | 171 |
+| ss_cold | 200 | 1 | 1.06 | 1.089 | +0.029 | 220 | 152 |
+| ss_cold | 200 | 2 | 1.325 | 1.115 | -0.210 | 220 | 141 |
+| ss_cold | 200 | 3 | 0.8075 | 0.8413 | +0.034 | 254 | 191 |
+| ss_cold | 200 | 4 | 1.819 | 1.807 | -0.012 | 230 | 166 |
+| ss_cold | 200 | 5 | 1.207 | 1.333 | +0.126 | 208 | 149 |
+| ss_cold | 200 | 6 | 1.332 | 1.553 | +0.221 | 207 | 150 |
+| ss_cold | 200 | 7 | 1.015 | 1.056 | +0.041 | 205 | 156 |
+| ss_cold | 200 | 8 | 1.556 | 1.804 | +0.248 | 249 | 202 |
+| ss_hot | 20 | 1 | 1.739 | 1.738 | -0.001 | 407 | 279 |
+| ss_hot | 20 | 2 | 1.043 | 1.051 | +0.008 | 360 | 237 |
+| ss_hot | 20 | 3 | 1.627 | 1.585 | -0.042 | 424 | 287 |
+| ss_hot | 20 | 4 | 1.41 | 1.372 | -0.038 | 405 | 298 |
+| ss_hot | 20 | 5 | 1.305 | 1.879 | +0.574 | 539 | 391 |
+| ss_hot | 20 | 6 | 1.414 | 1.415 | +0.001 | 412 | 303 |
+| ss_hot | 20 | 7 | 1.134 | 1.104 | -0.030 | 401 | 297 |
+| ss_hot | 20 | 8 | 1.83 | 1.047 | -0.783 | 562 | 506 |
+| ss_hot | 200 | 1 | 1.09 | 1.527 | +0.437 | 406 | 298 |
+| ss_hot | 200 | 2 | 0.9474 | 0.9572 | +0.010 | 389 | 328 |
+| ss_hot | 200 | 3 | 1.758 | 1.761 | +0.003 | 465 | 426 |
+| ss_hot | 200 | 4 | 1.343 | 1.343 | +0.000 | 399 | 352 |
+| ss_hot | 200 | 5 | 1.214 | 1.799 | +0.585 | 490 | 471 |
+| ss_hot | 200 | 6 | 1.528 | 1.225 | -0.303 | 368 | 356 |
+| ss_hot | 200 | 7 | 1.832 | 1.832 | +0.000 | 388 | 352 |
+| ss_hot | 200 | 8 | 2.178 | 1.148 | -1.030 | 434 | 486 |
+
+Thirty runs moved by less than a trim step (0.5 uA at ss_cold, 0.8 uA at ss_hot), 20 of them by 0.1 uA or
+less. Two moved by more. Slow reference ramps at 1 uA/ns on fixed codes (`build/lead/reframp.py`, hand
+runs in the sign-off's own run folders) show that both moved toward the slice's true threshold:
+- ss_cold 20 uA sample 8, the same codes in both: the reference puts slice 2 at -2.434 uA, the new bench
+  at -2.174 and the old at -1.606. The old confirming ramp had placed the crossing in a sampling-offset
+  range 8 mV wide (+3.92 to +11.92 mV), the new one in a range of 2.25 mV (+2.84 to +5.09 mV), and the
+  reference finds +1.17 to +4.50 mV.
+- ss_hot 200 uA sample 8: slice 3 ended on code 16 instead of 17. The reference gives -0.053 uA at code
+  16 and +0.957 uA at code 17, and the benches measured -0.076 and +0.954 uA on their own codes, so
+  the new code is the better one and each bench measured its own code to 0.02 uA.
+
+The four runs whose codes moved (ss_hot samples 5 and 8 at both lights) are the only runs whose first
+ramp started again from lower, because a slice decided one at its first window. That restart now
+continues the transient instead of starting a new one, and the first ramp's threshold of slice 3
+moved by 0.14 uA (sample 5) and 1.05 uA (sample 8). At sample 5 the 0.14 uA was enough to move the
+replayed code from 9 to 8 across a code boundary, and the figure rose from 1.305 to 1.879 uA at 20 uA
+and from 1.214 to 1.799 uA at 200 uA. The restart path had been checked by a unit test only, and these
+are its first runs. The worst figure of the run, 2.174 uA, stays 1.8 uA under its limit.

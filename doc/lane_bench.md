@@ -8,7 +8,7 @@ run folder.
 
 | Step | What runs | Kept in the run folder |
 |---|---|---|
-| model | `model.lane.prepare`: four pulses at the lane's skew and the noise bench, and the CMFB and slice levels at the lane's time zero | `model/`, `model/prepared.json` |
+| model | `model.lane.prepare`: four pulses at the lane's skew (17 UI apart from bit 40, under KLU) and the noise bench, and the CMFB and slice levels at the lane's time zero | `model/`, `model/prepared.json` |
 | parameters | the mapping below | `params.json` |
 | calibration | `benches/calibrate.py`, the bring-up of `lane_logic` around `model/stream.py` | `codes.json`, `calibrate/cocotb.log` |
 | start levels, above 60 C only | `model.runs.trimmed_start`: the model's core on the calibrated codes, the CMFB and slice levels at the lane's time zero | `trimmed/` |
@@ -46,7 +46,10 @@ integrators' working level about 110 mV lower. After the calibration, the bench 
 model's core on the calibrated codes at the average light, with both integrators held first at the
 model's lines for 6 ns and then 100 and 200 mV below for 1.2 ns each. Each integrator starts where
 a quadratic through the current into its held node passes through zero, and each slice at its common
-mode there. The bench fails when that level lies more than 100 mV outside the held levels.
+mode there. The bench fails when that level lies more than 100 mV outside the held levels. The pulse
+run and this deck solve their operating points on the whole deck, with starting values only on the
+CMFB integrators (pulse run) or the slices (this deck). Started from the front end's own operating
+point instead, their gmin stepping took five times as long or more.
 
 The settling allowance ahead of the compared bits is 9 ns at every corner.
 
