@@ -165,11 +165,13 @@ class Pipe:
             raise KitError(f"the CPU time of ngspice could not be read: {problem}")
 
     def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
+        # Close stdin here even where ngspice has gone, so that no buffered line is flushed into a broken
+        # pipe when the object is collected
+        for step in (lambda: self.process.stdin.write("quit\n"), self.process.stdin.close):
+            try:
+                step()
+            except BrokenPipeError:
+                pass
         self.log.write(self.process.stdout.read())
         self.process.wait()
         self.log.close()
