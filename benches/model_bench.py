@@ -49,7 +49,7 @@ def measure(folder, corner):
     # pulse train and baseline
     begin = kit.cpu_seconds()
     samples, pulses, lines, window = runs.pulse_run(folder, corner, SKEWS, report=note, spacing=PULSE_SPACING,
-                                                    group_spacing=GROUP_SPACING, klu=True, prelude=False,
+                                                    group_spacing=GROUP_SPACING, klu=True,
                                                     first=FIRST_PULSE_BIT, cmfb_start=CMFB_START)
     note(f"pulse run took {kit.cpu_seconds() - begin:.0f} CPU s")
     levels, drifts = pulse.baselines(samples, pulses, first=FIRST_PULSE_BIT - decks.BASELINE_BITS)

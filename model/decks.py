@@ -1,7 +1,6 @@
 """Block benches of the link model"""
 
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -224,49 +223,6 @@ def core_connections(core_ports):
         else:
             connections.append(port)
     return connections
-
-
-def prelude_deck(corner, files, light):
-    """Operating point of the bias and the front end alone, whose node voltages start the transient."""
-    lines = ["* Model bench front-end starting point", f".include {corner['header']}"]
-    lines += [f".include {path}" for path in files]
-    lines += supply_lines(corner) + [
-        f"vlight light 0 {light}",
-    ] + FAR_ENDS + [
-        "xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc_supply 0 bias",
-        f"xfront pad dummy chp chn {' '.join(dac_nodes())} vcc_supply vdd_supply 0 ib0 frontend",
-        ".control", "op", "wrnodev prelude.ic", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def prelude_conditions(folder, corner, files, light):
-    deck = os.path.join(folder, "prelude.sp")
-    with open(deck, "w") as handle:
-        handle.write(prelude_deck(corner, files, light))
-    result = os.path.join(folder, "prelude.ic")
-    if os.path.exists(result):
-        os.remove(result)
-    run_ngspice(folder, deck, os.path.join(folder, "prelude.log"))
-    if not os.path.exists(result):
-        raise BenchError(f"the front-end operating point failed, see {folder}/prelude.log")
-    moved = {"xbias": "xcore.xbias", "xfront": "xcore.xfront", "chp": "xcore.chp", "chn": "xcore.chn"}
-    moved.update({f"ib{k}": f"xcore.ib{k}" for k in range(8)})
-    conditions = []
-    with open(result) as handle:
-        for line in handle:
-            match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
-            if not match:
-                continue
-            node, value = match.group(1), match.group(2)
-            if node in ("vcc_supply", "vdd_supply", "light", "dark", "iref") or node.startswith("xfar"):
-                continue
-            head, dot, rest = node.partition(".")
-            if head not in moved:
-                continue
-            conditions.append(f".ic v({moved[head]}{dot}{rest})={value}")
-    if len(conditions) < 10:
-        raise BenchError(f"the front-end operating point gave only {len(conditions)} node voltages")
-    return conditions
 
 
 def slice_start(vcc):

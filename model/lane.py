@@ -52,7 +52,7 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
 
     begin = kit.cpu_seconds()
     samples, pulses, lines, window = runs.pulse_run(folder, settings, [float(skew_ps)], name="lane_pulse",
-                                                    report=report, klu=True, prelude=False, first=FIRST_PULSE_BIT,
+                                                    report=report, klu=True, first=FIRST_PULSE_BIT,
                                                     cmfb_start=CMFB_START)
     report(f"pulse run took {kit.cpu_seconds() - begin:.0f} CPU s")
     levels, drifts = pulse.baselines(samples, pulses, first=FIRST_PULSE_BIT - decks.BASELINE_BITS)

@@ -25,13 +25,11 @@ def include_files(corner):
 
 
 def pulse_run(folder, corner, skews, name="pulse", report=print, spacing=decks.PULSE_SPACING, group_spacing=None,
-              klu=False, prelude=True, first=decks.FIRST_PULSE_BIT, cmfb_start=None):
+              klu=False, first=decks.FIRST_PULSE_BIT, cmfb_start=None):
     """Runs the pulse train for the skews and returns window samples, pulses, CMFB lines and window length.
     spacing and group_spacing go to decks.pulse_plan. With klu the run is made with KLU, and repeated with
-    SPARSE 1.3 if it fails. With prelude the bias and front end start from their own operating point
-    (decks.prelude_conditions), held there while the transient's operating point is found; without it
-    that operating point takes the whole deck as it is. The first pulse falls on bit first, and
-    cmfb_start (V), if given, starts both CMFB integrators there."""
+    SPARSE 1.3 if it fails. The transient's operating point takes the whole deck as it is. The first pulse
+    falls on bit first, and cmfb_start (V), if given, starts both CMFB integrators there."""
     files = include_files(corner)
     core, ports = decks.core_subckt(tied=TIED)
     pulses = decks.pulse_plan(skews, spacing=spacing, first=first, group_spacing=group_spacing)
@@ -40,7 +38,7 @@ def pulse_run(folder, corner, skews, name="pulse", report=print, spacing=decks.P
     stop_ps = decks.FIRST_EDGE + decks.UI_PS * (bits + 1) + 20
     report(f"{name}: {len(pulses)} pulses at skews {', '.join(f'{s:g}' for s in skews)} ps, {stop_ps / 1000:.1f} ns")
 
-    conditions = decks.prelude_conditions(folder, corner, files, decks.LIGHT_ZERO) if prelude else []
+    conditions = []
     if cmfb_start is not None:
         conditions.append(f".ic v(xcore.cmfba)={cmfb_start:.4f} v(xcore.cmfbb)={cmfb_start:.4f}")
     texts = [decks.pulse_deck(corner, files, core, ports, pulses, stop_ps, conditions, klu=solver)

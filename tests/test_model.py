@@ -400,7 +400,6 @@ def test_pulse_run_repeats_a_failed_klu_run_on_sparse_and_then_fails(tmp_path, m
             log.write("Error: Transient op failed, timestep too small\n")
         raise decks.BenchError(f"ngspice reported 'timestep too small', see {log_path}")
 
-    monkeypatch.setattr(decks, "prelude_conditions", lambda *args: [".ic v(xcore.chp)=1.5"] * 10)
     monkeypatch.setattr(decks, "run_ngspice", failing_ngspice)
     corner = dict(name="tt", temp=27.0, vdd=1.2, vcc=2.5, header=str(tmp_path / "header.spice"), netlists=[])
     messages = []
@@ -420,19 +419,15 @@ def test_pulse_run_repeats_a_failed_klu_run_on_sparse_and_then_fails(tmp_path, m
 def test_pulse_run_without_prelude_starts_the_cmfb_lines_where_asked(tmp_path, monkeypatch):
     texts = []
 
-    def no_prelude(*args):
-        raise AssertionError("the prelude ran")
-
     def failing_ngspice(folder, deck, log_path, raw_path=None):
         with open(deck) as handle:
             texts.append(handle.read())
         raise decks.BenchError("ngspice exited with 1")
 
-    monkeypatch.setattr(decks, "prelude_conditions", no_prelude)
     monkeypatch.setattr(decks, "run_ngspice", failing_ngspice)
     corner = dict(name="tt", temp=27.0, vdd=1.2, vcc=2.5, header=str(tmp_path / "header.spice"), netlists=[])
     with pytest.raises(decks.BenchError):
-        runs.pulse_run(str(tmp_path), corner, [55.0], report=print, prelude=False, first=40, cmfb_start=1.35)
+        runs.pulse_run(str(tmp_path), corner, [55.0], report=print, first=40, cmfb_start=1.35)
     assert len(texts) == 1
     assert ".ic v(xcore.cmfba)=1.3500 v(xcore.cmfbb)=1.3500" in texts[0]
     assert ".ic v(xcore.xbias" not in texts[0]
@@ -449,10 +444,6 @@ def test_trimmed_start_runs_once_under_klu_without_the_prelude_and_fails_without
         with open(log_path, "w") as log:
             log.write("no output\n")
 
-    def no_prelude(*args):
-        raise AssertionError("the prelude ran")
-
-    monkeypatch.setattr(decks, "prelude_conditions", no_prelude)
     monkeypatch.setattr(decks, "run_ngspice", silent_ngspice)
     corner = dict(name="ss_hot", temp=105.0, vdd=1.14, vcc=2.375, header=str(tmp_path / "header.spice"),
                   netlists=[])
@@ -626,7 +617,7 @@ def test_lane_model_packs_its_pulses_and_reads_cursors_gain_and_offset(tmp_path,
     prepared = model_lane.prepare(str(tmp_path), "header.spice", [], "tt", 65.0, report=messages.append)
     print(messages)
     assert seen.get("spacing", decks.PULSE_SPACING) == 17 and seen["first"] == 40
-    assert seen["klu"] and not seen["prelude"]
+    assert seen["klu"] and "prelude" not in seen
     assert seen["cmfb_start"] == pytest.approx(1.35)
     assert any(message.startswith("pulse run took") for message in messages)
     assert any(message.startswith("noise run took") for message in messages)
