@@ -906,6 +906,11 @@ class Bench:
             values[f"vsense{b}"] = self.vdd if magnitude >> b & 1 else 0.0
         return values
 
+    def line_sources(self):
+        """Sources that hold both CMFB lines at bench.lines while a fresh transient finds its operating
+        point."""
+        return dict(vholdcma=self.lines["a"], vholdcmb=self.lines["b"] - self.lines["a"])
+
     def settings(self, slice_index, light, line):
         values = clock_levels(slice_index, self.vcc)
         values["vholdcma"] = line
@@ -1374,10 +1379,11 @@ def ramp(bench, folder, starts, high, rate, latch_offset, slopes, window, known=
     an earlier ramp is paused with room left, the ramp continues it."""
     session = bench.session
     values = bench.code_sources()
-    if bench.transient is None:
-        values.update(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"])
+    fresh = bench.transient is None
+    if fresh:
+        values.update(bench.line_sources())
     session.set(values)
-    if bench.transient is None:
+    if fresh:
         lines = session.run([f"alter rhold{k}{side} = 1e12" for k in range(4) for side in "pn"])
         if any("error" in line.lower() for line in lines):
             raise BenchError("ngspice refused to let go of the held nodes: " + " ".join(lines[-3:]))
@@ -1416,7 +1422,7 @@ def ramp_run(bench, raw_path, low, high, rate, may_restart):
             note(f"ramp: {(warm + span) / NS:.2f} ns needed, {(end - start) / NS:.2f} ns left in the transient, "
                  "starting a new one")
             bench.transient = None
-            session.set(dict(vholdcma=bench.lines["a"], vholdcmb=bench.lines["b"] - bench.lines["a"]))
+            session.set(bench.line_sources())
     if bench.transient is None:
         start, warm, present = 0.0, RAMP_WARM, None
         end = RAMP_WARM + span + RAMP_SPARE
