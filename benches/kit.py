@@ -1,6 +1,7 @@
 """Kit corners and ngspice start-up for benches run outside signoff"""
 
 import os
+import re
 import resource
 import subprocess
 
@@ -16,6 +17,11 @@ LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
+# ngspice's own cost counts, cumulative over a session's analyses; RUSAGE ends every control block
+RUSAGE = "rusage all"
+COUNT_LABELS = {"iterations": "Total iterations", "timepoints": "Transient timepoints"}
+COUNTS = {"iterations": 0, "timepoints": 0, "runs": 0, "uncounted": 0}
+
 
 class KitError(Exception):
     pass
@@ -28,6 +34,54 @@ def cpu_seconds():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+def session_counts(text):
+    """Newton iterations and transient time points of one ngspice session from its log, the last of the
+    cumulative lines that 'rusage all' or '.options acct' print, or None where the log has none."""
+    found = {}
+    for key, label in COUNT_LABELS.items():
+        matches = re.findall(rf"^\s*{re.escape(label)}\s*=\s*(\d+)\s*$", text, flags=re.M)
+        if matches:
+            found[key] = int(matches[-1])
+    if not found:
+        return None
+    if "iterations" not in found:
+        raise KitError("an ngspice log gives transient time points but no total iterations")
+    found.setdefault("timepoints", 0)
+    return found
+
+
+def tally(text):
+    """Adds one ngspice session's counts to this process's totals; a session that printed none, such as a
+    start that stopped, is counted as uncounted."""
+    counts = session_counts(text)
+    COUNTS["runs"] += 1
+    if counts is None:
+        COUNTS["uncounted"] += 1
+        return None
+    for key in COUNT_LABELS:
+        COUNTS[key] += counts[key]
+    return counts
+
+
+def add_counts(figures):
+    """Adds the counts that a child bench printed (newton_iterations, timepoints, ngspice_runs,
+    uncounted_runs) to this process's totals."""
+    for key, name in (("iterations", "newton_iterations"), ("timepoints", "timepoints"), ("runs", "ngspice_runs"),
+                      ("uncounted", "uncounted_runs")):
+        if name not in figures:
+            raise KitError(f"a child bench printed no {name}")
+        value = float(figures[name])
+        if value < 0 or value != int(value):
+            raise KitError(f"a child bench printed {name} = {figures[name]}, not a count")
+        COUNTS[key] += int(value)
+
+
+def count_lines():
+    """Figure lines of this process's ngspice counts, printed beside cpu_s."""
+    return [f"newton_iterations = {COUNTS['iterations']}", f"timepoints = {COUNTS['timepoints']}",
+            f"ngspice_runs = {COUNTS['runs']}", f"uncounted_runs = {COUNTS['uncounted']}"]
 
 
 def pdk_path():
@@ -165,6 +219,12 @@ class Pipe:
             raise KitError(f"the CPU time of ngspice could not be read: {problem}")
 
     def close(self):
+        # Ask for the session's counts first, and tally them once the log is complete
+        try:
+            self.run([RUSAGE])
+        except KitError:
+            pass
+
         # Close stdin here even where ngspice has gone, so that no buffered line is flushed into a broken
         # pipe when the object is collected
         for step in (lambda: self.process.stdin.write("quit\n"), self.process.stdin.close):
@@ -175,3 +235,5 @@ class Pipe:
         self.log.write(self.process.stdout.read())
         self.process.wait()
         self.log.close()
+        with open(self.log_path, errors="replace") as handle:
+            tally(handle.read())

@@ -51,3 +51,60 @@ def test_pipe_fails_once_ngspice_has_quit(tmp_path):
             pipe.run(["quit"])
     finally:
         pipe.close()
+
+
+# ngspice counts
+ACCOUNT = """Total iterations = 1196
+Transient iterations = 1178
+Transient timepoints = 565
+"""
+
+
+def test_session_counts_take_the_last_cumulative_lines():
+    text = ACCOUNT + "Total iterations = 1915\nTransient timepoints = 906\n"
+    assert kit.session_counts(text) == {"iterations": 1915, "timepoints": 906}
+    assert kit.session_counts("no statistics here") is None
+    with pytest.raises(kit.KitError):
+        kit.session_counts("Transient timepoints = 5\n")
+
+
+def test_tally_sums_sessions_and_counts_a_silent_one(monkeypatch):
+    monkeypatch.setattr(kit, "COUNTS", {"iterations": 0, "timepoints": 0, "runs": 0, "uncounted": 0})
+    kit.tally(ACCOUNT)
+    kit.tally("Total iterations = 40\n")
+    kit.tally("doAnalyses: TRAN:  Timestep too small")
+    assert kit.COUNTS == {"iterations": 1236, "timepoints": 565, "runs": 3, "uncounted": 1}
+    kit.add_counts({"newton_iterations": 4, "timepoints": 6.0, "ngspice_runs": 2, "uncounted_runs": 0})
+    assert kit.COUNTS["iterations"] == 1240 and kit.COUNTS["runs"] == 5
+    assert kit.count_lines()[0] == "newton_iterations = 1240"
+    with pytest.raises(kit.KitError):
+        kit.add_counts({"newton_iterations": 4, "timepoints": 6, "ngspice_runs": 1})
+    with pytest.raises(kit.KitError):
+        kit.add_counts({"newton_iterations": 4.5, "timepoints": 6, "ngspice_runs": 1, "uncounted_runs": 0})
+
+
+def test_pipe_tallies_its_session_on_close(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "COUNTS", {"iterations": 0, "timepoints": 0, "runs": 0, "uncounted": 0})
+    pipe = kit.Pipe(write_divider(tmp_path), str(tmp_path), str(tmp_path / "pipe.log"), "test-mark")
+    pipe.run(["op"])
+    pipe.close()
+    assert kit.COUNTS["runs"] == 1 and kit.COUNTS["uncounted"] == 0 and kit.COUNTS["iterations"] > 0
+
+
+# Reference deck
+def test_reference_deck_fails_without_counts(tmp_path, monkeypatch):
+    import reference
+    deck = tmp_path / "silent.sp"
+    deck.write_text("* silent\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(reference, "DECK", str(deck))
+    with pytest.raises(kit.KitError, match="no counts"):
+        reference.run(str(tmp_path))
+
+
+def test_reference_deck_fails_on_a_broken_deck(tmp_path, monkeypatch):
+    import reference
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nv1 a 0 1\nq1 a b c nosuchmodel\n.control\ntran 1n 10n\nrusage all\n.endc\n.end\n")
+    monkeypatch.setattr(reference, "DECK", str(deck))
+    with pytest.raises(kit.KitError):
+        reference.run(str(tmp_path))
