@@ -100,5 +100,6 @@ echo "slice1_mv = $&slice1_mv"
 echo "slice2_mv = $&slice2_mv"
 echo "slice3_mv = $&slice3_mv"
 echo "gain_spread_pct = $&spread"
+rusage all
 .endc
 .end

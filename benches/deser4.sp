@@ -169,6 +169,46 @@ cload31 word31 0 3f
 + v(xdeser31.qb0) v(xdeser31.qb1) v(xdeser31.qb2) v(xdeser31.qb3) v(xdeser31.xm0.x) v(xdeser31.xm1.x) v(xdeser31.xm2.x) v(xdeser31.xm3.x) v(xdeser31.xs0.x) v(xdeser31.xs1.x)
 + v(xdeser31.xs2.x) v(xdeser31.xs3.x) v(xdeser31.xw0.x) v(xdeser31.xw1.x) v(xdeser31.xw2.x) v(xdeser31.xw3.x) v(xdeser31.xq0.x) v(xdeser31.xq1.x) v(xdeser31.xq2.x) v(xdeser31.xq3.x)
 
+* Holding cells in their states at time zero, where the shift clock is high and W low. The masters and
+* word latches hold, and each takes the level that its converter's first data level gives.
+.nodeset v(c00)=0 v(c01)={vdd} v(c10)=0 v(c11)=0 v(c20)={vdd} v(c21)=0
+.nodeset v(c30)=0 v(c31)=0 v(sclk)={vdd} v(wclk)=0 v(word0)=0 v(word1)=0
+.nodeset v(word10)={vdd} v(word11)=0 v(word12)={vdd} v(word13)=0 v(word14)=0 v(word15)=0
+.nodeset v(word16)=0 v(word17)=0 v(word18)={vdd} v(word19)=0 v(word2)={vdd} v(word20)={vdd}
+.nodeset v(word21)=0 v(word22)=0 v(word23)=0 v(word24)=0 v(word25)=0 v(word26)={vdd}
+.nodeset v(word27)=0 v(word28)={vdd} v(word29)=0 v(word3)=0 v(word30)=0 v(word31)=0
+.nodeset v(word4)={vdd} v(word5)=0 v(word6)=0 v(word7)=0 v(word8)=0 v(word9)=0
+.nodeset v(xconv00.amp)=0 v(xconv00.ampb)={vdd} v(xconv01.amp)={vdd} v(xconv01.ampb)=0 v(xconv10.amp)=0 v(xconv10.ampb)={vdd}
+.nodeset v(xconv11.amp)=0 v(xconv11.ampb)={vdd} v(xconv20.amp)={vdd} v(xconv20.ampb)=0 v(xconv21.amp)=0 v(xconv21.ampb)={vdd}
+.nodeset v(xconv30.amp)=0 v(xconv30.ampb)={vdd} v(xconv31.amp)=0 v(xconv31.ampb)={vdd} v(xdeser00.m0)={vdd} v(xdeser00.m1)={vdd}
+.nodeset v(xdeser00.m2)={vdd} v(xdeser00.m3)={vdd} v(xdeser00.mb0)=0 v(xdeser00.mb1)=0 v(xdeser00.mb2)=0 v(xdeser00.mb3)=0
+.nodeset v(xdeser00.qb0)={vdd} v(xdeser00.qb1)={vdd} v(xdeser00.qb2)={vdd} v(xdeser00.qb3)={vdd} v(xdeser00.xm0.x)=0 v(xdeser00.xm1.x)=0
+.nodeset v(xdeser00.xm2.x)=0 v(xdeser00.xm3.x)=0 v(xdeser00.xq0.x)={vdd} v(xdeser00.xq1.x)={vdd} v(xdeser00.xq2.x)={vdd} v(xdeser00.xq3.x)={vdd}
+.nodeset v(xdeser01.m0)=0 v(xdeser01.m1)=0 v(xdeser01.m2)=0 v(xdeser01.m3)=0 v(xdeser01.mb0)={vdd} v(xdeser01.mb1)={vdd}
+.nodeset v(xdeser01.mb2)={vdd} v(xdeser01.mb3)={vdd} v(xdeser01.qb0)=0 v(xdeser01.qb1)=0 v(xdeser01.qb2)=0 v(xdeser01.qb3)=0
+.nodeset v(xdeser01.xm0.x)={vdd} v(xdeser01.xm1.x)={vdd} v(xdeser01.xm2.x)={vdd} v(xdeser01.xm3.x)={vdd} v(xdeser01.xq0.x)=0 v(xdeser01.xq1.x)=0
+.nodeset v(xdeser01.xq2.x)=0 v(xdeser01.xq3.x)=0 v(xdeser10.m0)={vdd} v(xdeser10.m1)={vdd} v(xdeser10.m2)={vdd} v(xdeser10.m3)={vdd}
+.nodeset v(xdeser10.mb0)=0 v(xdeser10.mb1)=0 v(xdeser10.mb2)=0 v(xdeser10.mb3)=0 v(xdeser10.qb0)={vdd} v(xdeser10.qb1)={vdd}
+.nodeset v(xdeser10.qb2)={vdd} v(xdeser10.qb3)={vdd} v(xdeser10.xm0.x)=0 v(xdeser10.xm1.x)=0 v(xdeser10.xm2.x)=0 v(xdeser10.xm3.x)=0
+.nodeset v(xdeser10.xq0.x)={vdd} v(xdeser10.xq1.x)={vdd} v(xdeser10.xq2.x)={vdd} v(xdeser10.xq3.x)={vdd} v(xdeser11.m0)={vdd} v(xdeser11.m1)={vdd}
+.nodeset v(xdeser11.m2)={vdd} v(xdeser11.m3)={vdd} v(xdeser11.mb0)=0 v(xdeser11.mb1)=0 v(xdeser11.mb2)=0 v(xdeser11.mb3)=0
+.nodeset v(xdeser11.qb0)={vdd} v(xdeser11.qb1)={vdd} v(xdeser11.qb2)={vdd} v(xdeser11.qb3)={vdd} v(xdeser11.xm0.x)=0 v(xdeser11.xm1.x)=0
+.nodeset v(xdeser11.xm2.x)=0 v(xdeser11.xm3.x)=0 v(xdeser11.xq0.x)={vdd} v(xdeser11.xq1.x)={vdd} v(xdeser11.xq2.x)={vdd} v(xdeser11.xq3.x)={vdd}
+.nodeset v(xdeser20.m0)=0 v(xdeser20.m1)=0 v(xdeser20.m2)=0 v(xdeser20.m3)=0 v(xdeser20.mb0)={vdd} v(xdeser20.mb1)={vdd}
+.nodeset v(xdeser20.mb2)={vdd} v(xdeser20.mb3)={vdd} v(xdeser20.qb0)=0 v(xdeser20.qb1)=0 v(xdeser20.qb2)=0 v(xdeser20.qb3)=0
+.nodeset v(xdeser20.xm0.x)={vdd} v(xdeser20.xm1.x)={vdd} v(xdeser20.xm2.x)={vdd} v(xdeser20.xm3.x)={vdd} v(xdeser20.xq0.x)=0 v(xdeser20.xq1.x)=0
+.nodeset v(xdeser20.xq2.x)=0 v(xdeser20.xq3.x)=0 v(xdeser21.m0)={vdd} v(xdeser21.m1)={vdd} v(xdeser21.m2)={vdd} v(xdeser21.m3)={vdd}
+.nodeset v(xdeser21.mb0)=0 v(xdeser21.mb1)=0 v(xdeser21.mb2)=0 v(xdeser21.mb3)=0 v(xdeser21.qb0)={vdd} v(xdeser21.qb1)={vdd}
+.nodeset v(xdeser21.qb2)={vdd} v(xdeser21.qb3)={vdd} v(xdeser21.xm0.x)=0 v(xdeser21.xm1.x)=0 v(xdeser21.xm2.x)=0 v(xdeser21.xm3.x)=0
+.nodeset v(xdeser21.xq0.x)={vdd} v(xdeser21.xq1.x)={vdd} v(xdeser21.xq2.x)={vdd} v(xdeser21.xq3.x)={vdd} v(xdeser30.m0)={vdd} v(xdeser30.m1)={vdd}
+.nodeset v(xdeser30.m2)={vdd} v(xdeser30.m3)={vdd} v(xdeser30.mb0)=0 v(xdeser30.mb1)=0 v(xdeser30.mb2)=0 v(xdeser30.mb3)=0
+.nodeset v(xdeser30.qb0)={vdd} v(xdeser30.qb1)={vdd} v(xdeser30.qb2)={vdd} v(xdeser30.qb3)={vdd} v(xdeser30.xm0.x)=0 v(xdeser30.xm1.x)=0
+.nodeset v(xdeser30.xm2.x)=0 v(xdeser30.xm3.x)=0 v(xdeser30.xq0.x)={vdd} v(xdeser30.xq1.x)={vdd} v(xdeser30.xq2.x)={vdd} v(xdeser30.xq3.x)={vdd}
+.nodeset v(xdeser31.m0)={vdd} v(xdeser31.m1)={vdd} v(xdeser31.m2)={vdd} v(xdeser31.m3)={vdd} v(xdeser31.mb0)=0 v(xdeser31.mb1)=0
+.nodeset v(xdeser31.mb2)=0 v(xdeser31.mb3)=0 v(xdeser31.qb0)={vdd} v(xdeser31.qb1)={vdd} v(xdeser31.qb2)={vdd} v(xdeser31.qb3)={vdd}
+.nodeset v(xdeser31.xm0.x)=0 v(xdeser31.xm1.x)=0 v(xdeser31.xm2.x)=0 v(xdeser31.xm3.x)=0 v(xdeser31.xq0.x)={vdd} v(xdeser31.xq1.x)={vdd}
+.nodeset v(xdeser31.xq2.x)={vdd} v(xdeser31.xq3.x)={vdd} v(xshift.amp)={vdd} v(xshift.ampb)=0 v(xword.amp)=0 v(xword.ampb)={vdd}
+
 * Words close at the W edges of 4.4, 7.6 and 10.8 ns and are read 1.6 ns later, as the lane reads them.
 * Skip gmin stepping: it fails on the latch loops and took two thirds of the operating point's time.
 .options gminsteps=0
@@ -176,5 +216,6 @@ cload31 word31 0 3f
 .control
 run
 write deser4.raw
+rusage all
 .endc
 .end

@@ -82,5 +82,6 @@ let noise_ua = noise_id * 1e6
 let noise_5g_ua = noise_5g * 1e6
 echo "noise_ua = $&noise_ua"
 echo "noise_5g_ua = $&noise_5g_ua"
+rusage all
 .endc
 .end

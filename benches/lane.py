@@ -25,6 +25,8 @@ CLOCK_EDGE = 25 / 0.6
 SHIFT_RISE = 360
 WORD_RISE = SHIFT_RISE + 400
 LIGHT_EDGE = 20
+# light zero and one levels, mW at 0.5 A/W
+LIGHT_LEVELS = (0.1, 0.2)
 # The model's best skew lies between 59 and 79 ps over the corners. At 65 ps every corner of the light's
 # ramps stays at least 4 ps from a clock ramp's corner, because ngspice stalled where they came within 1 ps.
 SKEW = 65
@@ -78,6 +80,7 @@ SLOW_NODES = [
 # blocks whose own operating point gives the starting values of the bias, the front end with its DAC
 # references, the dc_sense filter and the word clock that dc_sense runs on
 FRONT_BLOCKS = ("xbias", "xfront", "xsense", "xckword", "xword")
+COLD_FRONT_BLOCKS = ("xbias", "xfront")
 # nodes that start the operating point at those values; the others start at zero
 STARTED = ("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar", "pad", "dummy")
 # CMFB integrators and slice common modes at time zero for a run outside lane_bench, which passes the
@@ -177,9 +180,9 @@ def light_points(bits, skew, low, high):
     return points
 
 
-def stimulus(args, corner, bits, light=True):
+def stimulus(args, corner, bits, light=True, levels=LIGHT_LEVELS):
     """Supplies, reference current, light and clocks. Without light the far ends are left out, for a deck
-    that has no front end on the pads."""
+    that has no front end on the pads. levels gives the light's zero and one levels, mW."""
     vcc = corner["vcc"]
     high = f"{vcc + 0.1:.4f}"
     low = f"{vcc - 0.7:.4f}"
@@ -193,21 +196,46 @@ def stimulus(args, corner, bits, light=True):
         "",
     ]
     if light:
-        lines += ["* light and the dark dummy"] + sources.light_lines(light_points(bits, args.skew, 0.1, 0.2))
+        lines += ["* light and the dark dummy"] + sources.light_lines(light_points(bits, args.skew, *levels))
         lines += decks.FAR_ENDS + [""]
     lines += ["* clocks"]
     stop = run_stop(len(bits))
-
-    def clock(name, period, rise):
-        return sources.clock_pair(name, name, period, rise, CLOCK_EDGE, low, high, stop)
-
-    for theta in (0, 90, 180, 270):
-        lines += clock(f"p{theta}", 400, FIRST_EDGE + 100 * theta // 90)
-    for theta in (90, 135, 180, 225):
-        lines += clock(f"d{theta}", 800, FIRST_EDGE + 100 * theta // 45)
-    lines += clock("shift", 800, FIRST_EDGE + args.shift)
-    lines += clock("word", 3200, FIRST_EDGE + args.word)
+    for name, period, rise in bench_clocks(args):
+        lines += sources.clock_pair(name, name, period, rise, CLOCK_EDGE, low, high, stop)
     return lines
+
+
+def bench_clocks(args):
+    """Name, period and rising edge (ps) of every bench clock pair."""
+    clocks = [(f"p{theta}", 400, FIRST_EDGE + 100 * theta // 90) for theta in (0, 90, 180, 270)]
+    clocks += [(f"d{theta}", 800, FIRST_EDGE + 100 * theta // 45) for theta in (90, 135, 180, 225)]
+    return clocks + [("shift", 800, FIRST_EDGE + args.shift), ("word", 3200, FIRST_EDGE + args.word)]
+
+
+def start_states(args, corner, codes, keep=None, drop=None, levels=None, driven=(), unset=()):
+    """States of the lane's holding latches, flops and converters from the clock levels at time zero
+    (decks.lane_states), with levels adding known nodes such as driven inputs."""
+    pairs = {name: decks.high_at_zero(period, rise, CLOCK_EDGE) for name, period, rise in bench_clocks(args)}
+    known = decks.pair_levels(pairs)
+    known.update(levels or {})
+    ports, _ = decks.lane_instances()
+    nodes = lane_nodes(codes)
+    if len(nodes) != len(ports):
+        fail(f"rx_lane has {len(ports)} ports and the bench connects {len(nodes)}")
+    try:
+        states, cells = decks.lane_states(known, corner["vcc"], corner["vdd"], connections=dict(zip(ports, nodes)),
+                                          keep=keep, drop=drop, driven=driven, unset=unset)
+    except decks.BenchError as problem:
+        fail(str(problem))
+    states = {name: value for name, value in states.items() if kit.settable(name)}
+    return states, cells
+
+
+def state_lines(states, cells, name):
+    note(f"{name} deck: {len(cells)} holding cells set on {len(states)} nodes")
+    if not states:
+        return []
+    return ["", "* holding latches, flops and converters in their time-zero states"] + decks.nodeset_lines(states)
 
 
 def start_levels(vcc, cmfb, slices=None):
@@ -263,7 +291,9 @@ def run_ngspice(folder, name, lines, result, tolerate=(), optional=False):
         subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     note(f"{name} deck of the starting point: {kit.cpu_seconds() - before:.1f} CPU s")
     with open(os.path.join(folder, f"{name}.log"), errors="replace") as log:
-        text = log.read().lower()
+        text = log.read()
+    kit.tally(text)
+    text = text.lower()
     problem = None
     for marker in ("could not be simulated", "timestep too small", "simulation(s) aborted"):
         if marker in text and marker not in tolerate:
@@ -318,16 +348,25 @@ def lane_part(folder, lane_file, name, keep=None, drop=None, extra=()):
     return path, instances
 
 
-def start_point(args, corner, folder, files, parents, far_end, header, bits, codes):
-    """Node voltages of the bias, the front end, dc_sense and the word clock from their own operating point."""
+def front_lines(args, corner, folder, files, parents, far_end, header, bits, codes, blocks=FRONT_BLOCKS,
+                levels=LIGHT_LEVELS, name="front"):
+    """The helper deck of the blocks' own operating point, which writes name.ic."""
     lane_file = [path for path in parents if path.endswith("rx_lane.spice")][0]
     others = [path for path in parents if path != lane_file]
-    lines = ["* Bias, front end and dc_sense", f".include {header}"]
+    title = "* Bias, front end and dc_sense" if "xsense" in blocks else "* Bias and front end"
+    lines = [title, f".include {header}"]
     lines += [f".include {path}" for path in files + others + [far_end]]
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']} vcc={corner['vcc']}", ""]
-    part, _ = lane_part(folder, lane_file, "front", keep=FRONT_BLOCKS)
-    lines += [f".include {part}"] + stimulus(args, corner, bits) + ["", "* lane"] + lane_instance(codes)
-    lines += [".control", "op", "wrnodev front.ic", ".endc", ".end"]
+    part, _ = lane_part(folder, lane_file, name, keep=blocks)
+    lines += [f".include {part}"] + stimulus(args, corner, bits, levels=levels) + ["", "* lane"] + lane_instance(codes)
+    lines += state_lines(*start_states(args, corner, codes, keep=blocks), name)
+    lines += [".control", "op", f"wrnodev {name}.ic", kit.RUSAGE, ".endc", ".end"]
+    return lines
+
+
+def start_point(args, corner, folder, files, parents, far_end, header, bits, codes):
+    """Node voltages of the bias, the front end, dc_sense and the word clock from their own operating point."""
+    lines = front_lines(args, corner, folder, files, parents, far_end, header, bits, codes)
     return run_ngspice(folder, "front", lines, "front.ic")
 
 
@@ -350,10 +389,7 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     common += [f".temp {corner['temp']}", f".param vdd={vdd} vcc={vcc}", ""]
 
     # bias and front end alone
-    part, _ = lane_part(folder, lane_file, "front", keep=("xbias", "xfront"))
-    lines = ["* Bias and front end"] + common + [f".include {part}"]
-    lines += stimulus(args, corner, bits) + ["", "* lane"] + lane_instance(codes)
-    lines += [".control", "op", "wrnodev front.ic", ".endc", ".end"]
+    lines = front_lines(args, corner, folder, files, parents, far_end, header, bits, codes, blocks=COLD_FRONT_BLOCKS)
     front = run_ngspice(folder, "front", lines, "front.ic")
     front = {name: value for name, value in front.items()
              if name.startswith(("xlane.xbias", "xlane.ib", "xlane.xfront", "xlane.chp", "xlane.chn", "xfar"))}
@@ -376,11 +412,16 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
         lines += start_holds(slice_levels(vcc))
         lines += ["", "* bias and front end"]
         lines += start_holds(hold) if keyword == ".ic" else held(hold, keyword)
+        # The transient operating point starts from the .nodeset values without Newton, and a CML latch has no
+        # tail current there at first, so only the CMOS states, which the supplies hold at once, are set.
+        lines += state_lines(*start_states(args, corner, codes, drop=("xdeser",), unset=decks.CML_LATCHES),
+                             f"operating{attempt}")
         lines += ["", "* lane"] + lane_instance(codes)
         lines += ["* A plain operating point would leave the integrating slice low and its steering pair",
                   "* saturated, and the transient would not start from there, so the slices are held through a",
                   "* transient's operating point.",
-                  ".control", "optran 1 1 1 10p 1n 0", "tran 0.5p 1p", "wrnodev operating.ic", ".endc", ".end"]
+                  ".control", "optran 1 1 1 10p 1n 0", "tran 0.5p 1p", "wrnodev operating.ic", kit.RUSAGE, ".endc",
+                  ".end"]
         conditions = run_ngspice(folder, f"operating{attempt}", lines, "operating.ic", tolerate,
                                  optional=attempt < len(attempts) - 1)
         if conditions is not None:
@@ -396,7 +437,12 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
         fail(f"expected eight deserialisers in {lane_file}, found {count}")
     lines = ["* Deserialisers at the lane's levels"] + common + [f".include {part}"]
     lines += ["vvcc vcc_supply 0 {vcc}", "vvdd vdd_supply 0 {vdd}", "", "* lane"] + lane_instance(codes)
-    lines += [".control", "optran 0 0 0 10p 3n 0", "op", "wrnodev deserialiser.ic", ".endc", ".end"]
+    inputs_held = {node if node in top else f"xlane.{node}": conditions[node if node in top else f"xlane.{node}"]
+                   for node in inputs}
+    lines += state_lines(*start_states(args, corner, codes, keep=("xdeser",), driven=inputs_held,
+                                       levels={node: value > vdd / 2 for node, value in inputs_held.items()}),
+                         "deserialiser")
+    lines += [".control", "optran 0 0 0 10p 3n 0", "op", "wrnodev deserialiser.ic", kit.RUSAGE, ".endc", ".end"]
     found = run_ngspice(folder, "deserialiser", lines, "deserialiser.ic")
     conditions.update({name: value for name, value in found.items()
                        if name.startswith("xlane.xdeser") or name.startswith("word")})
@@ -415,8 +461,8 @@ def held_start_point(args, corner, folder, files, parents, far_end, header, bits
     lines += held(start)
     lines += ["", "* lane"] + lane_instance(codes)
     lines += [".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50",
-              ".control", "optran 1 0 0 10p 8n 0", f"tran {args.step}p {PILOT_PS}p", "wrnodev slices.ic", ".endc",
-              ".end"]
+              ".control", "optran 1 0 0 10p 8n 0", f"tran {args.step}p {PILOT_PS}p", "wrnodev slices.ic", kit.RUSAGE,
+              ".endc", ".end"]
     found = run_ngspice(folder, "slices", lines, "slices.ic", optional=True)
     if found is None:
         note(f"the slices start from their held levels and the CMFB integrators from {CMFB_START} V")
@@ -449,6 +495,8 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']} vcc={corner['vcc']}",
         "* itl4=50: with ten Newton iterations a time point, the whole lane stops with 'timestep too small'",
+        "* The counts come from acct after the netlist's .tran. An rusage in the control block would run",
+        "* before it and print zeros.",
         ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
         ".options acct",
         "",
@@ -493,6 +541,7 @@ def build_deck(args, corner, files, parents, far_end, header, bits, stop_ps, sav
             ".options klu",
         ]
         optran, pinned = start
+        lines += state_lines(*start_states(args, corner, codes), "lane")
         levels = {name: conditions[name] for name in pinned}
         levels.update(start_levels(corner["vcc"], args.cmfb, args.slices))
         lines += start_holds(levels)
@@ -611,12 +660,12 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
     # Report the front end's DC offset, the output difference over one PRBS7 period (64 ones and 63
     # zeros), without judging settling by it. A period's average can show settling no earlier than half a
     # period (6.35 ns), and its slow inputs, the DAC references, are judged above.
-    front_offset = np.convolve(lm.sample(time, chp - chn, grid), np.ones(lm.PRBS7_PERIOD) / lm.PRBS7_PERIOD,
-                               mode="valid")
-    if len(front_offset) < 2:
-        raise lm.MeasureError("the run is shorter than two PRBS7 periods")
+    # End the average with the pattern, because the light holds its last level after the last bit
+    pattern_end = (FIRST_EDGE + 100 * len(bits) - args.skew) * PS
+    front_offset = period_averages(time, chp - chn, grid[grid <= pattern_end])
     note(f"Cherry-Hooper output offset {front_offset[-1] * 1000:+.1f} mV over the last PRBS7 period, "
          f"{front_offset[0] * 1000:+.1f} mV over the first")
+    figures["front_offset_mv"] = front_offset[-1] * 1000
 
     # words at mid period after each W rising edge
     bit_waves = [lm.vector(raw, f"word{b}") for b in range(32)]
@@ -682,6 +731,14 @@ def measure(args, raw, bits, corner, stop_ps, devices, standins):
     else:
         note("no kit device in the deck, soa_margin_mv is not measured")
     return figures
+
+
+def period_averages(time, wave, grid):
+    """Running average of the wave sampled on the bit grid over one PRBS7 period, one value a bit."""
+    averages = np.convolve(lm.sample(time, wave, grid), np.ones(lm.PRBS7_PERIOD) / lm.PRBS7_PERIOD, mode="valid")
+    if len(averages) < 2:
+        raise lm.MeasureError("the run is shorter than two PRBS7 periods")
+    return averages
 
 
 def stage_report(raw, time, vdd, bits, samples, window_ends, first, last_bit):
@@ -767,6 +824,7 @@ def simulate(folder, deck_path, raw_path, log_path, last=True, held_start=False)
                                 stdout=log, stderr=subprocess.STDOUT)
     with open(log_path, errors="replace") as log:
         text = log.read()
+    kit.tally(text)
     lowered = text.lower()
     if "transient op failed" in lowered and not last:
         failed = log_path.replace(".log", "_failed_start.log")
@@ -822,10 +880,11 @@ def main():
     args = parser.parse_args()
 
     signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
-    if signoff and (args.standins or args.real or args.no_soa or args.deck_only or args.start_only):
+    # The start bench runs --start-only under signoff, which prints no lane figures.
+    if signoff and (args.standins or args.real or args.no_soa or args.deck_only):
         fail("stand-ins and --no-soa are for development runs only")
     corner = corner_settings(args)
-    folder = os.environ.get("SIGNOFF_DIR") if signoff else args.dir
+    folder = (args.dir or os.environ.get("SIGNOFF_DIR")) if signoff else args.dir
     if not folder:
         fail("give a run folder with --dir")
     folder = os.path.abspath(folder)
@@ -882,6 +941,9 @@ def main():
                 break
         if args.start_only:
             note(f"start and 300 ps: {kit.cpu_seconds():.1f} CPU s")
+            print(f"cpu_s = {kit.cpu_seconds():.4g}")
+            for line in kit.count_lines():
+                print(line)
             return
 
     try:
@@ -892,10 +954,13 @@ def main():
     if not args.measure_only:
         figures["cpu_s"] = kit.cpu_seconds()
 
-    for name in ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns", "cpu_s"):
+    for name in ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns", "front_offset_mv", "cpu_s"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    if not args.measure_only:
+        for line in kit.count_lines():
+            print(line)
     if figures["bits"] < args.bits:
         note(f"only {figures['bits']} bits compared after settling, {args.bits} were wanted")
     if signoff and "soa_margin_mv" not in figures:

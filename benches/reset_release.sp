@@ -43,5 +43,6 @@ let release_ps = 1e12*((r90a-r10a)+(r90b-r10b))/(2*2.2)
 let swing_v = ((high0-low0)+(high2-low2))/2
 echo "release_ps = $&release_ps"
 echo "swing_v = $&swing_v"
+rusage all
 .endc
 .end

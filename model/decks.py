@@ -156,18 +156,235 @@ def core_subckt(keep=PULSE_CELLS, tied=None):
     return text, core_ports
 
 
+# States at time zero
+# A latch, a flop or a converter that the clocks at time zero leave holding has more than one DC solution,
+# and Newton, gmin and source stepping can all fail on it. Each deck gives such cells the state that its
+# own clock levels at time zero and each cell's last input imply; tracking latches and followers get none.
+CML_SWING = 0.29
+DRIVEN = {"0", "gnd", "vcc_supply", "vdd_supply"}
+FOLLOWERS = {"clk_buf": ("inp", "outp", "outn", False), "deser4_clock_input": ("a", "y", None, True),
+             "deser4_clock_inverter": ("a", "y", None, True), "deser4_word_inverter": ("a", "y", None, True),
+             "deser4_clock_delay": ("a", "y", None, False), "deser4_word_delay": ("a", "y", None, False)}
+CONVERTERS = {"clk2cmos", "cml2cmos"}
+CML_LATCHES = {"cml_latch"}
+CMOS_LATCHES = {"deser4_latch", "deser4_word_latch"}
+COMPARATORS = {"dc_sense"}
+STATE_CELLS = set(FOLLOWERS) | CONVERTERS | CML_LATCHES | CMOS_LATCHES | COMPARATORS
+
+
+def high_at_zero(period, rise, edge=CLOCK_EDGE):
+    """True where the p side of a bench clock (sources.clock_pair) stands high at time zero."""
+    return sources.clock_points(period, rise, edge, 0.0, 1.0, 0.0)[0][1] == 1.0
+
+
+def pair_levels(pairs):
+    """Logic levels of both sides of each named pair {name: p side high}."""
+    levels = {}
+    for name, high in pairs.items():
+        levels[f"{name}p"] = bool(high)
+        levels[f"{name}n"] = not high
+    return levels
+
+
+def circuit_files():
+    folder = os.path.join(ROOT, "circuits")
+    return sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".spice"))
+
+
+def subckt_bodies(paths):
+    """{cell: (ports, [(instance, nodes, cell)])} of every subcircuit in the files."""
+    bodies = {}
+    current = None
+    for path in paths:
+        for line in logical_lines(path):
+            fields = line.lower().split()
+            if fields[0] == ".subckt":
+                current = fields[1]
+                bodies[current] = ([f for f in fields[2:] if "=" not in f and f != "params:"], [])
+            elif fields[0] == ".ends":
+                current = None
+            elif current and fields[0].startswith("x"):
+                nodes = [f for f in fields[1:] if "=" not in f]
+                bodies[current][1].append((fields[0], nodes[:-1], nodes[-1]))
+    return bodies
+
+
+def state_cells(bodies, instances, prefix, connections, top=True):
+    """Cells of STATE_CELLS below the instances as (cell, path, {port: node}). An instance node takes its
+    name from connections, else prefix.node (the bare node where prefix is empty). Below the top, a cell
+    that no netlist defines is a kit device."""
+    def node(name):
+        if name in connections:
+            return connections[name]
+        return f"{prefix}.{name}" if prefix else name
+
+    cells = []
+    for name, nodes, cell in instances:
+        path = f"{prefix}.{name}" if prefix else name
+        if cell not in bodies:
+            if top:
+                raise BenchError(f"no netlist defines {cell}, used by {path}")
+            continue
+        ports, children = bodies[cell]
+        if len(ports) != len(nodes):
+            raise BenchError(f"{path} connects {len(nodes)} nodes to the {len(ports)} ports of {cell}")
+        mapped = dict(zip(ports, [node(item) for item in nodes]))
+        if cell in STATE_CELLS:
+            cells.append((cell, path, mapped))
+        elif children:
+            cells += state_cells(bodies, children, path, mapped, top=False)
+    return cells
+
+
+def _cell_state(cell, path, ports, known, vcc, vdd, guess):
+    """Output levels and node voltages of one cell, or None while its clock or (with guess False) the input
+    of a cell that holds is not known yet. A holding cell with an unknown input takes low."""
+    def rail(high):
+        return vdd if high else 0.0
+
+    if cell in FOLLOWERS:
+        source, plus, minus, inverting = FOLLOWERS[cell]
+        if ports[source] not in known:
+            return None
+        level = known[ports[source]] != inverting
+        levels = {ports[plus]: level}
+        if minus:
+            levels[ports[minus]] = not level
+        return levels, {}
+    if cell in CONVERTERS:
+        if ports["inp"] not in known:
+            return None
+        level = known[ports["inp"]]
+        return {ports["out"]: level}, {f"{path}.amp": rail(level), f"{path}.ampb": rail(not level),
+                                        ports["out"]: rail(level)}
+    clock = {"cml_latch": "ck", "deser4_latch": "en", "deser4_word_latch": "en", "dc_sense": "ck"}[cell]
+    if ports[clock] not in known:
+        return None
+    tracking = known[ports[clock]]
+    data = {"cml_latch": "dp", "deser4_latch": "a", "deser4_word_latch": "a", "dc_sense": "inp"}[cell]
+    if ports[data] in known:
+        level = known[ports[data]]
+    elif guess and (not tracking or cell in COMPARATORS):
+        level = False
+    else:
+        return None
+    if cell in CML_LATCHES:
+        levels = {ports["qp"]: level, ports["qn"]: not level}
+        if tracking:
+            return levels, {}
+        cml = {True: vcc, False: vcc - CML_SWING}
+        return levels, {ports["qp"]: cml[level], ports["qn"]: cml[not level]}
+    if cell in CMOS_LATCHES:
+        if tracking:
+            return {ports["y"]: not level, ports["b"]: level}, {}
+        return ({ports["y"]: not level, ports["b"]: level},
+                {f"{path}.x": rail(level), ports["y"]: rail(not level), ports["b"]: rail(level)})
+
+    # dc_sense: the set-reset latch holds the last decision, which evaluates to one where ck is high
+    states = {f"{path}.qa": rail(level), f"{path}.qb": rail(not level), f"{path}.outb": rail(not level),
+              ports["out"]: rail(level)}
+    if tracking:
+        states.update({f"{path}.o1": rail(not level), f"{path}.o2": rail(level)})
+    return {ports["out"]: level}, states
+
+
+def logic_states(cells, levels, vcc, vdd, driven=(), unset=()):
+    """Node voltages for every cell that holds at time zero, and the paths of those cells. levels gives the
+    logic level of the nodes known at time zero (clock pins, tied and driven inputs). Nodes in driven and
+    DRIVEN are left out, and so are the states of cells named in unset, whose levels still pass on."""
+    known = {"0": False, "gnd": False, "vcc_supply": True, "vdd_supply": True}
+    known.update(levels)
+    states, held = {}, []
+    pending = list(cells)
+    while pending:
+        for guess in (False, True):
+            done = None
+            for item in pending:
+                result = _cell_state(*item, known, vcc, vdd, guess)
+                if result is not None:
+                    done = item, result
+                    break
+            if done:
+                break
+        if done is None:
+            break
+        (cell, path, _), (outputs, voltages) = done
+        pending.remove(done[0])
+        known.update(outputs)
+        if voltages and cell not in unset:
+            held.append(path)
+            states.update(voltages)
+    skip = DRIVEN | set(driven)
+    return {node: value for node, value in states.items() if node not in skip}, held
+
+
+def lane_states(levels, vcc, vdd, prefix="xlane", connections=None, keep=None, drop=None, tied=None, driven=(),
+                unset=()):
+    """States of the receive lane's cells at time zero (logic_states) for the rx_lane instances whose names
+    start with keep and not with drop, with tied renaming rx_lane nodes first and connections giving the
+    deck's node of each rx_lane port; other nodes are prefix.node."""
+    ports, instances = lane_instances()
+    tied = dict(tied or {})
+    connections = dict(connections or {})
+    chosen = []
+    for name, nodes, cell, _ in instances:
+        if (keep and not name.startswith(tuple(keep))) or (drop and name.startswith(tuple(drop))):
+            continue
+        chosen.append((name, [tied.get(node, node) for node in nodes], cell))
+    lane_ports = {port: connections.get(port, f"{prefix}.{port}" if prefix else port) for port in ports}
+    lane_ports.update({node: connections.get(node, lane_ports.get(node, node)) for node in tied.values()})
+    cells = state_cells(subckt_bodies(circuit_files()), chosen, prefix, lane_ports)
+    return logic_states(cells, levels, vcc, vdd, driven, unset)
+
+
+def instance_states(lines, levels, vcc, vdd, prefix="", connections=None, driven=()):
+    """logic_states of the instance lines of a deck or of a subcircuit body (prefix and connections as in
+    state_cells)."""
+    instances = []
+    for line in lines:
+        fields = line.lower().split()
+        if fields and fields[0].startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            instances.append((fields[0], nodes[:-1], nodes[-1]))
+    cells = state_cells(subckt_bodies(circuit_files()), instances, prefix, dict(connections or {}))
+    return logic_states(cells, levels, vcc, vdd, driven)
+
+
+def bench_clock_levels():
+    """Logic levels of the four bench clock pairs at time zero (clock_lines)."""
+    return pair_levels({f"p{theta}": high_at_zero(CYCLE_PS, FIRST_EDGE + UI_PS * theta // 90)
+                        for theta in (0, 90, 180, 270)})
+
+
+def core_states(core_text, core_ports, connections, vcc, vdd):
+    """.nodeset lines for the holding cells of model_core at the bench clocks' time-zero levels."""
+    body = [line for line in core_text.splitlines() if line.lower().startswith("x")]
+    states, held = instance_states(body, bench_clock_levels(), vcc, vdd, prefix="xcore",
+                                   connections=dict(zip(core_ports, connections)))
+    if not states:
+        return []
+    return [f"* {len(held)} holding cells in their time-zero states"] + nodeset_lines(states)
+
+
+def nodeset_lines(states, keyword=".nodeset", per_line=6):
+    names = sorted(states)
+    return [f"{keyword} " + " ".join(f"v({name})={states[name]:.6g}" for name in names[start:start + per_line])
+            for start in range(0, len(names), per_line)]
+
+
 # Stimulus
-def pulse_light_points(pulses):
+def pulse_light_points(pulses, levels=(LIGHT_ZERO, LIGHT_ONE)):
     """Light points (ps, mW): zero level with a 100 ps one for each (bit, skew_ps), the bit's edge at
     FIRST_EDGE + 100 bit - skew at the pins. The source has no breakpoints (model.sources), so a light
-    corner may sit on a clock corner."""
-    points = [(0.0, LIGHT_ZERO)]
+    corner may sit on a clock corner. levels gives the zero and one levels."""
+    zero, one = levels
+    points = [(0.0, zero)]
     for bit, skew in sorted(pulses, key=lambda item: item[0] * UI_PS - item[1]):
         rise = FIRST_EDGE + UI_PS * bit - skew
         if rise - LIGHT_EDGE / 2 <= points[-1][0]:
             raise BenchError("light pulses overlap or start before time zero")
-        points += [(rise - LIGHT_EDGE / 2, LIGHT_ZERO), (rise + LIGHT_EDGE / 2, LIGHT_ONE),
-                   (rise + UI_PS - LIGHT_EDGE / 2, LIGHT_ONE), (rise + UI_PS + LIGHT_EDGE / 2, LIGHT_ZERO)]
+        points += [(rise - LIGHT_EDGE / 2, zero), (rise + LIGHT_EDGE / 2, one),
+                   (rise + UI_PS - LIGHT_EDGE / 2, one), (rise + UI_PS + LIGHT_EDGE / 2, zero)]
     return points
 
 
@@ -205,9 +422,9 @@ def dac_nodes(code=DAC_CODE):
     return ["vdd_supply" if (code >> i) & 1 else "0" for i in range(7, -1, -1)]
 
 
-def core_connections(core_ports):
+def core_connections(core_ports, code=DAC_CODE):
     """Top-level node of every model_core port: bench clocks, codes at their levels, trims at code 0."""
-    dac = dict(zip([f"dac{i}" for i in range(7, -1, -1)], dac_nodes()))
+    dac = dict(zip([f"dac{i}" for i in range(7, -1, -1)], dac_nodes(code)))
     connections = []
     for port in core_ports:
         if port in ("vcc",):
@@ -244,8 +461,10 @@ def clock_lines(vcc, stop_ps):
     return lines
 
 
-def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions, klu=False):
+def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions, klu=False, code=DAC_CODE,
+               levels=(LIGHT_ZERO, LIGHT_ONE)):
     vcc = corner["vcc"]
+    connections = core_connections(core_ports, code)
     lines = ["* Model bench pulse response", f".include {corner['header']}"]
     lines += [f".include {path}" for path in files]
     lines += ["", core_text, ""]
@@ -254,14 +473,15 @@ def pulse_deck(corner, files, core_text, core_ports, pulses, stop_ps, conditions
         f".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp acct{solver}",
         "",
         "* light and the dark dummy",
-    ] + sources.light_lines(pulse_light_points(pulses)) + FAR_ENDS + [
+    ] + sources.light_lines(pulse_light_points(pulses, levels)) + FAR_ENDS + [
         "",
         "* clocks",
     ]
     lines += clock_lines(vcc, stop_ps)
-    lines += [""] + slice_start(vcc) + conditions + [
+    lines += [""] + slice_start(vcc) + conditions
+    lines += core_states(core_text, core_ports, connections, vcc, corner["vdd"]) + [
         "",
-        "xcore " + " ".join(core_connections(core_ports)) + " model_core",
+        "xcore " + " ".join(connections) + " model_core",
         "",
         f".tran 5p {stop_ps:.0f}p",
         ".save " + " ".join(f"v({node})" for node in pulse_vectors()),
@@ -285,6 +505,7 @@ def run_ngspice(folder, deck, log_path, raw_path=None):
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(log_path, errors="replace") as log:
         text = log.read()
+    kit.tally(text)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}:\n" + text[-1500:])
     lowered = text.lower()
@@ -373,6 +594,13 @@ def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
                    f"v{nodes[1]} {nodes[1]}_src 0 {minus}", f"r{nodes[1]} {nodes[1]}_src {nodes[1]} 50",
                    " ".join([name] + [renamed.get(n, n) for n in nodes] + [cell])]
 
+    # pin levels of the static phases for the holding latches' states
+    pins = {}
+    for name, nodes, cell, line in instances:
+        if cell == "clk_buf" and set(nodes[2:4]) & used_buffers:
+            pins[nodes[0]] = levels.get(name, True)
+            pins[nodes[1]] = not pins[nodes[0]]
+
     # the spare latch tracks on the first phase buffer output that sits high
     spare = None
     for name, nodes, cell, line in instances:
@@ -421,6 +649,11 @@ def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
         f"vlatchn latchn 0 dc {node:.4f} ac 0.5 180",
         f"xlatchspare latchp latchn {spare[0]} {spare[1]} lsp lsn vcc_supply 0 ib2 cml_latch",
         "",
+    ]
+    states, held = instance_states(body + [line for line in clocks if line.startswith("x")], pins, vcc, corner["vdd"])
+    if states:
+        lines += [f"* {len(held)} holding cells in their states at the static phases"] + nodeset_lines(states) + [""]
+    lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -436,6 +669,7 @@ def noise_deck(corner, files, cmfb_lines, light=(LIGHT_ZERO + LIGHT_ONE) / 2):
         "ac dec 20 1meg 100g",
         "wrdata gain.txt vr(out0) vi(out0) vr(out0neg) vi(out0neg) vr(out1) vi(out1) vr(out1neg) vi(out1neg) "
         "vr(s2p) vi(s2p) vr(lsp) vi(lsp) vr(lsn) vi(lsn)",
+        kit.RUSAGE,
         ".endc",
         ".end",
     ]
@@ -489,7 +723,7 @@ def trimmed_deck(corner, files, core_text, core_ports, codes, cmfb_lines):
     lines += [f".include {path}" for path in files]
     lines += ["", core_text, ""]
     lines += supply_lines(corner) + [
-        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp",
+        ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2 itl4=50 interp acct",
         ".options klu",
         "",
         "* light at the average and the dark dummy",
@@ -510,7 +744,7 @@ def trimmed_deck(corner, files, core_text, core_ports, codes, cmfb_lines):
 
     # Only the slices get starting values. With the front-end prelude's values as well, gmin stepping
     # took five times as long at ss_hot, and with no starting values at all the operating point failed.
-    lines += [""] + slice_start(vcc) + [
+    lines += [""] + slice_start(vcc) + core_states(core_text, core_ports, connections, vcc, corner["vdd"]) + [
         "",
         "xcore " + " ".join(connections) + " model_core",
         "",

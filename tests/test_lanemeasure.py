@@ -587,3 +587,19 @@ def test_cycle_start_levels_sample_at_whole_periods(tmp_path):
         model_lane.cycle_start_levels(str(path), cycles=4)
     with pytest.raises(pulse.PulseError):
         model_lane.cycle_start_levels(str(tmp_path / "missing.raw"))
+
+
+def test_front_offset_over_the_last_prbs7_period():
+    import lane
+
+    # the difference is +-10 mV by the PRBS7 bits on a 2 mV offset, and 64 ones against 63 zeros add 10/127 mV
+    bits = lm.prbs7(3 * lm.PRBS7_PERIOD)
+    grid = np.arange(len(bits)) * 100e-12
+    for offset in (2e-3, -2e-3):
+        wave = offset + np.where(np.array(bits) > 0, 10e-3, -10e-3)
+        averages = lane.period_averages(grid, wave, grid)
+        print(f"offset {offset * 1e3:+.0f} mV: last period {averages[-1] * 1e3:+.4f} mV")
+        assert averages[-1] == pytest.approx(offset + 10e-3 / lm.PRBS7_PERIOD, abs=1e-9)
+        assert len(averages) == len(bits) - lm.PRBS7_PERIOD + 1
+    with pytest.raises(lm.MeasureError):
+        lane.period_averages(grid[:lm.PRBS7_PERIOD], wave[:lm.PRBS7_PERIOD], grid[:lm.PRBS7_PERIOD])
