@@ -25,8 +25,11 @@ CALIBRATE = os.path.join(BENCHES, "calibrate.py")
 IAVG_UA = 75.0
 OMA_UAPP = 50.0
 
-LANE_FIGURES = ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns")
+LANE_FIGURES = ("errors", "bits", "eye_mv", "energy_pj", "soa_margin_mv", "settle_ns", "front_offset_mv")
+COUNT_FIGURES = ("newton_iterations", "timepoints", "ngspice_runs", "uncounted_runs")
 CODE_KEYS = {"dac", "trim", "sense"}
+LANE_PACKAGE = os.path.join(ROOT, "rtl", "lane_pkg.sv")
+DC_WINDOW = 256
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -90,26 +93,87 @@ def finite_list(values, count, what):
     return values
 
 
+def trim_transfer(trim, what):
+    try:
+        zero = finite_list(trim["zero"], 2, f"{what} zero")
+        bits = [finite_list(row, 6, f"{what} bits") for row in trim["bits"]]
+    except (KeyError, TypeError):
+        raise BenchError(f"{what} is not a trim transfer")
+    if len(bits) != 2:
+        raise BenchError(f"{what} needs bit weights for both signs")
+    return zero, bits
+
+
 def stream_params(prepared):
     """Word-level model parameters from the model's figures at the lane's skew.
 
     The word-level model decides on gain x (light - DAC) + offset + trim + noise, all in uA, so every
-    term is referred to the input through the mean slice gain, at which the trim LSB is stated."""
+    term is referred to the input through the mean slice gain. The offsets are those of the dark input,
+    and the DAC and the trims are the transfers measured at the corner."""
     gains = finite_list(prepared.get("gain_mv_per_ua"), 4, "gain_mv_per_ua")
-    offsets = finite_list(prepared.get("offset_ua"), 4, "offset_ua")
+    offsets = finite_list(prepared.get("dark_offset_ua"), 4, "dark_offset_ua")
     noise_mv = finite_list([prepared.get("noise_mv")], 1, "noise_mv")[0]
+    dac = finite_list(prepared.get("dac_ua"), 256, "dac_ua")
+    trims = prepared.get("slice_trims")
+    if not isinstance(trims, list) or len(trims) != 4:
+        raise BenchError("slice_trims must hold four trim transfers")
     if min(gains) <= 0:
         raise BenchError(f"a slice gain is not positive: {gains} mV/uA")
     if noise_mv <= 0:
         raise BenchError(f"the noise at the slice is not positive: {noise_mv} mV")
+    if dac[-1] <= dac[0]:
+        raise BenchError("the DAC's current does not rise from code 0 to code 255")
     reference = sum(gains) / len(gains)
+    scaled = []
+    for k, (trim, gain) in enumerate(zip(trims, gains)):
+        zero, bits = trim_transfer(trim, f"slice {k} trim")
+        scale = gain / reference
+        scaled.append({"zero": [z * scale for z in zero], "bits": [[w * scale for w in row] for row in bits]})
     return {
         "iavg_ua": IAVG_UA,
         "oma_uapp": OMA_UAPP,
         "slice_gain": [g / reference for g in gains],
         "slice_offset_ua": [o * g / reference for o, g in zip(offsets, gains)],
         "noise_ua_rms": noise_mv / reference,
+        "dac_ua": dac,
+        "slice_trims": scaled,
     }
+
+
+# Cherry-Hooper offset against the dark offset
+def dead_band_counts(path=None):
+    """Reset value of the DC loop's dead band, in ones of its 256-sample window."""
+    path = path or LANE_PACKAGE
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    match = re.search(r"\bDEAD_BAND_RESET\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+    if not match:
+        raise BenchError(f"{path} gives no DEAD_BAND_RESET")
+    return int(match.group(1))
+
+
+def dead_band_ua(counts, spread_ua):
+    """Input current that moves the ones density of the dc_sense decisions by the dead band, through
+    the density's slope at balance, 1 / (sqrt(2 pi) x spread)."""
+    if counts < 0 or not spread_ua > 0:
+        raise BenchError(f"a dead band of {counts} counts on a spread of {spread_ua} uA has no meaning")
+    return counts / DC_WINDOW * math.sqrt(2 * math.pi) * spread_ua
+
+
+def front_offset_check(front_offset_mv, front, dac_step_ua, sense_step_ua, band_ua):
+    """The lane's Cherry-Hooper offset and its limit against the front end's dark offset, uA at the input:
+    the DC loop ends within one DAC step, one dc_sense step and its dead band of the level that the
+    dark dc_sense trim nulled."""
+    slope = float(front["slope_mv_per_ua"])
+    if not math.isfinite(slope) or slope == 0:
+        raise BenchError(f"the front end's slope of {slope} mV/uA cannot refer its offset")
+    lane_ua = float(front_offset_mv) / slope
+    dark_ua = float(front["dark_mv"]) / slope
+    return dict(lane_ua=lane_ua, dark_ua=dark_ua, difference_ua=lane_ua - dark_ua,
+                limit_ua=dac_step_ua + sense_step_ua + band_ua)
 
 
 def eye_error_pct(model_eye_mv, lane_eye_mv):
@@ -156,7 +220,7 @@ def parse_figures(text):
         if not math.isfinite(number):
             raise BenchError(f"lane figure {name} is not finite: {value}")
         figures[name] = (number, line.strip())
-    missing = [name for name in LANE_FIGURES if name not in figures]
+    missing = [name for name in LANE_FIGURES + COUNT_FIGURES if name not in figures]
     if missing:
         raise BenchError(f"the lane bench printed no {', '.join(missing)}")
     return figures
@@ -175,11 +239,12 @@ def copy_spiceinit(folder, target):
 
 # Steps
 def prepare_model(folder, header, netlists, corner, skew_ps):
-    from model import decks, link, noise, pulse
+    from model import decks, link, noise, pulse, steps
     from model.lane import prepare
     try:
         return prepare(folder, header, netlists, corner, skew_ps, report=note)
-    except (decks.BenchError, pulse.PulseError, noise.NoiseError, link.LinkError, lm.MeasureError) as error:
+    except (decks.BenchError, pulse.PulseError, noise.NoiseError, link.LinkError, lm.MeasureError,
+            steps.StepError) as error:
         raise BenchError(f"model at {skew_ps:g} ps: {error}")
 
 
@@ -286,6 +351,17 @@ def main(argv=None):
             json.dump(prepared, handle, indent=1)
         model_eye = float(prepared["eye_mv"])
         note("model eye " + ", ".join(f"{e:.1f}" for e in prepared["slice_eye_mv"]) + f" mV, worst {model_eye:.1f} mV")
+        front = prepared.get("front")
+        if not isinstance(front, dict):
+            raise BenchError("the model gave no front-end operating points")
+        lit_mv, dark_mv, slope = finite_list([front.get(key) for key in ("lit_mv", "dark_mv", "slope_mv_per_ua")], 3,
+                                             "the front end's lit and dark outputs and slope")
+        trim_steps = finite_list(prepared.get("trim_step_ua"), 4, "trim_step_ua")
+        note("trim steps " + ", ".join(f"{step:.3f}" for step in trim_steps) + " uA a code; slice offsets lit "
+             + ", ".join(f"{o:+.2f}" for o in finite_list(prepared.get("offset_ua"), 4, "offset_ua")) + " uA, dark "
+             + ", ".join(f"{o:+.2f}" for o in finite_list(prepared.get("dark_offset_ua"), 4, "dark_offset_ua"))
+             + " uA")
+        note(f"Cherry-Hooper output {lit_mv:+.2f} mV lit, {dark_mv:+.2f} mV dark, {slope:.3f} mV/uA")
 
         # Map onto the word-level model
         params = stream_params(prepared)
@@ -301,8 +377,13 @@ def main(argv=None):
         codes_path = os.path.join(folder, "codes.json")
         codes = run_calibration(folder, params_path, codes_path)
         note("codes from the RTL around the model: " + lm.describe_codes(codes))
+        from model import steps
+        dac_step = steps.dac_step_near(params["dac_ua"], codes["dac"])
+        note(f"DAC step {dac_step:.3f} uA near code {codes['dac']}, which sinks "
+             f"{params['dac_ua'][codes['dac']]:.2f} uA")
         if args.codes_only:
-            note(f"stopped after the calibration, {kit.cpu_seconds():.1f} CPU s")
+            note(f"stopped after the calibration, {kit.cpu_seconds():.1f} CPU s, "
+                 + ", ".join(kit.count_lines()))
             return 0
 
         # Find the hot start's levels on those codes
@@ -322,6 +403,21 @@ def main(argv=None):
         copy_spiceinit(folder, lane_folder)
         figures = run_lane(lane_folder, codes_path, skew, args.corner, signoff, start)
         error = eye_error_pct(model_eye, figures["eye_mv"][0])
+        try:
+            kit.add_counts({name: figures[name][0] for name in COUNT_FIGURES})
+        except kit.KitError as problem:
+            raise BenchError(str(problem))
+
+        # Hold the Cherry-Hooper offset against the dark offset
+        from model.stream import Lane
+        word_model = Lane(params)
+        band = dead_band_ua(dead_band_counts(), word_model.sense_spread_ua())
+        check = front_offset_check(figures["front_offset_mv"][0], front, dac_step, word_model.p["sense_trim_lsb_ua"],
+                                   band)
+        inside = abs(check["difference_ua"]) <= check["limit_ua"]
+        note(f"Cherry-Hooper offset {check['lane_ua']:+.2f} uA at the input against {check['dark_ua']:+.2f} uA "
+             f"dark, {check['difference_ua']:+.2f} uA apart, {'within' if inside else 'OUTSIDE'} the "
+             f"{check['limit_ua']:.2f} uA of a DAC step, a dc_sense step and the dead band ({band:.3f} uA)")
     except BenchError as problem:
         note(str(problem))
         return 2
@@ -329,7 +425,12 @@ def main(argv=None):
     for name in LANE_FIGURES:
         print(figures[name][1])
     print(f"eye_error_pct = {error:.4g}")
-    print(f"cpu_s = {kit.cpu_seconds():.1f}", flush=True)
+    print(f"front_offset_ua = {check['difference_ua']:.4g}")
+    print(f"front_offset_limit_ua = {check['limit_ua']:.4g}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
+    for line in kit.count_lines():
+        print(line)
+    sys.stdout.flush()
     return 0
 
 

@@ -1,5 +1,6 @@
 """Logic bench cases"""
 
+import json
 import math
 import os
 
@@ -11,6 +12,15 @@ from logic_env import (CAUSE, FORCE_CODES, LOOP_ENABLE, PRBS_CLEAR, START, STATE
 
 RUN_DIR = os.environ.get("LOGIC_RUN_DIR", ".")
 CALIBRATION_CYCLES = 20000
+TRANSFER_DIR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases", "logic")
+TRANSFERS = ["dac_transfer_093", "dac_transfer_105_carry"]
+
+
+def dac_transfer(name):
+    """DAC parameters of a typed transfer in tests/cases/logic."""
+    with open(os.path.join(TRANSFER_DIR, f"{name}.json")) as handle:
+        given = json.load(handle)
+    return {key: given[key] for key in ("dac_zero_ua", "dac_bits_ua")}
 
 
 def mean_photocurrent_ua(lane):
@@ -21,9 +31,10 @@ def mean_photocurrent_ua(lane):
 
 
 def dac_target(bench):
+    """Code whose current is nearest the mean photocurrent plus what the dc_sense trim leaves."""
     dac, trims, sense = bench.codes()
     _, sense_left = bench.residuals(trims, sense)
-    return mean_photocurrent_ua(bench.lane) + sense_left / bench.lane.p["dac_lsb_ua"]
+    return bench.lane.nearest_code(mean_photocurrent_ua(bench.lane) + sense_left)
 
 
 def describe(status):
@@ -32,13 +43,14 @@ def describe(status):
 
 async def check_dac_holds(bench, windows, tolerance=2.0):
     """Checks the DAC code against the loop's target at the end of every window."""
-    worst = 0.0
+    worst = 0
     for _ in range(windows):
         await bench.cycles(WINDOW)
-        error = int(bench.dut.dac_code.value) - dac_target(bench)
+        target = dac_target(bench)
+        error = int(bench.dut.dac_code.value) - target
         worst = max(worst, abs(error))
-    bench.dut._log.info(f"DAC within {worst:.2f} codes of its target over {windows} windows")
-    assert worst <= tolerance, f"DAC strayed {worst:.2f} codes from its target"
+    bench.dut._log.info(f"DAC within {worst} codes of code {target} over {windows} windows")
+    assert worst <= tolerance, f"DAC strayed {worst} codes from code {target}"
 
 
 def window_resolution_ua(noise_ua_rms):
@@ -54,17 +66,17 @@ async def check_trims(bench):
 
     # A trial on 256 noisy samples finds the 50% point only to its window resolution, so the
     # residual may pass one step by up to three times that.
-    slice_limit = lane.p["trim_lsb_ua"] + 3 * window_resolution_ua(lane.p["noise_ua_rms"])
+    slice_limits = [lane.slice_trim_step_ua(k) + 3 * window_resolution_ua(lane.p["noise_ua_rms"]) for k in range(4)]
     sense_limit = (lane.p["sense_trim_lsb_ua"]
                    + 3 * window_resolution_ua(lane.p["sense_noise_ua_rms"]))
     bench.dut._log.info("offsets " + " ".join(f"{v:+.2f}" for v in lane.slice_offset_ua)
                         + f" sense {lane.sense_offset_ua:+.2f} uA")
     bench.dut._log.info("residuals " + " ".join(f"{v:+.3f}" for v in slices)
-                        + f" sense {sense_left:+.3f} uA, limits {slice_limit:.3f} and "
+                        + f" sense {sense_left:+.3f} uA, limits {max(slice_limits):.3f} and "
                         + f"{sense_limit:.3f} uA")
     for k in range(4):
         assert unpack_code(await bench.read(f"trim{k}")) == trims[k], f"trim{k} register differs"
-        assert abs(slices[k]) <= slice_limit, f"slice {k} left {slices[k]:+.3f} uA"
+        assert abs(slices[k]) <= slice_limits[k], f"slice {k} left {slices[k]:+.3f} uA"
     assert unpack_code(await bench.read("sense")) == sense, "sense register differs"
     assert abs(sense_left) <= sense_limit, f"dc_sense left {sense_left:+.3f} uA"
 
@@ -147,16 +159,16 @@ async def timeout(dut, state):
 
 # DC tracking
 @cocotb.test()
-@cocotb.parametrize(iavg=[20.0, 75.0, 200.0])
-async def dc_tracking(dut, iavg):
-    bench = Bench(dut, {"offset_seed": 7, "noise_seed": 107})
+@cocotb.parametrize(iavg=[20.0, 75.0, 200.0], transfer=TRANSFERS)
+async def dc_tracking(dut, iavg, transfer):
+    bench = Bench(dut, {"offset_seed": 7, "noise_seed": 107, **dac_transfer(transfer)})
     await bench.start()
-    if iavg == 75.0:
+    if iavg == 75.0 and transfer == TRANSFERS[0]:
         bench.start_trace()
     oma = 2.0 * iavg / 3.0
     status = await bench.bring_up(iavg, oma)
-    dut._log.info(f"{iavg} uA: {describe(status)} after {bench.cycle} cycles, "
-                  f"DAC {int(dut.dac_code.value)}")
+    dut._log.info(f"{iavg} uA on {transfer}: {describe(status)} after {bench.cycle} cycles, "
+                  f"DAC {int(dut.dac_code.value)}, target {dac_target(bench)}")
     assert status["done"] and not status["fail"] and not status["timed_out"]
     await check_dac_holds(bench, 8)
     if bench.trace is not None:
@@ -170,21 +182,22 @@ async def dc_tracking(dut, iavg):
     assert errors == 0, f"{errors} PRBS errors after bring-up"
 
 
-async def light_and_acquire(bench, iavg, oma, dac):
-    """Bring-up, then light with the DAC loaded near the level to save cycles."""
+async def light_and_acquire(bench, iavg, oma, below):
+    """Bring-up, then light with the DAC loaded a few codes below the level to save cycles."""
     status = await bench.bring_up(0.0, 0.0)
     assert status["done"] and not status["fail"]
     bench.lane.light(iavg, oma)
-    await bench.write("dac", dac)
+    await bench.write("dac", bench.lane.nearest_code(iavg) - below)
     await bench.cycles(8 * WINDOW)
 
 
 # Power step and slow drift
 @cocotb.test()
-async def power_step(dut):
-    bench = Bench(dut, {"offset_seed": 8, "noise_seed": 108})
+@cocotb.parametrize(transfer=TRANSFERS)
+async def power_step(dut, transfer):
+    bench = Bench(dut, {"offset_seed": 8, "noise_seed": 108, **dac_transfer(transfer)})
     await bench.start()
-    await light_and_acquire(bench, 100.0, 50.0, 96)
+    await light_and_acquire(bench, 100.0, 50.0, 4)
     await check_dac_holds(bench, 4)
     await bench.write("prbs_errors", 0)
     bench.lane.light(90.0, 45.0)
@@ -197,10 +210,11 @@ async def power_step(dut):
 
 
 @cocotb.test()
-async def slow_drift(dut):
-    bench = Bench(dut, {"offset_seed": 9, "noise_seed": 109})
+@cocotb.parametrize(transfer=TRANSFERS)
+async def slow_drift(dut, transfer):
+    bench = Bench(dut, {"offset_seed": 9, "noise_seed": 109, **dac_transfer(transfer)})
     await bench.start()
-    await light_and_acquire(bench, 75.0, 50.0, 72)
+    await light_and_acquire(bench, 75.0, 50.0, 3)
     await bench.write("prbs_errors", 0)
     levels = list(np.linspace(75.0, 90.0, 61)) + list(np.linspace(90.0, 75.0, 61))
     worst = 0.0
@@ -209,24 +223,27 @@ async def slow_drift(dut):
         await bench.cycles(WINDOW)
         worst = max(worst, abs(int(dut.dac_code.value) - dac_target(bench)))
     errors = await bench.read("prbs_errors")
-    dut._log.info(f"drift of 0.25 uA a window: DAC within {worst:.2f} codes, {errors} errors")
-    assert worst <= 2.5, f"the loop lagged the drift by {worst:.2f} codes"
+    dut._log.info(f"drift of 0.25 uA a window on {transfer}: DAC within {worst} codes, {errors} errors")
+    assert worst <= 2, f"the loop lagged the drift by {worst} codes"
     assert errors == 0, "errors during the drift"
 
 
 # DAC end stop
 @cocotb.test()
-async def dac_end_stop(dut):
-    bench = Bench(dut, {"offset_seed": 10, "noise_seed": 110})
+@cocotb.parametrize(transfer=TRANSFERS)
+async def dac_end_stop(dut, transfer):
+    bench = Bench(dut, {"offset_seed": 10, "noise_seed": 110, **dac_transfer(transfer)})
     await bench.start()
-    await light_and_acquire(bench, 200.0, 400.0, 195)
+    await light_and_acquire(bench, 200.0, 400.0, 5)
     await check_dac_holds(bench, 4)
     status = await bench.status()
     assert not status["dac_high_stop"] and not status["fail"], "200 uA is inside the DAC range"
+    # 270 uA lies above the top code of both transfers
+    assert bench.lane.dac_current_ua(255) < 270.0
     bench.lane.light(270.0, 400.0)
     await bench.cycles(70 * WINDOW)
     status = await bench.status()
-    dut._log.info(f"270 uA: DAC {int(dut.dac_code.value)}, {describe(status)}")
+    dut._log.info(f"270 uA on {transfer}: DAC {int(dut.dac_code.value)}, {describe(status)}")
     assert int(dut.dac_code.value) == 255, "the DAC did not reach its end stop"
     assert status["dac_high_stop"], "the end stop is not reported"
     assert status["done"] and not status["fail"], "an end stop must not fail the lane"

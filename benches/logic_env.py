@@ -250,11 +250,7 @@ class Bench:
 
     def residuals(self, trims, sense):
         """Input-referred offsets left after the given codes, in uA, slices then dc_sense."""
-        from model.stream import trim_current_ua
-
         lane = self.lane
-        slices = [lane.slice_offset_ua[k] + trim_current_ua(s, m, lane.p["trim_lsb_ua"], 1)
-                  for k, (s, m) in enumerate(trims)]
-        sense_left = lane.sense_offset_ua + trim_current_ua(sense[0], sense[1],
-                                                            lane.p["sense_trim_lsb_ua"], 0)
+        slices = [lane.slice_offset_ua[k] + lane.slice_trim_ua(k, s, m) for k, (s, m) in enumerate(trims)]
+        sense_left = lane.sense_offset_ua + lane.sense_trim_ua(*sense)
         return slices, sense_left

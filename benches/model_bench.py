@@ -10,15 +10,18 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import decks, link, noise, pulse, runs  # noqa: E402
+from model import decks, link, noise, pulse, runs, steps  # noqa: E402
+from model.lane import reset_level  # noqa: E402
 import kit  # noqa: E402
 
 SKEWS = np.arange(35.0, 126.0, 10.0)
 JITTER_PS = 1.0
-OFFSET_UA = 2.0
 BER_DBM = -9.0
 MARGIN_DBM = -10.0
 BUDGET_SHIFT_UI = 0.15
+
+# light of the pulse run, whose DAC code the step session holds too
+LIGHT_UA = (decks.LIGHT_ZERO + decks.LIGHT_ONE) / 2 * steps.RESPONSIVITY_UA_PER_MW
 
 # The pulse response must have died away at both ends of the measured span.
 TAIL_LIMIT = 0.01
@@ -88,11 +91,36 @@ def measure(folder, corner):
     note(f"noise at the slice: front end and gm {figures['front_v_0'] * 1000:.2f} and "
          f"{figures['front_v_1'] * 1000:.2f} mV, reset kT/C {figures['reset_v'] * 1000:.2f} mV, latch "
          f"{figures['latch_v'] * 1000:.2f} mV rms")
-    return response, figures
+
+    # DAC and trim steps at the pulse run's light
+    begin = kit.cpu_seconds()
+    found = steps.measure(folder, corner, LIGHT_UA, decks.DAC_CODE, report=note,
+                          reset_low=reset_level(os.path.join(folder, "pulse.raw")))
+    found["window_s"] = window
+    note(f"step session took {kit.cpu_seconds() - begin:.0f} CPU s, {found['iterations']} Newton iterations")
+    return response, figures, found
 
 
-def evaluate(response, figures, folder):
-    budget = link.LinkBudget(response, figures["total_v"], OFFSET_UA, JITTER_PS, SKEWS)
+def residual_offset(budget, figures, found):
+    """Residual offset after calibration from the measured steps, with the steps it rests on."""
+    trims = [steps.refer_trim(found["trim_currents"][k], budget.gain[k] * 1000, found["window_s"],
+                              figures["capacitance_f"], found["reset_ohm"]) for k in range(4)]
+    trim_steps = [steps.trim_step_ua(trim) for trim in trims]
+    code = steps.nearest_code(found["dac_ua"], LIGHT_UA)
+    dac_step = steps.dac_step_near(found["dac_ua"], code)
+    note("trim steps " + ", ".join(f"{step:.3f}" for step in trim_steps) + f" uA a code (reset switch "
+         f"{found['reset_ohm']:.0f} ohm); DAC step {dac_step:.3f} uA near code {code}, which sinks "
+         f"{found['dac_ua'][code]:.2f} uA against {LIGHT_UA:g} uA")
+    offset = link.residual_offset_ua(trim_steps, dac_step)
+    note(f"residual offset {offset:.3f} uA: half of {max(trim_steps):.3f}, half of {dac_step:.3f} and "
+         f"{link.DRIFT_UA:g} uA of drift")
+    return offset, max(trim_steps), dac_step
+
+
+def evaluate(response, figures, found, folder):
+    budget = link.LinkBudget(response, figures["total_v"], 0.0, JITTER_PS, SKEWS)
+    offset, trim_step, dac_step = residual_offset(budget, figures, found)
+    budget.offset_ua = offset
     gain = min(abs(g) for g in budget.gain.values())
     nominal = link.oma_ua(MARGIN_DBM)
 
@@ -116,9 +144,9 @@ def evaluate(response, figures, folder):
         cursors = response.cursor_values(k, best)
         note(f"slice {k} cursors at {best:.0f} ps, j = {response.cursors[0]}..{response.cursors[-1]}: "
              + " ".join(f"{c * 1000:.1f}" for c in cursors) + f" mV, DC gain {budget.gain[k] * 1000:.2f} mV/uA")
-    need = 2 * (7.03 * figures["total_v"] + OFFSET_UA * gain)
+    need = 2 * (7.03 * figures["total_v"] + offset * gain)
     note(f"eye needed at 1e-12 before jitter: 2 x (7.03 x {figures['total_v'] * 1000:.2f} + "
-         f"{OFFSET_UA * gain * 1000:.2f}) = {need * 1000:.1f} mV")
+         f"{offset * gain * 1000:.2f}) = {need * 1000:.1f} mV")
 
     result = dict(
         ber_log10=min(budget.bathtub(grid, link.oma_ua(BER_DBM))),
@@ -129,7 +157,9 @@ def evaluate(response, figures, folder):
         noise_ua=figures["total_v"] / gain,
         noise_mv=figures["total_v"] * 1000,
         jitter_ps=JITTER_PS,
-        offset_ua=OFFSET_UA,
+        offset_ua=offset,
+        trim_step_ua=trim_step,
+        dac_step_ua=dac_step,
     )
     return result
 
@@ -149,18 +179,20 @@ def main():
         folder = runs.prepare_folder(folder)
         corner = environment or decks.corner_by_name(args.corner, folder)
         note(f"corner {corner['name']}, run folder {folder}")
-        response, figures = measure(folder, corner)
-        result = evaluate(response, figures, folder)
-    except (decks.BenchError, pulse.PulseError, noise.NoiseError, link.LinkError) as problem:
+        response, figures, found = measure(folder, corner)
+        result = evaluate(response, figures, found, folder)
+    except (decks.BenchError, pulse.PulseError, noise.NoiseError, link.LinkError, steps.StepError) as problem:
         fail(str(problem))
     result["cpu_s"] = kit.cpu_seconds() - start
 
     for name in ("ber_log10", "margin_ui", "sensitivity_dbm", "eye_mv", "best_skew_ps", "noise_ua", "noise_mv",
-                 "jitter_ps", "offset_ua", "cpu_s"):
+                 "jitter_ps", "offset_ua", "trim_step_ua", "dac_step_ua", "cpu_s"):
         value = result[name]
         if not np.isfinite(value):
             fail(f"{name} is not a finite number")
         print(f"{name} = {value:.4g}")
+    for line in kit.count_lines():
+        print(line)
 
 
 if __name__ == "__main__":

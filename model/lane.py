@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from model import decks, link, pulse, runs
+from model import decks, link, pulse, runs, steps
 from model.pulse import lm
 import kit  # noqa: E402
 
@@ -45,7 +45,11 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
     offset_ua (per slice: the slice voltage at the average input, referred to the input through its
     gain), noise_ua (rms, input-referred), noise_mv (rms at the slice), cursors_mv (per slice, j from
     -3 to 5), skew_ps, cmfb_lines (the two CMFB integrators, V, over the last 2 ns of the pulse run) and
-    slice_start (each slice's common mode, V, where the lane's clocks stand at its time zero)."""
+    slice_start (each slice's common mode, V, where the lane's clocks stand at its time zero), dac_ua
+    (the DAC's current at every code), slice_trims (each slice's trim transfer, uA input-referred, as
+    model.stream takes it), trim_step_ua (per slice), dark_offset_ua (per slice, the offset that the
+    dark calibration sees), front (the Cherry-Hooper output in mV lit and dark and its slope in mV/uA)
+    and step_iterations (Newton iterations of the step session)."""
     folder = runs.prepare_folder(folder)
     settings = corner_settings(corner, header)
     settings["netlists"] = list(netlists)
@@ -74,6 +78,18 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
     middle = np.mean([bit for bit, _ in pulses])
     offsets = [(levels(k, middle) + 0.5 * cursors[k].sum()) / gains[k] for k in range(4)]
     noise_v = figures["total_v"]
+
+    # DAC, trims and the front end at the pulse run's light and code
+    begin = kit.cpu_seconds()
+    light_ua = (decks.LIGHT_ZERO + decks.LIGHT_ONE) / 2 * steps.RESPONSIVITY_UA_PER_MW
+    reset_low = reset_level(os.path.join(folder, "lane_pulse.raw"))
+    found = steps.measure(folder, settings, light_ua, decks.DAC_CODE, report=report, reset_low=reset_low)
+    dac_step = steps.dac_step_near(found["dac_ua"], decks.DAC_CODE)
+    report(f"step session took {kit.cpu_seconds() - begin:.0f} CPU s, {found['iterations']} Newton iterations; "
+           f"reset switch {found['reset_ohm']:.0f} ohm, DAC step {dac_step:.3f} uA near code {decks.DAC_CODE}")
+    trims = [steps.refer_trim(found["trim_currents"][k], gains[k] * 1000, window, figures["capacitance_f"],
+                              found["reset_ohm"]) for k in range(4)]
+    dark = steps.dark_offsets(offsets, found["front"])
     return dict(
         eye_mv=float(min(eyes) * 1000),
         slice_eye_mv=[float(e * 1000) for e in eyes],
@@ -85,6 +101,13 @@ def prepare(folder, header, netlists, corner, skew_ps, report=print):
         skew_ps=float(skew_ps),
         cmfb_lines=[float(line) for line in lines],
         slice_start=slice_start,
+        dac_ua=[float(current) for current in found["dac_ua"]],
+        slice_trims=trims,
+        trim_step_ua=[steps.trim_step_ua(trim) for trim in trims],
+        dark_offset_ua=[float(offset) for offset in dark],
+        front=found["front"],
+        reset_ohm=found["reset_ohm"],
+        step_iterations=found["iterations"],
     )
 
 
@@ -107,3 +130,12 @@ def cycle_start_levels(raw_path, cycles=START_CYCLES):
         raise pulse.PulseError(str(problem))
     return levels
 
+
+def reset_level(raw_path):
+    """Low level of the four reset lines of a pulse run, V."""
+    try:
+        raw = lm.read_raw(raw_path)
+        time = lm.vector(raw, "time")
+        return steps.reset_low_level(time, [lm.vector(raw, f"xcore.rst{k}") for k in range(4)])
+    except (lm.MeasureError, steps.StepError) as problem:
+        raise pulse.PulseError(str(problem))

@@ -18,9 +18,23 @@ PULSE_UA = 50.0
 TARGET_BER = 1e-12
 UI_PS = 100.0
 
+# drift allowance of the residual offset after trim
+DRIFT_UA = 1.25
+
 
 class LinkError(Exception):
     pass
+
+
+def residual_offset_ua(trim_steps_ua, dac_step_ua, drift_ua=DRIFT_UA):
+    """Offset left after calibration, uA: half the worst slice's trim step, half the DAC step at the
+    working code and the drift allowance."""
+    steps = [float(step) for step in trim_steps_ua]
+    if not steps or not all(math.isfinite(step) and step > 0 for step in steps):
+        raise LinkError(f"trim steps {trim_steps_ua} uA are not all positive numbers")
+    if not (math.isfinite(dac_step_ua) and dac_step_ua > 0):
+        raise LinkError(f"a DAC step of {dac_step_ua} uA is not a positive number")
+    return 0.5 * max(steps) + 0.5 * float(dac_step_ua) + float(drift_ua)
 
 
 # Optical modulation amplitude

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import decks, link, noise, pulse, runs  # noqa: E402
+from model import decks, link, noise, pulse, runs, steps  # noqa: E402
 from model.link import lm  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "model")
@@ -606,8 +606,19 @@ def fake_lane_runs(monkeypatch, slope_mv_per_bit):
         return lane_samples(pulses, cursors, scales, base_mv, slope_mv_per_bit, bits), pulses, [1.33, 1.34], 80e-12
 
     monkeypatch.setattr(runs, "pulse_run", pulse_run)
-    monkeypatch.setattr(runs, "noise_run", lambda *args, **kwargs: {"total_v": 0.008})
+    monkeypatch.setattr(runs, "noise_run", lambda *args, **kwargs: {"total_v": 0.008, "capacitance_f": 160e-15})
     monkeypatch.setattr(model_lane, "cycle_start_levels", lambda path: [2.3, 2.1, 2.1, 2.3])
+    monkeypatch.setattr(model_lane, "reset_level", lambda path: 1.34)
+
+    # 8 uA a trim code sunk from n at sign 0, a 100 ohm reset switch, the front end 14 mV above dark
+    def measure(folder, corner, light_ua, code, report, reset_low):
+        seen["steps"] = (light_ua, code, reset_low)
+        weights = [8e-6 * (1 << bit) for bit in range(6)]
+        trims = {k: ([0.0, 0.0], [[-w for w in weights], weights]) for k in range(4)}
+        return dict(dac_ua=[0.93 * code for code in range(256)], trim_currents=trims, reset_ohm=100.0,
+                    front=dict(lit_mv=15.0, dark_mv=1.0, slope_mv_per_ua=3.5, tia_input_v=0.77), iterations=900)
+
+    monkeypatch.setattr(steps, "measure", measure)
     return model_lane, cursors, scales, base_mv, seen
 
 
@@ -635,9 +646,49 @@ def test_lane_model_packs_its_pulses_and_reads_cursors_gain_and_offset(tmp_path,
     assert prepared["noise_mv"] == pytest.approx(8.0)
     assert prepared["noise_ua"] == pytest.approx(8.0 / (5.4 * 0.9))
 
+    # steps at the pulse run's light and code; 8 uA on 80 ps / 160 fF + 100 ohm is 4.8 mV
+    assert seen["steps"] == (pytest.approx(75.0), 75, 1.34)
+    for k in range(4):
+        step = 4.8 / (5.4 * scales[k])
+        assert prepared["trim_step_ua"][k] == pytest.approx(step)
+        assert prepared["slice_trims"][k]["bits"][0][0] == pytest.approx(step)
+        assert prepared["slice_trims"][k]["bits"][1][5] == pytest.approx(-32 * step)
+        assert prepared["dark_offset_ua"][k] == pytest.approx(prepared["offset_ua"][k] - 4.0)
+    assert prepared["dac_ua"][80] == pytest.approx(74.4)
+
 
 def test_lane_model_refuses_a_drifting_baseline(tmp_path, monkeypatch):
     for slope in (0.1, -0.1):
         model_lane, *_ = fake_lane_runs(monkeypatch, slope_mv_per_bit=slope)
         with pytest.raises(pulse.PulseError, match="baseline moved"):
             model_lane.prepare(str(tmp_path), "header.spice", [], "tt", 65.0, report=print)
+
+
+# Residual offset after calibration
+def test_residual_offset_from_the_measured_steps():
+    # the plan's budget: half of 0.5 uA, half of 1 uA and 1.25 uA
+    assert link.residual_offset_ua([0.5] * 4, 1.0) == pytest.approx(2.0)
+    assert link.residual_offset_ua([0.5, 0.74, 0.6, 0.7], 0.94) == pytest.approx(0.37 + 0.47 + 1.25)
+    assert link.residual_offset_ua([0.74, 0.5, 0.6, 0.7], 0.94) == pytest.approx(0.37 + 0.47 + 1.25)
+    assert link.residual_offset_ua([0.5], 0.94, drift_ua=0.0) == pytest.approx(0.72)
+    for trims, dac in (([], 1.0), ([0.5, 0.0], 1.0), ([0.5, float("nan")], 1.0), ([0.5], -1.0), ([0.5], float("inf"))):
+        with pytest.raises(link.LinkError):
+            link.residual_offset_ua(trims, dac)
+
+
+def test_model_bench_offset_from_its_own_steps():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import model_bench
+
+    class Budget:
+        gain = {0: 0.006, 1: 0.006, 2: 0.0048, 3: 0.006}
+
+    weights = [8e-6 * (1 << bit) for bit in range(6)]
+    found = dict(trim_currents={k: ([0.0, 0.0], [[-w for w in weights], weights]) for k in range(4)},
+                 window_s=80e-12, reset_ohm=100.0, dac_ua=[0.2 + 0.93 * code for code in range(256)])
+
+    # 4.8 mV a code: 0.8 uA on 6 mV/uA and 1 uA on slice 2's 4.8 mV/uA, which is the worst
+    offset, trim_step, dac_step = model_bench.residual_offset(Budget(), {"capacitance_f": 160e-15}, found)
+    assert trim_step == pytest.approx(1.0)
+    assert dac_step == pytest.approx(0.93)
+    assert offset == pytest.approx(0.5 + 0.465 + 1.25)

@@ -133,3 +133,85 @@ def test_offsets_repeat_with_their_seed():
     assert np.array_equal(first.slice_offset_ua, again.slice_offset_ua)
     assert first.sense_offset_ua == again.sense_offset_ua
     assert not np.array_equal(first.slice_offset_ua, other.slice_offset_ua)
+
+
+# DAC and trim transfers
+def test_dac_forms_agree():
+    bits = [0.93 * (1 << b) for b in range(8)]
+    listed = Lane({"dac_ua": [0.2 + 0.93 * code for code in range(256)]})
+    weighted = Lane({"dac_zero_ua": 0.2, "dac_bits_ua": bits})
+    exact = Lane({"dac_lsb_ua": 0.93})
+    for code in (0, 1, 75, 128, 255):
+        assert weighted.dac_current_ua(code) == pytest.approx(0.2 + 0.93 * code)
+        assert listed.dac_current_ua(code) == pytest.approx(0.2 + 0.93 * code)
+        assert exact.dac_current_ua(code) == pytest.approx(0.93 * code)
+    assert Lane().dac_current_ua(75) == pytest.approx(75.0)
+
+
+def test_dac_carry_error_follows_the_bits():
+    bits = [1.05 * (1 << b) for b in range(7)] + [1.05 * 127 - 1.0]
+    lane = Lane({"dac_zero_ua": 0.0, "dac_bits_ua": bits})
+    assert lane.dac_current_ua(128) - lane.dac_current_ua(127) == pytest.approx(-1.0)
+    assert lane.dac_current_ua(129) - lane.dac_current_ua(128) == pytest.approx(1.05)
+
+
+def test_nearest_code_inverts_the_transfer():
+    lane = Lane({"dac_lsb_ua": 0.93})
+    assert lane.nearest_code(75.2) == 81
+    assert lane.nearest_code(74.8) == 80
+    assert lane.nearest_code(-5.0) == 0 and lane.nearest_code(500.0) == 255
+    # equally near: the lower code
+    assert Lane({"dac_lsb_ua": 1.0}).nearest_code(10.5) == 10
+
+
+@pytest.mark.parametrize("params", [
+    {"dac_ua": [1.0] * 255}, {"dac_ua": [float(c) for c in range(255)] + [float("nan")]},
+    {"dac_ua": [255.0 - c for c in range(256)]}, {"dac_bits_ua": [1.0] * 7}, {"dac_zero_ua": 1.0},
+    {"dac_ua": [float(c) for c in range(256)], "dac_bits_ua": [1.0] * 8}, {"dac_lsb_ua": 0.0},
+    {"dac_bits_ua": ["one"] * 8}])
+def test_bad_dac_transfers_fail(params):
+    with pytest.raises(ValueError):
+        Lane(params)
+
+
+def test_each_slice_uses_its_own_trim():
+    trims = [{"zero": [0.0, 0.0], "bits": [[0.8 * (1 << b) for b in range(6)], [-0.6 * (1 << b) for b in range(6)]]},
+             {"zero": [0.05, -0.05], "bits": [[0.5 * (1 << b) for b in range(6)], [-0.5 * (1 << b) for b in range(6)]]},
+             ] * 2
+    lane = Lane({"slice_trims": trims})
+    assert lane.slice_trim_ua(0, 0, 5) == pytest.approx(4.0)
+    assert lane.slice_trim_ua(0, 1, 5) == pytest.approx(-3.0)
+    assert lane.slice_trim_ua(1, 1, 3) == pytest.approx(-1.55)
+    assert lane.slice_trim_step_ua(0) == pytest.approx(0.7)
+    assert lane.slice_trim_step_ua(1) == pytest.approx(0.5)
+
+    # the exact step lowers on sign 1
+    exact = Lane({"trim_lsb_ua": 0.25})
+    assert exact.slice_trim_ua(2, 1, 4) == pytest.approx(-1.0)
+    assert exact.slice_trim_ua(2, 0, 4) == pytest.approx(1.0)
+
+
+def test_trim_moves_its_slice_by_its_own_step():
+    trims = [{"zero": [0.0, 0.0], "bits": [[step * (1 << b) for b in range(6)], [-step * (1 << b) for b in range(6)]]}
+             for step in (0.8, 0.4, 0.8, 0.8)]
+    lane = dark_lane(noise_ua_rms=0.0, slice_offset_ua=[-1.0, -1.0, -1.0, -1.0], slice_trims=trims)
+    words, _ = lane.run(4, 0, [(0, 2), (0, 2), (0, 1), (0, 1)], (0, 0))
+    # code 2 lifts slice 0 by 1.6 uA past -1 uA but slice 1 by only 0.8 uA, and code 1 leaves 2 and 3 below
+    assert all(int(w) == 0x11111111 for w in words)
+
+
+@pytest.mark.parametrize("trim", [
+    {"zero": [0.0, 0.0], "bits": [[-0.5] * 6, [0.5] * 6]}, {"zero": [0.0], "bits": [[0.5] * 6, [-0.5] * 6]},
+    {"zero": [0.0, 0.0], "bits": [[0.5] * 6]}, {"bits": [[0.5] * 6, [-0.5] * 6]},
+    {"zero": [0.0, 0.0], "bits": [[0.5] * 5, [-0.5] * 6]}])
+def test_bad_trim_transfers_fail(trim):
+    with pytest.raises(ValueError):
+        Lane({"slice_trims": [trim] * 4})
+
+
+def test_sense_spread_is_noise_alone_without_light():
+    assert Lane({"oma_uapp": 0.0, "sense_noise_ua_rms": 0.3}).sense_spread_ua() == pytest.approx(0.3)
+    ripple = Lane({"sense_noise_ua_rms": 1e-9}).sense_spread_ua()
+    double = Lane({"sense_noise_ua_rms": 1e-9, "oma_uapp": 100.0}).sense_spread_ua()
+    print("ripple", ripple, double)
+    assert 0.1 < ripple < 1.25 and double == pytest.approx(2 * ripple, rel=1e-6)

@@ -36,4 +36,10 @@ if mode == "garbled":
 else:
     print("soa_margin_mv = 121.5")
 print("settle_ns = 4.25")
+print("front_offset_mv = 1.9")
 print("cpu_s = 900")
+if mode != "no-counts":
+    print("newton_iterations = 5000")
+    print("timepoints = 700")
+    print("ngspice_runs = 2")
+    print("uncounted_runs = 0")
