@@ -412,12 +412,15 @@ def main(argv=None):
         from model.stream import Lane
         word_model = Lane(params)
         band = dead_band_ua(dead_band_counts(), word_model.sense_spread_ua())
-        check = front_offset_check(figures["front_offset_mv"][0], front, dac_step, word_model.p["sense_trim_lsb_ua"],
+        # The loop dithers across the step beside its code, which the carries make uneven
+        dither = steps.dac_dither_step(params["dac_ua"], codes["dac"])
+        check = front_offset_check(figures["front_offset_mv"][0], front, dither, word_model.p["sense_trim_lsb_ua"],
                                    band)
         inside = abs(check["difference_ua"]) <= check["limit_ua"]
         note(f"Cherry-Hooper offset {check['lane_ua']:+.2f} uA at the input against {check['dark_ua']:+.2f} uA "
              f"dark, {check['difference_ua']:+.2f} uA apart, {'within' if inside else 'OUTSIDE'} the "
-             f"{check['limit_ua']:.2f} uA of a DAC step, a dc_sense step and the dead band ({band:.3f} uA)")
+             f"{check['limit_ua']:.2f} uA of the DAC step beside the code ({dither:.3f} uA), a dc_sense step and the "
+             f"dead band ({band:.3f} uA)")
     except BenchError as problem:
         note(str(problem))
         return 2

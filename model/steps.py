@@ -331,6 +331,16 @@ def dac_step_near(currents, code):
     return (currents[high] - currents[low]) / (high - low)
 
 
+def dac_dither_step(currents, code):
+    """The larger of the two DAC steps on either side of a code, uA: the DC loop dithers across one of
+    them, so its residual can reach the larger."""
+    if len(currents) < 2 or not 0 <= code < len(currents):
+        raise StepError(f"no DAC step beside code {code} of a {len(currents)}-code transfer")
+    sides = [currents[code + 1] - currents[code]] if code + 1 < len(currents) else []
+    sides += [currents[code] - currents[code - 1]] if code > 0 else []
+    return max(sides)
+
+
 def dark_offsets(lit_offset_ua, front):
     """Slice offsets of the dark input: the lit offsets less the front end's lit-minus-dark output,
     referred to the input through the front end's own slope."""

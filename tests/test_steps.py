@@ -285,3 +285,16 @@ def test_session_reads_its_table_and_counts(tmp_path, monkeypatch):
     currents, iterations = steps.dac_transfer(str(tmp_path / "run"), corner, 75.0, report=print)
     assert iterations == 812
     assert currents[80] == pytest.approx(0.004 + 0.93 * 80)
+
+
+def test_dac_dither_step_takes_the_larger_side():
+    currents = [0.0, 1.0, 2.0, 3.13, 4.0]
+    assert steps.dac_dither_step(currents, 2) == pytest.approx(1.13)
+    assert steps.dac_dither_step(currents, 3) == pytest.approx(1.13)
+    assert steps.dac_dither_step(list(reversed([-c for c in currents])), 1) == pytest.approx(1.13)
+    assert steps.dac_dither_step(currents, 0) == pytest.approx(1.0)
+    assert steps.dac_dither_step(currents, 4) == pytest.approx(0.87)
+    with pytest.raises(steps.StepError):
+        steps.dac_dither_step(currents, 5)
+    with pytest.raises(steps.StepError):
+        steps.dac_dither_step([1.0], 0)
