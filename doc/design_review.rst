@@ -302,3 +302,133 @@ logic findings with the logic's flow, each in ``signoff/pending`` until then.
        the integrators settled at 6.1 ns in the sign-off runs of ae4e821 and 05424ad. It stands in
        ``signoff/pending`` as ``lane_settle_ss_hot``.
      - ``settle_ns`` and the settling print of bench ``lane`` at every corner.
+
+Review of the cost changes
+--------------------------
+
+The lane of f3f266a, with every single-lane row met, was reviewed from a clean-clone sign-off run on
+a second machine, which gave every figure of the results table again to the digit, from its
+waveforms, and from the lane bench's helper decks run at lights and codes other than the bench's own.
+
+.. list-table:: Findings on the cost changes
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ``ss_hot`` the lane bench's front deck (bias, front end, ``dc_sense``, word clock) solved
+       its operating point at DAC codes 4, 8, 75 and 77 and failed by every method at 0, 1, 2, 16,
+       32, 64, 74, 76 and 128, and at every matched light other than 75 uA.
+     - serious
+     - Every deck gives each holding latch, flop and converter the state that its own clock levels
+       at time zero and its last input give (``model.decks``, the lane bench's decks, ``deser4.sp``,
+       the overload deck). The offset deck was tried with the same states and keeps none, because
+       no figure and no solve depended on them (design notes).
+     - Rows ``start_failures`` (0) and ``start_points`` of bench ``start`` at every corner.
+   * - R2
+     - The word-level model took 1 uA a DAC code and counted the lit Cherry-Hooper offset (3 to
+       5 uA at ``ss_hot``, ``ss_cold`` and ``ff_cold``) as slice offset, which the calibration on
+       the model trimmed away although the dark calibration on silicon cannot see it.
+     - moderate
+     - The ``model`` and ``lane`` benches measure the DAC transfer and each slice's trim step at
+       their corner (``model.steps``), and both models carry them, with the slice offsets of the
+       dark input.
+     - Tests of ``model.steps`` and ``model.stream``, the printed steps of ``model`` and ``lane``,
+       and the lane's Cherry-Hooper offset against its dark offset (S6).
+   * - R3
+     - The same benches cost 100 CPU minutes on one machine and 287 on another, with the same
+       figures.
+     - minor
+     - Cost is stated as CPU seconds over those of a fixed reference deck of kit devices timed in
+       the same run, with ngspice's Newton iterations and time points summed over every session.
+     - ``reference_cpu_s`` of every ``start`` run, the counts that every command bench prints, and
+       the README's cost table.
+
+Review of the repairs and the cost plan
+---------------------------------------
+
+The repairs R1 to R3 as first planned were read by two reviewers side by side, one at the limits and
+mode changes and one in ordinary operation and against the budgets.
+
+.. list-table:: Findings on the repairs
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The DAC transfer was to come from the ``frontend`` run, which has no result when ``lane``
+       and ``model`` start, and the ``logic`` bench has no corner.
+     - serious
+     - Every bench that runs a model measures ``dc_dac`` itself (code 0 and each bit, nine
+       operating points at the TIA input's level) and ``trim_dac`` the same way.
+     - The measured steps that ``model`` and ``lane`` print.
+   * - S2
+     - A 32-code grid never held the lane's code, while R1 flipped from one code to the next, and
+       it would have cost 75 to 110 CPU minutes.
+     - serious
+     - The ``start`` bench solves each deck at the bench's light over every code within 8 of the
+       code that cancels it, at a neighbour's and the overload lights, and the whole lane's start
+       at ``ss_hot``.
+     - ``start_failures`` 0 at every corner in CI, and its ``cpu_s`` against 3 CPU minutes.
+   * - S3
+     - At the lane's time zero latches 0 and 3 track and 1 and 2 hold, so fixed states would
+       contradict the clock, and ``optran`` takes node sets as its starting solution.
+     - moderate
+     - States follow each deck's own clock levels at time zero, on holding cells only, and a deck
+       started by ``optran`` without Newton sets only the nodes that it can hold.
+     - Bench ``start``, and the tests of the states in both clock orders.
+   * - S4
+     - With a 0.93 uA step the DC cases' targets failed a met row, and without one no case met a
+       non-uniform step.
+     - moderate
+     - The DC, drift and end-stop cases run on two typed transfers in ``tests/cases/logic``
+       (0.93 and 1.05 uA a step, the second with a carry error between codes 127 and 128) and find
+       their expected codes by inverting them.
+     - Rows ``logic_failures`` and ``logic_cases``.
+   * - S5
+     - The word-level model's trim step was exact, 0.5 uA against about 0.8 uA at ``ss_hot``.
+     - moderate
+     - Each slice's trim step is measured at the corner and carried by the model.
+     - The printed trim steps of ``model`` and ``lane``.
+   * - S6
+     - The DC loop ends on either code around its null, and the ``dc_sense`` trim leaves up to
+       0.28 uA, so an exact offset check would fail a working lane.
+     - moderate
+     - The lane's Cherry-Hooper offset is compared with its own dark offset, within one DAC step,
+       one ``dc_sense`` step and the loop's dead band.
+     - The lane bench's ``front_offset_ua`` and ``front_offset_limit_ua`` at every corner.
+   * - S7
+     - The same iteration count cost twice the time on two decks, and failed starts printed
+       nothing.
+     - moderate
+     - CPU seconds over a fixed reference deck's in the same run, and counts summed over every
+       session, failed ones included (``uncounted_runs`` names sessions that printed none).
+     - The README's cost table.
+   * - S8
+     - 254 bits are two PRBS7 periods, so a second four-lane half started 254 bits on repeated the
+       first.
+     - moderate
+     - The halves start 252 bits apart, as the locked rows now say. Their limits are unchanged.
+     - ``four_lane_bits`` in each half, with the four-lane bench, which is not built yet and stands
+       in ``signoff/pending``.
+   * - S9
+     - The run time left out the fault phase, and the flow's rows came last, behind 32 offset
+       samples.
+     - serious
+     - The flow's and the logic's rows follow the four-lane rows in the lock, the ``start`` bench
+       keeps within 3 CPU minutes a corner, and the circuit faults aim at the ``model`` and
+       ``frontend`` benches.
+     - CI's step times in the README.
+   * - S10
+     - A model fault aimed at ``sensitivity`` is never caught, because that row is a stretch row.
+     - moderate
+     - The model fault aims at ``phase_margin``.
+     - The ``faults`` check of ``signoff run signoff/lane.toml``.

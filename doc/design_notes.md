@@ -1828,3 +1828,109 @@ moved by 0.14 uA (sample 5) and 1.05 uA (sample 8). At sample 5 the 0.14 uA was 
 replayed code from 9 to 8 across a code boundary, and the figure rose from 1.305 to 1.879 uA at 20 uA
 and from 1.214 to 1.799 uA at 200 uA. The restart path had been checked by a unit test only, and these
 are its first runs. The worst figure of the run, 2.174 uA, stays 1.8 uA under its limit.
+
+## Helper decks with bistable paths
+
+At ss_hot the lane bench's front deck (bias, front end, `dc_sense` and the word clock) solved its
+operating point at DAC codes 4, 8, 75 and 77 and failed by every method at 0, 1, 2, 16, 32, 64, 74, 76
+and 128. It also failed with the code matched to every average light other than 75 uA. The word clock
+is low at time zero, which leaves its `clk2cmos` converter and the set-reset latch of `dc_sense` with more
+than one DC solution, and gmin and source stepping wandered between them. Every deck of the lane and the
+model now gives each holding latch, flop and converter the state that its own clock levels at time zero
+and its last input give, as `.nodeset` lines worked out through the `rx_lane`, `cml_demux` and `deser4`
+hierarchy (`model.decks`). Tracking latches and followers get none. At code 64 the front deck failed
+before (51 CPU s, "simulation(s) aborted") and solved after in 6.3 CPU s, and the nine failing codes and
+three matched lights above all solved (hand runs of 2026-12-21). The cold start's
+`operating` deck has no Newton step, so it takes only the CMOS states, because a CML latch there has no
+tail current at first. The states left the model's pulse run at tt unchanged to the last digit of every
+window sample, with 15302 Newton iterations against 15812, and `deser4.sp` at tt unchanged but for
+`word_setup_ps` (2951.6 against 2952.6 ps).
+
+A `.nodeset` guides the operating point but does not hold a state through gmin stepping. At code 64 a
+node set of the set-reset latch alone gave a solution with the other output high, a node set of that
+output alone failed with `iref` going to NaN, and at code 0 the latch came out balanced (0.466 V on both
+sides). Only the converter and the latch set together solved every case tried.
+
+## Start bench
+
+The `start` bench solves, from scratch, the operating point of each deck whose solution depends on the
+light and the codes, at the bench's light over every DAC code within 8 of the code that cancels it, at a
+neighbour lane's lights and at the overload light, and the whole lane's start at ss_hot. The code comes
+from the DAC transfer that the bench measures itself, because benches share no results. A pulse deck cut to
+`.tran 5p 5p` failed at its first time point ("timestep too small" on a Cherry-Hooper HBT) after a good
+operating point, with and without states (tt), so the bench runs it to 100 ps. At tt and code 83 true
+gmin stepping failed under KLU on a singular matrix (`xcore.xsense.x2`, `xtrim3.sp2`) and source stepping
+after it, and the repeat on SPARSE 1.3 solved in 1631 iterations. The model bench takes the same fallback.
+
+An `rusage all` inside the lane deck's `.control` block runs before its `.tran`, so it printed zeros and
+gave the log two "Total analysis time" lines, which the lane's statistics rightly refuse. The lane deck
+keeps `.options acct` for its counts.
+
+## Overload bench: holding latches at their balance
+
+At ss_hot the overload bench's operating point left latches 1 and 2 (phases 0 and 90 low at time zero,
+so both hold) at their unstable balance, with both outputs at 2.2155 V until about 50 ps. Node sets did
+not change it, because gmin stepping lets them go after its first step. The deck now holds the two
+latches' outputs by `.ic` through the operating point, in the state that their balanced inputs give
+(zero). That costs about 400 more Newton iterations at ss_hot (909 against 507). From 200 ps on the run is
+the same, and `soa_margin_mv` and `heating_k` are unchanged at ss_hot (114.8 mV, 6.815 K) and ff_cold
+(17.56 mV, 8.914 K) (runs of 2026-12-21).
+
+## Offset bench: node sets on bistable paths, tried and not kept
+
+The same states were tried on the offset deck at ss_hot, whose solves from scratch take about 2000
+Newton iterations each, to see whether they were what those solves lacked. They were not (sample 1 and
+2 at 20 and 200 uA, 2026-12-21):
+- A solve from scratch in UI 1, dark, took 2037 iterations with no states (CML latch 0 ended at one and
+  latch 3 at zero, set by the mismatch, and the `dc_sense` set-reset latch at its balance, 0.460 and
+  0.458 V), 2576 with a node set on the set-reset latch, and about 2980 with the CML latches held. Every
+  case failed dynamic gmin stepping and converged by true gmin stepping.
+- Node sets on the CML latches opposite to the mismatch state ended exactly where no node set ends.
+- Node sets changed from point to point need `alterparam` and `reset`, which cost 10 to 27% more
+  Newton iterations on four samples with the same figures to the last digit, and `reset` zeroes
+  ngspice's counts.
+- At ss_cold source stepping left the set-reset latch at its balance even with its node set.
+No figure of the offset bench depends on these states, so its deck keeps none, and the cost of its solves
+stays open.
+
+## Cherry-Hooper offset against the dark offset
+
+On the logic's codes the lane's Cherry-Hooper output should sit within one DAC step, one `dc_sense` step
+and the DC loop's dead band of its dark offset, because the loop ends on either code around its null.
+At ss_hot (lane bench by hand on the schematic array, 2026-12-21) it sat 1.27 uA from the dark offset,
+outside the 1.21 uA that the mean DAC step near the code (0.944 uA) gave. The loop had ended on code
+79, whose measured current lies 1.0 uA below the pattern's mean, and on the word-level model it dithers
+between 79 and 80 (ones densities of 100% and 48%). The step from 79 to 80 is a carry of four bits and
+measures 1.13 uA, so the bound now takes the larger of the two steps beside the code, 1.40 uA there.
+The lane's figure was first averaged over a window that ran 0.55 ns past the light's last bit, where the
+light holds its last level, which read -1.0 mV at tt against +0.19 mV over whole pattern periods. The
+average now ends with the pattern.
+
+## Lit offsets trimmed away on the model
+
+At ss_hot the word-level model took the slice offsets of the lit pulse run (+4.3 uA on every slice), and
+the calibration on the model set trims of sign 1, magnitude 8 on all four slices with the DAC on code 75.
+The offset was the front end's alone: `dc_dac` sinks 70.56 uA on code 75 at ss_hot, so the Cherry-Hooper
+output sat at +14.76 mV at 3.314 mV/uA. The dark calibration on silicon cannot see that offset, and the
+DC loop takes it out at another code. The model benches now measure the DAC transfer (code 0 and each
+bit), each slice's trim step and the front end's lit and dark outputs (`model.steps`), and the word-level
+model takes the dark offsets (-0.11 to -0.17 uA at ss_hot) with the measured transfer. The calibration then
+gives trims at code 0 and the DAC on code 79 (`lane_bench.py --codes-only`, 2026-12-21).
+
+## Step session
+
+One `op` after each `alter` in the step session started gmin stepping again at every point at ss_hot
+(41,602 Newton iterations, 102 CPU s) and reported a singular matrix. The points became steps of one `.dc`
+sweep of a sequence variable, with every pin a `pwl(v(seq))` source, which took 22,867 iterations. The
+open bit switches of the trim DACs and `dc_dac` leave floating emitter and switch nodes, and the trims
+alone took 19,300 of them. A 10 Gohm shunt on every node (`rshunt`) brought the session to 8,758
+iterations and 17 CPU s, and moved no measured current by more than 5 nA.
+
+## Trim step referred to the input
+
+A trim current integrated over the window into the node capacitance alone gave 0.61 uA a code at ss_hot,
+against about 0.8 uA from the offset bench. The trim current also flows through the reset switch while
+the slice is reset, which shifts the level that the window starts from. With the switch's resistance
+(141 ohm at the reset lines' low level of 1.34 V) added to the window over the capacitance, the step is
+0.74 uA a code at ss_hot (hand runs of 2026-12-21). The offset bench's 20 ps latch lag is left out,
+because the model samples at the window's close.
