@@ -95,3 +95,7 @@ gds: ## draw build/gds/id_array.gds
 
 id-array-plot: ## draw doc/id_array_layout.png from build/gds/id_array.gds
 	$(PYTHON) doc/plots/id_array_layout.py
+
+.PHONY: start
+start: ## operating points from scratch over lights and codes, and the reference deck, through signoff sim
+	signoff sim signoff/lane.toml start --corner $(CORNER)

@@ -153,6 +153,11 @@ LATCH_LEVEL = 0.1
 RAMP_VECTORS = ["light", "cmfba", "cmfbb", "k0p", "k0n", "k90p", "k90n", "k180p", "k180n", "k270p", "k270n"] + \
     [f"s{k}{side}" for k in range(4) for side in "pn"] + [f"l{k}{side}" for k in range(4) for side in "pn"]
 
+# Start points are dark at code 0 and each row's light at the code that cancels it, with 8 codes either
+# side where a solve from scratch is cheap. Above 60 C one costs about 16 CPU s, so the ends are left out.
+START_LIGHTS = (20 * UA, 200 * UA)
+START_SPAN = 8
+
 # A latch load stands for the two track pairs of the demux that the bench leaves out.
 DEMUX_INPUT = 20e-15
 
@@ -482,9 +487,16 @@ class Session:
         self.reached = 0
         self.total = 0
         self.restarts = 0
-        lines = self.run([])
-        if any("error" in line.lower() for line in lines):
-            raise BenchError("ngspice could not read the deck: " + " ".join(line for line in lines if "rror" in line)[:400])
+
+        # A deck that ngspice refuses still ends its session, so that its counts are tallied
+        try:
+            lines = self.run([])
+            if any("error" in line.lower() for line in lines):
+                raise BenchError("ngspice could not read the deck: "
+                                 + " ".join(line for line in lines if "rror" in line)[:400])
+        except BenchError:
+            self.close()
+            raise
 
     def run(self, commands):
         try:
@@ -577,6 +589,19 @@ class Session:
         if missing:
             raise BenchError(f"{what}: ngspice printed no value for {', '.join(missing)}")
         return {name: values[name.lower()] for name in vectors}
+
+    def cpu(self):
+        try:
+            return self.pipe.cpu()
+        except kit.KitError as problem:
+            raise BenchError(str(problem))
+
+    def iterations(self):
+        """Newton iterations of the session so far."""
+        counts = kit.session_counts("\n".join(self.run([COUNTERS])))
+        if counts is None:
+            raise BenchError("ngspice printed no iteration count")
+        return counts["iterations"]
 
     def close(self):
         self.pipe.close()
@@ -1589,6 +1614,65 @@ def ramp_thresholds(raw, points, latch_offset, slopes, window, known=None):
     return thresholds, ranges
 
 
+# Start points
+def start_codes(corner):
+    """(light, DAC code) of each start point: dark at code 0, then each row's light at the code that
+    cancels it at the DAC's nominal step, with the ends of the span where solves from scratch are cheap."""
+    spans = (0,) if gmin_stepping(corner) else (-START_SPAN, 0, START_SPAN)
+    points = [(0.0, 0)]
+    for light in START_LIGHTS:
+        centre = int(round(light / DAC_LSB))
+        points += [(light, min(max(centre + offset, 0), DAC_CODES - 1)) for offset in spans]
+    return points
+
+
+def start_points(folder, corner, report):
+    """Solves the bench's operating points in UI 0 from scratch, each as the first point of a new sweep, on
+    the corner's own header (no mismatch). corner holds name,
+    temp, vdd, vcc, header (or None) and netlists (or none for the schematics). Each point is reported
+    through report as it ends. Returns one dict a point with deck, light_ua, code, converged, iterations
+    and cpu_s."""
+    os.makedirs(folder, exist_ok=True)
+    kit.write_spiceinit(folder, keep=True)
+    header = corner.get("header") or kit.write_header(folder, corner["name"], conditions=True)
+    netlist = corner.get("netlists") or [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in CELLS]
+    setting = dict(corner, header=header, netlist=list(netlist), seed="without mismatch")
+    frontend = os.path.join(ROOT, "circuits", "frontend.spice")
+    far_end = os.path.join(ROOT, "benches", "far_end.spice")
+    for path in setting["netlist"] + [frontend, far_end, header]:
+        if not os.path.exists(path):
+            raise BenchError(f"{path} is missing")
+    deck = os.path.join(folder, "offset_start.sp")
+    with open(deck, "w") as handle:
+        handle.write(build_deck(setting, frontend, far_end))
+
+    session = Session(deck, folder, os.path.join(folder, "offset_start.log"))
+    if not gmin_stepping(setting):
+        session.retry = "gminsteps=0"
+    bench = Bench(session, setting)
+    results = []
+    try:
+        for light, code in start_codes(setting):
+            session.leave()
+            bench.codes["dac"] = code
+            session.set(bench.settings(0, light, CMFB_LINE))
+            iterations, cpu = session.iterations(), session.cpu()
+            what = f"offset start at {light / UA:g} uA and DAC code {code}"
+            try:
+                session.advance(1, what)
+                converged = True
+            except BenchError as problem:
+                note(f"{what}: {problem}")
+                converged = False
+            result = dict(deck="offset", light_ua=light / UA, code=code, converged=converged,
+                          iterations=session.iterations() - iterations, cpu_s=session.cpu() - cpu)
+            report(result)
+            results.append(result)
+    finally:
+        session.close()
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description="Slice offsets with fixed-seed mismatch")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
@@ -1632,6 +1716,7 @@ def main():
     figures["cpu_s"] = kit.cpu_seconds() - start
     for name in ("trimmed_ua", "untrimmed_ua", "sense_step_ua", "cpu_s"):
         print(f"{name} = {figures[name]:.4g}")
+    print("\n".join(kit.count_lines()))
 
 
 if __name__ == "__main__":

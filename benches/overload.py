@@ -72,6 +72,11 @@ CTH_UNIT = 1.6e-12
 # Each latch output carries one cml_demux input, 17 fF a side in an .ac of the demux driven differentially at tt.
 DEMUX_INPUT = "17f"
 
+# clock phase of each slice latch, which tracks while its phase is high and holds while it is low
+LATCH_CLOCKS = (270, 0, 90, 180)
+# output swing of a holding latch, 0.6 mA into 490 ohm
+LATCH_SWING = 0.3
+
 FAILURES = ("timestep too small", "simulation(s) aborted", "fatal error", "could not find a valid modelname",
             "unknown subckt", "no such vector", "iteration limit reached")
 
@@ -221,6 +226,32 @@ def shifted_light(points, time, shift_at, shift_ps):
     return np.interp(read / PS, table[:, 0], table[:, 1])
 
 
+def clock_high_at_zero(theta, vcc):
+    """Whether phase theta of the bench clocks is high at time zero, where the operating point is solved."""
+    high, low = vcc + 0.1, vcc - 0.7
+    rise = FIRST_EDGE + 100 * theta // 90
+    sides = [sources.clock_points(CYCLE, rise, CLOCK_EDGE, low, high, CYCLE, inverted)[0][1]
+             for inverted in (False, True)]
+    return sides[0] > sides[1]
+
+
+def latch_states(conditions, vcc):
+    """Starting outputs of the latches that hold at time zero, from the starting values of their inputs: a
+    latch holds the decision of its input, zero where the input is balanced. A latch that tracks gets none.
+    The outputs are nodes of the matrix, which KLU needs to hold them."""
+    states = {}
+    for k, theta in enumerate(LATCH_CLOCKS):
+        if clock_high_at_zero(theta, vcc):
+            continue
+        try:
+            one = conditions[f"s{k}p"] > conditions[f"s{k}n"]
+        except KeyError as missing:
+            raise BenchError(f"latch {k} holds at time zero but its input {missing} has no starting value")
+        states[f"l{k}p"] = vcc if one else vcc - LATCH_SWING
+        states[f"l{k}n"] = vcc - LATCH_SWING if one else vcc
+    return states
+
+
 def code_nodes(code):
     return ["vdd_supply" if (code >> i) & 1 else "0" for i in range(7, -1, -1)]
 
@@ -234,7 +265,13 @@ class Session:
             self.pipe = kit.Pipe(deck, folder, log_path, "overload-bench-mark")
         except kit.KitError as problem:
             raise BenchError(str(problem))
-        self.run([], "reading the deck")
+
+        # A deck that ngspice refuses still ends its session, so that its counts are tallied
+        try:
+            self.run([], "reading the deck")
+        except BenchError:
+            self.close()
+            raise
 
     def run(self, commands, what):
         """Sends commands; returns ngspice's answer, and fails on any error that it reports."""
@@ -479,6 +516,9 @@ def build_deck(corner, header, files, code, stop_ps, conditions, saves, thermal,
         lines += [f"vheat{k} heat{k} 0 {heat_start[k]:.5f}", f"sheat{k} {node} heat{k} releaseheat 0 holdswitch"]
     lines += ["", "* starting point"]
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(conditions.items()) if kit.settable(node)]
+    lines += ["* The latches that hold at time zero are held in their states through the operating point. With",
+              "* node sets or nothing they solved at their unstable balance, both outputs near VCC - 0.16 V."]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(latch_states(conditions, vcc).items())]
     currents = [f"i(vhold{loop})" for loop in LOOPS] + [f"i(vheat{k})" for k in range(len(thermal))]
     lines += ["", ".save " + " ".join([f"v({node})" for node in saves] + currents), ".end"]
     return "\n".join(lines) + "\n"
@@ -694,6 +734,7 @@ class Bench:
             now = LINE_HOLD_CYCLES * CYCLE
             self.advance(now, f"{self.label}: operating point and first cycles", first=True)
             self.clock("operating point and first cycles")
+            note(f"{self.label}: operating point in {operating_iterations(self.session, self.label)} Newton iterations")
             raw = self.probe([f"v({loop})" for loop in LOOPS], now, f"{self.label}: CMFB lines")
             self.check_release(raw, now * PS)
             self.session.run(["alter vreleaselines dc = 0"], f"{self.label}: line release")
@@ -774,6 +815,17 @@ class Bench:
                 raise BenchError(f"{self.label}: {loop} sits at {value:.4f} V, not at its hold {LINE_GUESS} V")
 
 
+def operating_iterations(session, what):
+    """Newton iterations of a session so far outside the transient's time points, which are the operating
+    point's where one transient has run."""
+    text = "\n".join(session.run([kit.RUSAGE], f"{what}: counts"))
+    found = {label: re.findall(rf"^\s*{label} iterations\s*=\s*(\d+)\s*$", text, flags=re.M)
+             for label in ("Total", "Transient")}
+    if not all(found.values()):
+        raise BenchError(f"{what}: ngspice printed no iteration counts")
+    return int(found["Total"][-1]) - int(found["Transient"][-1])
+
+
 def run_corner(corner, folder, header, files, devices, sizes, label):
     """One overload run at one temperature: DAC code and front-end operating point, then the bench."""
     before = child_cpu()
@@ -841,6 +893,94 @@ def measure(raw, timing, devices, thermal, sizes, label):
     return dict(label=label, margin=margin, device=device, limit=limit, heat=heat, hottest=hottest)
 
 
+# Start points
+START_PS = 20
+
+
+def solved(session, commands, what):
+    """Whether ngspice answers the commands without a failure; a failure is noted."""
+    try:
+        session.run(commands, what)
+    except BenchError as problem:
+        note(f"{problem}")
+        return False
+    return True
+
+
+def session_iterations(session, what):
+    text = "\n".join(session.run([kit.RUSAGE], what))
+    counts = kit.session_counts(text)
+    if counts is None:
+        raise BenchError(f"{what}: ngspice printed no iteration count")
+    return counts["iterations"]
+
+
+def start_points(folder, corner, report):
+    """Solves the bench's operating points from scratch at 200 uA: the DAC deck (bias and front end, with no
+    bistable path) at the code that the calibration's search finds, and the bench deck's transient operating
+    point at that code, with its holds and latch states. corner holds name, temp, vdd, vcc, header (or
+    None) and netlists (or none for the schematics). Each point is reported through report as it ends.
+    Returns one dict a point with deck, light_ua, code, converged, iterations and cpu_s."""
+    os.makedirs(folder, exist_ok=True)
+    kit.write_spiceinit(folder, keep=True)
+    header = corner.get("header") or kit.write_header(folder, corner["name"], conditions=True)
+    cells = corner.get("netlists") or [os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in bench_cells()]
+    parents = [os.path.join(ROOT, "circuits", "frontend.spice"), os.path.join(ROOT, "benches", "far_end.spice")]
+    files = [joined_netlist(cells, folder)] + parents
+    light_ua = AVERAGE_MW * 0.5e3
+    results = []
+
+    def record(deck, code, converged, iterations, cpu):
+        result = dict(deck=deck, light_ua=light_ua, code=code, converged=converged, iterations=iterations,
+                      cpu_s=cpu)
+        report(result)
+        results.append(result)
+
+    # The lane's DAC transfer gave code 191 against this search's 192 at ff_cold, so the bench searches
+    code, _, _ = find_dac_code(corner, folder, header, files)
+
+    # DAC deck at that code, from scratch in a session of its own
+    deck = os.path.join(folder, "dac_start.sp")
+    with open(deck, "w") as handle:
+        handle.write(dac_deck(corner, header, files))
+    result_path = os.path.join(folder, "dac_start.ic")
+    if os.path.exists(result_path):
+        os.remove(result_path)
+    session = Session(deck, folder, os.path.join(folder, "dac_start.log"))
+    try:
+        cpu = session.cpu()
+        converged = solved(session, [f"alter vcode dc = {code + 0.5}", "op", "wrnodev dac_start.ic"],
+                           f"DAC start at code {code}")
+        record("overload_dac", code, converged, session_iterations(session, "DAC start"), session.cpu() - cpu)
+    finally:
+        session.close()
+    if not converged:
+        record("overload", code, False, 0, 0.0)
+        return results
+    front = read_conditions(result_path, lambda node: not held(node) and not re.match(r"code", node))
+
+    # Solve the bench deck's operating point and run its first 20 ps, the lines and thermal nodes held
+    devices = device_list(files, code)
+    thermal = thermal_nodes(devices)
+    vcc = corner["vcc"]
+    state = {**front, "s0p": vcc, "s0n": vcc, "s1p": vcc, "s1n": vcc,
+             "s3p": vcc - 0.17, "s3n": vcc - 0.17, "s2p": vcc - 0.35, "s2n": vcc - 0.35}
+    heat_start = [state.pop(node, 0.0) for _, node in thermal]
+    step_ps = RUN_STEPS[0]
+    deck = os.path.join(folder, "overload_start.sp")
+    with open(deck, "w") as handle:
+        handle.write(build_deck(corner, header, files, code, CYCLE, state, ["chp", "chn"], thermal, heat_start))
+    session = Session(deck, folder, os.path.join(folder, "overload_start.log"))
+    try:
+        cpu = session.cpu()
+        converged = solved(session, [f"stop when time = {START_PS}p", f"tran {step_ps}p {CYCLE}p"],
+                           f"bench start at code {code}")
+        record("overload", code, converged, operating_iterations(session, "bench start"), session.cpu() - cpu)
+    finally:
+        session.close()
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description="front end and slices at 200 uA average and 400 uApp")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
@@ -895,6 +1035,7 @@ def main():
     print(f"soa_margin_mv = {worst['margin'] * 1000:.4g}")
     print(f"heating_k = {hottest['heat']:.4g}")
     print(f"cpu_s = {child_cpu() - started:.4g}")
+    print("\n".join(kit.count_lines()))
 
 
 if __name__ == "__main__":

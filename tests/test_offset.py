@@ -897,3 +897,88 @@ def test_a_ramp_that_starts_again_lower_continues_its_transient(monkeypatch):
     assert sum(command.startswith("tran ") for command in commands) == 1
     assert points[0][0] == pytest.approx(stops[0])
     assert points[0][1] > 13 * UA and points[1][1] == 10 * UA
+
+
+# Start points
+def test_start_codes_cover_the_span_where_solves_are_cheap():
+    hot = ob.start_codes({"temp": 105})
+    cold = ob.start_codes({"temp": 0})
+    assert hot == [(0.0, 0), (20 * UA, 20), (200 * UA, 200)]
+    assert cold == [(0.0, 0), (20 * UA, 12), (20 * UA, 20), (20 * UA, 28), (200 * UA, 192), (200 * UA, 200),
+                    (200 * UA, 208)]
+
+
+def test_start_points_solve_each_point_afresh_and_report_a_failure(monkeypatch, tmp_path):
+    made = []
+
+    class FakeSession:
+        def __init__(self, deck, folder, log_path):
+            self.sources, self.count, self.seconds, self.closed = {}, 0, 0.0, False
+            self.pipe = self
+            self.left = 0
+            made.append(self)
+
+        def leave(self):
+            self.left += 1
+
+        def set(self, values):
+            self.sources.update(values)
+
+        def iterations(self):
+            return self.count
+
+        def cpu(self):
+            return self.seconds
+
+        def advance(self, points, what, sequence=None, start=0.0, way=1):
+            code = ob.dac_code(self.sources, 1.14)
+            self.count += 100 + code
+            self.seconds += 2.0
+            if code == 192:
+                raise ob.BenchError("timestep too small")
+            return 0
+
+        def close(self):
+            self.closed = True
+
+    for name in ("header.spice", "cell.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setattr(ob, "Session", FakeSession)
+    reported = []
+    corner = dict(name="ss_cold", temp=0, vdd=1.14, vcc=2.375, header=str(tmp_path / "header.spice"),
+                  netlists=[str(tmp_path / "cell.spice")])
+    results = ob.start_points(str(tmp_path / "start"), corner, reported.append)
+    for result in results:
+        print(result)
+    assert results == reported and made[0].closed and made[0].left == 7
+    assert [(r["light_ua"], r["code"]) for r in results] == [(0.0, 0), (20.0, 12), (20.0, 20), (20.0, 28),
+                                                              (200.0, 192), (200.0, 200), (200.0, 208)]
+    assert [r["converged"] for r in results] == [True, True, True, True, False, True, True]
+    assert [r["iterations"] for r in results] == [100 + code for _, code in ob.start_codes(corner)]
+    assert all(r["cpu_s"] == 2.0 and r["deck"] == "offset" for r in results)
+
+
+def test_start_points_without_a_netlist_fail(tmp_path):
+    corner = dict(name="ss_cold", temp=0, vdd=1.14, vcc=2.375, header=None, netlists=[str(tmp_path / "none.spice")])
+    with pytest.raises(ob.BenchError):
+        ob.start_points(str(tmp_path), corner, print)
+
+
+# End of a refused session
+def test_a_deck_that_ngspice_refuses_still_ends_its_session(monkeypatch):
+    closed = []
+
+    class FakePipe:
+        def __init__(self, deck, folder, log_path, mark):
+            pass
+
+        def run(self, commands):
+            return ["Error: unknown subckt: nosuch"]
+
+        def close(self):
+            closed.append(True)
+
+    monkeypatch.setattr(ob.kit, "Pipe", FakePipe)
+    with pytest.raises(ob.BenchError):
+        ob.Session("deck.sp", ".", "offset.log")
+    assert closed == [True]

@@ -317,3 +317,104 @@ def test_light_starts_in_the_bit_under_way_at_time_zero():
 def test_light_that_starts_after_time_zero_fails():
     with pytest.raises(ov.BenchError):
         ov.light_points([1, 0, 1], 0)
+
+
+# States of the latches at time zero
+def test_phases_180_and_270_are_high_at_time_zero():
+    assert [ov.clock_high_at_zero(theta, 2.375) for theta in (0, 90, 180, 270)] == [False, False, True, True]
+
+
+def balanced_inputs(vcc=2.375):
+    return {"s0p": vcc, "s0n": vcc, "s1p": vcc, "s1n": vcc, "s3p": vcc - 0.17, "s3n": vcc - 0.17,
+            "s2p": vcc - 0.35, "s2n": vcc - 0.35}
+
+
+def test_only_the_holding_latches_get_a_state_from_their_inputs():
+    states = ov.latch_states(balanced_inputs(), 2.375)
+    assert states == pytest.approx({"l1p": 2.075, "l1n": 2.375, "l2p": 2.075, "l2n": 2.375})
+    raised = balanced_inputs()
+    raised["s2p"] += 1e-3
+    raised["s1n"] += 1e-3
+    states = ov.latch_states(raised, 2.375)
+    assert states["l2p"] == pytest.approx(2.375) and states["l2n"] == pytest.approx(2.075)
+    assert states["l1p"] == pytest.approx(2.075)
+
+
+def test_a_holding_latch_without_a_starting_input_fails():
+    inputs = balanced_inputs()
+    del inputs["s2n"]
+    with pytest.raises(ov.BenchError):
+        ov.latch_states(inputs, 2.375)
+
+
+def test_bench_deck_sets_the_holding_latches_only():
+    corner = dict(name="tt", vdd=1.2, vcc=2.5)
+    deck = ov.build_deck(corner, "header.spice", ["cells.spice"], 75, 2000, balanced_inputs(2.5), ["chp"], [], [])
+    held = [line for line in deck.splitlines() if line.startswith(".ic v(l")]
+    print(*held, sep="\n")
+    assert held == [".ic v(l1n)=2.5", ".ic v(l1p)=2.2", ".ic v(l2n)=2.5", ".ic v(l2p)=2.2"]
+    assert ".nodeset" not in deck
+
+
+# Start points
+def fake_start(monkeypatch, tmp_path, failing=None):
+    sessions = []
+
+    class FakeSession:
+        def __init__(self, deck, folder, log_path):
+            self.deck, self.folder, self.count, self.seconds, self.sent, self.closed = deck, folder, 0, 0.0, [], False
+            sessions.append(self)
+
+        def run(self, commands, what):
+            self.sent.append(commands)
+            if commands == [ov.kit.RUSAGE]:
+                return [f"Total iterations = {self.count + 40}", f"Transient iterations = 40"]
+            self.count += 300
+            self.seconds += 1.5
+            if failing and failing in commands:
+                raise ov.BenchError(f"{what}: ngspice reported 'timestep too small'")
+            for command in commands:
+                if command.startswith("wrnodev "):
+                    with open(os.path.join(self.folder, command.split()[1]), "w") as handle:
+                        handle.write("".join(f".ic v(n{i}) = 1.0\n" for i in range(12)) + ".ic v(code3) = 1.2\n")
+            return []
+
+        def cpu(self):
+            return self.seconds
+
+        def close(self):
+            self.closed = True
+
+    (tmp_path / "header.spice").write_text("* empty\n")
+    monkeypatch.setattr(ov, "Session", FakeSession)
+    monkeypatch.setattr(ov, "joined_netlist", lambda cells, folder: "cells.spice")
+    monkeypatch.setattr(ov, "find_dac_code", lambda corner, folder, header, files: (212, 0.0, {}))
+    monkeypatch.setattr(ov, "device_list", lambda files, code: [("npn", "xq1", ["a", "b", "c"])])
+    reported = []
+    corner = dict(name="ss_hot", temp=105, vdd=1.14, vcc=2.375, header=str(tmp_path / "header.spice"))
+    results = ov.start_points(str(tmp_path), corner, reported.append)
+    for result in results:
+        print(result)
+    assert results == reported and all(session.closed for session in sessions)
+    return results, sessions
+
+
+def test_start_points_solve_the_dac_deck_and_the_bench_start_afresh(monkeypatch, tmp_path):
+    results, sessions = fake_start(monkeypatch, tmp_path)
+    assert [(r["deck"], r["code"], r["converged"]) for r in results] == [("overload_dac", 212, True),
+                                                                      ("overload", 212, True)]
+    assert all(r["light_ua"] == pytest.approx(200) and r["cpu_s"] == 1.5 for r in results)
+
+    # the session's whole count on the DAC deck, the count less the transient's on the bench deck
+    assert [r["iterations"] for r in results] == [340, 300]
+    assert sessions[0].sent[0] == ["alter vcode dc = 212.5", "op", "wrnodev dac_start.ic"]
+    assert sessions[1].sent[0] == [f"stop when time = {ov.START_PS}p", f"tran {ov.RUN_STEPS[0]}p {ov.CYCLE}p"]
+    with open(sessions[1].deck) as handle:
+        deck = handle.read()
+    assert ".ic v(l1p)=2.075" in deck and "v(n3)=1" in deck and "v(code3)" not in deck
+
+
+def test_a_failed_dac_start_fails_the_bench_start_too(monkeypatch, tmp_path):
+    results, sessions = fake_start(monkeypatch, tmp_path, failing="op")
+    assert [(r["deck"], r["converged"]) for r in results] == [("overload_dac", False), ("overload", False)]
+    assert len(sessions) == 1
