@@ -40,7 +40,11 @@ RESET_PROBE = 1e-3
 # sweep steps between two points of a slice sequence, where a DC sweep continues
 SLICE_SUBSTEPS = 8
 HOLD_RESISTANCE = 1.0
-HOT = 60
+# Corners whose operating points step sources; every other corner steps gmin. From scratch, source
+# stepping solved the deck only at ss_cold, and gmin stepping solved it at every locked corner. At tt and
+# ff_cold a gmin retry in the same session after a failed source stepping failed too, so the method is
+# chosen by corner rather than by fallback.
+SOURCE_STEPPING_CORNERS = ("ss_cold",)
 # The operating points are the points of one DC sweep of vcount, paused after each and resumed once the
 # sources are altered, so that each continues from the one before. A sequence line rides on the count
 # with the gain of its substeps, and a line parked below its table, moving down, stands at its first entry.
@@ -735,8 +739,10 @@ def dac_code(sources, vdd):
 
 
 def gmin_stepping(corner):
-    """Source stepping fails on the bias reference when hot, so hot corners step gmin."""
-    return corner["temp"] > HOT
+    """Whether the corner steps gmin, which is every corner but those of SOURCE_STEPPING_CORNERS."""
+    if corner["name"] not in CORNERS:
+        raise BenchError(f"unknown corner {corner['name']}, so the bench cannot choose its stepping")
+    return corner["name"] not in SOURCE_STEPPING_CORNERS
 
 
 def build_deck(corner, frontend, far_end):
@@ -747,7 +753,7 @@ def build_deck(corner, frontend, far_end):
     lines += [f".include {path}" for path in corner["netlist"] + [frontend, far_end]]
     lines += [
         "* Operating points skip plain Newton, which never converges on this deck. Source stepping takes a",
-        "* quarter of the time of gmin stepping but fails on the bias reference when hot, so hot corners use",
+        "* quarter of the time of gmin stepping but solves this deck only at ss_cold, so the other corners use",
         "* gmin stepping. rshunt gives the emitters behind open code switches a path.",
         f".options noopiter {stepping} rshunt=1e9 reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear "
         f"maxord={MAXORD} itl4=50",
@@ -880,8 +886,8 @@ def build_deck(corner, frontend, far_end):
 # Lines that follow a table of a sequence voltage (slice sequence, trim sequence, DAC codes) ride on the
 # sweep's point count, so that one resume runs a whole sequence in substeps. A change of UI still takes a
 # solve from scratch, because the latches meet a fork there, and so do larger code changes. At ss_cold one
-# sweep carries every point. At ss_hot each sequence starts a new sweep, and so does each step that the
-# sweep cannot lead to (see Bench).
+# sweep carries every point. At the gmin-stepping corners each sequence starts a new sweep, and so does
+# each step that the sweep cannot lead to (see Bench).
 #
 # dc_sense is judged on the difference of its filter nodes, which is linear in its trim and its input,
 # less the offset of its preamplifiers, read near the code found. The StrongARM behind them is left

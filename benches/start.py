@@ -32,10 +32,6 @@ CODE_SPAN = 8
 # point failed ('timestep too small') after a good operating point.
 PULSE_STOP = ".tran 5p 100p"
 
-# The offset bench runs at ss_cold and ss_hot only (its rows in the lane's limits), so its points are solved
-# there. At tt its deck's first point failed source stepping after 226 CPU s.
-OFFSET_CORNERS = ("ss_cold", "ss_hot")
-
 # front deck's DAC pins, driven by sources
 DAC_PINS = [f"dacpin{bit}" for bit in range(7, -1, -1)]
 
@@ -446,10 +442,7 @@ def main():
             part_cost(f"{deck} deck at {describe(light)}")
 
         # the offset and overload benches' own points
-        benches = (offset, overload) if corner_name in OFFSET_CORNERS else (overload,)
-        if offset not in benches:
-            note(f"offset bench: no rows at {corner_name}, so its points are not solved here")
-        for bench in benches:
+        for bench in (offset, overload):
             for result in bench.start_points(os.path.join(folder, bench.__name__), dict(corner), bench_report):
                 outcomes.append((result["converged"], "the bench's own start", result["iterations"],
                                  "see the bench's log", result["cpu_s"]))

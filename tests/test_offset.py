@@ -901,11 +901,27 @@ def test_a_ramp_that_starts_again_lower_continues_its_transient(monkeypatch):
 
 # Start points
 def test_start_codes_cover_the_span_where_solves_are_cheap():
-    hot = ob.start_codes({"temp": 105})
-    cold = ob.start_codes({"temp": 0})
-    assert hot == [(0.0, 0), (20 * UA, 20), (200 * UA, 200)]
+    cold = ob.start_codes({"name": "ss_cold", "temp": 0})
     assert cold == [(0.0, 0), (20 * UA, 12), (20 * UA, 20), (20 * UA, 28), (200 * UA, 192), (200 * UA, 200),
                     (200 * UA, 208)]
+    for name in ("tt", "ff_cold", "ss_hot", "ff_hot"):
+        assert ob.start_codes({"name": name, "temp": ob.CORNERS[name]["temp"]}) == [(0.0, 0), (20 * UA, 20),
+                                                                                     (200 * UA, 200)]
+
+
+@pytest.mark.parametrize("name, steps", [("ss_cold", "gminsteps=0"), ("tt", "gminsteps=1"),
+                                         ("ff_cold", "gminsteps=1"), ("ss_hot", "gminsteps=1"),
+                                         ("ff_hot", "gminsteps=1")])
+def test_deck_steps_sources_only_where_source_stepping_solves(name, steps):
+    corner = dict(name=name, seed=1, header="h.spice", netlist=[], **ob.CORNERS[name])
+    options = [line for line in ob.build_deck(corner, "frontend.spice", "far_end.spice").splitlines()
+               if line.startswith(".options")]
+    assert len(options) == 1 and steps in options[0].split()
+
+
+def test_a_corner_without_a_known_name_fails_before_its_stepping_is_chosen():
+    with pytest.raises(ob.BenchError):
+        ob.gmin_stepping({"name": "?", "temp": 27})
 
 
 def test_start_points_solve_each_point_afresh_and_report_a_failure(monkeypatch, tmp_path):

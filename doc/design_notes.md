@@ -1934,3 +1934,18 @@ the slice is reset, which shifts the level that the window starts from. With the
 (141 ohm at the reset lines' low level of 1.34 V) added to the window over the capacitance, the step is
 0.74 uA a code at ss_hot (hand runs of 2026-12-21). The offset bench's 20 ps latch lag is left out,
 because the model samples at the window's close.
+
+## Offset bench: operating points at tt and ff_cold
+
+The offset deck's first operating point (dark, DAC code 0, UI 0, no mismatch) failed at tt and ff_cold,
+where the bench stepped sources as at every corner up to 60 C. Source stepping gave up after 35653 Newton
+iterations (140 CPU s at ff_cold), and the transient operating point that ngspice tries last stopped on
+`xbias.xqref`, which is where it gave up, not the cause. Node sets on the holding latches `xlatch2` and
+`xlatch3` and on the `dc_sense` set-reset latch left the tt run at the same 35653 iterations, so the
+bistable paths were not the cause. The retry by gmin stepping in the same session failed too, while gmin
+stepping on a fresh start solved tt in 2204 iterations (9.3 CPU s), ff_cold in 873, ss_cold in 793 and
+ss_hot in 2724. The bench now steps sources at ss_cold alone, where it solves in 339 to 564 iterations, and
+steps gmin at every other corner. The start points at ss_cold and ss_hot kept their iteration counts
+exactly, and the start bench gave no failure at tt and ff_cold (hand runs of 2026-12-21). Why source
+stepping fails at 27 C and at ff_cold, and what a failed source stepping leaves for the retry in the same
+session, was not found.
