@@ -57,7 +57,9 @@ The settling allowance ahead of the compared bits is 9 ns at every corner.
 
 The word-level model decides on gain x (light less DAC) + offset + trim + noise, with every term
 after the gain in uA. The model's figures are therefore referred to the input through the mean
-slice gain, which is the gain at which the trim LSB of 0.5 uA is stated.
+slice gain. The DAC and the trims are the transfers that the bench measures at its corner
+(`model/steps.py`, as in the link model), so that the logic finds on the model the codes that it would
+find on the transistors.
 
 | Parameter of `model/stream.py` | Value |
 |---|---|
@@ -66,10 +68,15 @@ slice gain, which is the gain at which the trim LSB of 0.5 uA is stated.
 | `slice_gain` | gain of slice k (mV/uA) over the mean gain |
 | `slice_offset_ua` | offset of slice k (uA) times its gain over the mean gain |
 | `noise_ua_rms` | rms noise at the slice (mV) over the mean gain |
+| `dac_ua` | measured current of every DAC code, from code 0 and each bit alone |
+| `slice_trims` | measured current of each trim bit of either sign, referred to the input, for slice k, times its gain over the mean gain |
 
-The slice offset from the model is the slice voltage at the average input with every trim at
-code 0. The model does not measure the `dc_sense` offset, so the word-level model keeps its own
-draw from its fixed seed (2.72 uA), and the remaining parameters keep their defaults.
+The slice offset is that of the dark input, which the dark calibration sees: the slice voltage at the
+average input with every trim at code 0, less the front end's lit-minus-dark output referred to the
+input through its own slope. The lit offset also holds the DAC's error at its code (+4.3 uA at
+`ss_hot` on code 75), which the DC loop takes out on silicon and the dark calibration cannot see. The
+model does not measure the `dc_sense` offset or trim step, so the word-level model keeps its own draw
+from its fixed seed (2.72 uA) and a 0.254 uA step, which stands in `signoff/pending`.
 
 ## Figures
 
@@ -80,7 +87,9 @@ The six lane figures are printed exactly as the lane bench printed them. The lan
 |---|---|---|
 | `errors`, `bits`, `eye_mv`, `energy_pj`, `soa_margin_mv`, `settle_ns` | as printed by `benches/lane.py` | the lane rows |
 | `eye_error_pct` | 100 x \|model eye - `eye_mv`\| / `eye_mv`, both the noiseless worst-slice eye at the lane's skew | `model_agreement`, at most 20% |
+| `front_offset_ua`, `front_offset_limit_ua` | the lane's Cherry-Hooper offset over the last whole pattern period less the front end's dark offset, input-referred, and its bound: the larger DAC step beside the code (the DC loop dithers across it), one `dc_sense` step and the loop's dead band | printed, not bound |
 | `cpu_s` | CPU seconds of the bench and every process it waited for (ngspice, Icarus, the lane bench) | |
+| `newton_iterations`, `timepoints`, `ngspice_runs`, `uncounted_runs` | ngspice's counts over every session of the bench and the lane bench, failed starts included | |
 
 The bench exits non-zero, and prints no figure, when any step fails: a model error, a calibration
 failure or time-out (exit 1 of `calibrate.py`), a calibration that could not run, a missing or

@@ -46,8 +46,16 @@ noise. The far end is noiseless, so photodiode shot noise and VCSEL intensity no
 
 Random jitter of 1 ps rms moves both window edges, which moves a sample by
 (i(t_close) - i(t_open)) x 1 ps / C. That is the slope of the worst pattern's sample against the skew,
-so it is taken from the spline of each side of the eye. The residual offset after trim (2 uA) is a
-fixed offset against the eye, in volts through the slice's DC gain.
+so it is taken from the spline of each side of the eye. The residual offset after trim is a fixed
+offset against the eye, in volts through the slice's DC gain. It is the budget of the plan with the
+steps that the bench measures at its corner: half the largest slice trim step, half the DAC step near
+the code that cancels the 75 uA light, and 1.25 uA of drift (2.09 uA at `ss_hot`).
+
+The bench measures those steps itself, in one ngspice session of operating points (`model/steps.py`):
+`dc_dac` at code 0 and at each bit alone with its output held at the TIA input's level, each slice's
+`trim_dac` at code 0 and at each bit of either sign with its outputs at the integrator's level, and the
+front end at the dark input and at the bench's light. A trim current is referred to the input through
+the window over the node capacitance plus the reset switch's resistance, over the slice's DC gain.
 
 The BER of a slice is half the Gaussian tail of each side, with the offset on the worse side, and the
 lane's BER is the mean of its four slices. Amplitudes scale with the OMA (-10 dBm is 50 uApp at
@@ -61,8 +69,10 @@ lane's BER is the mean of its four slices. Amplitudes scale with the OMA (-10 dB
 | `eye_mv` | noiseless worst-slice eye at the best skew, -10 dBm | |
 | `best_skew_ps` | skew of the lowest BER at -10 dBm | |
 | `noise_ua`, `noise_mv` | rms noise assumed, input-referred and at the slice | |
-| `jitter_ps`, `offset_ua` | random jitter and offset assumed | |
+| `jitter_ps`, `offset_ua` | random jitter and residual offset assumed | |
+| `trim_step_ua`, `dac_step_ua` | largest slice trim step and DAC step near the working code, input-referred | |
 | `cpu_s` | CPU seconds of the bench and its ngspice runs | |
+| `newton_iterations`, `timepoints`, `ngspice_runs`, `uncounted_runs` | ngspice's counts summed over every session, and the sessions that printed none | |
 
 ## Running it
 

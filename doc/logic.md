@@ -164,6 +164,11 @@ The lane bench gets its codes from `benches/calibrate.py --params FILE.json --ou
 which runs the same bring-up with the corner's model parameters and writes `dac`, `trim` and
 `sense`. It exits with 1 on a calibration failure or time-out and with 2 when it cannot run.
 
+The DC cases run on two typed DAC transfers in `tests/cases/logic`, because the transistor DAC's step
+is not 1 uA (about 0.94 uA at the slow corners and 1.08 uA at `ff_cold`): `dac_transfer_093` steps
+0.93 uA a code, and `dac_transfer_105_carry` steps 1.05 uA a code with its top bit 1 uA short, so that
+code 128 sinks 1 uA less than code 127. Each case finds its expected code by inverting the transfer.
+
 The logic bench runs these cases, each checking itself.
 
 | Case | Checks |
@@ -171,10 +176,10 @@ The logic bench runs these cases, each checking itself.
 | `dark_calibration`, seeds 1 to 4 | every residual within one LSB plus three window resolutions (0.69 uA for a slice, 0.28 uA for `dc_sense`), pins equal to registers |
 | `offset_beyond_trim_range`, slice 2 at +40 uA and `dc_sense` at -20 uA | failure with cause end stop naming the unit, trim at 63 with the right sign |
 | `timeout`, one a waiting state | time-out within its limit, failure naming the unit, or tracking going on after `DC_ACQUIRE` |
-| `dc_tracking` at 20, 75 and 200 uA (OMA two thirds of the average) | whole bring-up, DAC within 2 codes of the loop's target (mean photocurrent plus the `dc_sense` residual) for 8 windows, PRBS lock with no error |
-| `power_step` | 100 uA and 50 uApp down by 10%, the DAC follows within 14 windows, no PRBS error |
-| `slow_drift` | 75 to 90 uA and back at 0.25 uA a window, DAC within 2.5 codes, no PRBS error |
-| `dac_end_stop` | 200 uA and 400 uApp held, then 270 uA: the DAC stops at 255 with its flag and no failure, and the flag clears on return |
+| `dc_tracking` at 20, 75 and 200 uA (OMA two thirds of the average), on each DAC transfer | whole bring-up, DAC within 2 codes of the loop's target (the code whose current is nearest the mean photocurrent plus the `dc_sense` residual) for 8 windows, PRBS lock with no error |
+| `power_step`, on each DAC transfer | 100 uA and 50 uApp down by 10%, the DAC follows within 14 windows, no PRBS error |
+| `slow_drift`, on each DAC transfer | 75 to 90 uA and back at 0.25 uA a window, DAC within 2.5 codes, no PRBS error |
+| `dac_end_stop`, on each DAC transfer | 200 uA and 400 uApp held, then 270 uA: the DAC stops at 255 with its flag and no failure, and the flag clears on return |
 | `prbs_lock_errors_relock` | 10 injected errors counted as 10, 7 errors in 128 bits hold lock, 8 drop it, relock, count cleared |
 | `prbs_dead_stream` | no lock on a stuck-at-zero stream, and a locked checker drops and stays unlocked |
 | `gearbox` | `word64` pairs consecutive words, the older in bits 31:0, one strobe every two cycles |
