@@ -167,8 +167,8 @@ which runs the same bring-up with the corner's model parameters and writes `dac`
 The DC cases run on two typed DAC transfers in `tests/cases/logic`, because the transistor DAC's step
 is not 1 uA (about 0.94 uA at the slow corners and 1.08 uA at `ff_cold`): `dac_transfer_093` steps
 0.93 uA a code, and `dac_transfer_105_carry` steps 1.05 uA a code with its top bit 1 uA short of the sum
-of the lower bits, so that
-code 128 sinks 1 uA less than code 127. Each case finds its expected code by inverting the transfer.
+of the lower bits, so that code 128 sinks 1 uA less than code 127. Each case finds its expected code by
+inverting the transfer.
 
 The logic bench runs these cases, each checking itself.
 
