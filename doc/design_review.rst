@@ -299,7 +299,8 @@ logic findings with the logic's flow, each in ``signoff/pending`` until then.
        that level on the calibrated codes (a run of the model's core with both integrators held at
        three levels), and the hot start pins the bias line instead of ``iref``, which removed a
        4 ns dip of the reset drivers. Not met yet: the core's level is 22 mV below the lane's, and
-       the integrators settled at 6.1 ns in the sign-off runs of ae4e821 and 05424ad. It stands in
+       the integrators settled at 6.1 ns in the sign-off runs of ae4e821 and 05424ad, and at
+       6.7 ns in that of d1b8fe7 on the codes of the measured steps. It stands in
        ``signoff/pending`` as ``lane_settle_ss_hot``.
      - ``settle_ns`` and the settling print of bench ``lane`` at every corner.
 

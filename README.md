@@ -20,102 +20,149 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run of commit 05424ad, made by `.ci/run` in a clean clone
-with an empty HOME on 2026-12-21 (15:13 to 15:56 UTC). `signoff run signoff/id_array.toml` ended
+The figures below come from the sign-off run of commit d1b8fe7, made by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-21 (22:49 to 23:32 UTC). `signoff run signoff/id_array.toml` ended
 SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with the four-lane rows, the two
-crosstalk rows and the flow's three rows open. Every bench that holds the ID array (lane, model,
-offset and overload) simulates Magic's extraction of the drawn array, with the other blocks as
-schematics with estimated wire loads. The front-end, channel and deserialiser benches hold no array.
-Every row that the run did not meet, and every part not built yet, stands in `signoff/pending`.
+crosstalk rows and the flow's three rows open, and both circuit faults caught. Every bench that holds
+the ID array (lane, model, offset, overload and start) simulates Magic's extraction of the drawn array,
+with the other blocks as schematics with estimated wire loads. The front-end, channel and deserialiser
+benches hold no array. Every row that the run did not meet, and every part not built yet, stands in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, typical (`prbs_errors_typical`) | 0 | 0 |  |  |  | schematic, extracted array | met |
 | PRBS7 errors (`prbs_errors`) | 0 | 0 | 0 | 0 | 0 | schematic, extracted array | met |
-| bits compared (`prbs_bits`) | at least 508 | 623 | 614 | 583 | 623 | schematic, extracted array | met |
-| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 263.5 | 168.7 | 352.5 | schematic, extracted array | met |
+| bits compared (`prbs_bits`) | at least 508 | 623 | 600 | 577 | 623 | schematic, extracted array | met |
+| worst slice eye, mV (`id_eye`) | at least 60 | 292.2 | 264.4 | 168.3 | 353.3 | schematic, extracted array | met |
 | energy, pJ/bit (`energy`) | at most 18 | 16.81 |  |  |  | schematic, extracted array | met |
 | safe-area margin, mV (`safe_operating_area`) | at least 0 | 41.1 | 40.3 | 98.9 | 9.2 | schematic, extracted array | met |
-| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.02 | 0.09 | 0.18 | model, schematic, extracted array | met |
+| model against transistors, % (`model_agreement`) | at most 20 | 0.16 | 0.36 | 0.15 | 0.04 | model, schematic, extracted array | met |
 | overload safe-area margin, mV (`overload_soa`) | at least 0 | 94.4 | 50.3 | 114.8 | 17.6 | schematic, extracted array | met |
 | transimpedance, ohm (`transimpedance`) | at least 2000 | 3338 | 3844 | 3308 | 3079 | schematic | met |
 | bandwidth, GHz (`bandwidth`) | at least 3.5 | 5.76 | 5.23 | 5.00 | 6.38 | schematic | met |
 | channel loss at 5 GHz, dB (`channel_loss`) | 2.7 to 3.3 | 3.00 |  |  |  | bench model | met |
 | offset after trim, uA (`offset_trimmed`) | at most 4 |  | 2.17 | 1.88 |  | schematic, extracted array, 8 samples at 20 and 200 uA | met |
 | offset before trim, uA (`offset_untrimmed`) | stretch |  | 13.81 | 18.58 |  | schematic, extracted array, 8 samples | reported |
-| log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.7 | -69.1 | -48.1 | -99.8 | model of the extracted array | met |
-| phase margin, UI (`phase_margin`) | at least 0.3 | 0.593 | 0.574 | 0.508 | 0.624 | model of the extracted array | met |
-| sensitivity, dBm (`sensitivity`) | stretch -11 | -12.67 | -12.43 | -11.77 | -13.16 | model of the extracted array | reported |
-| logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 21 |  |  |  | RTL | met |
+| log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.3 | -68.9 | -47.6 | -99.2 | model of the extracted array | met |
+| phase margin, UI (`phase_margin`) | at least 0.3 | 0.591 | 0.573 | 0.503 | 0.621 | model of the extracted array | met |
+| sensitivity, dBm (`sensitivity`) | stretch -11 | -12.64 | -12.42 | -11.73 | -13.13 | model of the extracted array | reported |
+| logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 27 |  |  |  | RTL | met |
 | reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 |  |  |  | RTL | met |
+| operating points that failed, and points tried (project's `start_failures`, `start_points`) | 0, at least 24 | 0 of 27 | 0 of 31 | 0 of 28 | 0 of 27 | schematic, extracted array | met |
 | deserialiser errors and bits (project's `deser4_errors`, `deser4_bits`) | 0, at least 64 | 0 of 96 | 0 of 96 | 0 of 96 | 0 of 96 | schematic | met |
 | four lanes, crosstalk, flow slack and violations | | | | | | | not built |
 
-The lane ran at each corner on the codes that the calibration logic found on the word-level model
-of that corner (slice trims [0, 0] at tt, [1, 8] and [1, 9] at ss_cold, [1, 8] at ss_hot and
-[0, 7] at ff_cold, the DAC at 75 and the `dc_sense` trim at [0, 10]). The model assumed 1 ps rms
-random jitter and a 2 uA offset at every corner, and front-end noise of 1.10, 1.05, 1.23 and 1.03
-uA rms at tt, ss_cold, ss_hot and ff_cold. The overload bench ran with HBT self-heating on, and its
-largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold the overload figure is
-the smaller of the 0 C and 105 C runs. The lane compared bits once every common mode and slow node
-had settled, at 2.1, 3.0, 6.1 and 2.1 ns. At ss_hot the CMFB integrators set that time, and it
-stands in `signoff/pending` against the 5 ns of the plan.
+The lane ran at each corner on the codes that the calibration logic found on the word-level model of
+that corner. That model now carries the DAC transfer, each slice's trim step and the slice offsets of
+the dark input, which the lane bench measures itself at its corner (`model/steps.py`), so the codes
+moved from the DAC at 75 and trims of up to magnitude 9 at every corner to those below. The `dc_sense`
+trim stayed at sign 0, magnitude 10, because the model does not yet measure the `dc_sense` offset
+(`signoff/pending`, `model_sense_offset`).
 
-Against the sign-off run of ae4e821, the offset bench continues its confirming ramp in the first
-ramp's transient, pauses its ramps only where a slice can have decided, and continues more of its
-operating points at ss_hot, and the lane bench's own pulse run starts as the model bench's does (see
-the design notes). The figures that moved, and why:
-- The lane's transistor figures at every corner and every model, overload and front-end figure are
-  the same as in ae4e821. The lane ran on the same calibrated codes at every corner.
-- The model's agreement with the transistors at ss_cold, ss_hot and ff_cold went from 0.14, 0.14 and
-  0.20% to 0.02, 0.09 and 0.18%, because the lane bench's own pulse run now starts without the front
-  end's prelude, which moved its model eye by 0.3 mV at most.
-- The worst offset after trim rose from 1.82 to 2.17 uA at ss_cold and fell from 2.18 to 1.88 uA at
-  ss_hot. The 32 samples were compared one by one with the bench of ae4e821 run on the same day, which
-  gave that run's figures again. Thirty moved by less than a trim step, 20 of them by 0.1 uA or less,
-  and `untrimmed_ua` is the same in all 32. The two that moved by more (ss_cold 20 uA sample 8 from
-  1.61 to 2.17 uA, ss_hot 200 uA sample 8 from 2.18 to 1.15 uA) both moved toward slow reference ramps
-  on the same codes. Four ss_hot samples, the only ones whose first ramp had to start again from lower,
-  ended one trim code apart on one slice, because that restart now continues the transient.
+| Lane bench, measured and found | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DAC code, and its current, uA | 75, 75.18 | 80, 75.22 | 79, 74.20 | 72, 75.16 |
+| DAC step near the code, uA | 1.004 | 0.944 | 0.944 | 1.076 |
+| slice trim step, uA a code | 0.602 to 0.603 | 0.595 to 0.596 | 0.751 to 0.755 | 0.548 to 0.549 |
+| slice offsets lit, uA | -0.33 to -0.19 | +4.29 to +4.54 | +4.19 to +4.40 | -3.68 to -3.59 |
+| slice offsets dark, uA | -0.15 to -0.01 | -0.39 to -0.14 | -0.26 to -0.05 | -0.12 to -0.02 |
+| slice trims (sign, magnitude) | 0 0, 1 0, 0 0, 0 0 | 0 0 on all four | 0 0, 1 0, 0 0, 0 0 | 1 0, 1 0, 0 0, 0 0 |
+| Cherry-Hooper offset against dark, uA (`front_offset_ua`) | +0.08 | +0.06 | +1.27 | +0.07 |
+| its bound, uA (`front_offset_limit_ua`) | 1.29 | 1.60 | 1.40 | 1.41 |
+| settling of every common mode and slow node, ns | 2.1 | 4.4 | 6.7 | 2.1 |
 
-CPU seconds of each bench in that run, with eight runs sharing the eight cores (the lane's figure
-covers its model pulses, the RTL calibration and the transistor lane):
+The bound is the larger DAC step beside the code, one `dc_sense` step (0.254 uA) and the DC loop's
+dead band (0.016 uA), because the loop ends on either code around its null. At ss_hot the loop on the
+model dithers between codes 79 and 80, across a carry step of 1.13 uA. The lit offsets of the pulse
+run are what the word-level model took before, which at ss_cold, ss_hot and ff_cold the calibration
+trimmed away although they are the DAC's error at code 75. The model assumed 1 ps rms random jitter
+and a residual offset of half the largest trim step, half the DAC step and 1.25 uA of drift (2.05,
+2.02, 2.10 and 2.06 uA at tt, ss_cold, ss_hot and ff_cold, against a fixed 2 uA before), with front-end
+noise of 1.10, 1.05, 1.22 and 1.03 uA rms. The overload bench ran with HBT self-heating on, and its
+largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold the overload figure is the
+smaller of the 0 C and 105 C runs. At ss_hot the CMFB integrators set the settling time, and it stands in
+`signoff/pending` against the 5 ns of the plan.
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | Plan | Sign-off of ae4e821 |
-|---|---|---|---|---|---|---|
-| lane (`benches/lane_bench.py`) | 1662 | 2003 | 1500 | 1811 | 1500 | 1606 to 1979 |
-| model | 335 | 357 | 320 | 328 | 480 | 280 to 317 |
-| overload | 104 | 130 | 109 | 216 | 300 | 103 to 218 |
-| offset, one sample | | 121 to 202 | 237 to 506 | | 90 | 148 to 231, 305 to 530 |
-| logic (no corner) | 230 | | | | | 229 |
-| reset (no corner) | 3 | | | | | 3 |
+Against the sign-off run of 05424ad, the figures that moved, and why:
+- The lane's eye, bits and safe-area margin at tt are the same to the digit, on nearly the same codes.
+  At the other corners the codes moved as above, the eye moved by at most 0.9 mV (263.5 to
+  264.4 mV at ss_cold) and the safe-area margins stayed the same. The bits compared fell from 614 to
+  600 at ss_cold and from 583 to 577 at ss_hot, because the CMFB integrators settled later (3.0 to
+  4.4 ns and 6.1 to 6.7 ns).
+- The model's BER and margin moved by at most 0.6 in log10 BER and 0.005 UI, from its residual offset,
+  and its agreement with the transistors stayed within 0.4%.
+- The overload, front-end, channel and deserialiser figures and the offset bench's worst figures are
+  the same as before. The offset deck changed only at tt and ff_cold, where none of its rows runs.
+- The logic bench runs 27 cases instead of 21, its DC, drift and end-stop cases on two typed DAC
+  transfers.
+
+### Start bench
+
+The `start` bench solves, each from scratch, the operating points that the benches take: the lane's
+front deck (of the start above 60 C at ss_hot, of the start below it elsewhere) at 75 uA over the 17
+codes within 8 of the code that cancels the light, at a neighbour lane's light standing at its one and
+zero levels, and at the overload light; the model's pulse deck at the lane's code and the overload
+light; the offset and overload benches' own points; and at ss_hot the whole lane's start. It finds the
+codes from the DAC transfer that it measures itself. Every point solved at every corner. Each deck gives
+its holding latches, flops and converters the state that its clock levels at time zero give
+(`doc/design_notes.md`, "Helper decks with bistable paths").
+
+### Faults
+
+`signoff/lane.toml` holds two circuit faults, each a patch in `tests/faults/` that signoff applies to a
+copy. Both were caught in this run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tia_single_emitter` | the TIA input device with one emitter in place of four | `phase_margin`: 0 UI at ss_hot, 2 of 4 corners below 0.3 UI |
+| `cherry_hooper_long_degeneration` | the Cherry-Hooper degeneration resistor drawn 10 um long in place of 1.0 um | `transimpedance`: 552 to 656 ohm at all four corners |
+
+The layout fault (`id_array_short_capacitor`) stays in `signoff/id_array.toml`, and it was caught too.
+
+### Cost
+
+CPU seconds move about three times from one machine to another, so each bench's cost is given as a
+multiple of one fixed reference deck (`benches/reference.sp`, kit devices only, 18,953 Newton iterations
+and 5,305 time points on every run), which each `start` run times on its own machine. In this run it
+took 6.3 to 8.6 CPU s, 7.5 on average. CPU seconds are with eight runs sharing the eight cores, and the
+counts are ngspice's Newton iterations and time points summed over every session of the bench, failed
+starts included. No session of any bench went uncounted.
+
+| Bench | CPU s | Over the reference | Newton iterations | Time points | Plan |
+|---|---|---|---|---|---|
+| lane (tt, ss_cold, ss_hot, ff_cold) | 1566, 1769, 1363, 1715 | 208, 235, 181, 228 | 90,479 to 101,670 | 17,093 to 17,731 | 1500 |
+| model | 283, 341, 332, 321 | 38, 45, 44, 43 | 62,246 to 75,206 | 12,415 to 12,459 | 480 |
+| overload | 104, 145, 122, 232 | 14, 19, 16, 31 | 23,991 to 50,471 | 6,044 to 13,502 | 300 |
+| offset, one sample (ss_cold, ss_hot) | 125 to 175, 194 to 420 | 17 to 23, 26 to 56 | 19,448 to 27,650, 36,584 to 62,958 | 3,408 to 4,152, 3,450 to 5,929 | 90 |
+| start | 100, 112, 283, 141 | 13, 15, 38, 19 | 26,479 to 92,040 | 1,491 to 2,170 | 180 |
+| logic (no corner) | 334 | 44 | | | |
+| reset (no corner) | 2 | 0.3 | | | |
 
 The deck benches (`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and
-`reset_release` was not run because no locked row uses it. The command benches took 287 CPU
-minutes in all (offset 135.6, lane 116.3, model 22.3, overload 9.3, logic and reset 3.9), within the
-300 that the plan allows, against 307 in the sign-off of ae4e821, 436 in that of cbb72a9 and 571 in
-that of 1e854ce. The lane's transient alone took 1250 to 1712 CPU s a corner. `.ci/run` printed
-these step times:
+`reset_release` was not run because no locked row uses it. The command benches took 272 CPU minutes in
+all (offset 117.7, lane 106.9, model 21.3, start 10.6, overload 10.1, logic and reset 5.6), against 287
+in the sign-off of 05424ad. The faults' reruns took 329 s after the main run. `.ci/run` printed these step
+times:
 
 | Step | Wall time |
 |---|---|
-| Python environment and `pip install` | 5 s and 30 s |
-| `make test` (406 tests passed) | 16 s |
-| `make gds` | 5 s |
-| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 56 s |
-| `signoff run signoff/lane.toml` (SIGNOFF OPEN) | 2449 s |
-| whole run | 2561 s |
+| Python environment and `pip install` | 4 s and 20 s |
+| `make test` (512 tests passed) | 13 s |
+| `make gds` | 3 s |
+| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 42 s |
+| `signoff run signoff/lane.toml` (SIGNOFF OPEN), of which the faults | 2527 s, 329 s |
+| whole run | 2609 s |
 
-The whole run took 42.7 minutes, within the plan's 50, against 43.9 for ae4e821, 64.5 for cbb72a9
-and 81 for 1e854ce. The lanes ended 27 to 35 minutes after the start, and the last offset sample
-set the end at 42 minutes. The offset samples and the lane corners still cost more than their plan
-budgets, and the ss_hot settling is still longer than the plan's 5 ns. These stand in
-`signoff/pending` with these figures.
+The whole run took 43.5 minutes, within the 55 that the sign-off is allowed with its faults, against
+42.7 for 05424ad without them. The offset samples and the lane corners still cost more than their plan
+budgets, the start bench costs more than its 3 CPU minutes at ss_hot, and the ss_hot settling is still
+longer than the plan's 5 ns. These stand in `signoff/pending` with these figures.
 
 The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
 `make bathtub`, `make training-trace`, `make id-array-plot`): the channel's loss at tt, the four
 slice outputs of the tt lane over one cycle, the model's bathtub curves, the calibration's training
-trace and the drawn array.
+trace and the drawn array. They were made from runs before this one.
 
 ## Drawn ID array
 
@@ -173,7 +220,8 @@ A bare `make` lists one target a bench (`make lane CORNER=ss_cold`, `make model`
 on). The lane bench first runs a few pulses at its own light phase and `.noise` for the link model,
 then the calibration logic in Icarus around the model's word-level lane (`benches/calibrate.py`), and
 then the transistor lane on the codes that the logic found, and prints the model's eye against the
-transistors'.
+transistors'. `make start CORNER=ss_hot` solves every deck's operating point over lights and codes and
+times the reference deck, which is the quick check after a change to a block or a deck's start.
 
 ## Repository
 
@@ -181,10 +229,10 @@ transistors'.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the parents `frontend` and `rx_lane` |
 | `behavioural/` | behavioural stand-ins for the blocks, used while the lane was first closed |
-| `benches/` | ngspice decks and command benches, the far-end bench model |
+| `benches/` | ngspice decks and command benches, the far-end bench model and the reference deck of the cost table |
 | `layout/` | the `klayout.db` script that draws `id_array` |
 | `model/` | the link model (pulse response, peak-distortion eye, noise, BER) and the word-level lane |
 | `rtl/` | the calibration logic in SystemVerilog (described in "Calibration logic" in `doc/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the measurements, the model, the logic benches and the block files |
+| `tests/` | tests of the measurements, the model, the logic benches and the block files, the logic's typed DAC transfers (`tests/cases/logic`) and the circuit and layout faults (`tests/faults`) |
 | `doc/` | design review, design notes, crossed corners, link model, lane bench, logic, and the plots with their scripts (`doc/plots/`) |
