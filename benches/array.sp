@@ -43,6 +43,10 @@ xlatch0 s0p s0n k270p k270n l0p l0n vcc 0 ib2 cml_latch
 xlatch1 s1p s1n k0p k0n l1p l1n vcc 0 ib2 cml_latch
 xlatch2 s2p s2n k90p k90n l2p l2n vcc 0 ib2 cml_latch
 xlatch3 s3p s3n k180p k180n l3p l3n vcc 0 ib2 cml_latch
+* Latches 1 and 2 hold at time zero, where P0 and P90 stand low, and their inputs stand balanced, so
+* they start at zero. Latches 0 and 3 track and get no state. The states are .ic holds, because gmin
+* stepping let node sets go and left both latches at their balance.
+.ic v(l1p)={vcc-0.29} v(l1n)={vcc} v(l2p)={vcc-0.29} v(l2n)={vcc}
 cl0p l0p 0 17f
 cl0n l0n 0 17f
 cl1p l1p 0 17f

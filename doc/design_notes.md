@@ -1949,3 +1949,12 @@ steps gmin at every other corner. The start points at ss_cold and ss_hot kept th
 exactly, and the start bench gave no failure at tt and ff_cold (hand runs of 2026-12-21). Why source
 stepping fails at 27 C and at ff_cold, and what a failed source stepping leaves for the retry in the same
 session, was not found.
+
+## Array bench: holding latches at their balance
+
+The array bench loads each slice with its latch. At time zero P0 and P90 stand low, so latches 1 and 2
+hold, with their inputs balanced on the reset slices. With node sets on their outputs, gmin stepping let
+them go and both latches started at their balance (outputs equal within 30 pV at ff_cold). The deck now
+holds them at zero by `.ic` through the operating point. The gain spread moved by 0.0001 percentage
+points at most (0.19145, 0.50653, 0.3501 and 0.09379% at tt, ss_cold, ss_hot and ff_cold, `signoff sim`
+on the extracted array, 2026-12-21).
