@@ -180,6 +180,10 @@ latch, and reads the integrated voltage at the window's close.
 |---|---|---|---|---|
 | gain spread over the four slices, % (`gain_spread`, at most 3) | 0.19 | 0.51 | 0.35 | 0.09 |
 
+After the sign-off run of d1b8fe7 the array bench's two holding latches got `.ic` holds through its
+operating point, and `signoff run signoff/id_array.toml` on a clean clone of f643848 (2026-12-21) ended
+SIGNOFF PASS with the same spread to two decimals at every corner.
+
 The layout figures come from the Magic extraction that `signoff extract signoff/id_array.toml` wrote
 on 2026-12-20, the same netlist that the sign-off run of 3172dad simulated.
 
