@@ -499,7 +499,13 @@ def pulse_vectors():
 
 
 # Running
-def run_ngspice(folder, deck, log_path, raw_path=None):
+FAILURE_MARKERS = ("timestep too small", "simulation(s) aborted", "doanalyses: ", "fatal error", "error on line",
+                   "unknown subckt", "could not find a valid")
+
+
+def run_ngspice(folder, deck, log_path, raw_path=None, markers=FAILURE_MARKERS):
+    """Runs a deck in batch mode, tallies its counts and returns its log; a log holding any of the markers
+    is a failure."""
     command = ["ngspice", "-b"] + (["-r", raw_path] if raw_path else []) + [deck]
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -509,8 +515,7 @@ def run_ngspice(folder, deck, log_path, raw_path=None):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}:\n" + text[-1500:])
     lowered = text.lower()
-    for marker in ("timestep too small", "simulation(s) aborted", "doanalyses: ", "fatal error",
-                   "error on line", "unknown subckt", "could not find a valid"):
+    for marker in markers:
         if marker in lowered:
             raise BenchError(f"ngspice reported '{marker}', see {log_path}")
     return text

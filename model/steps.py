@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 
 import numpy as np
 
@@ -207,17 +206,11 @@ def run_session(folder, corner, light_ua, code, report=print, reset_low=None):
         os.remove(table)
     report(f"steps: {len(points)} operating points of the DAC, the trims and the front end at "
            f"{light_ua:g} uA on code {code}")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path, errors="replace") as log:
-        output = log.read()
-    counts = kit.tally(output)
-    if result.returncode != 0:
-        raise StepError(f"ngspice exited with {result.returncode}, see {log_path}")
-    lowered = output.lower()
-    for marker in FAILURES:
-        if marker in lowered:
-            raise StepError(f"ngspice reported '{marker}', see {log_path}")
+    try:
+        output = decks.run_ngspice(folder, deck, log_path, markers=FAILURES)
+    except decks.BenchError as problem:
+        raise StepError(str(problem))
+    counts = kit.session_counts(output)
     if counts is None:
         raise StepError(f"the step session printed no counts, see {log_path}")
     return points, read_points(table, len(points), probes), counts["iterations"]
