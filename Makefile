@@ -42,6 +42,11 @@ logic: ## cocotb logic bench around the lane model, through signoff sim
 reset: ## Icarus reset test of the logic, through signoff sim
 	signoff sim signoff/lane.toml reset --corner tt
 
+# The target shares its name with the flow/ folder, so it must be phony
+.PHONY: flow
+flow: ## logic through the OpenROAD flow to a routed layout, through signoff sim
+	signoff sim signoff/lane.toml flow --corner tt
+
 lint: ## Verilator lint and Yosys slang read of the RTL
 	$(PYTHON) -m pytest tests/test_rtl.py
 

@@ -16,6 +16,7 @@ from model.stream import Lane  # noqa: E402
 RTL = [
     "rtl/lane_pkg.sv",
     "rtl/reset_sync.sv",
+    "rtl/sync2.sv",
     "rtl/gearbox.sv",
     "rtl/offset_cal.sv",
     "rtl/dc_loop.sv",
@@ -46,6 +47,20 @@ UNIT_SENSE, UNIT_BIAS, UNIT_DC = 4, 5, 6
 CAUSE = {"none": 0, "end_stop": 1, "timeout": 2}
 
 START, LOOP_ENABLE, FORCE_CODES, PRBS_CLEAR = 1, 2, 4, 8
+
+# Latencies in W edges. A word or a pin level counts from the edge that samples it, a register
+# write from the edge that ends its access phase, a state from the edge that enters it.
+LATENCY = {
+    "timeout": 2,          # a time-out of limit L fires L + 2 edges after entry, 3 at the least
+    "timeout_least": 3,
+    "timeout_write": 3,    # a limit written below the elapsed count fires this many edges later
+    "bias": 3,             # BIAS_WAIT ends this long after the last of its bias_ready samples
+    "prbs_lock": 2,        # lock rises after the first word whose predictions all hold
+    "prbs_drop": 7,        # lock falls after the word that completes 8 errors in a block
+    "prbs_relock": 4,      # the earliest relock after a drop
+}
+BLOCK_WORDS = 4
+LOSS_LIMIT = 8
 
 
 def rtl_sources():
@@ -93,7 +108,9 @@ class Bench:
         self.cycle = 0
         self.flips = []
         self.stuck_zero = False
+        self.constant = None
         self.sent = []
+        self.words = []
         self.keep_sent = False
         self.trace = None
         self.trace_every = 32
@@ -128,6 +145,33 @@ class Bench:
         for _ in range(count):
             await self.edge
 
+    async def edges_until(self, condition, limit, what="the condition"):
+        """Edges until condition() holds just after one of them; fails after limit edges.
+
+        It returns 1 ps after the edge, out of the read-only phase, so the caller can drive pins.
+        """
+        from cocotb.triggers import ReadOnly, Timer
+
+        for count in range(1, limit + 1):
+            await self.edge
+            await ReadOnly()
+            if condition():
+                await Timer(1, unit="ps")
+                return count
+        raise AssertionError(f"{what} did not come within {limit} edges")
+
+    async def watch(self, probe, count):
+        """Values of probe() just after each of the next count edges."""
+        from cocotb.triggers import ReadOnly, Timer
+
+        values = []
+        for _ in range(count):
+            await self.edge
+            await ReadOnly()
+            values.append(probe())
+        await Timer(1, unit="ps")
+        return values
+
     # Lane model
     def codes(self):
         dut = self.dut
@@ -143,12 +187,16 @@ class Bench:
             dac, trims, sense = self.codes()
             words, senses = self.lane.run(BLOCK, dac, trims, sense)
             for word, bit in zip(words.tolist(), senses.tolist()):
+                clean = word
                 if self.stuck_zero:
                     word = 0
+                if self.constant is not None:
+                    word = self.constant
                 if self.flips:
                     word ^= self.flips.pop(0)
                 if self.keep_sent:
                     self.sent.append(word)
+                    self.words.append((self.cycle + 1, clean, word))
                 dut.word.value = word
                 dut.dc_sense.value = bit
                 await self.edge

@@ -433,3 +433,77 @@ mode changes and one in ordinary operation and against the budgets.
      - moderate
      - The model fault aims at ``phase_margin``.
      - The ``faults`` check of ``signoff run signoff/lane.toml``.
+
+Review of the logic
+-------------------
+
+The RTL of 1e854ce was linted, synthesised onto the kit's cells and timed unplaced at 3.2 ns with a
+5% derate, and exercised by Icarus tests written apart from the project's own benches. Each finding
+below has a test that was run on the RTL before its repair (the tree of bd35528) and on the repaired
+one, on 2026-12-22. The logic fault ``timeout_compare_strict`` undoes half of the G3 repair.
+
+.. list-table:: Findings on the logic
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At the slow corner the worst setup path took 5.56 ns against 2.86 ns, from the word
+       register through the PRBS7 checker's error popcount into its accumulator. The lock
+       decision, the calibration's ones count and code update, the sequencer's timer compare and
+       the DC loop's step missed too.
+     - serious
+     - Every wide sum and compare spans two or more W cycles: the checker registers its
+       mismatches, counts them by bytes and sums its block in pairs, the calibration picks, counts
+       and accumulates its samples in turn, the DC loop judges its window a cycle after it closes,
+       and the sequencer's timer and bias counter run in two halves with a registered carry. The
+       unplaced worst path went from 5.95 ns to 2.25 ns at ``slow_1p08V_125C`` with the derate.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` of bench ``flow`` after routing.
+   * - G2
+     - ``bias_ready`` steered about 30 sequencer flops directly, and the ``dc_sense`` decision
+       passed one flop before several loads.
+     - moderate
+     - ``sync2``, a two-flop synchroniser, on each input from the analog side.
+     - ``test_analog_input_passes_a_two_flop_synchroniser`` in ``tests/test_rtl.py`` (before:
+       ``bias_ready`` reached logic after 0 flops and ``dc_sense`` after 1), and the case
+       ``bias_ready_random_phase``.
+   * - G3
+     - ``TIMEOUT_BIAS`` written to 100 after 300 cycles in ``BIAS_WAIT`` gave no time-out.
+     - moderate
+     - The time-out fires once the timer reaches or passes its limit.
+     - Case ``timeout_written_below_elapsed`` (before: no time-out within 5000 edges; after:
+       exactly 3 edges after the write).
+   * - G4
+     - One write of ``CONTROL`` with ``force_codes`` and ``start`` cleared every code for a cycle.
+     - minor
+     - A write that sets ``force_codes`` drops its ``start``.
+     - Case ``start_with_force``, which watches every code pin for 16 edges (before: every code
+       at 0 on the first edge).
+   * - G5
+     - The loss-of-lock rule counted the last four whole words, so 8 errors over 104 bits in five
+       words kept lock, while the logic document spoke of 128 bits.
+     - minor
+     - The RTL was kept. The logic document now states the rule as 8 errors within one block of
+       four words, moving a word at a time.
+     - Case ``prbs_block_boundary``. It passed on the RTL before the repair with that RTL's
+       latency, because the repair is in the document.
+   * - G6
+     - A DAC write during acquisition kept the loop's last direction, so its next step looked like
+       a reversal and acquisition ended 19 codes from the target.
+     - minor
+     - A load or a clear empties the loop's history and its judging pipeline.
+     - Case ``dac_load_during_acquisition`` (before: ended at code 100 against 81; after: at 81).
+   * - G7
+     - The time-out case accepted a time-out anywhere up to 64 cycles past the limit, and the
+       register, relock and dead-stream cases left figures unasserted.
+     - moderate
+     - ``timeout`` asserts the exact edge, ``registers`` six patterns in every register, ``STATUS``
+       unchanged after the refused write and all 240 unmapped addresses, ``prbs_lock_errors_relock``
+       the count before and after relock, and ``prbs_dead_stream`` all-zero, all-one, 0101 and
+       0011 streams.
+     - The logic bench. Run with that RTL's latencies, the tightened cases passed on the RTL before
+       the repair, which already gave their exact figures.

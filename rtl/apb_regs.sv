@@ -99,7 +99,8 @@ module apb_regs
 
   // Pass writes of codes and commands on in the access phase, so they land on its edge
   assign write_data  = pwdata[7:0];
-  assign start       = access_write && paddr == ADDR_CONTROL && pwdata[0];
+  // A write that sets force_codes drops its start, because force takes effect one edge later
+  assign start       = access_write && paddr == ADDR_CONTROL && pwdata[0] && !pwdata[2];
   assign prbs_clear  = access_write
                      && ((paddr == ADDR_CONTROL && pwdata[3]) || paddr == ADDR_PRBS_ERRORS);
   assign dac_write   = access_write && paddr == ADDR_DAC;

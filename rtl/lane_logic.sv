@@ -33,7 +33,8 @@ module lane_logic
 
   logic        rst_n_sync;
   logic [31:0] word_q;
-  logic        sense_q;
+  logic        sense_sync;
+  logic        bias_sync;
 
   logic        start;
   logic        loop_enable;
@@ -79,16 +80,28 @@ module lane_logic
     .rst_n_sync (rst_n_sync)
   );
 
-  // Register the lane inputs
+  // Register the lane word
   always_ff @(posedge wclk or negedge rst_n_sync) begin
-    if (!rst_n_sync) begin
-      word_q  <= '0;
-      sense_q <= 1'b0;
-    end else begin
-      word_q  <= word;
-      sense_q <= dc_sense;
-    end
+    if (!rst_n_sync) word_q <= '0;
+    else             word_q <= word;
   end
+
+  // Synchronise the analog flags
+  // dc_sense evaluates while W is high, so its decision can change near the W edge. The DC loop
+  // holds it at its threshold, where that is most likely.
+  sync2 u_sense_sync (
+    .clk        (wclk),
+    .rst_n      (rst_n_sync),
+    .level      (dc_sense),
+    .level_sync (sense_sync)
+  );
+
+  sync2 u_bias_sync (
+    .clk        (wclk),
+    .rst_n      (rst_n_sync),
+    .level      (bias_ready),
+    .level_sync (bias_sync)
+  );
 
   apb_regs u_regs (
     .clk           (wclk),
@@ -132,7 +145,7 @@ module lane_logic
     .start         (start),
     .force_codes   (force_codes),
     .loop_enable   (loop_enable),
-    .bias_ready    (bias_ready),
+    .bias_ready    (bias_sync),
     .bias_wait     (bias_wait),
     .timeout_bias  (timeout_bias),
     .timeout_sense (timeout_sense),
@@ -172,7 +185,7 @@ module lane_logic
     .unit      (cal_unit),
     .settle    (settle),
     .word      (word_q),
-    .sense     (sense_q),
+    .sense     (sense_sync),
     .busy      (cal_busy),
     .done      (cal_end),
     .end_stop  (cal_end_stop),
@@ -187,7 +200,7 @@ module lane_logic
     .clear     (dc_clear),
     .load      (dac_write),
     .load_code (write_data),
-    .sense     (sense_q),
+    .sense     (sense_sync),
     .dead_band (dead_band),
     .code      (dac_code),
     .settled   (dc_settled),

@@ -45,8 +45,16 @@ module sequencer
 );
 
   logic [23:0] timer;
+  logic        timer_carry;
+  logic [1:0]  primed;
   logic [15:0] bias_count;
+  logic        bias_carry;
+  logic        bias_met;
   logic [23:0] limit;
+  logic [23:0] limit_q;
+  logic        upper_above;
+  logic        upper_equal;
+  logic        lower_reached;
   logic        expired;
 
   // Pick the time-out of the waiting state
@@ -60,7 +68,47 @@ module sequencer
     endcase
   end
 
-  assign expired  = (timer == limit);
+  // Compare the timer with its limit in two halves, a cycle behind
+  // The compare still holds the previous state's limit for two cycles after an entry, so primed
+  // masks it until then.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      limit_q       <= '1;
+      upper_above   <= 1'b0;
+      upper_equal   <= 1'b0;
+      lower_reached <= 1'b0;
+    end else begin
+      limit_q       <= limit;
+      upper_above   <= timer[23:12] > limit_q[23:12];
+      upper_equal   <= timer[23:12] == limit_q[23:12];
+      lower_reached <= timer[11:0] >= limit_q[11:0];
+    end
+  end
+
+  // Count the high bias_ready samples in a row, and leave once bias_wait + 1 were high
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_count <= '0;
+      bias_carry <= 1'b0;
+      bias_met   <= 1'b0;
+    end else if (state != ST_BIAS_WAIT || start || force_codes) begin
+      bias_count <= '0;
+      bias_carry <= 1'b0;
+      bias_met   <= 1'b0;
+    end else begin
+      bias_met <= bias_ready && bias_count >= bias_wait;
+      if (bias_ready) begin
+        bias_count[7:0]  <= bias_count[7:0] + 8'd1;
+        bias_count[15:8] <= bias_count[15:8] + {7'd0, bias_carry};
+        bias_carry       <= (bias_count[7:0] == 8'hFE);
+      end else begin
+        bias_count <= '0;
+        bias_carry <= 1'b0;
+      end
+    end
+  end
+
+  assign expired  = primed[1] && (upper_above || (upper_equal && lower_reached));
   assign cal_unit = unit;
   assign dc_run   = loop_enable && (state == ST_DC_ACQUIRE || state == ST_DC_TRACK);
 
@@ -72,8 +120,7 @@ module sequencer
       fail       <= 1'b0;
       cause      <= CAUSE_NONE;
       timed_out  <= 1'b0;
-      timer      <= '0;
-      bias_count <= '0;
+      {timer, timer_carry, primed} <= '0;
       cal_start  <= 1'b0;
       cal_abort  <= 1'b0;
       dc_clear   <= 1'b0;
@@ -85,7 +132,12 @@ module sequencer
       cal_start <= 1'b0;
       cal_abort <= 1'b0;
       dc_clear  <= 1'b0;
-      timer     <= timer + 24'd1;
+
+      // Count in two halves with a carry registered a cycle ahead
+      primed       <= {primed[0], 1'b1};
+      timer[11:0]  <= timer[11:0] + 12'd1;
+      timer[23:12] <= timer[23:12] + {11'd0, timer_carry};
+      timer_carry  <= (timer[11:0] == 12'hFFE);
 
       // Take code writes from the bus
       if (sense_write) begin
@@ -111,8 +163,7 @@ module sequencer
         fail       <= 1'b0;
         cause      <= CAUSE_NONE;
         timed_out  <= 1'b0;
-        timer      <= '0;
-        bias_count <= '0;
+        {timer, timer_carry, primed} <= '0;
         cal_abort  <= 1'b1;
         dc_clear   <= 1'b1;
         sense_sign <= 1'b0;
@@ -122,11 +173,10 @@ module sequencer
       end else begin
         case (state)
           ST_BIAS_WAIT: begin
-            bias_count <= bias_ready ? bias_count + 16'd1 : 16'd0;
-            if (bias_ready && bias_count == bias_wait) begin
+            if (bias_met) begin
               state     <= ST_SENSE_TRIM;
               unit      <= UNIT_SENSE;
-              timer     <= '0;
+              {timer, timer_carry, primed} <= '0;
               cal_start <= 1'b1;
             end else if (expired) begin
               state     <= ST_FAIL;
@@ -148,7 +198,7 @@ module sequencer
             end else if (cal_done) begin
               state     <= ST_SLICE_TRIM;
               unit      <= 3'd0;
-              timer     <= '0;
+              {timer, timer_carry, primed} <= '0;
               cal_start <= 1'b1;
             end else if (expired) begin
               state     <= ST_FAIL;
@@ -169,12 +219,12 @@ module sequencer
               fail  <= 1'b1;
               cause <= CAUSE_END_STOP;
             end else if (cal_done && unit == 3'd3) begin
-              state <= ST_DC_ACQUIRE;
-              unit  <= UNIT_DC;
-              timer <= '0;
+              state  <= ST_DC_ACQUIRE;
+              unit   <= UNIT_DC;
+              {timer, timer_carry, primed} <= '0;
             end else if (cal_done) begin
               unit      <= unit + 3'd1;
-              timer     <= '0;
+              {timer, timer_carry, primed} <= '0;
               cal_start <= 1'b1;
             end else if (expired) begin
               state     <= ST_FAIL;

@@ -13,7 +13,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import calibrate  # noqa: E402
 import logic  # noqa: E402
+import logic_cases  # noqa: E402
 import reset  # noqa: E402
+from logic_env import LATENCY  # noqa: E402
 
 
 # Logic bench results
@@ -105,3 +107,58 @@ def test_bench_fails_without_icarus(script, tmp_path):
     assert result.returncode != 0
     assert "not on the PATH" in result.stderr
     assert " = " not in result.stdout
+
+
+# PRBS7 checker's reference
+def prbs7_words(count, seed=0x5B):
+    bits = [(seed >> k) & 1 for k in range(7)]
+    while len(bits) < 32 * count + 7:
+        bits.append(bits[-6] ^ bits[-7])
+    bits = bits[7:]
+    return [sum(bit << k for k, bit in enumerate(bits[32 * w:32 * w + 32])) for w in range(count)]
+
+
+def test_predictions_hold_on_prbs7():
+    words = prbs7_words(3)
+    print([f"{w:#010x}" for w in words])
+    assert logic_cases.predictions_hold(words[0], words[1])
+    assert logic_cases.predictions_hold(words[1], words[2])
+
+
+@pytest.mark.parametrize("flip", [1 << 0, 1 << 13, 1 << 31])
+def test_one_wrong_bit_breaks_the_predictions(flip):
+    words = prbs7_words(2)
+    assert not logic_cases.predictions_hold(words[0], words[1] ^ flip)
+
+
+@pytest.mark.parametrize("pattern", [0x00000000, 0xFFFFFFFF, 0x55555555, 0x33333333])
+def test_dead_streams_never_hold(pattern):
+    assert not logic_cases.predictions_hold(pattern, pattern)
+
+
+@pytest.mark.parametrize("word", [None, -1, 1 << 32, 3.0])
+def test_predictions_refuse_a_garbled_word(word):
+    with pytest.raises(ValueError):
+        logic_cases.predictions_hold(0x12345678, word)
+
+
+def test_drop_edge_in_one_block():
+    counts = [(10, 4), (11, 0), (12, 0), (13, 4), (14, 0)]
+    assert logic_cases.drop_edge(counts) == 13 + LATENCY["prbs_drop"]
+
+
+def test_drop_edge_holds_across_five_words():
+    assert logic_cases.drop_edge([(10, 4), (11, 0), (12, 0), (13, 0), (14, 4), (15, 0)]) is None
+    assert logic_cases.drop_edge([(10, 3), (11, 4)]) is None
+
+
+@pytest.mark.parametrize("counts", [[(20, 7), (21, 1)], [(20, 1), (21, 7)]])
+def test_drop_edge_takes_the_word_that_completes_the_block(counts):
+    assert logic_cases.drop_edge(counts) == 21 + LATENCY["prbs_drop"]
+
+
+def test_drop_edge_refuses_impossible_counts():
+    with pytest.raises(ValueError):
+        logic_cases.drop_edge([(10, 33)])
+    with pytest.raises(ValueError):
+        logic_cases.drop_edge([(10, -1)])

@@ -205,7 +205,7 @@ blocks as schematics. The picture `doc/id_array_layout.png` is made from the GDS
 ## Using it
 
 You need the tools of the `chip` machine: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus
-Verilog 13, Verilator, Yosys with `read_slang`, KLayout, Magic, Netgen, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means
+Verilog 13, Verilator, Yosys with `read_slang`, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, Netgen, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` means
 signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Install the Python packages once, then run the tests and the typical-corner lane:
@@ -237,6 +237,7 @@ times the reference deck, which is the quick check after a change to a block or 
 | `layout/` | the `klayout.db` script that draws `id_array` |
 | `model/` | the link model (pulse response, peak-distortion eye, noise, BER) and the word-level lane |
 | `rtl/` | the calibration logic in SystemVerilog (described in "Calibration logic" in `doc/`) |
+| `flow/` | the OpenROAD-flow-scripts configuration, constraints and Tcl hooks that take the logic to a routed layout (`benches/flow.py`, `make flow`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the measurements, the model, the logic benches and the block files, the logic's typed DAC transfers (`tests/cases/logic`) and the circuit and layout faults (`tests/faults`) |
+| `tests/` | tests of the measurements, the model, the logic benches and the block files, the logic's typed DAC transfers (`tests/cases/logic`), report excerpts for the flow bench (`tests/cases/flow`) and the circuit, layout and logic faults (`tests/faults`) |
 | `doc/` | design review, design notes, crossed corners, link model, lane bench, logic, and the plots with their scripts (`doc/plots/`) |

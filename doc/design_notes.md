@@ -1958,3 +1958,50 @@ them go and both latches started at their balance (outputs equal within 30 pV at
 holds them at zero by `.ic` through the operating point. The gain spread moved by 0.0001 percentage
 points at most (0.19145, 0.50653, 0.3501 and 0.09379% at tt, ss_cold, ss_hot and ff_cold, `signoff sim`
 on the extracted array, 2026-12-21).
+
+## Logic timing at the slow corner
+
+The logic as first written missed 3.2 ns by 3.0 ns when synthesised onto the kit's cells and timed
+unplaced at `slow_1p08V_125C` with a 5% derate. The worst path ran from the word register through the
+PRBS7 checker's 32-bit error popcount into its accumulator, and the offset calibration's code update, the
+sequencer's timer and the DC loop's step missed as well. Each had a 32-bit popcount feeding an accumulator
+or a compare, or a ripple counter of 16 or 24 bits under the state multiplexers, in one cycle. Every wide
+sum and compare now spans two or more W cycles, and the counters run in two halves with the carry
+registered a cycle ahead. The unplaced worst path came to 2.25 ns, and the routed flow gives +0.102 ns of
+setup slack on an APB input path (`signoff sim signoff/lane.toml flow`, 2026-12-22).
+
+## Logic inputs from the analog side
+
+`bias_ready` steered about 30 sequencer flops directly, and the `dc_sense` decision passed one flop before
+several loads. The DC loop holds `dc_sense` at its threshold, where the comparator can resolve late, so
+both inputs now pass a two-flop synchroniser (`sync2`). A Yosys test of the elaborated design checks that
+each of these ports drives one flop, which drives one more, and failed on the RTL before the repair.
+
+## Time-out written below the count
+
+A time-out compared the timer with its limit for equality, so a limit written below the count already
+reached never fired (no time-out within 5000 edges). It now fires once the count reaches or passes the
+limit, 3 edges after such a write.
+
+## Start with force in one write
+
+`force_codes` changes on the edge that ends the write, so a write of `CONTROL` with force and start set
+ran start for one cycle and cleared every code. A write that sets force now drops its start.
+
+## DAC write during acquisition
+
+A DAC write kept the DC loop's last direction, so its first step after the write looked like a reversal,
+and acquisition ended 19 codes from the target (code 100 against 81). A load or a clear now empties the
+loop's history and its judging pipeline, and acquisition ends on the target.
+
+## Flow: slack of each corner
+
+The flow's metrics give the worst slack over both corners only, and OpenSTA's `report_worst_slack` takes
+no corner here (STA-0562). A report step after the final report writes the slack of each path group at
+each corner, and the bench checks its worst against the flow's own metric within 1.5 ps.
+
+## Flow: antenna count
+
+`check_antennas` writes only the violating nets into its report file, which is empty on a clean run, and
+its summary goes to the routing log. The bench takes the count from the last summary line in that log and
+still requires the report file.
