@@ -20,10 +20,10 @@ switches, the CMOS converters and the deserialisers.
 
 ## Results
 
-The figures below come from the sign-off run of commit d1b8fe7, made by `.ci/run` in a clean clone
-with an empty HOME on 2026-12-21 (22:49 to 23:32 UTC). `signoff run signoff/id_array.toml` ended
-SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with the four-lane rows, the two
-crosstalk rows and the flow's three rows open, and both circuit faults caught. Every bench that holds
+The figures below come from the sign-off run of commit d599ba6, made by `.ci/run` in a clean clone
+with an empty HOME on 2026-12-22 (02:32 to 03:27 UTC). `signoff run signoff/id_array.toml` ended
+SIGNOFF PASS and `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with the four-lane rows and the
+two crosstalk rows open, and both circuit faults and the logic fault caught. Every bench that holds
 the ID array (lane, model, offset, overload and start) simulates Magic's extraction of the drawn array,
 with the other blocks as schematics with estimated wire loads. The front-end, channel and deserialiser
 benches hold no array. Every row that the run did not meet, and every part not built yet, stands in
@@ -47,11 +47,14 @@ benches hold no array. Every row that the run did not meet, and every part not b
 | log10 BER at -9 dBm (`model_ber`) | at most -12 | -76.3 | -68.9 | -47.6 | -99.2 | model of the extracted array | met |
 | phase margin, UI (`phase_margin`) | at least 0.3 | 0.591 | 0.573 | 0.503 | 0.621 | model of the extracted array | met |
 | sensitivity, dBm (`sensitivity`) | stretch -11 | -12.64 | -12.42 | -11.73 | -13.13 | model of the extracted array | reported |
-| logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 27 |  |  |  | RTL | met |
+| logic bench failures and cases (`logic_failures`, `logic_cases`) | 0, at least 8 | 0 of 32 |  |  |  | RTL | met |
 | reset unknowns and bits checked (`reset_unknowns`, `reset_coverage`) | 0, at least 64 | 0 of 145 |  |  |  | RTL | met |
 | operating points that failed, and points tried (project's `start_failures`, `start_points`) | 0, at least 24 | 0 of 27 | 0 of 31 | 0 of 28 | 0 of 27 | schematic, extracted array | met |
 | deserialiser errors and bits (project's `deser4_errors`, `deser4_bits`) | 0, at least 64 | 0 of 96 | 0 of 96 | 0 of 96 | 0 of 96 | schematic | met |
-| four lanes, crosstalk, flow slack and violations | | | | | | | not built |
+| logic's worst setup slack, ns (`flow_setup_slack`) | at least 0 | 0.102 |  |  |  | routed layout, slow and fast Liberty, 5% derate | met |
+| logic's worst hold slack, ns (`flow_hold_slack`) | at least 0 | 0.062 |  |  |  | routed layout, slow and fast Liberty, 5% derate | met |
+| routing and antenna violations (`flow_violations`) | 0 | 0 |  |  |  | routed layout | met |
+| four lanes, crosstalk | | | | | | | not built |
 
 The lane ran at each corner on the codes that the calibration logic found on the word-level model of
 that corner. That model now carries the DAC transfer, each slice's trim step and the slice offsets of
@@ -67,7 +70,7 @@ trim stayed at sign 0, magnitude 10, because the model does not yet measure the 
 | slice trim step, uA a code | 0.602 to 0.603 | 0.595 to 0.596 | 0.751 to 0.755 | 0.548 to 0.549 |
 | slice offsets lit, uA | -0.33 to -0.19 | +4.29 to +4.54 | +4.19 to +4.40 | -3.68 to -3.59 |
 | slice offsets dark, uA | -0.15 to -0.01 | -0.39 to -0.14 | -0.26 to -0.05 | -0.12 to -0.02 |
-| slice trims (sign, magnitude) | 0 0, 1 0, 0 0, 0 0 | 0 0 on all four | 0 0, 1 0, 0 0, 0 0 | 1 0, 1 0, 0 0, 0 0 |
+| slice trims (sign, magnitude) | 1 0, 0 0, 0 0, 0 0 | 0 0 on all four | 0 0 on all four | 1 0, 0 0, 0 0, 0 0 |
 | Cherry-Hooper offset against dark, uA (`front_offset_ua`) | +0.08 | +0.06 | +1.27 | +0.07 |
 | its bound, uA (`front_offset_limit_ua`) | 1.29 | 1.60 | 1.40 | 1.41 |
 | settling of every common mode and slow node, ns | 2.1 | 4.4 | 6.7 | 2.1 |
@@ -84,18 +87,18 @@ largest junction temperature rise was 8.9 K (ff_cold at 105 C). At ff_cold the o
 smaller of the 0 C and 105 C runs. At ss_hot the CMFB integrators set the settling time, and it stands in
 `signoff/pending` against the 5 ns of the plan.
 
-Against the sign-off run of 05424ad, the figures that moved, and why:
-- The lane's eye, bits and safe-area margin at tt are the same to the digit, on nearly the same codes.
-  At the other corners the codes moved as above, the eye moved by at most 0.9 mV (263.5 to
-  264.4 mV at ss_cold) and the safe-area margins stayed the same. The bits compared fell from 614 to
-  600 at ss_cold and from 583 to 577 at ss_hot, because the CMFB integrators settled later (3.0 to
-  4.4 ns and 6.1 to 6.7 ns).
-- The model's BER and margin moved by at most 0.6 in log10 BER and 0.005 UI, from its residual offset,
-  and its agreement with the transistors stayed within 0.4%.
-- The overload, front-end, channel and deserialiser figures and the offset bench's worst figures are
-  the same as before. The offset deck changed only at tt and ff_cold, where none of its rows runs.
-- The logic bench runs 27 cases instead of 21, its DC, drift and end-stop cases on two typed DAC
-  transfers.
+Against the sign-off run of d1b8fe7, every transistor and model figure is the same to the digit. The
+logic was pipelined and its analog inputs synchronised (`doc/design_review.rst`, G1 to G7), which
+moved the calibration's samples by a few cycles. The DAC codes and every trim magnitude stayed the
+same, and only the signs of some trims at magnitude 0, where a trim carries no current, changed. The
+logic bench runs 32 cases instead of 27.
+
+### Logic flow
+
+The `flow` bench takes the logic through the stock OpenROAD flow to a routed, filled layout
+(`doc/logic.md`, "Layout flow"). It placed 4040 standard cells in 72,015 um2 (fill excluded) with no
+routing or antenna violation, and closed setup with 0.102 ns to spare at the slow corner and hold with 0.062 ns at the fast
+corner. The reset's recovery and removal paths kept 1.02 and 0.21 ns.
 
 ### Start bench
 
@@ -110,13 +113,14 @@ its holding latches, flops and converters the state that its clock levels at tim
 
 ### Faults
 
-`signoff/lane.toml` holds two circuit faults, each a patch in `tests/faults/` that signoff applies to a
-copy. Both were caught in this run.
+`signoff/lane.toml` holds two circuit faults and a logic fault, each a patch in `tests/faults/` that
+signoff applies to a copy. All three were caught in this run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tia_single_emitter` | the TIA input device with one emitter in place of four | `phase_margin`: 0 UI at ss_hot, 2 of 4 corners below 0.3 UI |
 | `cherry_hooper_long_degeneration` | the Cherry-Hooper degeneration resistor drawn 10 um long in place of 1.0 um | `transimpedance`: 552 to 656 ohm at all four corners |
+| `timeout_compare_strict` | the lower half of the sequencer's time-out compare tests for a count above the limit in place of one that reaches it | `logic_failures`: 4, the `timeout` case of each waiting state one edge late |
 
 The layout fault (`id_array_short_capacitor`) stays in `signoff/id_array.toml`, and it was caught too.
 
@@ -125,44 +129,51 @@ The layout fault (`id_array_short_capacitor`) stays in `signoff/id_array.toml`, 
 CPU seconds move about three times from one machine to another, so each bench's cost is given as a
 multiple of one fixed reference deck (`benches/reference.sp`, kit devices only, 18,953 Newton iterations
 and 5,305 time points on every run), which each `start` run times on its own machine. In this run it
-took 6.3 to 8.6 CPU s, 7.5 on average. CPU seconds are with eight runs sharing the eight cores, and the
+took 5.6 to 6.6 CPU s, 6.0 on average. CPU seconds are with eight runs sharing the eight cores, and the
 counts are ngspice's Newton iterations and time points summed over every session of the bench, failed
 starts included. No session of any bench went uncounted.
 
 | Bench | CPU s | Over the reference | Newton iterations | Time points | Plan |
 |---|---|---|---|---|---|
-| lane (tt, ss_cold, ss_hot, ff_cold) | 1566, 1769, 1363, 1715 | 208, 235, 181, 228 | 90,479 to 101,670 | 17,093 to 17,731 | 1500 |
-| model | 283, 341, 332, 321 | 38, 45, 44, 43 | 62,246 to 75,206 | 12,415 to 12,459 | 480 |
-| overload | 104, 145, 122, 232 | 14, 19, 16, 31 | 23,991 to 50,471 | 6,044 to 13,502 | 300 |
-| offset, one sample (ss_cold, ss_hot) | 125 to 175, 194 to 420 | 17 to 23, 26 to 56 | 19,448 to 27,650, 36,584 to 62,958 | 3,408 to 4,152, 3,450 to 5,929 | 90 |
-| start | 100, 112, 283, 141 | 13, 15, 38, 19 | 26,479 to 92,040 | 1,491 to 2,170 | 180 |
-| logic (no corner) | 334 | 44 | | | |
-| reset (no corner) | 2 | 0.3 | | | |
+| lane (tt, ss_cold, ss_hot, ff_cold) | 1666, 1860, 1458, 1842 | 277, 309, 242, 306 | 90,336 to 108,447 | 17,096 to 17,731 | 1500 |
+| model | 311, 357, 370, 360 | 52, 59, 61, 60 | 62,246 to 75,206 | 12,415 to 12,459 | 480 |
+| overload | 100, 145, 117, 208 | 17, 24, 19, 35 | 23,991 to 50,471 | 6,044 to 13,502 | 300 |
+| offset, one sample (ss_cold, ss_hot) | 124 to 218, 260 to 419 | 21 to 36, 43 to 70 | 19,448 to 27,650, 36,584 to 62,958 | 3,408 to 4,152, 3,450 to 5,929 | 90 |
+| start | 120, 120, 240, 124 | 20, 20, 40, 21 | 26,479 to 92,040 | 1,491 to 2,170 | 180 |
+| logic (no corner) | 245 | 41 | | | |
+| reset (no corner) | 3 | 0.4 | | | |
+| flow (no corner) | 1654 | 275 | | | about 600 |
 
-The deck benches (`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and
-`reset_release` was not run because no locked row uses it. The command benches took 272 CPU minutes in
-all (offset 117.7, lane 106.9, model 21.3, start 10.6, overload 10.1, logic and reset 5.6), against 287
-in the sign-off of 05424ad. The faults' reruns took 329 s after the main run. `.ci/run` printed these step
-times:
+The plan gives the logic, reset and flow benches 15 CPU minutes together. The flow took 1654 CPU s,
+1507 of them in routing, and stands in `signoff/pending` with its attempts. The deck benches
+(`channel`, `frontend`, `deser4` and the array's `array`) print no `cpu_s`, and `reset_release` was
+not run because no locked row uses it. The command benches took 317 CPU minutes in all (offset 128.2,
+lane 113.8, flow 27.6, model 23.3, start 10.1, overload 9.5, logic and reset 4.1), against 272 in the
+sign-off of d1b8fe7. The faults' reruns took 659 s after the main run, two waves of the model fault's
+four corners on its two cores. `.ci/run` printed these step times:
 
 | Step | Wall time |
 |---|---|
-| Python environment and `pip install` | 4 s and 20 s |
-| `make test` (512 tests passed) | 13 s |
-| `make gds` | 3 s |
-| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 42 s |
-| `signoff run signoff/lane.toml` (SIGNOFF OPEN), of which the faults | 2527 s, 329 s |
-| whole run | 2609 s |
+| Python environment and `pip install` | 6 s and 26 s |
+| `make test` (560 tests passed) | 19 s |
+| `make gds` | 5 s |
+| `signoff run signoff/id_array.toml` (SIGNOFF PASS) | 58 s |
+| `signoff run signoff/lane.toml` (SIGNOFF OPEN), of which the faults | 3183 s, 659 s |
+| whole run | 3298 s |
 
-The whole run took 43.5 minutes, within the 55 that the sign-off is allowed with its faults, against
-42.7 for 05424ad without them. The offset samples and the lane corners still cost more than their plan
+The two sign-off runs took 54.0 minutes (3241 s) and the whole of `.ci/run` 55.0 (3298 s), against
+the 55 minutes that the sign-off is allowed with its faults, so the margin is one minute, and the 43.5
+minutes of d1b8fe7, which had neither the flow nor the logic fault. The flow ran beside the other benches from the start,
+so the main run still ended on the offset samples' tail, 5 minutes later than before because the flow
+held one core for 28 minutes. The offset samples and the lane corners still cost more than their plan
 budgets, the start bench costs more than its 3 CPU minutes at ss_hot, and the ss_hot settling is still
 longer than the plan's 5 ns. These stand in `signoff/pending` with these figures.
 
 The plots in `doc/` are made by the scripts in `doc/plots/` (`make channel-plot`, `make lane-eye`,
 `make bathtub`, `make training-trace`, `make id-array-plot`): the channel's loss at tt, the four
 slice outputs of the tt lane over one cycle, the model's bathtub curves, the calibration's training
-trace and the drawn array. They were made from runs before this one.
+trace and the drawn array. The training trace comes from this run's logic bench, the others from runs
+before it.
 
 ## Drawn ID array
 

@@ -202,6 +202,7 @@ any time returns every code and register to its reset value at once.
 | `make logic` | the cocotb bench (`benches/logic.py`) in Icarus around the word-level model `model/stream.py` |
 | `make reset` | the reset test (`benches/reset.py`) in plain Icarus |
 | `make lint` | Verilator `--lint-only -Wall` and Yosys `read_slang` on the RTL |
+| `make flow` | the stock OpenROAD flow from synthesis to a routed, filled layout (`benches/flow.py`, settings in `flow/`) |
 | `make training-trace` | draws `doc/training_trace.png` from the trace of the last logic run |
 
 The model turns PRBS7 at a given average and OMA into slice decisions with per-slice offsets
@@ -247,14 +248,46 @@ The logic bench runs these cases, each checking itself.
 The lint (`make lint`) also checks on the elaborated design that `bias_ready` and `dc_sense` each
 drive exactly one flop's D pin through no logic, and that this flop drives exactly one more.
 
+## Layout flow
+
+`benches/flow.py` takes the RTL files of the logic bench through the stock OpenROAD-flow-scripts
+flow in `$FLOW_HOME` on the `ihp-sg13g2` platform, one `make` step at a time (synthesis with the
+slang front end, floorplan, placement, clock tree, routing, finish), with its work folder under the
+run folder. Every OpenROAD step loads the slow and the fast Liberty corners together
+(`CORNERS = slow fast`), so repair sees setup at the slow corner and hold at the fast one. Timing
+repair after the clock tree runs from a hook that reads the constraints again with the tree built.
+The tracks are placed on the cells' grid, the global router derates every layer by 30%, and the
+fill (without decap cells) is placed before detailed routing.
+
+The constraints (`flow/constraint.sdc`) clock W at 3.2 ns with 50 ps of uncertainty and derate every
+delay by 5% either way. They carry these port delays against W at its port.
+
+| Ports | Delay, ns | Reason |
+|---|---|---|
+| `word` | 0.15 to 0.37 in | the deserialisers' word changes 160 to 330 ps after W, plus wire |
+| `dc_sense` | 0.15 to 1.0 in | the comparator evaluates on W and holds its decision in a set-reset latch |
+| APB inputs | 0.10 to 0.96 in | a host on W |
+| `bias_ready`, `rst_n` | false path | asynchronous, through `sync2` and `reset_sync`; the synchronised reset is timed for recovery and removal |
+| code outputs | 0 to 0.5 out, 40 fF | static levels across the lane to the DACs |
+| other outputs | 0 to 1.0 out, 10 fF | logic on W |
+
+The bench prints the worst setup slack over both corners and the worst hold slack (`setup_slack_ns`,
+`hold_slack_ns`), taken from a report of each corner that a hook writes after the final report and
+checked against the flow's own worst slack. It prints the detailed router's violations and the
+antenna violations as `violations`, the standard cells (fill excluded) as `cells` and `area_um2`,
+and `cpu_s`. A missing report, a missing section or a line that cannot be read fails the bench.
+The flow's `make lvs` is not used, because it fails as installed.
+
 ## Results
 
 | Run | Figures |
 |---|---|
-| `signoff sim signoff/lane.toml logic --corner tt`, 2026-12-20 | failures = 0, cases = 21, cpu_s = 101.7 |
-| `signoff sim signoff/lane.toml reset --corner tt`, 2026-12-20 | unknown_bits = 0, checked_bits = 145, cpu_s = 1.7 |
+| `logic` in the sign-off run of d599ba6, 2026-12-22 | failures = 0, cases = 32, cpu_s = 245.3 |
+| `reset` in the same run | unknown_bits = 0, checked_bits = 145, cpu_s = 2.6 |
+| `flow` in the same run | setup_slack_ns = 0.102 (slow corner), hold_slack_ns = 0.062 (fast corner), violations = 0, cells = 4040, area_um2 = 72015.4, cpu_s = 1653.5 |
 
-The bring-up trace of the 75 uA case is drawn below. The trims settle within the first 13 us in
-the dark, and the DAC then climbs to the photocurrent once the light arrives.
+The bring-up trace of the 75 uA case on the 0.93 uA transfer, from the same run, is drawn below. The
+trims settle within the first 13 us in the dark, and the DAC then climbs to the photocurrent once the
+light arrives.
 
 ![Training trace](training_trace.png)
