@@ -2,7 +2,6 @@
 """Logic flow bench"""
 
 import argparse
-import ast
 import json
 import os
 import re
@@ -15,6 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, BENCHES)
 
+from kit import cpu_seconds  # noqa: E402
+from logic_env import RTL  # noqa: E402
+
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 PLATFORM = "ihp-sg13g2"
 DESIGN = "lane_logic"
@@ -25,12 +27,6 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 
 class FlowError(Exception):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def child_seconds():
@@ -198,25 +194,9 @@ def worst_paths(path):
 
 
 # Flow run
-def rtl_list():
-    """RTL list of the logic bench, read without importing it (it imports the lane model)."""
-    path = os.path.join(BENCHES, "logic_env.py")
-    tree = ast.parse(read_text(path, "logic bench environment"), path)
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "RTL" for target in node.targets):
-            try:
-                files = ast.literal_eval(node.value)
-            except ValueError as error:
-                raise FlowError(f"RTL in {path} is not a plain list: {error}") from error
-            if not files or not all(isinstance(entry, str) for entry in files):
-                raise FlowError(f"RTL in {path} is not a list of paths")
-            return files
-    raise FlowError(f"{path} has no RTL list")
-
-
 def rtl_files(rtl_dir):
     files = []
-    for entry in rtl_list():
+    for entry in RTL:
         if rtl_dir is None:
             path = os.path.join(ROOT, entry)
         else:

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import sys
 import threading
@@ -14,6 +13,8 @@ import xml.etree.ElementTree as ElementTree
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, BENCHES)
+
+from kit import cpu_seconds  # noqa: E402
 
 
 class BenchError(Exception):
@@ -58,12 +59,6 @@ def follow(path, stop, pattern=re.compile(r"running \S+ \(\d+/\d+\)|\S+ (passed|
                 match = pattern.search(line)
                 if match:
                     print(f"  {match.group(0).strip()}", flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(run_dir, cases=None):

@@ -11,8 +11,6 @@ if ROOT in sys.path:
     sys.path.remove(ROOT)
 sys.path.insert(0, ROOT)
 
-from model.stream import Lane  # noqa: E402
-
 RTL = [
     "rtl/lane_pkg.sv",
     "rtl/reset_sync.sv",
@@ -103,6 +101,8 @@ class Bench:
     """Clock, reset, bus and the lane model around the RTL."""
 
     def __init__(self, dut, params=None):
+        from model.stream import Lane
+
         self.dut = dut
         self.lane = Lane(params)
         self.cycle = 0

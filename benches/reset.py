@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+from kit import cpu_seconds  # noqa: E402
 from logic_env import TOP, rtl_sources  # noqa: E402
 
 CLOCK = "wclk"
@@ -120,12 +120,6 @@ def read_log(text, outputs):
         if found[name][0] != outputs[name]:
             raise BenchError(f"{name} reported {found[name][0]} bits, the top has {outputs[name]}")
     return found
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run(run_dir, sources=None, top=TOP):

@@ -142,7 +142,9 @@ def test_slack_that_disagrees_with_the_flow_fails():
 def test_rtl_list_is_the_logic_benchs():
     import logic_env
 
-    assert flow.rtl_list() == logic_env.RTL
+    files = flow.rtl_files(None)
+    print(files)
+    assert [os.path.relpath(path, ROOT) for path in files] == logic_env.RTL
 
 
 def test_rtl_folder_without_a_file_fails(tmp_path):
