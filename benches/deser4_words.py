@@ -106,22 +106,26 @@ def margins(raw, level):
             if len(before) and len(after):
                 setup = min(setup, edge - before[-1])
                 hold = min(hold, after[0] - edge)
+
+    # word changes against W at the deserialisers' ckw pin
     moves = np.sort(np.concatenate([changes(time, lm.vector(raw, f"word{b}"), level) for b in range(32)]))
     word_setup = word_hold = read_margin = np.inf
-    for edge in words[1:]:
+    word_delay = -np.inf
+    for index, edge in enumerate(words):
         if edge + WINDOW > time[-1]:
             break
         before = moves[(moves <= edge) & (moves > edge - WINDOW)]
         after = moves[(moves > edge) & (moves < edge + WINDOW)]
-        if len(before):
+        if index and len(before):
             word_setup = min(word_setup, edge - before[-1])
         if len(after):
             word_hold = min(word_hold, after[0] - edge)
+            word_delay = max(word_delay, after[-1] - edge)
         near = moves[np.abs(moves - (edge + READ_DELAY)) < WINDOW / 2]
         if len(near):
             read_margin = min(read_margin, float(np.min(np.abs(near - edge - READ_DELAY))))
     found = {"setup_ps": setup, "hold_ps": hold, "word_setup_ps": word_setup, "word_hold_ps": word_hold,
-             "read_margin_ps": read_margin}
+             "word_delay_max_ps": word_delay, "read_margin_ps": read_margin}
     missing = [name for name, value in found.items() if not np.isfinite(value)]
     if missing:
         raise lm.MeasureError("no edge pair for " + ", ".join(missing))

@@ -27,9 +27,9 @@ set_load 0.010 $logic_outputs
 # The code lines run across the lane to the DACs, so they carry more wire
 set_load 0.040 $code_outputs
 
-# Deserialiser word, 160 to 330 ps after W, plus 20 ps of wire
+# Deserialiser word, 161 to 377 ps after W at this port with 3 fF on each bit, plus 20 ps of wire
 set_input_delay -clock wclk -min 0.15 [get_ports {word[*]}]
-set_input_delay -clock wclk -max 0.37 [get_ports {word[*]}]
+set_input_delay -clock wclk -max 0.40 [get_ports {word[*]}]
 
 # dc_sense leaves a comparator clocked by W through a set-reset latch
 set_input_delay -clock wclk -min 0.15 [get_ports dc_sense]

@@ -112,6 +112,7 @@ def test_setup_and_hold_at_the_flops():
     assert timing["setup_ps"] == pytest.approx(245, abs=1.5)
     assert timing["hold_ps"] == pytest.approx(255, abs=1.5)
     assert timing["word_hold_ps"] == pytest.approx(60, abs=1.5)
+    assert timing["word_delay_max_ps"] == pytest.approx(60, abs=1.5)
     assert timing["read_margin_ps"] == pytest.approx(1540, abs=1.5)
 
 
@@ -126,6 +127,29 @@ def test_the_worst_instance_sets_the_margin(late, worst):
     else:
         assert timing["setup_ps"] == pytest.approx(205, abs=1.5)
         assert timing["hold_ps"] == pytest.approx(255, abs=1.5)
+
+
+def test_the_latest_word_bit_sets_the_word_delay():
+    early = bench_raw(word_delay=60)
+    raw = dict(early)
+    raw["word13"] = bench_raw(word_delay=310)["word13"]
+    timing = dw.margins(raw, VDD / 2)
+    print(f"bit 13 at 310 ps: word changes {timing['word_hold_ps']:.1f} to {timing['word_delay_max_ps']:.1f} ps after W")
+    assert timing["word_hold_ps"] == pytest.approx(60, abs=1.5)
+    assert timing["word_delay_max_ps"] == pytest.approx(310, abs=1.5)
+    assert timing["word_setup_ps"] == pytest.approx(3200 - 310, abs=1.5)
+
+
+def test_the_first_word_counts_in_the_word_delay():
+    raw = bench_raw(word_delay=60)
+    late = bench_raw(word_delay=310)
+    first = raw["time"] < (1459 + 1600) * PS
+    for bit in range(32):
+        raw[f"word{bit}"] = np.where(first, late[f"word{bit}"], raw[f"word{bit}"])
+    timing = dw.margins(raw, VDD / 2)
+    print(f"first word at 310 ps, the rest at 60 ps: latest change {timing['word_delay_max_ps']:.1f} ps after W")
+    assert timing["word_delay_max_ps"] == pytest.approx(310, abs=1.5)
+    assert timing["word_hold_ps"] == pytest.approx(60, abs=1.5)
 
 
 def test_late_word_reduces_the_read_margin():

@@ -238,6 +238,41 @@ then the transistor lane on the codes that the logic found, and prints the model
 transistors'. `make start CORNER=ss_hot` solves every deck's operating point over lights and codes and
 times the reference deck, which is the quick check after a change to a block or a deck's start.
 
+### Inputs
+
+The lane bench (`benches/lane.py`) drives the lane's inputs as in the table below, and its rows
+above were measured at these inputs alone. The times are those of the rising edge of each clock's
+positive side, after the first rising edge of P0.
+
+| Input | As driven in the lane bench |
+|---|---|
+| clock pairs | DC-coupled, each side switching between VCC + 0.1 V and VCC - 0.7 V behind 50 ohm, with 25 ps edges (20 to 80%) |
+| P0, P90, P180, P270 | 2.5 GHz, rising at 0, 100, 200 and 300 ps |
+| D90, D135, D180, D225 | 1.25 GHz, rising at 200, 300, 400 and 500 ps |
+| shift clock | 1.25 GHz, rising at 360 ps |
+| W | 312.5 MHz, rising at 760 ps |
+| light | 75 uA average and 50 uApp of photocurrent (0.1 and 0.2 mW at 0.5 A/W), with its bit edges 65 ps ahead of the 100 ps grid of P0's rising edges |
+| reference current | 100 uA pushed from VCC into `iref`, with 1 Mohm and 0.2 pF across the source |
+
+The 100 ohm termination of `clk_buf` lies between `inp` and `inn` and sets no common mode. An
+AC-coupled clock therefore leaves the input pair without bias, and a common mode far below VCC starves
+its tail. Every tail current of the lane follows the reference current.
+
+The shift clock has little room. In the deserialiser bench at tt, its edge leaves 242 ps of setup and
+193 ps of hold at the flops (`signoff sim signoff/lane.toml deser4` on 2026-12-22), a window of about
+435 ps in its 800 ps period, so an edge placed elsewhere, at P0's rising edge for example, falls
+outside it.
+
+The lane has no clock recovery, so you set the phase of the light against the clocks. The link
+model's best phase lies 59 to 79 ps ahead of the grid over the four corners (Link model, "Results").
+The phases at which the model's BER stays at or below 1e-12 span only 0.503 UI (about 50 ps) at
+ss_hot in the sign-off run of d599ba6.
+
+ngspice 45 connects a node that has the name of a `.param` to nothing, without an error, on an
+instance line of 100 nodes or more, and `rx_lane` has 103 ports. When you instantiate `rx_lane` in
+ngspice, name the top-level supply nodes unlike any `.param` (the lane bench uses `vcc_supply` and
+`vdd_supply` beside `.param vdd=... vcc=...`).
+
 ## Repository
 
 | Folder | Contents |

@@ -356,8 +356,8 @@ of the include). These failures were met on the way.
   limit. An attempt with 0.26 um channels in the forward inverters made it worse (-27 mV at ff_cold).
 - Word latches open while W is low, which save four latches, captured every word, but at ss_cold the
   word settled 44 ps after W rose (49 ps at ss_hot). The logic takes the word on that edge, so the
-  word register is made of flops again. The word now changes 160 to 330 ps after W and holds for the
-  rest of the period.
+  word register is made of flops again. The word now changes 161 to 377 ps after W at the `ckw` pin
+  and holds for the rest of the period.
 - The bench's operating point went through a failed gmin stepping on the latch loops before source
   stepping succeeded, which took two thirds of its time. The bench skips gmin stepping.
 

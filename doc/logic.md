@@ -264,12 +264,19 @@ delay by 5% either way. They carry these port delays against W at its port.
 
 | Ports | Delay, ns | Reason |
 |---|---|---|
-| `word` | 0.15 to 0.37 in | the deserialisers' word changes 160 to 330 ps after W, plus wire |
+| `word` | 0.15 to 0.40 in | the deserialisers' word changes 161 to 377 ps after W at this port, plus 20 ps of wire |
 | `dc_sense` | 0.15 to 1.0 in | the comparator evaluates on W and holds its decision in a set-reset latch |
 | APB inputs | 0.10 to 0.96 in | a host on W |
 | `bias_ready`, `rst_n` | false path | asynchronous, through `sync2` and `reset_sync`; the synchronised reset is timed for recovery and removal |
 | code outputs | 0 to 0.5 out, 40 fF | static levels across the lane to the DACs |
 | other outputs | 0 to 1.0 out, 10 fF | logic on W |
+
+The word's range is the earliest and the latest change of any word bit after a W edge
+(`word_hold_ps` and `word_delay_max_ps`) in the deserialiser bench, taken at the `ckw` pin of the
+deserialisers, which is the `wclk` net out of `clk2cmos` that also clocks the logic. The bench ran at
+the four corners on 2026-12-22 (`signoff sim signoff/lane.toml deser4`) with 3 fF on each word bit
+and 5 fF more on W, and gave 161.0 to 175.2 ps at ff_cold, 224.4 to 248.4 ps at tt, 318.1 to
+363.2 ps at ss_cold and 322.2 to 376.7 ps at ss_hot. Other loads on either net move these figures.
 
 The bench prints the worst setup slack over both corners and the worst hold slack (`setup_slack_ns`,
 `hold_slack_ns`), taken from a report of each corner that a hook writes after the final report and
