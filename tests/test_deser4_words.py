@@ -130,8 +130,7 @@ def test_the_worst_instance_sets_the_margin(late, worst):
 
 
 def test_the_latest_word_bit_sets_the_word_delay():
-    early = bench_raw(word_delay=60)
-    raw = dict(early)
+    raw = bench_raw(word_delay=60)
     raw["word13"] = bench_raw(word_delay=310)["word13"]
     timing = dw.margins(raw, VDD / 2)
     print(f"bit 13 at 310 ps: word changes {timing['word_hold_ps']:.1f} to {timing['word_delay_max_ps']:.1f} ps after W")
